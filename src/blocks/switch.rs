@@ -78,6 +78,19 @@ const GATE_CONTACT_OFFSET: i64 = 470;
 
 impl Plan {
     fn new(sizes: &SwitchSizes) -> Result<Plan, Error> {
+        let nmos = mos("MN", sizes.nmos, "hold", "gate_n", "in", "vss");
+        let pmos = mos("MP", sizes.pmos, "hold", "gate_p", "in", "vdd");
+        let hold = Device::Mim {
+            name: "CH".to_string(),
+            top: Net::new("hold"),
+            bottom: Net::new("vss"),
+            width: sizes.hold.width,
+            length: sizes.hold.length,
+        };
+        for device in [&nmos, &pmos, &hold] {
+            device.check()?;
+        }
+
         for (role, sized) in [("nmos", sizes.nmos), ("pmos", sizes.pmos)] {
             if sized.fingers != 1 {
                 return Err(Error::Input(format!("switch layout: the {role} must have one finger")));
@@ -95,16 +108,6 @@ impl Plan {
                     .to_string(),
             ));
         }
-
-        let nmos = mos("MN", sizes.nmos, "hold", "gate_n", "in", "vss");
-        let pmos = mos("MP", sizes.pmos, "hold", "gate_p", "in", "vdd");
-        let hold = Device::Mim {
-            name: "CH".to_string(),
-            top: Net::new("hold"),
-            bottom: Net::new("vss"),
-            width: sizes.hold.width,
-            length: sizes.hold.length,
-        };
 
         let (wn, wp) = (sizes.nmos.width.0, sizes.pmos.width.0);
         let widest_length = sizes.nmos.length.0.max(sizes.pmos.length.0);

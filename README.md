@@ -1,0 +1,44 @@
+# sarprobe
+
+sarprobe is a Rust tool that sizes, generates and signs off on-chip observation circuits on IHP SG13G2. It proves itself on two blocks, an undersampling monitor and a temperature and process sensor. The first cell of the monitor, the switch-and-hold core, is built so far. Everything else of the plan stands in `signoff/pending` with its reason.
+
+## Cells
+
+| Cell | Contents | State |
+|---|---|---|
+| switch | sg13_lv_nmos and sg13_lv_pmos transmission gate, cap_cmim hold capacitor, ptap ring, ntap for the pmos well | drawn, clean in DRC, LVS and extraction |
+
+The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes are provisional until the lookup tables exist, and `build/sizing/switch.md` says how they were found.
+
+## Commands
+
+Set-up and main job, which builds the tool, sizes and generates every block, and runs sign-off:
+
+    make signoff
+
+Tests:
+
+    make test
+
+Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and netgen. `make lock` refreshes the project's copy of the locked corners and specification, which is committed.
+
+| Command | Result |
+|---|---|
+| `sarprobe size switch` | Sizes in `build/sizing/switch.sizes` and a report in `build/sizing/switch.md` |
+| `sarprobe generate switch` | `build/spice/switch.spice`, the KLayout script in `build/klayout`, `build/gds/switch.gds` and `build/lef/switch.lef` |
+
+`generate` reads the sizes that `size` wrote, or the file given with `--sizes`. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit.
+
+## Sign-off
+
+The project needs the `signoff` tool, which judges DRC, LVS, extraction, the LEF abstract and the specification rows over the locked corners. It is run as `signoff run signoff/monitor.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI prints that list after every run.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/` | The tool: kit, circuit, layout, sizing and blocks |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tests/` | Rust tests, with their inputs in `tests/cases/` |
+| `study/` | Short simulations of the review cases |
+| `doc/` | The design review table |
