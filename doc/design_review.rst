@@ -55,8 +55,9 @@ runs.
      - The THD bench discards only the measured settling, the bandwidth bench uses M = 64, the
        agreement check takes offset sigma from an operating-point Monte Carlo, and CI prints the
        sign-off time.
-     - Sign-off timed under ``taskset -c 0,1`` at each landing and held to 45 minutes. The
-       switch alone is timed now, and the monitor is not built yet.
+     - Sign-off timed under ``taskset -c 0,1`` at each landing and held to 45 minutes. Only the
+       switch is signed off so far, in 6 s on eight cores and 8 to 9 s under ``taskset -c 0,1``.
+       The monitor is not built yet.
    * - R6
      - A plain selector between a bank channel's hold node and the shared buffer has the dead
        zone (119 kohm at 0.54 V, ss_cold), and a switch-over moves the new hold node by about
@@ -65,3 +66,53 @@ runs.
      - No series switch touches a hold node. Each channel has its own input device on the
        shared input stage, and the selection steers the tail current.
      - Bank bench at ss_cold with switch-over in both directions. Not yet run (second release).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three cases, which nothing had
+simulated. Each was run once in the shortest deck that shows it, with ideal gate drive in place of
+the bootstrap, which is not built yet. All three hold, so each rule stands in the description of
+its part on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Run and result
+     - Rule
+   * - 1
+     - In the bank, every channel boosts its nmos gate from the shared ``out``, which follows only
+       the selected channel. An unselected channel then gets too little gate drive or too much
+       oxide voltage, and its pedestal follows the other channel's signal.
+     - ``study/bank_boost.sh``. With the selected channel at 0.25 V the unselected channel's THD
+       fell from -65.6 to -42.2 dBc at ss_cold and its offset moved by 3.4 mV. With it at
+       0.65 V the oxide saw 1.72 V at ff_cold and 1.48 V at ss_cold.
+     - Each channel boosts from its own held value through its own follower. A bank bench checks
+       unselected tracking and oxide voltage with the selected channel at the other end of the
+       range.
+   * - 2
+     - A fast falling edge at ``in`` finds the hold node, and so ``out``, still high, and an
+       ``out + vdd`` boost overstresses the switch oxide for several pulses in every period.
+     - ``study/edge_oxide.sh`` with a 1 V/us follower. A 10 MHz square wave from 0.65 to 0.25 V
+       with 0.3 ns edges at 1.32 V gave 1.65 V of oxide voltage and 8 to 10 pulses over 1.32 V
+       in each period. A 1.55 V clamp held 1.30 V, but at 1.32 V it engages for every input over
+       0.23 V and so removes the boost, leaving a level-dependent pedestal of about 3.7 mV.
+     - The bootstrap keeps the gate within 1.32 V of the channel for a full-range square wave,
+       with a limit that follows the input rather than a fixed clamp. A square-wave bench prints
+       the largest oxide voltage.
+   * - 3
+     - The sensor's trim error row is a nominal sweep, while amplifier offset after a one-point
+       trim dominates the error, so the judged figure holds no mismatch.
+     - ``study/sensor_offset.sp`` with an ideal amplifier. 1 mV of offset moved the error by
+       1.23 C at 125 C and 3 mV by 3.6 C, against 1.15 C and 3.4 C by hand.
+     - A Monte Carlo run of the temperature bench at each sensor corner holds the three-sigma
+       trim error to the 1.0 C limit.
+
+The same runs gave two findings that the cases did not name. The fixed clamp of case 2 is the
+first. The second is that the kit's npn13G2 pair at p = 3 and N = 8 is not proportional to
+absolute temperature in the model. With no offset at all it is 6.5 C off at 125 C and 2.5 C off
+at -40 C after a trim at 27 C, so a one-point trim alone cannot meet the 1.0 C row. It stands with
+the sensor's row on the pending list.

@@ -2,8 +2,8 @@
 
 use std::fmt;
 
-use crate::kit::{self, Model};
 use crate::Error;
+use crate::kit::{self, Model};
 
 #[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Net(pub String);
@@ -126,7 +126,13 @@ impl Device {
             }
         };
         match self {
-            Device::Mos { model, width, length, fingers, .. } => {
+            Device::Mos {
+                model,
+                width,
+                length,
+                fingers,
+                ..
+            } => {
                 if !matches!(model, Model::LvNmos | Model::LvPmos) {
                     return Err(Error::Input(format!(
                         "{name}: {} is not a MOS device",
@@ -134,16 +140,27 @@ impl Device {
                     )));
                 }
                 if *fingers == 0 {
-                    return Err(Error::Input(format!("{name}: a MOS needs at least one finger")));
+                    return Err(Error::Input(format!(
+                        "{name}: a MOS needs at least one finger"
+                    )));
                 }
-                below("finger width", Length(width.0 / *fingers as i64), kit::MOS_MIN_WIDTH)?;
+                below(
+                    "finger width",
+                    Length(width.0 / *fingers as i64),
+                    kit::MOS_MIN_WIDTH,
+                )?;
                 below("length", *length, kit::MOS_MIN_LENGTH)
             }
             Device::Mim { width, length, .. } => {
                 below("side", *width, kit::MIM_MIN_SIDE)?;
                 below("side", *length, kit::MIM_MIN_SIDE)
             }
-            Device::Tap { model, width, length, .. } => {
+            Device::Tap {
+                model,
+                width,
+                length,
+                ..
+            } => {
                 if !matches!(model, Model::Ptap1 | Model::Ntap1) {
                     return Err(Error::Input(format!(
                         "{name}: {} is not a tap",
@@ -159,15 +176,37 @@ impl Device {
     /// The device's line in a netlist, as the kit's subcircuit with its parameters.
     pub fn spice_line(&self) -> String {
         match self {
-            Device::Mos { name, model, drain, gate, source, bulk, width, length, fingers } => format!(
+            Device::Mos {
+                name,
+                model,
+                drain,
+                gate,
+                source,
+                bulk,
+                width,
+                length,
+                fingers,
+            } => format!(
                 "X{name} {drain} {gate} {source} {bulk} {} w={width} l={length} ng={fingers}",
                 model.spice_name()
             ),
-            Device::Mim { name, top, bottom, width, length } => {
+            Device::Mim {
+                name,
+                top,
+                bottom,
+                width,
+                length,
+            } => {
                 format!("X{name} {top} {bottom} cap_cmim w={width} l={length}")
             }
             // A tap is a resistor between the tie and its net; the kit's model ignores w and l.
-            Device::Tap { name, model, net, width, length } => format!(
+            Device::Tap {
+                name,
+                model,
+                net,
+                width,
+                length,
+            } => format!(
                 "X{name} {net} {net} {} R={} w={width} l={length}",
                 model.spice_name(),
                 tap_resistance(*width, *length)
@@ -178,7 +217,12 @@ impl Device {
     pub fn pcell(&self) -> PCell {
         let model = self.model();
         let parameters = match self {
-            Device::Mos { width, length, fingers, .. } => vec![
+            Device::Mos {
+                width,
+                length,
+                fingers,
+                ..
+            } => vec![
                 ("model", model.spice_name().to_string()),
                 ("w", width.to_string()),
                 ("l", length.to_string()),
@@ -193,7 +237,10 @@ impl Device {
                 vec![("w", width.to_string()), ("l", length.to_string())]
             }
         };
-        PCell { name: model.pcell_name(), parameters }
+        PCell {
+            name: model.pcell_name(),
+            parameters,
+        }
     }
 }
 
@@ -221,7 +268,10 @@ impl Cell {
         let mut names: Vec<&str> = self.devices.iter().map(Device::name).collect();
         names.sort_unstable();
         if let Some(pair) = names.windows(2).find(|pair| pair[0] == pair[1]) {
-            return Err(Error::Input(format!("{}: device {} appears twice", self.name, pair[0])));
+            return Err(Error::Input(format!(
+                "{}: device {} appears twice",
+                self.name, pair[0]
+            )));
         }
         Ok(())
     }

@@ -19,11 +19,14 @@ pub fn check_name(name: &str) -> Result<(), Error> {
 
 /// The kit's root under PDK_ROOT, which must exist.
 pub fn root() -> Result<PathBuf, Error> {
-    let pdk_root = env::var("PDK_ROOT")
-        .map_err(|_| Error::Tool("PDK_ROOT is not set".to_string()))?;
+    let pdk_root =
+        env::var("PDK_ROOT").map_err(|_| Error::Tool("PDK_ROOT is not set".to_string()))?;
     let path = PathBuf::from(pdk_root).join(NAME);
     if !path.is_dir() {
-        return Err(Error::Tool(format!("kit folder {} is missing", path.display())));
+        return Err(Error::Tool(format!(
+            "kit folder {} is missing",
+            path.display()
+        )));
     }
     Ok(path)
 }
@@ -48,7 +51,11 @@ pub struct Layer {
 }
 
 const fn layer(name: &'static str, number: i16, datatype: i16) -> Layer {
-    Layer { name, number, datatype }
+    Layer {
+        name,
+        number,
+        datatype,
+    }
 }
 
 // Drawing layers
@@ -78,7 +85,10 @@ pub const VIAS: [Layer; 5] = [VIA1, VIA2, VIA3, VIA4, TOPVIA1];
 pub const PIN_DATATYPE: i16 = 2;
 
 pub fn pin_layer(metal: Layer) -> Layer {
-    Layer { datatype: PIN_DATATYPE, ..metal }
+    Layer {
+        datatype: PIN_DATATYPE,
+        ..metal
+    }
 }
 
 pub fn metal_index(metal: Layer) -> Option<usize> {

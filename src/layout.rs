@@ -9,17 +9,15 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
-use gds21::{
-    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsTextElem,
-};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsTextElem};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::circuit::Device;
-use crate::kit::{self, rule, Layer};
 use crate::Error;
+use crate::circuit::Device;
+use crate::kit::{self, Layer, rule};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {
@@ -32,11 +30,23 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(layer: Layer, x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { layer, x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+        Rect {
+            layer,
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
     }
 
     pub fn centred(layer: Layer, x: i64, y: i64, width: i64, height: i64) -> Rect {
-        Rect::new(layer, x - width / 2, y - height / 2, x + width - width / 2, y + height - height / 2)
+        Rect::new(
+            layer,
+            x - width / 2,
+            y - height / 2,
+            x + width - width / 2,
+            y + height - height / 2,
+        )
     }
 
     pub fn width(&self) -> i64 {
@@ -95,11 +105,18 @@ pub struct Layout {
 
 impl Layout {
     pub fn new(name: &str) -> Layout {
-        Layout { name: name.to_string(), ..Layout::default() }
+        Layout {
+            name: name.to_string(),
+            ..Layout::default()
+        }
     }
 
     pub fn place(&mut self, device: &Device, x: i64, y: i64) {
-        self.placements.push(Placement { device: device.clone(), x, y });
+        self.placements.push(Placement {
+            device: device.clone(),
+            x,
+            y,
+        });
     }
 
     pub fn add(&mut self, shape: Rect) {
@@ -126,7 +143,12 @@ impl Layout {
     }
 
     pub fn pin(&mut self, net: &str, shape: Rect, direction: LefPinDirection, usage: PinUse) {
-        self.pins.push(Pin { net: net.to_string(), shape, direction, usage });
+        self.pins.push(Pin {
+            net: net.to_string(),
+            shape,
+            direction,
+            usage,
+        });
     }
 
     /// A KLayout script that places the PCells in a top cell of this name and writes the GDS.
@@ -143,7 +165,8 @@ impl Layout {
         );
         text += "    if cell is None:\n";
         text += "        raise RuntimeError('no PCell ' + name)\n";
-        text += "    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(x, y))))\n\n";
+        text +=
+            "    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(x, y))))\n\n";
         for placement in &self.placements {
             let pcell = placement.device.pcell();
             let parameters: Vec<String> = pcell
@@ -203,7 +226,10 @@ impl Layout {
             top.elems.push(boundary(shape));
         }
         for pin in &self.pins {
-            let pin_shape = Rect { layer: kit::pin_layer(pin.shape.layer), ..pin.shape };
+            let pin_shape = Rect {
+                layer: kit::pin_layer(pin.shape.layer),
+                ..pin.shape
+            };
             top.elems.push(boundary(&pin.shape));
             top.elems.push(boundary(&pin_shape));
             top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
@@ -236,7 +262,10 @@ impl Layout {
         }
         let point = |x: i64, y: i64| LefPoint::new(LefDecimal::new(x, 3), LefDecimal::new(y, 3));
         let rect = |shape: &Rect| {
-            LefGeometry::Shape(LefShape::Rect(point(shape.x0, shape.y0), point(shape.x1, shape.y1)))
+            LefGeometry::Shape(LefShape::Rect(
+                point(shape.x0, shape.y0),
+                point(shape.x1, shape.y1),
+            ))
         };
 
         let mut cell = LefMacro::new(&self.name);
@@ -254,7 +283,10 @@ impl Layout {
         for (net, shapes) in pins {
             let mut layers: BTreeMap<Layer, Vec<LefGeometry>> = BTreeMap::new();
             for pin in &shapes {
-                layers.entry(pin.shape.layer).or_default().push(rect(&pin.shape));
+                layers
+                    .entry(pin.shape.layer)
+                    .or_default()
+                    .push(rect(&pin.shape));
             }
             let mut pin = LefPin {
                 name: net.to_string(),
@@ -302,12 +334,20 @@ impl Layout {
         let text = library
             .to_string()
             .map_err(|error| Error::Tool(format!("LEF of {}: {error:?}", self.name)))?;
-        Ok(format!("# {} abstract (sarprobe generate {})\n{text}", self.name, self.name))
+        Ok(format!(
+            "# {} abstract (sarprobe generate {})\n{text}",
+            self.name, self.name
+        ))
     }
 }
 
 fn boundary(shape: &Rect) -> GdsElement {
-    let (x0, y0, x1, y1) = (shape.x0 as i32, shape.y0 as i32, shape.x1 as i32, shape.y1 as i32);
+    let (x0, y0, x1, y1) = (
+        shape.x0 as i32,
+        shape.y0 as i32,
+        shape.x1 as i32,
+        shape.y1 as i32,
+    );
     GdsElement::GdsBoundary(GdsBoundary {
         layer: shape.layer.number,
         datatype: shape.layer.datatype,
@@ -351,8 +391,11 @@ pub fn run_klayout(script: &Path, gds: &Path) -> Result<(), Error> {
 /// layers that the generator knows. Rotated, mirrored or arrayed instances and polygons that are
 /// not rectangles are refused, since our generator and the kit's PCells draw none.
 pub fn flatten(library: &GdsLibrary, cell: &str) -> Result<Vec<Rect>, Error> {
-    let cells: BTreeMap<&str, &GdsStruct> =
-        library.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+    let cells: BTreeMap<&str, &GdsStruct> = library
+        .structs
+        .iter()
+        .map(|s| (s.name.as_str(), s))
+        .collect();
     let mut shapes = Vec::new();
     flatten_into(&cells, cell, 0, 0, 0, &mut shapes)?;
     Ok(shapes)
@@ -375,14 +418,17 @@ fn flatten_into(
     for element in &cell.elems {
         match element {
             GdsElement::GdsBoundary(b) => {
-                let Some(layer) = known_layer(b.layer, b.datatype) else { continue };
+                let Some(layer) = known_layer(b.layer, b.datatype) else {
+                    continue;
+                };
                 let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
                 let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
                 let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
                 let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
                 let rectangular = b.xy.len() == 5
                     && b.xy.iter().all(|p| {
-                        (p.x as i64 == x0 || p.x as i64 == x1) && (p.y as i64 == y0 || p.y as i64 == y1)
+                        (p.x as i64 == x0 || p.x as i64 == x1)
+                            && (p.y as i64 == y0 || p.y as i64 == y1)
                     });
                 if !rectangular {
                     return Err(Error::Tool(format!(
@@ -394,12 +440,25 @@ fn flatten_into(
             }
             GdsElement::GdsStructRef(r) => {
                 if !plain(&r.strans) {
-                    return Err(Error::Tool(format!("{name}: instance of {} is turned", r.name)));
+                    return Err(Error::Tool(format!(
+                        "{name}: instance of {} is turned",
+                        r.name
+                    )));
                 }
-                flatten_into(cells, &r.name, dx + r.xy.x as i64, dy + r.xy.y as i64, depth + 1, shapes)?;
+                flatten_into(
+                    cells,
+                    &r.name,
+                    dx + r.xy.x as i64,
+                    dy + r.xy.y as i64,
+                    depth + 1,
+                    shapes,
+                )?;
             }
             GdsElement::GdsArrayRef(r) => {
-                return Err(Error::Tool(format!("{name}: array of {} is not supported", r.name)));
+                return Err(Error::Tool(format!(
+                    "{name}: array of {} is not supported",
+                    r.name
+                )));
             }
             _ => {}
         }
@@ -410,11 +469,7 @@ fn flatten_into(
 fn plain(strans: &Option<GdsStrans>) -> bool {
     match strans {
         None => true,
-        Some(s) => {
-            !s.reflected
-                && s.angle.unwrap_or(0.0) == 0.0
-                && s.mag.unwrap_or(1.0) == 1.0
-        }
+        Some(s) => !s.reflected && s.angle.unwrap_or(0.0) == 0.0 && s.mag.unwrap_or(1.0) == 1.0,
     }
 }
 
@@ -435,7 +490,10 @@ fn known_layer(number: i16, datatype: i16) -> Option<Layer> {
 }
 
 /// The labels of a cell's top level, with their layer.
-pub fn labels(library: &GdsLibrary, cell: &str) -> Result<Vec<(String, i16, i16, i64, i64)>, Error> {
+pub fn labels(
+    library: &GdsLibrary,
+    cell: &str,
+) -> Result<Vec<(String, i16, i16, i64, i64)>, Error> {
     let top = library
         .structs
         .iter()
@@ -445,9 +503,13 @@ pub fn labels(library: &GdsLibrary, cell: &str) -> Result<Vec<(String, i16, i16,
         .elems
         .iter()
         .filter_map(|element| match element {
-            GdsElement::GdsTextElem(t) => {
-                Some((t.string.clone(), t.layer, t.texttype, t.xy.x as i64, t.xy.y as i64))
-            }
+            GdsElement::GdsTextElem(t) => Some((
+                t.string.clone(),
+                t.layer,
+                t.texttype,
+                t.xy.x as i64,
+                t.xy.y as i64,
+            )),
             _ => None,
         })
         .collect())
@@ -510,10 +572,16 @@ pub fn encloses(shapes: &[Rect], x: i64, y: i64) -> bool {
 /// Pads and cuts from one metal up to another at a point.
 pub fn via_stack(bottom: Layer, top: Layer, x: i64, y: i64) -> Result<Vec<Rect>, Error> {
     let (Some(low), Some(high)) = (kit::metal_index(bottom), kit::metal_index(top)) else {
-        return Err(Error::Input(format!("no via stack from {} to {}", bottom.name, top.name)));
+        return Err(Error::Input(format!(
+            "no via stack from {} to {}",
+            bottom.name, top.name
+        )));
     };
     if low >= high {
-        return Err(Error::Input(format!("no via stack from {} to {}", bottom.name, top.name)));
+        return Err(Error::Input(format!(
+            "no via stack from {} to {}",
+            bottom.name, top.name
+        )));
     }
     let mut shapes = Vec::new();
     for level in low..high {
@@ -521,8 +589,20 @@ pub fn via_stack(bottom: Layer, top: Layer, x: i64, y: i64) -> Result<Vec<Rect>,
         if cut == kit::TOPVIA1 {
             let pad = rule::TOPVIA1_SIZE + 2 * rule::METAL5_ENCLOSE_TOPVIA1 + 180;
             shapes.push(Rect::centred(lower, x, y, pad, pad));
-            shapes.push(Rect::centred(cut, x, y, rule::TOPVIA1_SIZE, rule::TOPVIA1_SIZE));
-            shapes.push(Rect::centred(upper, x, y, rule::TOPMETAL1_WIDTH, rule::TOPMETAL1_WIDTH));
+            shapes.push(Rect::centred(
+                cut,
+                x,
+                y,
+                rule::TOPVIA1_SIZE,
+                rule::TOPVIA1_SIZE,
+            ));
+            shapes.push(Rect::centred(
+                upper,
+                x,
+                y,
+                rule::TOPMETAL1_WIDTH,
+                rule::TOPMETAL1_WIDTH,
+            ));
         } else {
             shapes.push(Rect::centred(lower, x, y, rule::METAL_PAD, rule::METAL_PAD));
             shapes.push(Rect::centred(cut, x, y, rule::VIA_SIZE, rule::VIA_SIZE));

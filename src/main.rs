@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use sarprobe::{blocks, kit, sizing, Error};
+use sarprobe::{Error, blocks, kit, sizing};
 
 const USAGE: &str = "usage: sarprobe size BLOCK [--kit NAME] [--build DIR]
        sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]";
@@ -18,13 +18,20 @@ fn parse(arguments: &[String]) -> Result<Options, Error> {
     let mut words = arguments.iter();
     let command = words.next().ok_or_else(usage)?.clone();
     let block = words.next().ok_or_else(usage)?.clone();
-    let mut options = Options { command, block, build: PathBuf::from("build"), sizes: None };
+    let mut options = Options {
+        command,
+        block,
+        build: PathBuf::from("build"),
+        sizes: None,
+    };
     while let Some(flag) = words.next() {
         let value = words.next().ok_or_else(usage)?;
         match flag.as_str() {
             "--kit" => kit::check_name(value)?,
             "--build" => options.build = PathBuf::from(value),
-            "--sizes" if options.command == "generate" => options.sizes = Some(PathBuf::from(value)),
+            "--sizes" if options.command == "generate" => {
+                options.sizes = Some(PathBuf::from(value))
+            }
             _ => return Err(usage()),
         }
     }

@@ -3,15 +3,17 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use gds21::GdsLibrary;
+use sarprobe::Error;
 use sarprobe::blocks::{self, switch};
 use sarprobe::circuit::{Device, Length, Net};
 use sarprobe::kit::{self, Model};
-use sarprobe::layout::{encloses, flatten, labels, Rect};
+use sarprobe::layout::{Rect, encloses, flatten, labels};
 use sarprobe::sizing::SwitchSizes;
-use sarprobe::Error;
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/switch").join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/switch")
+        .join(name)
 }
 
 fn work(name: &str) -> PathBuf {
@@ -38,7 +40,9 @@ fn refused(output: &Output, words: &str) {
 
 fn input_error(result: Result<SwitchSizes, Error>, words: &str) {
     match result {
-        Err(Error::Input(message)) => assert!(message.contains(words), "'{words}' not in: {message}"),
+        Err(Error::Input(message)) => {
+            assert!(message.contains(words), "'{words}' not in: {message}")
+        }
         other => panic!("expected an input error with '{words}', got {other:?}"),
     }
 }
@@ -55,7 +59,10 @@ fn netlist_matches_committed_text() {
 #[test]
 fn sizes_file_round_trips() {
     let sizes = SwitchSizes::plan();
-    assert_eq!(SwitchSizes::parse(&sizes.format("round trip")).unwrap(), sizes);
+    assert_eq!(
+        SwitchSizes::parse(&sizes.format("round trip")).unwrap(),
+        sizes
+    );
 }
 
 #[test]
@@ -72,9 +79,18 @@ fn lengths_read_and_print_in_um() {
 
 #[test]
 fn sizes_below_the_kit_minimum_fail() {
-    input_error(SwitchSizes::read(&case("nmos_narrow.sizes")).and_then(|s| switch::circuit(&s).map(|_| s)), "minimum of 0.15u");
-    input_error(SwitchSizes::read(&case("pmos_short.sizes")).and_then(|s| switch::circuit(&s).map(|_| s)), "minimum of 0.13u");
-    input_error(SwitchSizes::read(&case("hold_small.sizes")).and_then(|s| switch::circuit(&s).map(|_| s)), "minimum of 1.14u");
+    input_error(
+        SwitchSizes::read(&case("nmos_narrow.sizes")).and_then(|s| switch::circuit(&s).map(|_| s)),
+        "minimum of 0.15u",
+    );
+    input_error(
+        SwitchSizes::read(&case("pmos_short.sizes")).and_then(|s| switch::circuit(&s).map(|_| s)),
+        "minimum of 0.13u",
+    );
+    input_error(
+        SwitchSizes::read(&case("hold_small.sizes")).and_then(|s| switch::circuit(&s).map(|_| s)),
+        "minimum of 1.14u",
+    );
 }
 
 #[test]
@@ -90,8 +106,16 @@ fn sizes_at_the_kit_minimum_pass_the_device_check() {
         length: Length(length),
         fingers: 1,
     };
-    assert!(at_least(Model::LvNmos, kit::MOS_MIN_WIDTH, kit::MOS_MIN_LENGTH).check().is_ok());
-    assert!(at_least(Model::LvNmos, kit::MOS_MIN_WIDTH - 1, kit::MOS_MIN_LENGTH).check().is_err());
+    assert!(
+        at_least(Model::LvNmos, kit::MOS_MIN_WIDTH, kit::MOS_MIN_LENGTH)
+            .check()
+            .is_ok()
+    );
+    assert!(
+        at_least(Model::LvNmos, kit::MOS_MIN_WIDTH - 1, kit::MOS_MIN_LENGTH)
+            .check()
+            .is_err()
+    );
     let mim = |side| Device::Mim {
         name: "C".to_string(),
         top: Net::new("t"),
@@ -111,10 +135,22 @@ fn layout_refuses_a_width_it_cannot_contact() {
 
 #[test]
 fn unknown_device_kit_and_garbled_lines_fail() {
-    input_error(SwitchSizes::read(&case("unknown_device.sizes")), "unknown device 'sg13_lv_nfet'");
-    input_error(SwitchSizes::read(&case("nokit.sizes")), "unknown kit 'nokit'");
-    input_error(SwitchSizes::read(&case("garbled.sizes")), "not a finger count");
-    input_error(SwitchSizes::read(&case("no_hold.sizes")), "no size for hold");
+    input_error(
+        SwitchSizes::read(&case("unknown_device.sizes")),
+        "unknown device 'sg13_lv_nfet'",
+    );
+    input_error(
+        SwitchSizes::read(&case("nokit.sizes")),
+        "unknown kit 'nokit'",
+    );
+    input_error(
+        SwitchSizes::read(&case("garbled.sizes")),
+        "not a finger count",
+    );
+    input_error(
+        SwitchSizes::read(&case("no_hold.sizes")),
+        "no size for hold",
+    );
     input_error(SwitchSizes::read(&case("missing.sizes")), "missing.sizes");
     assert!(Model::from_name("sg13_lv_nfet").is_err());
     assert!(kit::check_name("nokit").is_err());
@@ -130,11 +166,30 @@ fn command_line_refuses_bad_input() {
         ("nokit.sizes", "unknown kit 'nokit'"),
     ] {
         let sizes = case(file);
-        let output = sarprobe(&["generate", "switch", "--build", build, "--sizes", sizes.to_str().unwrap()], None);
+        let output = sarprobe(
+            &[
+                "generate",
+                "switch",
+                "--build",
+                build,
+                "--sizes",
+                sizes.to_str().unwrap(),
+            ],
+            None,
+        );
         refused(&output, words);
     }
-    refused(&sarprobe(&["generate", "switch", "--kit", "nokit", "--build", build], None), "unknown kit 'nokit'");
-    refused(&sarprobe(&["generate", "sampler", "--build", build], None), "unknown block 'sampler'");
+    refused(
+        &sarprobe(
+            &["generate", "switch", "--kit", "nokit", "--build", build],
+            None,
+        ),
+        "unknown kit 'nokit'",
+    );
+    refused(
+        &sarprobe(&["generate", "sampler", "--build", build], None),
+        "unknown block 'sampler'",
+    );
 }
 
 #[test]
@@ -143,10 +198,25 @@ fn failing_klayout_fails_the_run() {
     let build = folder.to_str().unwrap();
     let sizes = case("plan.sizes");
     let sizes = sizes.to_str().unwrap();
-    refused(&sarprobe(&["generate", "switch", "--build", build, "--sizes", sizes], Some("false")), "KLayout failed");
-    refused(&sarprobe(&["generate", "switch", "--build", build, "--sizes", sizes], Some("true")), "wrote no GDS");
     refused(
-        &sarprobe(&["generate", "switch", "--build", build, "--sizes", sizes], Some("no-such-klayout")),
+        &sarprobe(
+            &["generate", "switch", "--build", build, "--sizes", sizes],
+            Some("false"),
+        ),
+        "KLayout failed",
+    );
+    refused(
+        &sarprobe(
+            &["generate", "switch", "--build", build, "--sizes", sizes],
+            Some("true"),
+        ),
+        "wrote no GDS",
+    );
+    refused(
+        &sarprobe(
+            &["generate", "switch", "--build", build, "--sizes", sizes],
+            Some("no-such-klayout"),
+        ),
         "cannot start no-such-klayout",
     );
     assert!(!folder.join("gds/switch.gds").exists());
@@ -163,12 +233,30 @@ fn merged_layout_has_a_closed_ring_and_labels_on_metal() {
 
     // Ring of substrate ties
     let mut ring = Vec::new();
-    let top = library.structs.iter().find(|s| s.name == switch::NAME).unwrap();
+    let top = library
+        .structs
+        .iter()
+        .find(|s| s.name == switch::NAME)
+        .unwrap();
     for element in &top.elems {
         if let gds21::GdsElement::GdsStructRef(instance) = element {
             if instance.name.starts_with(Model::Ptap1.pcell_name()) {
-                let shift = |r: Rect| Rect::new(r.layer, r.x0 + instance.xy.x as i64, r.y0 + instance.xy.y as i64, r.x1 + instance.xy.x as i64, r.y1 + instance.xy.y as i64);
-                ring.extend(flatten(&library, &instance.name).unwrap().into_iter().filter(|r| r.layer == kit::ACTIV).map(shift));
+                let shift = |r: Rect| {
+                    Rect::new(
+                        r.layer,
+                        r.x0 + instance.xy.x as i64,
+                        r.y0 + instance.xy.y as i64,
+                        r.x1 + instance.xy.x as i64,
+                        r.y1 + instance.xy.y as i64,
+                    )
+                };
+                ring.extend(
+                    flatten(&library, &instance.name)
+                        .unwrap()
+                        .into_iter()
+                        .filter(|r| r.layer == kit::ACTIV)
+                        .map(shift),
+                );
             }
         }
     }
@@ -177,7 +265,11 @@ fn merged_layout_has_a_closed_ring_and_labels_on_metal() {
     assert!(encloses(&ring, x, y), "the ptap ring is open");
 
     let shapes = flatten(&library, switch::NAME).unwrap();
-    let metal1: Vec<Rect> = shapes.iter().copied().filter(|r| r.layer == kit::METAL1).collect();
+    let metal1: Vec<Rect> = shapes
+        .iter()
+        .copied()
+        .filter(|r| r.layer == kit::METAL1)
+        .collect();
     assert!(encloses(&metal1, x - 2000, y - 1000));
 
     // Labels on metal
@@ -188,10 +280,19 @@ fn merged_layout_has_a_closed_ring_and_labels_on_metal() {
     ports.sort_unstable();
     assert_eq!(names, ports);
     for (name, layer, datatype, x, y) in &found {
-        assert_eq!(*datatype, kit::PIN_DATATYPE, "{name} is not on a pin datatype");
-        let metal = kit::METALS.iter().find(|m| m.number == *layer).unwrap_or_else(|| panic!("{name} is not on metal"));
+        assert_eq!(
+            *datatype,
+            kit::PIN_DATATYPE,
+            "{name} is not on a pin datatype"
+        );
+        let metal = kit::METALS
+            .iter()
+            .find(|m| m.number == *layer)
+            .unwrap_or_else(|| panic!("{name} is not on metal"));
         assert!(
-            shapes.iter().any(|r| r.layer == *metal && r.contains(*x, *y)),
+            shapes
+                .iter()
+                .any(|r| r.layer == *metal && r.contains(*x, *y)),
             "{name} has no {} under it",
             metal.name
         );

@@ -5,8 +5,8 @@ pub mod switch;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::sizing::SwitchSizes;
 use crate::Error;
+use crate::sizing::SwitchSizes;
 
 /// Files that `sarprobe generate` writes for one block.
 pub struct Outputs {
@@ -50,5 +50,8 @@ pub fn generate(block: &str, sizes_file: &Path, build: &Path) -> Result<Outputs,
 }
 
 pub fn unknown_block(block: &str) -> Error {
-    Error::Input(format!("unknown block '{block}': sarprobe knows {}", BLOCKS.join(", ")))
+    Error::Input(format!(
+        "unknown block '{block}': sarprobe knows {}",
+        BLOCKS.join(", ")
+    ))
 }

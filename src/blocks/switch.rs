@@ -7,11 +7,11 @@
 
 use lef21::LefPinDirection;
 
-use crate::circuit::{Cell, Device, Length, Net};
-use crate::kit::{self, rule, Model};
-use crate::layout::{via_stack, Layout, PinUse, Rect};
-use crate::sizing::{Sized, SwitchSizes};
 use crate::Error;
+use crate::circuit::{Cell, Device, Length, Net};
+use crate::kit::{self, Model, rule};
+use crate::layout::{Layout, PinUse, Rect, via_stack};
+use crate::sizing::{Sized, SwitchSizes};
 
 pub const NAME: &str = "switch";
 pub const PORTS: [&str; 6] = ["in", "gate_n", "gate_p", "hold", "vdd", "vss"];
@@ -93,7 +93,9 @@ impl Plan {
 
         for (role, sized) in [("nmos", sizes.nmos), ("pmos", sizes.pmos)] {
             if sized.fingers != 1 {
-                return Err(Error::Input(format!("switch layout: the {role} must have one finger")));
+                return Err(Error::Input(format!(
+                    "switch layout: the {role} must have one finger"
+                )));
             }
             if sized.width.0 < 500 {
                 return Err(Error::Input(format!(
@@ -124,9 +126,12 @@ impl Plan {
         let plate_margin = rule::METAL5_ENCLOSE_MIM;
         let hold_x = stack_x + 400 + PLATE_GAP + plate_margin;
         let strap_reach = rule::TOPMETAL1_WIDTH / 2 + 300;
-        let hold_y = (RING + RING_GAP + plate_margin).max(stack_y + strap_reach - sizes.hold.length.0);
+        let hold_y =
+            (RING + RING_GAP + plate_margin).max(stack_y + strap_reach - sizes.hold.length.0);
         if stack_y < hold_y + strap_reach {
-            return Err(Error::Input("switch layout: the hold capacitor is too short".to_string()));
+            return Err(Error::Input(
+                "switch layout: the hold capacitor is too short".to_string(),
+            ));
         }
 
         let plate_top = hold_y + sizes.hold.length.0 + plate_margin;
@@ -200,8 +205,20 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
 
     // Source and drain straps
     layout.add(Rect::new(kit::METAL1, x + 70, yn, x + 230, yp + wp));
-    layout.add(Rect::new(kit::METAL1, x + 450 + ln, yn, x + 610 + ln, yn + wn));
-    layout.add(Rect::new(kit::METAL1, x + 450 + lp, yp, x + 610 + lp, yp + wp));
+    layout.add(Rect::new(
+        kit::METAL1,
+        x + 450 + ln,
+        yn,
+        x + 610 + ln,
+        yn + wn,
+    ));
+    layout.add(Rect::new(
+        kit::METAL1,
+        x + 450 + lp,
+        yp,
+        x + 610 + lp,
+        yp + wp,
+    ));
     let in_y = in_pad_y(sizes);
     let hold_y = hold_pad_y(sizes);
     let right_low = x + 450 + ln.min(lp);
@@ -213,15 +230,32 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
     // Gate contacts
     let gate_n = (x + 340 + ln / 2, yn - GATE_CONTACT_OFFSET);
     let gate_p = (x + 340 + lp / 2, yp + wp + GATE_CONTACT_OFFSET);
-    layout.add_all(gate_contact(gate_n.0, gate_n.1, x + 340, x + 340 + ln, yn - 180));
-    layout.add_all(gate_contact(gate_p.0, gate_p.1, x + 340, x + 340 + lp, yp + wp + 180));
+    layout.add_all(gate_contact(
+        gate_n.0,
+        gate_n.1,
+        x + 340,
+        x + 340 + ln,
+        yn - 180,
+    ));
+    layout.add_all(gate_contact(
+        gate_p.0,
+        gate_p.1,
+        x + 340,
+        x + 340 + lp,
+        yp + wp + 180,
+    ));
     layout.add_all(via_stack(kit::METAL1, kit::METAL2, gate_n.0, gate_n.1)?);
     layout.add_all(via_stack(kit::METAL1, kit::METAL2, gate_p.0, gate_p.1)?);
 
     // Well tie and merged well
     let (well_x, well_y) = plan.well_at;
     let well_centre = (well_x + WELL_TIE_WIDTH / 2, well_y + kit::TAP_MIN_SIDE / 2);
-    layout.add_all(via_stack(kit::METAL1, kit::METAL2, well_centre.0, well_centre.1)?);
+    layout.add_all(via_stack(
+        kit::METAL1,
+        kit::METAL2,
+        well_centre.0,
+        well_centre.1,
+    )?);
     layout.add(Rect::new(
         kit::NWELL,
         well_x - 240,
@@ -232,11 +266,23 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
 
     // Hold node up to the capacitor's top plate
     let stack_x = x + 680 + ln.max(lp) + STACK_GAP;
-    layout.add(Rect::new(kit::METAL1, hold_pad_x, hold_y - 200, stack_x, hold_y + 200));
+    layout.add(Rect::new(
+        kit::METAL1,
+        hold_pad_x,
+        hold_y - 200,
+        stack_x,
+        hold_y + 200,
+    ));
     layout.add_all(via_stack(kit::METAL1, kit::TOPMETAL1, stack_x, hold_y)?);
     let (cap_x, cap_y) = plan.hold_at;
     let half = rule::TOPMETAL1_WIDTH / 2;
-    layout.add(Rect::new(kit::TOPMETAL1, stack_x - half, hold_y - half, cap_x + 300 + 2 * half, hold_y + half));
+    layout.add(Rect::new(
+        kit::TOPMETAL1,
+        stack_x - half,
+        hold_y - half,
+        cap_x + 300 + 2 * half,
+        hold_y + half,
+    ));
 
     // Bottom plate down to the ring
     let (cap_w, cap_l) = (sizes.hold.width.0, sizes.hold.length.0);
@@ -244,7 +290,13 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
     for quarter in 1..4 {
         let tie_y = cap_y + cap_l * quarter / 4;
         layout.add_all(via_stack(kit::METAL1, kit::METAL5, tie_x, tie_y)?);
-        layout.add(Rect::new(kit::METAL1, tie_x, tie_y - 200, plan.width - RING / 2, tie_y + 200));
+        layout.add(Rect::new(
+            kit::METAL1,
+            tie_x,
+            tie_y - 200,
+            plan.width - RING / 2,
+            tie_y + 200,
+        ));
     }
 
     // Ring metal, closed at the corners where the tap strips' own metal stops short
@@ -261,10 +313,28 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
     // Pins on Metal2 at the left edge
     let stub = |y: i64, end: i64| Rect::new(kit::METAL2, -EDGE, y - 200, end, y + 200);
     let signals = [
-        ("gate_n", gate_n.1, gate_n.0 + 200, LefPinDirection::Input, PinUse::Signal),
+        (
+            "gate_n",
+            gate_n.1,
+            gate_n.0 + 200,
+            LefPinDirection::Input,
+            PinUse::Signal,
+        ),
         ("in", in_y, x + 350, LefPinDirection::Input, PinUse::Analog),
-        ("vdd", well_centre.1, well_centre.0 + 200, LefPinDirection::Inout, PinUse::Power),
-        ("gate_p", gate_p.1, gate_p.0 + 200, LefPinDirection::Input, PinUse::Signal),
+        (
+            "vdd",
+            well_centre.1,
+            well_centre.0 + 200,
+            LefPinDirection::Inout,
+            PinUse::Power,
+        ),
+        (
+            "gate_p",
+            gate_p.1,
+            gate_p.0 + 200,
+            LefPinDirection::Input,
+            PinUse::Signal,
+        ),
     ];
     for (net, y, end, direction, usage) in signals {
         layout.add(stub(y, end));
@@ -274,8 +344,20 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
 
     // Hold leaves upwards on Metal3, away from the input's wiring
     let top = plan.height + EDGE;
-    layout.add(Rect::new(kit::METAL3, stack_x - 200, hold_y, stack_x + 200, top));
-    let hold_pin = Rect::new(kit::METAL3, stack_x - 200, top - RING - EDGE - 220, stack_x + 200, top);
+    layout.add(Rect::new(
+        kit::METAL3,
+        stack_x - 200,
+        hold_y,
+        stack_x + 200,
+        top,
+    ));
+    let hold_pin = Rect::new(
+        kit::METAL3,
+        stack_x - 200,
+        top - RING - EDGE - 220,
+        stack_x + 200,
+        top,
+    );
     layout.pin("hold", hold_pin, LefPinDirection::Inout, PinUse::Analog);
     layout.translate(EDGE, EDGE);
     Ok(layout)

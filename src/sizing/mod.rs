@@ -2,9 +2,9 @@
 
 use std::path::Path;
 
+use crate::Error;
 use crate::circuit::Length;
 use crate::kit::{self, Model};
-use crate::Error;
 
 pub mod switch;
 
@@ -34,11 +34,21 @@ const SWITCH_ROLES: [(&str, Model); 3] = [
 impl SwitchSizes {
     /// The plan's starting point, before any sizing.
     pub fn plan() -> SwitchSizes {
-        let mos = |model, width| Sized { model, width: Length(width), length: Length(130), fingers: 1 };
+        let mos = |model, width| Sized {
+            model,
+            width: Length(width),
+            length: Length(130),
+            fingers: 1,
+        };
         SwitchSizes {
             nmos: mos(Model::LvNmos, 1000),
             pmos: mos(Model::LvPmos, 2000),
-            hold: Sized { model: Model::CapCmim, width: Length(8160), length: Length(8160), fingers: 1 },
+            hold: Sized {
+                model: Model::CapCmim,
+                width: Length(8160),
+                length: Length(8160),
+                fingers: 1,
+            },
         }
     }
 
@@ -70,14 +80,24 @@ impl SwitchSizes {
             let slot = SWITCH_ROLES
                 .iter()
                 .position(|(role, _)| *role == key)
-                .ok_or_else(|| Error::Input(format!("line {}: unknown role '{key}'", number + 1)))?;
+                .ok_or_else(|| {
+                    Error::Input(format!("line {}: unknown role '{key}'", number + 1))
+                })?;
             if found[slot].is_some() {
-                return Err(Error::Input(format!("line {}: {key} given twice", number + 1)));
+                return Err(Error::Input(format!(
+                    "line {}: {key} given twice",
+                    number + 1
+                )));
             }
-            found[slot] = Some(parse_device(value, SWITCH_ROLES[slot].1).map_err(|error| match error {
-                Error::Input(message) => Error::Input(format!("line {}: {message}", number + 1)),
-                other => other,
-            })?);
+            found[slot] =
+                Some(
+                    parse_device(value, SWITCH_ROLES[slot].1).map_err(|error| match error {
+                        Error::Input(message) => {
+                            Error::Input(format!("line {}: {message}", number + 1))
+                        }
+                        other => other,
+                    })?,
+                );
         }
         if kit_name.is_none() {
             return Err(Error::Input("no kit named".to_string()));
@@ -85,12 +105,20 @@ impl SwitchSizes {
         let take = |slot: usize| {
             found[slot].ok_or_else(|| Error::Input(format!("no size for {}", SWITCH_ROLES[slot].0)))
         };
-        Ok(SwitchSizes { nmos: take(0)?, pmos: take(1)?, hold: take(2)? })
+        Ok(SwitchSizes {
+            nmos: take(0)?,
+            pmos: take(1)?,
+            hold: take(2)?,
+        })
     }
 
     pub fn format(&self, heading: &str) -> String {
         let mut text = format!("# {heading}\nkit = {}\n", kit::NAME);
-        for (role, device) in [("nmos", self.nmos), ("pmos", self.pmos), ("hold", self.hold)] {
+        for (role, device) in [
+            ("nmos", self.nmos),
+            ("pmos", self.pmos),
+            ("hold", self.hold),
+        ] {
             text += &format!(
                 "{role} = {} w={} l={}",
                 device.model.spice_name(),
@@ -134,7 +162,12 @@ fn parse_device(text: &str, expected: Model) -> Result<Sized, Error> {
     }
     let width = width.ok_or_else(|| Error::Input("no w".to_string()))?;
     let length = length.ok_or_else(|| Error::Input("no l".to_string()))?;
-    Ok(Sized { model, width, length, fingers })
+    Ok(Sized {
+        model,
+        width,
+        length,
+        fingers,
+    })
 }
 
 pub fn sizes_file(build: &Path, block: &str) -> std::path::PathBuf {
