@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work (Design review of the plan, Findings). This
-table keeps each finding with the test or run that will cover it. No test of this table has been
-run yet, since the cells that they need are still on the pending list. Later issues fill in the
-runs.
+The plan had one design review before any design work (Design review of the plan, Findings). This
+table keeps each finding with the test or run that will cover it. Apart from the sign-off time of
+R5, none of these tests has been run yet, since the cells that they need are still on the pending
+list. Later issues fill in the runs.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ its part on the pending list.
      - The sensor's trim error row is a nominal sweep, while amplifier offset after a one-point
        trim dominates the error, so the judged figure holds no mismatch.
      - ``study/sensor_offset.sp`` with an ideal amplifier. 1 mV of offset moved the error by
-       1.23 C at 125 C and 3 mV by 3.6 C, against 1.15 C and 3.4 C by hand.
+       1.23 C at 125 C and 3 mV by 3.6 C, against 1.15 C and 3.4 C from a hand calculation.
      - A Monte Carlo run of the temperature bench at each sensor corner holds the three-sigma
        trim error to the 1.0 C limit.
 

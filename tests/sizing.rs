@@ -109,7 +109,7 @@ fn deck_prints_every_value_it_needs() {
     assert!(echoed.contains(&format!("{} = 1\n", key("pmos", "off", 0.25, "cjd"))));
 }
 
-// Equations, by hand
+// Equations against hand calculations
 
 #[test]
 fn ktc_at_100_ff_and_125_c() {

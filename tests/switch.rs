@@ -135,23 +135,15 @@ fn layout_refuses_a_width_it_cannot_contact() {
 
 #[test]
 fn unknown_device_kit_and_garbled_lines_fail() {
-    input_error(
-        SwitchSizes::read(&case("unknown_device.sizes")),
-        "unknown device 'sg13_lv_nfet'",
-    );
-    input_error(
-        SwitchSizes::read(&case("nokit.sizes")),
-        "unknown kit 'nokit'",
-    );
-    input_error(
-        SwitchSizes::read(&case("garbled.sizes")),
-        "not a finger count",
-    );
-    input_error(
-        SwitchSizes::read(&case("no_hold.sizes")),
-        "no size for hold",
-    );
-    input_error(SwitchSizes::read(&case("missing.sizes")), "missing.sizes");
+    for (file, words) in [
+        ("unknown_device.sizes", "unknown device 'sg13_lv_nfet'"),
+        ("nokit.sizes", "unknown kit 'nokit'"),
+        ("garbled.sizes", "not a finger count"),
+        ("no_hold.sizes", "no size for hold"),
+        ("missing.sizes", "missing.sizes"),
+    ] {
+        input_error(SwitchSizes::read(&case(file)), words);
+    }
     assert!(Model::from_name("sg13_lv_nfet").is_err());
     assert!(kit::check_name("nokit").is_err());
 }
