@@ -23,7 +23,7 @@ signoff: views
 	signoff run signoff/monitor.toml
 
 test:
-	cargo test --release --locked
+	cargo test --release --locked --all-targets
 
 clean:
 	rm -rf build target
