@@ -153,7 +153,7 @@ impl Layout {
 
     /// A KLayout script that places the PCells in a top cell of this name and writes the GDS.
     pub fn klayout_script(&self, gds: &Path) -> String {
-        let mut text = String::from("import pya\n\n");
+        let mut text = format!("# {} PCells (sarprobe generate {})\nimport pya\n\n", self.name, self.name);
         text += "layout = pya.Layout()\n";
         text += &format!("layout.technology_name = '{}'\n", kit::TECHNOLOGY);
         text += "layout.dbu = 0.001\n";

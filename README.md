@@ -27,7 +27,7 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 | `sarprobe size switch` | Sizes in `build/sizing/switch.sizes` and a report in `build/sizing/switch.md` |
 | `sarprobe generate switch` | `build/spice/switch.spice`, the KLayout script in `build/klayout`, `build/gds/switch.gds` and `build/lef/switch.lef` |
 
-`generate` reads the sizes that `size` wrote, or the file given with `--sizes`. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit.
+`generate` reads the sizes that `size` wrote, or the file given with `--sizes`. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
 
 ## Sign-off
 
