@@ -101,34 +101,17 @@ pub const MOS_MIN_LENGTH: i64 = 130;
 pub const MIM_MIN_SIDE: i64 = 1140;
 pub const TAP_MIN_SIDE: i64 = 780;
 
-/// MIM capacitance per area and per perimeter, as the kit's cmim PCell computes it.
-pub const MIM_CAP_PER_UM2: f64 = 1.5e-15;
-
 /// Rules used by the generator, in nm.
 pub mod rule {
     pub const CONT_SIZE: i64 = 160;
-    pub const CONT_SPACE: i64 = 180;
     pub const POLY_ENCLOSE_CONT: i64 = 70;
-    pub const CONT_POLY_TO_ACTIV: i64 = 140;
-    pub const METAL1_ENCLOSE_CONT: i64 = 50;
     pub const VIA_SIZE: i64 = 190;
-    pub const VIA_SPACE: i64 = 220;
-    pub const METAL_ENCLOSE_VIA: i64 = 50;
     pub const METAL_PAD: i64 = 400;
-    pub const METAL_WIDTH: i64 = 200;
-    pub const METAL_SPACE: i64 = 210;
-    pub const METAL1_SPACE: i64 = 180;
     pub const TOPVIA1_SIZE: i64 = 420;
-    pub const TOPMETAL1_ENCLOSE_TOPVIA1: i64 = 420;
     pub const METAL5_ENCLOSE_TOPVIA1: i64 = 100;
     pub const TOPMETAL1_WIDTH: i64 = 1640;
-    pub const TOPMETAL1_SPACE: i64 = 1640;
     pub const METAL5_ENCLOSE_MIM: i64 = 600;
     pub const NWELL_ENCLOSE_PACTIV: i64 = 310;
-    pub const NWELL_TO_NACTIV: i64 = 310;
-    pub const NWELL_TO_PTAP: i64 = 240;
-    pub const GATE_EXTENSION: i64 = 180;
-    pub const ACTIV_SPACE: i64 = 210;
 }
 
 /// The kit's devices that a cell may hold.

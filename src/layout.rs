@@ -153,7 +153,10 @@ impl Layout {
 
     /// A KLayout script that places the PCells in a top cell of this name and writes the GDS.
     pub fn klayout_script(&self, gds: &Path) -> String {
-        let mut text = format!("# {} PCells (sarprobe generate {})\nimport pya\n\n", self.name, self.name);
+        let mut text = format!(
+            "# {} PCells (sarprobe generate {})\nimport pya\n\n",
+            self.name, self.name
+        );
         text += "layout = pya.Layout()\n";
         text += &format!("layout.technology_name = '{}'\n", kit::TECHNOLOGY);
         text += "layout.dbu = 0.001\n";
@@ -225,12 +228,12 @@ impl Layout {
         for shape in &self.shapes {
             top.elems.push(boundary(shape));
         }
+        // Pins mark metal that the block draws itself, so a label off its metal stays an error.
         for pin in &self.pins {
             let pin_shape = Rect {
                 layer: kit::pin_layer(pin.shape.layer),
                 ..pin.shape
             };
-            top.elems.push(boundary(&pin.shape));
             top.elems.push(boundary(&pin_shape));
             top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
                 string: pin.net.clone(),
@@ -587,6 +590,7 @@ pub fn via_stack(bottom: Layer, top: Layer, x: i64, y: i64) -> Result<Vec<Rect>,
     for level in low..high {
         let (lower, upper, cut) = (kit::METALS[level], kit::METALS[level + 1], kit::VIAS[level]);
         if cut == kit::TOPVIA1 {
+            // Metal5 pad of 0.8 um, wider than the 0.62 um that the enclosure needs
             let pad = rule::TOPVIA1_SIZE + 2 * rule::METAL5_ENCLOSE_TOPVIA1 + 180;
             shapes.push(Rect::centred(lower, x, y, pad, pad));
             shapes.push(Rect::centred(

@@ -187,7 +187,6 @@ pub fn circuit(sizes: &SwitchSizes) -> Result<Cell, Error> {
 }
 
 pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
-    circuit(sizes)?;
     let plan = Plan::new(sizes)?;
     let mut layout = Layout::new(NAME);
     layout.place(&plan.nmos, plan.nmos_at.0, plan.nmos_at.1);
