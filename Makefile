@@ -2,13 +2,18 @@
 
 SARPROBE = target/release/sarprobe
 BLOCKS = switch
+JOBS ?= $(shell nproc)
 
-.PHONY: all tool sizes views lock signoff test clean
+.PHONY: all tool tables sizes views lock signoff test clean
 
 all: views
 
 tool:
 	cargo build --release --locked
+
+# The tables are committed; this remakes them from the kit, one ngspice run a corner.
+tables: tool
+	$(SARPROBE) sweep all -j $(JOBS)
 
 sizes: tool
 	$(foreach block,$(BLOCKS),$(SARPROBE) size $(block) &&) true

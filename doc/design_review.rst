@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 The plan had one design review before any design work (Design review of the plan, Findings). This
-table keeps each finding with the test or run that will cover it. Apart from the sign-off time of
-R5, none of these tests has been run yet, since the cells that they need are still on the pending
-list. Later issues fill in the runs.
+table keeps each finding with the test or run that will cover it. The runs of R2, R4 and R7 and
+the sign-off time of R5 are done. The other tests need cells that are still on the pending list,
+and later issues fill in their runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,9 @@ list. Later issues fill in the runs.
      - High
      - The design is not weakened. The fault entry against the THD row stays and is listed as a
        miss if it is not caught, and a second entry runs the same patch against the offset row.
-     - A pmos width sweep on the sized schematic at five corners, then both fault runs in
-       sign-off. Not yet run.
+     - A pmos width sweep on the sized switch with ideal gates at five corners, then both fault
+       runs in sign-off. The sweep is run (``study/review_sweeps.sh 0.5 0.13 1.1 0.13 2.3``, see
+       below). The fault runs are not, since they come with the monitor's benches.
    * - R3
      - At ss_cold the follower's tail leaves saturation at a 0.25 V input, and the buffer's
        static curve alone gives -51 to -53.5 dBc.
@@ -47,8 +48,9 @@ list. Later issues fill in the runs.
      - The tool's feedthrough model includes both effects and the edge skew and is checked
        against the bench within a factor of 2. The hold capacitor is sized by whichever bound
        binds.
-     - The fault on the sized schematic at five corners, listed as a miss if it is not caught.
-       Not yet run.
+     - The hold capacitor at a quarter of its size on the sized switch with ideal gates at five
+       corners, in the same run as R2 (see below). The fault run in sign-off comes with the
+       monitor's benches.
    * - R5
      - The plan's runs come to about 83 minutes on two cores before DRC and LVS.
      - Medium
@@ -66,6 +68,64 @@ list. Later issues fill in the runs.
      - No series switch touches a hold node. Each channel has its own input device on the
        shared input stage, and the selection steers the tail current.
      - Bank bench at ss_cold with switch-over in both directions. Not yet run (second release).
+   * - R7
+     - The first sizing predicted the bandwidth from R_on and the hold node alone. The bandwidth
+       row is judged with a 1 kohm source and 10 fF at ``in``, which is larger than a boosted
+       switch's R_on, so the prediction missed the 20% agreement.
+     - High
+     - The bandwidth model takes the source and the node capacitance, and covers the regime from
+       trickle charge to full settling.
+     - The model against ngspice of the sized switch with the source at tt
+       (``study/model_check.sh``): 1269 MHz against 1238 MHz, 2.5% apart. Without the source the
+       model gives 1956 MHz (``sarprobe aperture``), so leaving the source out would have been
+       58% high.
+
+Runs of R2 and R4
+-----------------
+
+Both runs use the sized switch (nmos 0.5 um, pmos 1.1 um, hold capacitor 2.3 um square with the
+42 fF buffer estimate) with ideal 30 ps gates and the benches' source, at the five corners
+(``study/review_sweeps.sh 0.5 0.13 1.1 0.13 2.3``). Each cell gives the range over the corners.
+The offset is the worst of the three input levels, and so is the feedthrough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - THD (dBc)
+     - Worst offset (mV)
+     - Worst feedthrough (dB)
+   * - As sized
+     - -59.0 to -65.9
+     - -0.43 to +0.92
+     - -57.7 to -59.8
+   * - R2, pmos at a quarter (0.275 um)
+     - -70.6 to -72.7
+     - -8.58 to -12.02
+     - -39.3 to -40.9
+   * - R2, pmos at half
+     - -65.7 to -69.5
+     - -5.65 to -8.04
+     - -42.7 to -44.5
+   * - R2, pmos at twice
+     - -52.6 to -60.2
+     - +11.07 to +15.89
+     - -36.9 to -38.7
+   * - R4, hold capacitor at a quarter (1.15 um square)
+     - -58.0 to -65.1
+     - -0.48 to +1.06
+     - -56.8 to -58.8
+
+R2 holds on the sized switch. A quarter-width pmos improves THD by 4.7 to 13.7 dB at every corner, so
+the planted fault cannot fail the THD row, and that entry will be a listed miss. It shifts the mean
+offset to -8.6 to -12.0 mV, past the 10 mV row at tt, ff_cold and ff_hot before any mismatch is
+added, so the second entry against the offset row should catch it. The same fault also takes the
+feedthrough to -39.3 dB at ff_cold, past the -40 dB row.
+
+R4 holds more strongly than the review found. The sized hold capacitor is 8.3 fF, and the buffer's
+42 fF estimate makes up most of the hold node, so a capacitor at a quarter of its size changes the
+feedthrough by about 1 dB. The planted fault cannot fail the feedthrough row with this sizing, and
+it will be a listed miss unless the buffer's real input capacitance is much smaller.
 
 Second review of the plan
 -------------------------

@@ -35,16 +35,51 @@ Ports
      - Metal1 ring
      - Ground and substrate
 
-``hold`` leaves on Metal3 at the top, away from the input's wiring. With both on Metal2 at the left
-edge, extraction gave 1.18 fF from ``hold`` to ``in``, and moving ``hold`` brought it to 0.47 fF.
-That coupling passes about 0.45% of the input to the hold node while the switch is open.
-
 Sizes
 -----
 
-The sizes are provisional until the lookup tables exist. ``sarprobe size switch`` reads the PSP
-operating point of both devices from one ngspice run at tt and keeps the plan's sizes, because its
-first-order figures meet the bandwidth, feedthrough and offset rows.
+``sarprobe size switch`` sizes the three devices from the lookup tables at the five corners of
+the monitor and keeps the worst corner of every figure. Each figure comes from a reduced model of
+one pulse, which integrates ``in`` and ``hold`` with the benches' source of 1 kohm and 10 fF and
+ideal 30 ps gate edges. Each device conducts its tabulated drain current and couples its gate
+edges into both nodes through its gate-drain capacitance at VDS = 0. The hold node is the hold
+capacitor, the open switch's overlap and junction capacitance and the buffer's input capacitance.
+The buffer is not sized yet, so its 42 fF is an estimate from the design review's R4 run.
+
+The sizing chooses in this order.
+
+#. The pmos is the width, on a 50 nm grid, that gives the smallest worst offset over corners and
+   levels, because its charge on phi_b cancels the nmos charge.
+#. The hold capacitor is the smallest square cap_cmim that meets the four bounds below at every
+   corner and input level (0.25, 0.45 and 0.65 V). The pmos and the capacitor are chosen again
+   until neither changes.
+#. The nmos is the narrowest width from 0.5 um, the least that the layout contacts, for which a
+   pmos and a capacitor meet every bound and the bandwidth row holds. A wider nmos only adds
+   charge, kickback and input capacitance, because the 1 kohm source and the pulse already set
+   the window.
+
+Each bound is the sampler's share of a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Limit
+     - Reason
+   * - Feedthrough
+     - -46 dB
+     - The -40 dB row less 6 dB for the real bootstrap's edges and the layout
+   * - Offset
+     - 2 mV
+     - The buffer's mismatch takes about 8 mV of the 10 mV row at 3 sigma
+   * - THD at M = 256
+     - -55 dBc
+     - With the buffer's static curve at -60 dBc, the worst-phase sum is -51 dBc against the -50 dBc row
+   * - kT/C noise at 125 C
+     - 506 uV rms
+     - Noise in one bin of a 256-point record stays a tenth of the harmonic that the THD row allows
+
+The run of ``sarprobe size switch`` at this revision chose the following sizes.
 
 .. list-table::
    :header-rows: 1
@@ -52,65 +87,154 @@ first-order figures meet the bandwidth, feedthrough and offset rows.
    * - Device
      - Model
      - Size
+     - Set by
    * - MN
      - sg13_lv_nmos
-     - W 1 um, L 0.13 um, one finger
+     - W 0.5 um, L 0.13 um, one finger
+     - The least width already meets every bound
    * - MP
      - sg13_lv_pmos
-     - W 2 um, L 0.13 um, one finger
+     - W 1.1 um, L 0.13 um, one finger
+     - Worst offset 0.90 mV, at ss_cold
    * - CH
      - cap_cmim
-     - 8.16 um square, 101 fF
+     - 2.3 um square, 8.3 fF at tt
+     - The least side that the layout takes already meets every bound
 
-Prediction against simulation
------------------------------
+The hold node is 51.5 fF at tt, of which the buffer's estimate is 42 fF. The capacitor is thus at
+the layout's least size, far under the plan's 100 to 200 fF. Once the buffer is sized, its real
+input capacitance replaces the estimate and the switch is sized again. Charge balance between the
+two devices is sharp, as the pmos width sweep of the design review's R2 run shows, which is why
+the pmos grid is 50 nm.
 
-The sizing's turn-off step and offset were compared once with a transient simulation of the same
-devices and capacitor with ideal gate drive (``study/feedthrough_step.sp``, run with
-``PDK=ihp-sg13g2 ngspice -b feedthrough_step.sp`` beside the kit's ``.spiceinit``). Its gates ramp
-in 30 ps, and the input is a DC level through 1 kohm with 10 fF at the node.
+Predicted figures
+-----------------
+
+The same run predicts these figures, which ``build/sizing/switch.figures`` holds one a line as
+``CORNER.NAME = value``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Input (V)
-     - Predicted step (mV)
-     - Simulated step (mV)
-     - Predicted offset (mV)
-     - Simulated offset (mV)
-     - Simulated excursion (mV)
-   * - 0.25
-     - -0.64
-     - -0.47
-     - -0.64
-     - -0.53
-     - 2.23
-   * - 0.45
-     - -1.35
-     - -1.17
-     - -1.35
-     - -1.30
-     - 3.66
-   * - 0.65
-     - -1.30
-     - -1.11
-     - -1.30
-     - -1.29
-     - 4.06
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Hold node (fF)
+     - 51.5
+     - 52.4
+     - 52.4
+     - 50.7
+     - 50.7
+   * - Least alpha
+     - 0.97
+     - 0.95
+     - 0.93
+     - 0.98
+     - 0.97
+   * - Bandwidth with the source (MHz)
+     - 1269
+     - 1165
+     - 1114
+     - 1400
+     - 1272
+   * - Feedthrough, worst level (dB)
+     - -60.1
+     - -58.6
+     - -59.5
+     - -58.2
+     - -60.3
+   * - Offset, worst level (mV)
+     - 0.57
+     - 0.90
+     - 0.76
+     - -0.43
+     - 0.27
+   * - Kickback, worst level (mV)
+     - 2.81
+     - 2.95
+     - 2.69
+     - 3.02
+     - 2.62
+   * - THD at M = 256 (dBc)
+     - -60.3
+     - -66.8
+     - -61.2
+     - -58.9
+     - -59.4
+   * - kT/C at 125 C (uV rms)
+     - 327
+     - 324
+     - 324
+     - 329
+     - 329
 
-Step and offset agree within 35%. A first model that counted only the overlap charge predicted
-+1.04 mV at 0.45 V, the wrong sign, because the two overlap charges nearly cancel at these sizes
-and half the nmos channel charge decides the step. The model now adds that charge.
+The THD bound has the least margin, 3.9 dB at ff_cold. The nmos's on-resistance reaches 2.56 kohm
+at ss_hot and 0.65 V, more than the source's 1 kohm, and still alpha stays above 0.93.
 
-The feedthrough row judges the peak-to-peak excursion of the hold node over a whole period. The
-excursion is 2.7 to 3.5 times the turn-off step, because the channel forms at turn-on and draws a
-dip from the hold node, which the first-order model leaves out. The worst simulated excursion is
--49.4 dB against the -40 dB row, and the model's -59.0 dB is optimistic. This stays on the pending
-list until the lookup tables give a model of the dip.
+Prediction against simulation
+-----------------------------
 
-Sign-off
---------
+Each model was compared once with ngspice runs of the sized switch at tt, with the same ideal gate
+edges, source and 42 fF buffer estimate (``study/model_check.sh``, which runs
+``study/ideal_switch.sh``). The feedthrough is the hold node's peak-to-peak excursion over a
+settled period against vdd, as the plan's feedthrough bench measures it. The bandwidth run uses
+single tones that fold onto one bin of a 64-point record, against a reference tone at 1.6 MHz.
 
-``signoff run signoff/monitor.toml`` passes drc, lvs, pex and lef for the cell. The run on the layout of this
-revision gave 17.51 by 12.38 um, 216.77 um2 and 5.83 fF of extracted wiring capacitance. The
-specification rows need the monitor's top cell and benches and stand in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - ngspice
+     - Model / ngspice
+   * - Feedthrough, worst level (dB)
+     - -60.12
+     - -59.67
+     - 0.95 in excursion
+   * - Excursion at 0.25, 0.45 and 0.65 V (mV)
+     - 1.13, 1.18, 0.78
+     - 1.22, 1.25, 0.90
+     - 0.93, 0.95, 0.87
+   * - Bandwidth at 0.45 V (MHz)
+     - 1269
+     - 1238
+     - 1.03
+   * - THD at M = 256 (dBc)
+     - -60.32
+     - -60.36
+     - 0.04 dB apart
+   * - Offset at 0.25 V (mV)
+     - 0.574
+     - 0.587
+     - 0.98
+   * - Kickback at 0.25, 0.45 and 0.65 V (mV)
+     - 2.81, 2.50, 2.24
+     - 2.86, 2.42, 2.18
+     - 0.98, 1.03, 1.03
+   * - alpha at 0.45 V
+     - 0.971
+     - 0.968
+     - 1.00
+
+Bandwidth and feedthrough agree within 20%. The offsets at 0.45 V and 0.65 V are 0.08 mV and
+0.01 mV in both, so their ratios say little. The sizing tests hold the model to these ngspice
+figures within 20%, from ``tests/cases/sizing/ideal_switch_tt.txt``.
+
+An earlier deck for this comparison started its transient with ``uic``. That starts the inner node
+of cap_cmim and the device charges at zero, so its hold node was still settling in the period that
+it measured. It reported an excursion 2.7 to 3.5 times the turn-off step, where a settled run gives
+1.5 to 2.1 times. The deck is gone, and the new decks start from an operating point.
+
+Layout and sign-off
+-------------------
+
+``signoff run signoff/monitor.toml`` passes drc, lvs, pex and lef for the cell. On the layout of
+this revision the cell is 11.65 by 7.21 um, 84.0 um2, with 4.04 fF of extracted wiring
+capacitance. The bottom plate of a short hold capacitor gets fewer ties, so that the tie pads keep
+their spacing. ``hold`` leaves on Metal3 at the top, away from the input's wiring, and extraction
+gives 0.32 fF from ``hold`` to ``in``. That passes about 0.6% of the input to the 52 fF hold node
+while the switch is open. The specification rows need the monitor's top cell and benches and stand
+in ``signoff/pending``.

@@ -1,10 +1,14 @@
 //! sarprobe sizes, generates and characterises on-chip observation circuits on IHP SG13G2.
 
+pub mod aperture;
 pub mod blocks;
 pub mod circuit;
+pub mod corner;
 pub mod kit;
 pub mod layout;
+pub mod lut;
 pub mod sizing;
+pub mod spice;
 
 use std::fmt;
 

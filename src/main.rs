@@ -1,64 +1,271 @@
-use std::path::PathBuf;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use sarprobe::{Error, blocks, kit, sizing};
+use sarprobe::lut::{self, Device, mos, npn, sweep};
+use sarprobe::{Error, aperture, blocks, corner, kit, sizing, spice};
 
-const USAGE: &str = "usage: sarprobe size BLOCK [--kit NAME] [--build DIR]
-       sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]";
+const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--build DIR]
+       sarprobe lookup DEVICE --corner NAME --l UM (--vgs V | --gm-id X) --vds V [--vsb V] [--tables DIR]
+       sarprobe lookup npn13G2 --corner NAME --nx N --temp C --ic A [--tables DIR]
+       sarprobe size BLOCK [--kit NAME] [--build DIR] [--tables DIR]
+       sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]
+       sarprobe aperture [--build DIR]
+DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all.";
 
-struct Options {
+/// Words of the command line: the command, its positional words and its flags.
+struct Arguments {
     command: String,
-    block: String,
-    build: PathBuf,
-    sizes: Option<PathBuf>,
+    words: Vec<String>,
+    flags: BTreeMap<String, String>,
 }
 
-fn parse(arguments: &[String]) -> Result<Options, Error> {
-    let usage = || Error::Input(USAGE.to_string());
-    let mut words = arguments.iter();
-    let command = words.next().ok_or_else(usage)?.clone();
-    let block = words.next().ok_or_else(usage)?.clone();
-    let mut options = Options {
-        command,
-        block,
-        build: PathBuf::from("build"),
-        sizes: None,
-    };
-    while let Some(flag) = words.next() {
-        let value = words.next().ok_or_else(usage)?;
-        match flag.as_str() {
-            "--kit" => kit::check_name(value)?,
-            "--build" => options.build = PathBuf::from(value),
-            "--sizes" if options.command == "generate" => {
-                options.sizes = Some(PathBuf::from(value))
+fn usage() -> Error {
+    Error::Input(USAGE.to_string())
+}
+
+fn split(arguments: &[String], allowed: &[&str]) -> Result<Arguments, Error> {
+    let mut items = arguments.iter();
+    let command = items.next().ok_or_else(usage)?.clone();
+    let mut words = Vec::new();
+    let mut flags = BTreeMap::new();
+    while let Some(item) = items.next() {
+        if item.starts_with('-') && item.len() > 1 && item.parse::<f64>().is_err() {
+            if !allowed.contains(&item.as_str()) {
+                return Err(Error::Input(format!(
+                    "{command}: unknown option {item}\n{USAGE}"
+                )));
             }
-            _ => return Err(usage()),
+            let value = items
+                .next()
+                .ok_or_else(|| Error::Input(format!("{command}: {item} needs a value")))?;
+            if flags.insert(item.clone(), value.clone()).is_some() {
+                return Err(Error::Input(format!("{command}: {item} is given twice")));
+            }
+        } else {
+            words.push(item.clone());
         }
     }
-    Ok(options)
+    Ok(Arguments {
+        command,
+        words,
+        flags,
+    })
+}
+
+impl Arguments {
+    fn path(&self, flag: &str, default: &str) -> PathBuf {
+        PathBuf::from(self.flags.get(flag).map(String::as_str).unwrap_or(default))
+    }
+
+    fn number(&self, flag: &str) -> Result<Option<f64>, Error> {
+        self.flags
+            .get(flag)
+            .map(|text| {
+                text.parse::<f64>()
+                    .ok()
+                    .filter(|value| value.is_finite())
+                    .ok_or_else(|| Error::Input(format!("{flag} '{text}' is not a number")))
+            })
+            .transpose()
+    }
+
+    fn required(&self, flag: &str) -> Result<f64, Error> {
+        self.number(flag)?
+            .ok_or_else(|| Error::Input(format!("{}: {flag} is needed\n{USAGE}", self.command)))
+    }
+
+    fn check_kit(&self) -> Result<(), Error> {
+        match self.flags.get("--kit") {
+            Some(name) => kit::check_name(name),
+            None => Ok(()),
+        }
+    }
+
+    fn block(&self) -> Result<&str, Error> {
+        let [block] = self.words.as_slice() else {
+            return Err(usage());
+        };
+        if !blocks::BLOCKS.contains(&block.as_str()) {
+            return Err(blocks::unknown_block(block));
+        }
+        Ok(block)
+    }
 }
 
 fn run(arguments: &[String]) -> Result<(), Error> {
-    let options = parse(arguments)?;
-    if !blocks::BLOCKS.contains(&options.block.as_str()) {
-        return Err(blocks::unknown_block(&options.block));
-    }
-    match options.command.as_str() {
-        "size" => {
-            let report = sizing::switch::size(&options.build)?;
+    match arguments.first().map(String::as_str) {
+        Some("sweep") => run_sweep(&split(arguments, &["-j", "--tables", "--build"])?),
+        Some("lookup") => run_lookup(&split(
+            arguments,
+            &[
+                "--corner", "--l", "--vgs", "--gm-id", "--vds", "--vsb", "--nx", "--temp", "--ic",
+                "--tables",
+            ],
+        )?),
+        Some("size") => {
+            let arguments = split(arguments, &["--kit", "--build", "--tables"])?;
+            arguments.check_kit()?;
+            arguments.block()?;
+            let report = sizing::switch::size(
+                &arguments.path("--build", "build"),
+                &arguments.path("--tables", lut::FOLDER),
+            )?;
             println!("{}", report.display());
+            Ok(())
         }
-        "generate" => {
-            let sizes = options
-                .sizes
-                .unwrap_or_else(|| sizing::sizes_file(&options.build, &options.block));
-            let outputs = blocks::generate(&options.block, &sizes, &options.build)?;
+        Some("generate") => {
+            let arguments = split(arguments, &["--kit", "--build", "--sizes"])?;
+            arguments.check_kit()?;
+            let block = arguments.block()?;
+            let build = arguments.path("--build", "build");
+            let sizes = arguments
+                .flags
+                .get("--sizes")
+                .map(PathBuf::from)
+                .unwrap_or_else(|| sizing::sizes_file(&build, block));
+            let outputs = blocks::generate(block, &sizes, &build)?;
             for path in [&outputs.spice, &outputs.script, &outputs.gds, &outputs.lef] {
                 println!("{}", path.display());
             }
+            Ok(())
         }
-        _ => return Err(Error::Input(USAGE.to_string())),
+        Some("aperture") => {
+            let arguments = split(arguments, &["--build"])?;
+            if !arguments.words.is_empty() {
+                return Err(usage());
+            }
+            print!(
+                "{}",
+                aperture::report(&sizing::figures_file(&arguments.path("--build", "build")))?
+            );
+            Ok(())
+        }
+        _ => Err(usage()),
     }
+}
+
+fn run_sweep(arguments: &Arguments) -> Result<(), Error> {
+    let mut devices = Vec::new();
+    for word in &arguments.words {
+        if word == "all" {
+            devices.extend(Device::ALL);
+        } else {
+            devices.push(Device::from_name(word)?);
+        }
+    }
+    if devices.is_empty() {
+        return Err(usage());
+    }
+    devices.dedup();
+    let parallel = match arguments.flags.get("-j") {
+        Some(text) => text
+            .parse::<usize>()
+            .ok()
+            .filter(|n| *n > 0)
+            .ok_or_else(|| Error::Input(format!("-j '{text}' is not a positive count")))?,
+        None => 1,
+    };
+    let jobs = sweep::jobs(&devices)?;
+    let work = arguments.path("--build", "build").join("sweep");
+    let version = spice::version()?;
+    for path in sweep::run_all(
+        &jobs,
+        parallel,
+        &work,
+        &arguments.path("--tables", lut::FOLDER),
+        &version,
+    )? {
+        println!("{}", path.display());
+    }
+    Ok(())
+}
+
+fn print_line(name: &str, value: f64) {
+    println!("{name} = {value:.6e}");
+}
+
+fn run_lookup(arguments: &Arguments) -> Result<(), Error> {
+    let [name] = arguments.words.as_slice() else {
+        return Err(usage());
+    };
+    let device = Device::from_name(name)?;
+    let corner_name = arguments
+        .flags
+        .get("--corner")
+        .ok_or_else(|| Error::Input(format!("lookup: --corner is needed\n{USAGE}")))?;
+    let corners = corner::read(Path::new(device.limits()))?;
+    corner::find(&corners, corner_name)?;
+    let path = lut::path(
+        &arguments.path("--tables", lut::FOLDER),
+        device,
+        corner_name,
+    );
+
+    if device == Device::Npn {
+        for flag in ["--l", "--vgs", "--gm-id", "--vds", "--vsb"] {
+            if arguments.flags.contains_key(flag) {
+                return Err(Error::Input(format!(
+                    "lookup npn13G2: {flag} is a MOS option"
+                )));
+            }
+        }
+        let emitters = arguments.required("--nx")?;
+        if emitters.fract() != 0.0 || emitters < 1.0 {
+            return Err(Error::Input(format!(
+                "--nx {emitters} is not an emitter count"
+            )));
+        }
+        let (temperature, current) = (arguments.required("--temp")?, arguments.required("--ic")?);
+        let point = npn::Table::read(&path)?.at(emitters as u32, temperature, current)?;
+        print_line("nx", emitters);
+        print_line("temp", temperature);
+        print_line("ic", current);
+        print_line("vbe", point.vbe);
+        print_line("beta", point.beta);
+        print_line("gm", point.gm);
+        return Ok(());
+    }
+
+    for flag in ["--nx", "--temp", "--ic"] {
+        if arguments.flags.contains_key(flag) {
+            return Err(Error::Input(format!(
+                "lookup {name}: {flag} is an npn13G2 option"
+            )));
+        }
+    }
+    let table = mos::Table::read(&path, device)?;
+    let length = arguments.required("--l")? * 1e-6;
+    let vds = arguments.required("--vds")?;
+    let vsb = arguments.number("--vsb")?.unwrap_or(0.0);
+    let vgs = match (arguments.number("--vgs")?, arguments.number("--gm-id")?) {
+        (Some(vgs), None) => vgs,
+        (None, Some(gm_id)) => table.vgs_at_gm_id(length, gm_id, vds, vsb)?,
+        _ => {
+            return Err(Error::Input(format!(
+                "lookup: give one of --vgs and --gm-id\n{USAGE}"
+            )));
+        }
+    };
+    let point = table.at(length, vgs, vds, vsb)?;
+    print_line("w", table.width);
+    print_line("l", length);
+    print_line("vgs", vgs);
+    print_line("vds", vds);
+    print_line("vsb", vsb);
+    print_line("id", point.id);
+    print_line("gm", point.gm);
+    print_line("gds", point.gds);
+    print_line("gmb", point.gmb);
+    print_line("vth", point.vth);
+    print_line("cgg", point.cgg);
+    print_line("cgs", point.cgs);
+    print_line("cgd", point.cgd);
+    print_line("cdd", point.cdd);
+    print_line("gm_id", point.gm / point.id);
+    print_line("id_w", point.id / table.width);
+    print_line("ft", point.gm / (2.0 * std::f64::consts::PI * point.cgg));
+    print_line("gain", point.gm / point.gds);
     Ok(())
 }
 

@@ -1,18 +1,24 @@
+use std::f64::consts::PI;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 use sarprobe::Error;
+use sarprobe::aperture;
 use sarprobe::circuit::Length;
+use sarprobe::corner;
+use sarprobe::lut::{self, Device as Tabulated, mos};
+use sarprobe::sizing::sampler::{self, Device, LevelFigures, Switch};
 use sarprobe::sizing::switch::{
-    self, DevicePoint, Figures, LevelFigures, LevelPoint, OperatingPoint, Outcome, alpha,
-    aperture_bandwidth, choose_hold, decibels, key, ktc_noise, largest, largest_magnitude,
-    mim_capacitance, node_capacitance, on_resistance, operating_deck, overlap_step, parse_values,
-    pedestal, predict, predict_level, sampling_bandwidth, settling_bandwidth, smallest,
+    self, Bound, CornerFigures, Mim, binding, bounds, decibels, figures_text, largest,
+    largest_magnitude, noise, smallest,
 };
-use sarprobe::sizing::{SwitchSizes, sizes_file};
+use sarprobe::spice;
 
-const SAMPLE: &str = include_str!("cases/sizing/switch_values.txt");
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
 
 fn close(actual: f64, expected: f64, relative: f64) {
     assert!(
@@ -21,374 +27,464 @@ fn close(actual: f64, expected: f64, relative: f64) {
     );
 }
 
-fn sample_point() -> OperatingPoint {
-    OperatingPoint::from_values(&parse_values(SAMPLE).unwrap()).unwrap()
+fn work(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
 }
 
-fn scratch(name: &str) -> PathBuf {
-    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    if path.exists() {
-        fs::remove_dir_all(&path).unwrap();
-    }
-    path
+fn table(device: Tabulated) -> &'static mos::Table {
+    static NMOS: OnceLock<mos::Table> = OnceLock::new();
+    static PMOS: OnceLock<mos::Table> = OnceLock::new();
+    let cell = if device == Tabulated::Nmos {
+        &NMOS
+    } else {
+        &PMOS
+    };
+    cell.get_or_init(|| {
+        mos::Table::read(&lut::path(&root().join(lut::FOLDER), device, "tt"), device).unwrap()
+    })
 }
 
-// Parser
-
-#[test]
-fn sample_parses() {
-    let point = sample_point();
-    assert_eq!(point.levels.len(), 3);
-    assert_eq!(point.levels[1].input, 0.45);
-    assert_eq!(point.levels[1].nmos.gds, 0.00125192);
-    assert_eq!(point.levels[2].pmos.gds, 0.000172527);
-    assert_eq!(point.levels[0].nmos.overlap_off, 5.90789e-16);
-    assert_eq!(point.mim_area, 1.5e-15);
-    assert_eq!(point.mim_perimeter, 4e-17);
-    assert_eq!(point.hold_capacitance, 1.01184e-13);
-    point.check_hold(&SwitchSizes::plan().hold).unwrap();
-}
-
-#[test]
-fn garbled_line_fails() {
-    let without_equals = SAMPLE.replace("nmos.on.450mV.gds = ", "nmos.on.450mV.gds ");
-    let bad_number = SAMPLE.replace(
-        "nmos.on.450mV.gds = 0.00125192",
-        "nmos.on.450mV.gds = 0.00125.192",
-    );
-    let stray_text = format!("{SAMPLE}Error: no such vector\n");
-    for text in [without_equals, bad_number, stray_text] {
-        assert!(matches!(parse_values(&text), Err(Error::Tool(_))), "{text}");
+/// The switch at tt with the given widths in um, hold capacitance and source.
+fn switch_at(level: f64, nmos: f64, pmos: f64, hold: f64, source: Option<(f64, f64)>) -> Switch {
+    let n = Device::new(table(Tabulated::Nmos), nmos * 1e-6, 0.13e-6, level).unwrap();
+    let p = Device::new(table(Tabulated::Pmos), pmos * 1e-6, 0.13e-6, 1.2 - level).unwrap();
+    Switch {
+        nmos: n,
+        pmos: p,
+        vdd: 1.2,
+        level,
+        hold,
+        source,
     }
 }
 
-#[test]
-fn missing_value_fails() {
-    let empty = SAMPLE.replace("nmos.on.450mV.gds = 0.00125192", "nmos.on.450mV.gds = ");
-    match parse_values(&empty) {
-        Err(Error::Tool(message)) => assert!(message.contains("nmos.on.450mV.gds"), "{message}"),
-        other => panic!("{other:?}"),
-    }
-
-    let dropped: String = SAMPLE
-        .lines()
-        .filter(|line| !line.starts_with("pmos.off.650mV.cjd"))
-        .map(|line| format!("{line}\n"))
-        .collect();
-    match OperatingPoint::from_values(&parse_values(&dropped).unwrap()) {
-        Err(Error::Tool(message)) => assert!(message.contains("pmos.off.650mV.cjd"), "{message}"),
-        other => panic!("{other:?}"),
-    }
-}
-
-#[test]
-fn repeated_value_fails() {
-    let text = format!("{SAMPLE}mim.area = 1.5E-15\n");
-    assert!(matches!(parse_values(&text), Err(Error::Tool(_))));
-}
-
-#[test]
-fn deck_prints_every_value_it_needs() {
-    let deck = operating_deck(&SwitchSizes::plan());
-    assert!(deck.starts_with("* "));
-    assert!(deck.contains("set num_threads=1\n"));
-    assert!(deck.contains("Xnon450 drive450 boost450 level450 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"));
-    assert!(deck.contains("Xpon250 level250 0 drive250 vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"));
-    assert!(deck.contains("Xpoff650 level650 vdd level650 vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"));
-    assert!(deck.contains("vboost650 boost650 0 1.85\n"));
-    assert!(deck.contains("@n.xnon450.nsg13_lv_nmos[gds]"));
-    assert!(!deck.contains(" m="));
-
-    // Every echoed name with a value of one must be enough for the operating point.
-    let echoed: String = deck
-        .lines()
-        .filter_map(|line| line.strip_prefix("echo \""))
-        .map(|line| format!("{}1\n", line.split_once('$').unwrap().0))
-        .collect();
-    OperatingPoint::from_values(&parse_values(&echoed).unwrap()).unwrap();
-    assert!(echoed.contains(&format!("{} = 1\n", key("pmos", "off", 0.25, "cjd"))));
-}
-
-// Equations against hand calculations
+// Hand calculations
 
 #[test]
 fn ktc_at_100_ff_and_125_c() {
-    // sqrt(1.380649e-23 * 398.15 / 100e-15) = 234.6 uV
-    close(ktc_noise(100e-15, 398.15), 234.6e-6, 1e-3);
+    // sqrt(1.380649e-23 * 398.15 / 100e-15) = 234.5 uV
+    close(noise(100e-15), 234.5e-6, 1e-3);
 }
 
 #[test]
-fn mim_of_the_plan() {
-    // 1.5 fF/um2 * 8.16^2 um2 + 0.04 fF/um * 4 * 8.16 um = 99.878 + 1.306 fF
-    let side = Length(8160);
+fn tracking_lag_at_half_alpha() {
+    // (1 - 0.5) / 0.5 / (256 * 10 MHz) = 390.6 ps
+    close(sampler::tracking_lag(0.5, 256, 10e6), 390.625e-12, 1e-9);
+}
+
+#[test]
+fn mim_capacitance_from_area_and_perimeter() {
+    // 1.5 fF/um2 * 8.16^2 + 0.04 fF/um * 4 * 8.16 = 99.88 + 1.31 fF
+    let mim = Mim {
+        area: 1.5e-15,
+        perimeter: 4e-17,
+    };
+    close(mim.capacitance(Length(8160)), 101.19e-15, 1e-4);
+}
+
+#[test]
+fn thd_of_a_record_with_one_percent_second_harmonic() {
+    let record: Vec<f64> = (0..256)
+        .map(|n| {
+            let phase = 2.0 * PI * n as f64 / 256.0;
+            0.45 + 0.2 * phase.sin() + 0.002 * (2.0 * phase).cos()
+        })
+        .collect();
+    close(sampler::thd(&record), -40.0, 1e-6);
+}
+
+fn level_figures(level: f64, alpha: f64, offset: f64) -> LevelFigures {
+    LevelFigures {
+        level,
+        held: level + offset,
+        alpha,
+        excursion: 1e-3,
+        kickback: 1e-3,
+        step: 0.0,
+        bandwidth: 1e9,
+    }
+}
+
+#[test]
+fn tracking_thd_from_a_square_law_offset() {
+    // With alpha = 1 the record is x + 0.1 (x - 0.45)^2, whose second harmonic on a 0.2 V sine is
+    // 0.1 * 0.2^2 / 2 = 2 mV, 1% of the fundamental.
+    let levels: Vec<LevelFigures> = (0..9)
+        .map(|k| {
+            let x = 0.25 + 0.05 * k as f64;
+            level_figures(x, 1.0, 0.1 * (x - 0.45).powi(2))
+        })
+        .collect();
     close(
-        mim_capacitance(side, side, 1.5e-15, 40e-18),
-        101.184e-15,
-        1e-4,
+        sampler::tracking_thd(&levels, 0.45, 0.2, 256).unwrap(),
+        -40.0,
+        1e-3,
+    );
+
+    // A constant alpha and no offset only delay the record.
+    let flat: Vec<LevelFigures> = (0..9)
+        .map(|k| level_figures(0.25 + 0.05 * k as f64, 0.3, 0.0))
+        .collect();
+    assert!(sampler::tracking_thd(&flat, 0.45, 0.2, 256).unwrap() < -150.0);
+    assert!(sampler::tracking_thd(&flat[..3], 0.45, 0.2, 256).is_err());
+}
+
+#[test]
+fn trickle_charge_alpha_matches_the_integrated_conductance() {
+    // A large hold node and an ideal source: alpha is the conductance integrated over the
+    // pulse against the node, which we sum by hand over the gate ramps.
+    let hold = 5e-12;
+    let switch = switch_at(0.45, 1.0, 2.0, hold, None);
+    let (held, _) = switch.settled().unwrap();
+    let alpha = switch.alpha(held);
+
+    let (step, mut charge) = (0.1e-12, 0.0);
+    let mut t = 0.0;
+    while t < 2.0 * sampler::EDGE + sampler::FLAT {
+        let fraction = if t < sampler::EDGE {
+            t / sampler::EDGE
+        } else if t < sampler::EDGE + sampler::FLAT {
+            1.0
+        } else {
+            1.0 - (t - sampler::EDGE - sampler::FLAT) / sampler::EDGE
+        };
+        let gate_n = fraction * (0.45 + 1.2);
+        let gate_p = 1.2 * (1.0 - fraction);
+        let conductance = (switch.nmos.current(gate_n - 0.45, 1e-4)
+            + switch.pmos.current(0.45 - gate_p, 1e-4))
+            / 1e-4;
+        charge += conductance * step;
+        t += step;
+    }
+    close(alpha, 1.0 - (-charge / hold).exp(), 0.03);
+}
+
+#[test]
+fn window_bandwidth_follows_the_boxcar_and_the_exponential_window() {
+    // A slow switch into a large node samples the boxcar of the pulse, 0.443 / 0.5 ns.
+    let slow = switch_at(0.45, 1.0, 2.0, 5e-12, None);
+    let (held, _) = slow.settled().unwrap();
+    close(slow.bandwidth(held).unwrap(), aperture::boxcar(0.5e-9), 0.1);
+
+    // A fast one settles, and its window is an exponential of R_on C cut off by the pulse.
+    let hold = 300e-15;
+    let fast = switch_at(0.45, 3.0, 6.0, hold, None);
+    let (held, _) = fast.settled().unwrap();
+    let resistance = 1e-4 / (fast.nmos.current(1.2, 1e-4) + fast.pmos.current(0.45, 1e-4));
+    let expected = aperture::exponential_window(0.5e-9, resistance * hold);
+    close(fast.bandwidth(held).unwrap(), expected, 0.1);
+}
+
+#[test]
+fn the_bench_source_lowers_the_bandwidth() {
+    // Design review R7: the 1 kohm source, not the switch, sets the window.
+    let alone = switch_at(0.45, 3.0, 6.0, 300e-15, None);
+    let loaded = switch_at(0.45, 3.0, 6.0, 300e-15, Some((1e3, 10e-15)));
+    let (a, _) = alone.settled().unwrap();
+    let (b, _) = loaded.settled().unwrap();
+    let ratio = loaded.bandwidth(b).unwrap() / alone.bandwidth(a).unwrap();
+    assert!(ratio < 0.7, "{ratio}");
+    // With the source, the window is nearly that of (R_on + 1 kohm) C.
+    let resistance = 1e-4 / (loaded.nmos.current(1.2, 1e-4) + loaded.pmos.current(0.45, 1e-4));
+    close(
+        loaded.bandwidth(b).unwrap(),
+        aperture::exponential_window(0.5e-9, (resistance + 1e3) * 300e-15),
+        0.15,
     );
 }
 
-#[test]
-fn bandwidths() {
-    close(aperture_bandwidth(0.5e-9), 886e6, 1e-3);
-    // 1 / (2 pi 800 ohm 100 fF)
-    close(settling_bandwidth(800.0, 100e-15), 1.9894e9, 1e-3);
-    // A very slow switch is a boxcar of 0.5 ns, a very fast one a single pole at 1 ps.
-    close(sampling_bandwidth(0.5e-9, 1.0), 885.8e6, 2e-3);
-    close(sampling_bandwidth(0.5e-9, 1e-12), 159.15e9, 1e-2);
+// Second simulation
+
+/// Figures of study/ideal_switch.sh dc at tt, kept in a generated case file.
+fn study_values() -> std::collections::BTreeMap<String, f64> {
+    let text = fs::read_to_string(root().join("tests/cases/sizing/ideal_switch_tt.txt")).unwrap();
+    spice::parse_values(&text).unwrap()
 }
 
 #[test]
-fn decibels_against_vdd() {
-    close(decibels(12e-3, 1.2), -40.0, 1e-9);
-    close(decibels(-1.2e-3, 1.2), -60.0, 1e-9);
-}
-
-fn hand_level() -> LevelPoint {
-    LevelPoint {
-        input: 0.45,
-        nmos: DevicePoint {
-            gds: 0.16e-3,
-            vgt: 0.7,
-            cgg: 0.7e-15,
-            overlap_on: 0.7e-15,
-            overlap_off: 0.5e-15,
-            junction_off: 0.3e-15,
-        },
-        pmos: DevicePoint {
-            gds: 0.04e-3,
-            vgt: -0.1,
-            cgg: 0.3e-15,
-            overlap_on: 0.4e-15,
-            overlap_off: 0.2e-15,
-            junction_off: 0.5e-15,
-        },
+fn model_agrees_with_the_ideal_gate_simulation_at_tt() {
+    let values = study_values();
+    let size = |name: &str| spice::value(&values, name).unwrap();
+    let mim = Mim {
+        area: 1.5e-15,
+        perimeter: 4e-17,
+    };
+    let hold = mim.capacitance(Length((size("hold_side_um") * 1000.0).round() as i64))
+        + switch::BUFFER_INPUT_ESTIMATE;
+    for level in switch::LEVELS {
+        let mv = (level * 1000.0).round() as i64;
+        let model = switch_at(
+            level,
+            size("nmos_w_um"),
+            size("pmos_w_um"),
+            hold,
+            Some((1e3, 10e-15)),
+        );
+        let figures = sampler::level_figures(&model, false).unwrap();
+        close(
+            figures.excursion * 1e3,
+            size(&format!("excursion_mv_{mv}mv")),
+            0.2,
+        );
+        close(
+            figures.kickback * 1e3,
+            size(&format!("kickback_mv_{mv}mv")),
+            0.2,
+        );
+        close(figures.alpha, size(&format!("alpha_{mv}mv")), 0.05);
     }
 }
 
-#[test]
-fn level_by_hand() {
-    let level = hand_level();
-
-    // 98.5 fF + 0.5 + 0.3 + 0.2 + 0.5 fF of open devices
-    close(node_capacitance(&level, 98.5e-15), 100e-15, 1e-9);
-
-    let figures = predict_level(&level, 98.5e-15);
-    close(figures.nmos_resistance, 6250.0, 1e-9);
-    close(figures.pmos_resistance, 25000.0, 1e-9);
-    close(figures.resistance, 5000.0, 1e-9);
-
-    // 0.5 ns over 5 kohm * 100 fF is one time constant.
-    close(figures.alpha, 0.632121, 1e-5);
-    close(alpha(0.5e-9, 5000.0, 100e-15), 0.632121, 1e-5);
-    close(figures.settling_bandwidth, 318.31e6, 1e-4);
-
-    // nmos 0.6 fF * 1.65 V down, pmos 0.3 fF * 1.2 V up, on 100 fF
-    close(figures.overlap, -6.3e-3, 1e-6);
-    close(overlap_step(&level, 100e-15), -6.3e-3, 1e-6);
-
-    // Half of 0.7 fF * 0.7 V leaves the nmos channel, the pmos is below threshold.
-    close(figures.pedestal, -2.45e-3, 1e-6);
-    close(pedestal(&level, 100e-15), -2.45e-3, 1e-6);
-
-    // -6.3 mV - 2.45 mV at turn-off, 8.75 mV against 1.2 V
-    close(figures.feedthrough, -8.75e-3, 1e-6);
-    close(decibels(figures.feedthrough, 1.2), -42.743, 1e-4);
-
-    // -6.3 mV - 2.45 mV / 0.632121
-    close(figures.offset, -10.1758e-3, 1e-4);
-}
+// Worst values and bounds
 
 #[test]
-fn on_resistance_is_inverse_conductance() {
-    close(on_resistance(1.25e-3), 800.0, 1e-12);
+fn worst_values_are_found_in_either_order() {
+    for values in [[1.0, -3.0, 2.0], [2.0, -3.0, 1.0], [-3.0, 2.0, 1.0]] {
+        assert_eq!(largest(values), 2.0);
+        assert_eq!(smallest(values), -3.0);
+        assert_eq!(largest_magnitude(values), -3.0);
+    }
+    assert_eq!(largest_magnitude([2.0, 1.0]), 2.0);
+    assert_eq!(largest_magnitude([1.0, 2.0]), 2.0);
 }
 
-// Worst values, in both orders
-
-#[test]
-fn pickers_in_both_orders() {
-    assert_eq!(largest([1.0, 2.0]), 2.0);
-    assert_eq!(largest([2.0, 1.0]), 2.0);
-    assert_eq!(smallest([1.0, 2.0]), 1.0);
-    assert_eq!(smallest([2.0, 1.0]), 1.0);
-    assert_eq!(largest_magnitude([-5.0, 3.0]), -5.0);
-    assert_eq!(largest_magnitude([3.0, -5.0]), -5.0);
-    assert_eq!(largest_magnitude([5.0, -3.0]), 5.0);
-    assert_eq!(largest_magnitude([-3.0, 5.0]), 5.0);
-}
-
-fn level_figures(
-    resistance: f64,
-    alpha: f64,
-    bandwidth: f64,
-    feedthrough: f64,
+fn corner_figures(
+    name: &str,
+    feedthrough_excursion: f64,
     offset: f64,
-) -> LevelFigures {
-    LevelFigures {
-        input: 0.45,
-        node_capacitance: 100e-15,
-        nmos_resistance: resistance,
-        pmos_resistance: resistance,
-        resistance,
-        alpha,
-        settling_bandwidth: bandwidth,
-        sampling_bandwidth: bandwidth,
-        overlap: feedthrough,
-        pedestal: 0.0,
-        feedthrough,
-        offset,
-    }
-}
-
-fn figures(levels: Vec<LevelFigures>) -> Figures {
-    Figures {
-        hold_capacitance: 100e-15,
+    thd: f64,
+    node: f64,
+) -> CornerFigures {
+    let levels = switch::LEVELS
+        .iter()
+        .map(|&level| LevelFigures {
+            excursion: feedthrough_excursion,
+            ..level_figures(level, 0.9, offset)
+        })
+        .collect();
+    CornerFigures {
+        corner: name.to_string(),
+        vdd: 1.2,
+        hold: node - 45e-15,
+        open_hold_side: 3e-15,
+        node,
+        nmos_resistance: 500.0,
         levels,
-        aperture_bandwidth: 886e6,
-        noise: 235e-6,
+        thd,
+        noise: noise(node),
+        alone_bandwidth: 2e9,
+    }
+}
+
+fn bound<'a>(bounds: &'a [Bound], name: &str) -> &'a Bound {
+    bounds.iter().find(|bound| bound.name == name).unwrap()
+}
+
+#[test]
+fn bounds_take_the_worst_corner_in_either_order() {
+    let mild = corner_figures("a", 1e-3, 0.5e-3, -70.0, 100e-15);
+    let harsh = corner_figures("b", 4e-3, -1.5e-3, -60.0, 60e-15);
+    for (figures, worst) in [
+        (vec![mild.clone(), harsh.clone()], 1),
+        (vec![harsh, mild], 0),
+    ] {
+        let found = bounds(&figures);
+        for name in [
+            "feedthrough",
+            "THD",
+            "offset magnitude",
+            "kT/C noise at 125 C",
+        ] {
+            assert_eq!(bound(&found, name).corner_index, worst, "{name}");
+        }
+        close(
+            bound(&found, "feedthrough").worst,
+            decibels(4e-3 / 1.2),
+            1e-9,
+        );
+        close(bound(&found, "offset magnitude").worst, 1.5, 1e-9);
+        close(
+            bound(&found, "THD").margin,
+            switch::THD_BOUND_DBC + 60.0,
+            1e-9,
+        );
     }
 }
 
 #[test]
-fn worst_levels_in_both_orders() {
-    let good = level_figures(700.0, 0.99, 2e9, 1e-3, 1e-3);
-    let bad = level_figures(900.0, 0.9, 1e9, -2e-3, -3e-3);
-    for levels in [vec![good, bad], vec![bad, good]] {
-        let figures = figures(levels);
-        assert_eq!(figures.worst_resistance(), 900.0);
-        assert_eq!(figures.least_alpha(), 0.9);
-        assert_eq!(figures.least_bandwidth(), 1e9);
-        assert_eq!(figures.worst_feedthrough(), -2e-3);
-        assert_eq!(figures.worst_offset(), -3e-3);
+fn a_bound_just_past_its_limit_fails() {
+    // Offset 1 uV past the 2 mV bound, and feedthrough 0.01 dB past -46 dB.
+    let offset = corner_figures("a", 1e-3, 2.001e-3, -70.0, 100e-15);
+    assert!(bound(&bounds(&[offset]), "offset magnitude").margin < 0.0);
+    let inside = corner_figures("a", 1e-3, 1.999e-3, -70.0, 100e-15);
+    assert!(bound(&bounds(&[inside]), "offset magnitude").margin > 0.0);
+    let excursion = 1.2 * 10f64.powf((switch::FEEDTHROUGH_BOUND_DB + 0.01) / 20.0);
+    let loud = corner_figures("a", excursion, 0.0, -70.0, 100e-15);
+    assert!(bound(&bounds(&[loud]), "feedthrough").margin < 0.0);
+}
+
+#[test]
+fn the_binding_bound_has_the_least_share_of_margin_in_either_order() {
+    let make = |name, limit: f64, margin: f64| Bound {
+        name,
+        limit,
+        unit: "",
+        worst: limit - margin,
+        corner_index: 0,
+        margin,
+    };
+    let tight = make("offset magnitude", 2.0, 0.2);
+    let loose = make("THD", -55.0, 10.0);
+    assert_eq!(binding(&[tight, loose]).unwrap().name, "offset magnitude");
+    assert_eq!(binding(&[loose, tight]).unwrap().name, "offset magnitude");
+    assert!(binding(&[]).is_none());
+}
+
+// Figures file
+
+#[test]
+fn figures_file_has_a_line_per_figure_and_corner() {
+    let figures = vec![
+        corner_figures("tt", 1e-3, 0.5e-3, -70.0, 100e-15),
+        corner_figures("ss_cold", 2e-3, 0.7e-3, -65.0, 110e-15),
+    ];
+    let text = figures_text(&figures);
+    assert!(text.starts_with("# Generated by sarprobe size switch"));
+    let values = spice::parse_values(&text).unwrap();
+    for corner in ["tt", "ss_cold"] {
+        for name in [
+            "bandwidth_mhz",
+            "hold_node_ff",
+            "buffer_input_ff",
+            "feedthrough_db",
+            "offset_mv",
+            "thd_dbc",
+            "noise_uv",
+            "alpha",
+            "lag_ps",
+            "switch_alone_bandwidth_mhz",
+            "feedthrough_db_450mv",
+        ] {
+            assert!(
+                values.contains_key(&format!("{corner}.{name}")),
+                "{corner}.{name}"
+            );
+        }
     }
+    close(values["tt.hold_node_ff"], 100.0, 1e-3);
+    close(values["ss_cold.offset_mv"], 0.7, 1e-3);
+    close(values["tt.buffer_input_ff"], 42.0, 1e-9);
 }
 
-// Rows, just inside and just past each limit
-
-fn failing_with(bandwidth_mhz: f64, feedthrough_db: f64, offset_mv: f64) -> Vec<&'static str> {
-    let step = 1.2 * 10f64.powf(feedthrough_db / 20.0);
-    figures(vec![level_figures(
-        800.0,
-        0.99,
-        bandwidth_mhz * 1e6,
-        step,
-        offset_mv * 1e-3,
-    )])
-    .failing()
-}
+// Command line
 
 #[test]
-fn rows_at_their_limits() {
-    assert!(failing_with(401.0, -40.1, 9.9).is_empty());
-    assert!(failing_with(401.0, -40.1, -9.9).is_empty());
-    assert_eq!(failing_with(399.0, -40.1, 9.9), ["bandwidth"]);
-    assert_eq!(failing_with(401.0, -39.9, 9.9), ["feedthrough"]);
-    assert_eq!(failing_with(401.0, -40.1, 10.1), ["offset"]);
-    assert_eq!(failing_with(401.0, -40.1, -10.1), ["offset"]);
-}
-
-#[test]
-fn margins_against_rows() {
-    let rows = figures(vec![level_figures(800.0, 0.99, 886e6, 1.2e-3, -4e-3)]).rows();
-    close(rows[0].margin(), 486.0, 1e-9);
-    close(rows[1].margin(), 20.0, 1e-9);
-    close(rows[2].margin(), 6.0, 1e-9);
-}
-
-// Hold capacitor
-
-#[test]
-fn plan_is_kept_when_rows_are_met() {
-    let plan = SwitchSizes::plan();
-    let (sizes, outcome) = choose_hold(&sample_point(), &plan);
-    assert_eq!(outcome, Outcome::Kept);
-    assert_eq!(sizes, plan);
-}
-
-#[test]
-fn failing_rows_enlarge_the_hold_capacitor() {
-    let mut point = sample_point();
-    for level in &mut point.levels {
-        level.nmos.overlap_on *= 3.0;
-        level.nmos.overlap_off *= 3.0;
-        level.pmos.overlap_on = 0.0;
-        level.pmos.overlap_off = 0.0;
-        level.pmos.cgg = 3e-15;
-        level.pmos.vgt = 0.7;
-    }
-    let plan = SwitchSizes::plan();
-    let (sizes, outcome) = choose_hold(&point, &plan);
-    assert_eq!(outcome, Outcome::Resized(vec!["feedthrough", "offset"]));
-    assert_eq!(predict(&point, &plan).failing(), ["feedthrough", "offset"]);
-    assert_eq!(sizes.nmos, plan.nmos);
-    assert_eq!(sizes.pmos, plan.pmos);
-
-    let side = sizes.hold.width.0;
-    assert_eq!(sizes.hold.length.0, side);
-    assert_eq!(side % 10, 0);
-    assert!(side > plan.hold.width.0);
-    assert!(predict(&point, &sizes).failing().is_empty());
-    let smaller = switch::with_hold_side(&plan, side - 10);
-    assert_eq!(predict(&point, &smaller).failing(), ["offset"]);
-}
-
-#[test]
-fn unmet_offset_keeps_the_plan() {
-    // A pedestal over alpha tends to Q R / (2 T) for a large capacitor, here about 11 mV. The
-    // turn-off step carries the same channel charge, so feedthrough fails at the plan's size too.
-    let mut point = sample_point();
-    for level in &mut point.levels {
-        level.nmos.cgg = 20e-15;
-    }
-    let plan = SwitchSizes::plan();
-    let (sizes, outcome) = choose_hold(&point, &plan);
-    assert_eq!(outcome, Outcome::Unmet(vec!["feedthrough", "offset"]));
-    assert_eq!(sizes, plan);
-}
-
-#[test]
-fn wrong_mim_terms_fail() {
-    let mut point = sample_point();
-    point.mim_area *= 2.0;
-    assert!(matches!(
-        point.check_hold(&SwitchSizes::plan().hold),
-        Err(Error::Tool(_))
-    ));
-}
-
-// Runs of ngspice
-
-#[test]
-fn size_writes_sizes_and_report() {
-    let build = scratch("sizing_run");
-    let report = switch::size(&build).unwrap();
-    assert_eq!(report, build.join("sizing/switch.md"));
-
-    let sizes = SwitchSizes::read(&sizes_file(&build, "switch")).unwrap();
-    assert_eq!(sizes, SwitchSizes::plan());
-    let heading = fs::read_to_string(sizes_file(&build, "switch")).unwrap();
-    assert!(heading.lines().next().unwrap().contains("provisional"));
-
-    let text = fs::read_to_string(&report).unwrap();
-    assert!(text.starts_with("# Switch sizing\n"));
-    assert!(text.contains("provisional"));
-    assert!(text.contains("| Feedthrough | "));
-    assert!(text.contains("| Offset | "));
-    assert!(text.contains("| Bandwidth | "));
-    assert!(build.join("sizing/run_switch/values.txt").is_file());
-}
-
-#[test]
-fn missing_ngspice_is_a_tool_error() {
-    let build = scratch("sizing_no_ngspice");
+fn sizing_without_tables_fails() {
+    let folder = work("sizing_without_tables");
     let output = Command::new(env!("CARGO_BIN_EXE_sarprobe"))
-        .args(["size", "switch", "--build"])
-        .arg(&build)
-        .env("PATH", "")
+        .args([
+            "size",
+            "switch",
+            "--build",
+            folder.to_str().unwrap(),
+            "--tables",
+            folder.to_str().unwrap(),
+        ])
+        .current_dir(root())
         .output()
         .unwrap();
-    let message = String::from_utf8_lossy(&output.stderr);
-    assert_eq!(output.status.code(), Some(1), "{message}");
-    assert!(message.contains("cannot run ngspice"), "{message}");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("run sarprobe sweep"));
+}
+
+#[test]
+fn sizing_with_a_garbled_table_fails() {
+    let tables = work("garbled_tables");
+    for entry in fs::read_dir(root().join(lut::FOLDER)).unwrap() {
+        let path = entry.unwrap().path();
+        fs::copy(&path, tables.join(path.file_name().unwrap())).unwrap();
+    }
+    let path = lut::path(&tables, Tabulated::Pmos, "ss_hot");
+    let text =
+        fs::read_to_string(&path)
+            .unwrap()
+            .replacen("\n1.3e-7 0 0 0 ", "\n1.3e-7 0 0 0 x", 1);
+    fs::write(&path, text).unwrap();
+    let build = work("garbled_tables_build");
+    match switch::load(&build, &tables) {
+        Err(Error::Input(message)) => assert!(message.contains("cannot read"), "{message}"),
+        Err(other) => panic!("{other}"),
+        Ok(_) => panic!("a garbled table was read"),
+    }
+}
+
+// Aperture
+
+#[test]
+fn aperture_bandwidths_match_hand_values() {
+    // sin(x)/x = 1/sqrt(2) at x = 1.39156, so f = 1.39156 / (pi T).
+    close(aperture::boxcar(2e-9), 221.473e6, 1e-5);
+    close(aperture::boxcar(0.5e-9), 885.893e6, 1e-5);
+    // With the node's pole at 1 / (2 pi 1 kohm 10 fF) = 15.92 GHz, solved by bisection.
+    close(
+        aperture::boxcar_with_load(2e-9, 1e3, 10e-15),
+        221.445e6,
+        1e-5,
+    );
+    close(
+        aperture::boxcar_with_load(0.5e-9, 1e3, 10e-15),
+        884.066e6,
+        1e-5,
+    );
+    // An exponential window of 0.1 ns in a 0.5 ns pulse, and a slow one near the boxcar.
+    close(
+        aperture::exponential_window(0.5e-9, 0.1e-9),
+        1606.11e6,
+        1e-4,
+    );
+    close(aperture::exponential_window(0.5e-9, 5e-9), 886.16e6, 1e-4);
+}
+
+#[test]
+fn aperture_report_needs_the_figures_file() {
+    let folder = work("aperture");
+    match aperture::report(&folder.join("switch.figures")) {
+        Err(Error::Input(message)) => assert!(message.contains("run sarprobe size switch")),
+        other => panic!("{other:?}"),
+    }
+    fs::write(folder.join("switch.figures"), "tt.bandwidth_mhz = 900\n").unwrap();
+    match aperture::report(&folder.join("switch.figures")) {
+        Err(Error::Input(message)) => assert!(message.contains("tt.switch_alone_bandwidth_mhz")),
+        other => panic!("{other:?}"),
+    }
+    fs::write(folder.join("switch.figures"), "tt.bandwidth_mhz = 9 00\n").unwrap();
+    assert!(aperture::report(&folder.join("switch.figures")).is_err());
+
+    fs::write(
+        folder.join("switch.figures"),
+        "tt.bandwidth_mhz = 900\ntt.switch_alone_bandwidth_mhz = 1500\n",
+    )
+    .unwrap();
+    let text = aperture::report(&folder.join("switch.figures")).unwrap();
+    for words in [
+        "221.5 MHz",
+        "221.4 MHz",
+        "885.9 MHz",
+        "884.1 MHz",
+        "1500.0 MHz",
+        "900.0 MHz",
+        "200.0 MHz",
+        "1000 ohm",
+    ] {
+        assert!(text.contains(words), "{words} not in {text}");
+    }
+}
+
+#[test]
+fn corners_of_the_sizing_are_the_monitors() {
+    let corners = corner::read(&root().join(corner::MONITOR_LIMITS)).unwrap();
+    assert_eq!(corners.len(), 5);
 }

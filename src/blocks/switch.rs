@@ -73,6 +73,9 @@ const STACK_GAP: i64 = 1000;
 const PLATE_GAP: i64 = 400;
 const RING_GAP: i64 = 700;
 
+/// Least distance between bottom-plate ties: a via pad and the widest metal spacing of the stack.
+const TIE_PITCH: i64 = 700;
+
 /// Gate contact centre below or above the channel.
 const GATE_CONTACT_OFFSET: i64 = 470;
 
@@ -283,11 +286,15 @@ pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {
         hold_y + half,
     ));
 
-    // Bottom plate down to the ring
+    // Bottom plate down to the ring, with up to three ties that keep their pads apart
     let (cap_w, cap_l) = (sizes.hold.width.0, sizes.hold.length.0);
     let tie_x = cap_x + cap_w + 300;
-    for quarter in 1..4 {
-        let tie_y = cap_y + cap_l * quarter / 4;
+    let ties = (1..=3)
+        .rev()
+        .find(|count| cap_l / (count + 1) >= TIE_PITCH)
+        .unwrap_or(1);
+    for tie in 1..=ties {
+        let tie_y = (cap_y + cap_l * tie / (ties + 1)) / 10 * 10;
         layout.add_all(via_stack(kit::METAL1, kit::METAL5, tie_x, tie_y)?);
         layout.add(Rect::new(
             kit::METAL1,

@@ -6,6 +6,7 @@ use crate::Error;
 use crate::circuit::Length;
 use crate::kit::{self, Model};
 
+pub mod sampler;
 pub mod switch;
 
 /// One sized device: the kit's model and its size.
@@ -172,4 +173,8 @@ fn parse_device(text: &str, expected: Model) -> Result<Sized, Error> {
 
 pub fn sizes_file(build: &Path, block: &str) -> std::path::PathBuf {
     build.join("sizing").join(format!("{block}.sizes"))
+}
+
+pub fn figures_file(build: &Path) -> std::path::PathBuf {
+    build.join("sizing").join("switch.figures")
 }

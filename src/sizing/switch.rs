@@ -1,457 +1,230 @@
-//! Provisional sizing of the switch-and-hold core.
+//! Sizing of the switch-and-hold core from the lookup tables at every corner.
 //!
-//! One ngspice run reads the PSP operating point of both switch devices at the plan's sizes, on and
-//! off at three input levels, together with the cap_cmim model terms. First-order equations turn
-//! these values into on-resistance, alpha, bandwidth, feedthrough and offset, and the hold capacitor
-//! is enlarged only if a specification row fails. The lookup tables will replace these equations.
+//! Every figure comes from the reduced pulse model at all five corners, and the worst corner
+//! counts. The pmos is the width that best cancels the nmos charge, judged by the worst held
+//! offset, and the hold capacitor is the smallest square cap_cmim that then meets the kT/C,
+//! feedthrough, THD and offset bounds. The nmos is the narrowest from the layout's least width
+//! for which such a pmos and capacitor exist and the bandwidth row holds.
 
-use std::collections::BTreeMap;
-use std::f64::consts::PI;
+use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
-use super::{Sized, SwitchSizes, sizes_file};
+use super::sampler::{self, Device, LevelFigures, SOURCE_CAPACITANCE, SOURCE_RESISTANCE, Switch};
+use super::{Sized, SwitchSizes, figures_file, sizes_file};
 use crate::Error;
-use crate::circuit::{Device, Length, Net};
-use crate::kit::{self, Model};
+use crate::circuit::{Device as Circuit, Length, Net};
+use crate::corner::{self, Corner};
+use crate::kit::Model;
+use crate::lut::{self, mos};
+use crate::spice::{self, CONTROL};
 
-// Operating conditions
-pub const VDD: f64 = 1.2;
-pub const TEMPERATURE: f64 = 27.0;
+// Input levels
 pub const LEVELS: [f64; 3] = [0.25, 0.45, 0.65];
-pub const PULSE: f64 = 0.5e-9;
-pub const PROBE_VDS: f64 = 0.01;
+const THD_LEVELS: [f64; 9] = [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65];
+
+// The THD bench's sine
+pub const SINE_CENTRE: f64 = 0.45;
+pub const SINE_AMPLITUDE: f64 = 0.2;
+pub const SINE_FREQUENCY: f64 = 10e6;
+pub const SAMPLES: usize = 256;
+
+/// The buffer's input capacitance on the hold node, from the design review's R4 run, until the
+/// buffer is sized.
+pub const BUFFER_INPUT_ESTIMATE: f64 = 42e-15;
+
 pub const NOISE_KELVIN: f64 = 398.15;
+const BOLTZMANN: f64 = 1.380649e-23;
 
 // Rows of signoff/monitor.limits.toml
-pub const FEEDTHROUGH_MAX_DB: f64 = -40.0;
-pub const OFFSET_MAX_MV: f64 = 10.0;
-pub const BANDWIDTH_MIN_MHZ: f64 = 400.0;
+pub const BANDWIDTH_ROW_MHZ: f64 = 400.0;
+pub const FEEDTHROUGH_ROW_DB: f64 = -40.0;
+pub const OFFSET_ROW_MV: f64 = 10.0;
+pub const THD_ROW_DBC: f64 = -50.0;
 
-const BOLTZMANN: f64 = 1.380649e-23;
-const HOLD_GRID: i64 = 10;
-const HOLD_MAX_SIDE: i64 = 30_000;
+// The sampler's share of each row
+/// 6 dB are kept for the real bootstrap's edges and the layout.
+pub const FEEDTHROUGH_BOUND_DB: f64 = -46.0;
+/// The buffer's mismatch takes about 8 mV of the 10 mV at 3 sigma (design review, offset at
+/// ss_hot), which leaves 2 mV for the sampler's systematic offset.
+pub const OFFSET_BOUND_MV: f64 = 2.0;
+/// With the buffer's static curve at its -60 dBc, -55 dBc here sums to -51 dBc in the worst
+/// phase, 1 dB inside the row.
+pub const THD_BOUND_DBC: f64 = -55.0;
+/// Noise in one bin of a 256-point record (sigma times 2 / sqrt(M)) stays a tenth of the
+/// harmonic amplitude that the THD row allows on the 0.2 V sine.
+pub const NOISE_BOUND_UV: f64 = 506.0;
 
-const RUN_FOLDER: &str = "run_switch";
-const DECK: &str = "switch_op.sp";
-const VALUES: &str = "values.txt";
-const LOG: &str = "ngspice.log";
+// Device choices in nm; the switch layout needs 0.5 um for its contacts and pads
+pub const SWITCH_LENGTH: i64 = 130;
+const NMOS_GRID: i64 = 100;
+const PMOS_COARSE_GRID: i64 = 500;
+const PMOS_GRID: i64 = 50;
+const LEAST_WIDTH: i64 = 500;
+const NMOS_MOST_WIDTH: i64 = 3000;
+const PMOS_MOST_WIDTH: i64 = 8000;
 
-const HEADING: &str = "switch sizes (sarprobe size switch), provisional: first-order equations with PSP operating-point values at tt";
+// Hold capacitor sides in nm
+const LEAST_SIDE: i64 = 2300;
+const MOST_SIDE: i64 = 30000;
+const SIDE_GRID: i64 = 10;
+const PLAN_SIDE: i64 = 8160;
 
-/// Writes the sizes file and the report, and returns the report's path.
-pub fn size(build: &Path) -> Result<PathBuf, Error> {
-    let plan = SwitchSizes::plan();
-    let folder = build.join("sizing");
-    let text = run_ngspice(&folder.join(RUN_FOLDER), &operating_deck(&plan))?;
-    let point = OperatingPoint::from_values(&parse_values(&text)?)?;
-    point.check_hold(&plan.hold)?;
+const HEADING: &str = "switch sizes (sarprobe size switch) from the lookup tables at every corner";
 
-    let (sizes, outcome) = choose_hold(&point, &plan);
-    let figures = predict(&point, &sizes);
-
-    fs::write(sizes_file(build, "switch"), sizes.format(HEADING))?;
-    let path = folder.join("switch.md");
-    fs::write(&path, report(&sizes, &point, &figures, &outcome))?;
-    Ok(path)
-}
-
-// Operating-point deck
-
-fn millivolts(level: f64) -> i64 {
-    (level * 1000.0).round() as i64
-}
-
-fn volts(value: f64) -> f64 {
-    (value * 1e4).round() / 1e4
-}
-
-/// The name under which the deck prints one operating-point value, e.g. nmos.on.450mV.gds.
-pub fn key(device: &str, state: &str, level: f64, parameter: &str) -> String {
-    format!("{device}.{state}.{}mV.{parameter}", millivolts(level))
-}
-
-/// Values read per device, as (state, PSP parameter).
-const READS: [(&str, &str); 6] = [
-    ("on", "gds"),
-    ("on", "vgt"),
-    ("on", "cgg"),
-    ("on", "cgdol"),
-    ("off", "cgdol"),
-    ("off", "cjd"),
-];
-
-fn mos(name: String, device: Sized, nets: [&str; 4]) -> Device {
-    let [drain, gate, source, bulk] = nets.map(Net::new);
-    Device::Mos {
-        name,
-        model: device.model,
-        drain,
-        gate,
-        source,
-        bulk,
-        width: device.width,
-        length: device.length,
-        fingers: device.fingers,
-    }
-}
-
-/// The deck that prints the operating point of both devices at every level, and the MIM terms.
-pub fn operating_deck(sizes: &SwitchSizes) -> String {
-    let mut deck = String::from("* switch operating point (sarprobe size switch)\n");
-    deck += ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n";
-    deck += &format!(".temp {TEMPERATURE}\nvdd vdd 0 {VDD}\n\n");
-
-    deck += "* hold capacitor\n";
-    let hold = Device::Mim {
-        name: "hold".to_string(),
-        top: Net::new("vdd"),
-        bottom: Net::new("0"),
-        width: sizes.hold.width,
-        length: sizes.hold.length,
-    };
-    deck += &(hold.spice_line() + "\n");
-
-    // The pmos source sits on the higher side of the on-state pair, as in a conducting switch.
-    for level in LEVELS {
-        let mv = millivolts(level);
-        let (node, drive, boost) = (
-            format!("level{mv}"),
-            format!("drive{mv}"),
-            format!("boost{mv}"),
-        );
-        deck += &format!("\n* {mv} mV\n");
-        deck += &format!("vlevel{mv} {node} 0 {level}\n");
-        deck += &format!("vdrive{mv} {drive} 0 {}\n", volts(level + PROBE_VDS));
-        deck += &format!("vboost{mv} {boost} 0 {}\n", volts(level + VDD));
-        let devices = [
-            mos(format!("non{mv}"), sizes.nmos, [&drive, &boost, &node, "0"]),
-            mos(format!("pon{mv}"), sizes.pmos, [&node, "0", &drive, "vdd"]),
-            mos(format!("noff{mv}"), sizes.nmos, [&node, "0", &node, "0"]),
-            mos(
-                format!("poff{mv}"),
-                sizes.pmos,
-                [&node, "vdd", &node, "vdd"],
-            ),
-        ];
-        for device in devices {
-            deck += &(device.spice_line() + "\n");
-        }
-    }
-
-    // Each value gets its own vector, because a failed let would leave an older value in a shared one.
-    deck += "\n.control\nset num_threads=1\nop\n";
-    let mut prints: Vec<(String, String)> = Vec::new();
-    for level in LEVELS {
-        let mv = millivolts(level);
-        for (device, model) in [("nmos", Model::LvNmos), ("pmos", Model::LvPmos)] {
-            for (state, parameter) in READS {
-                let instance = format!("n.x{}{state}{mv}.n{}", &device[..1], model.spice_name());
-                prints.push((
-                    key(device, state, level, parameter),
-                    format!("@{instance}[{parameter}]"),
-                ));
-            }
-        }
-    }
-    prints.push(("mim.area".to_string(), "@cmim_core[cj]".to_string()));
-    prints.push(("mim.perimeter".to_string(), "@cmim_core[cjsw]".to_string()));
-    prints.push((
-        "hold.capacitance".to_string(),
-        "@c.xhold.c1[capacitance]".to_string(),
-    ));
-    for (number, (name, vector)) in prints.iter().enumerate() {
-        deck += &format!("let value{number} = {vector}\n");
-        deck += &format!("echo \"{name} = $&value{number}\" >> {VALUES}\n");
-    }
-    deck += ".endc\n.end\n";
-    deck
-}
-
-/// Runs a deck in a fresh folder and returns the values file that it writes.
-fn run_ngspice(folder: &Path, deck: &str) -> Result<String, Error> {
-    if folder.exists() {
-        fs::remove_dir_all(folder)?;
-    }
-    fs::create_dir_all(folder)?;
-    let init = kit::ngspice_folder()?.join(".spiceinit");
-    fs::copy(&init, folder.join(".spiceinit"))
-        .map_err(|error| Error::Tool(format!("{}: {error}", init.display())))?;
-    fs::write(folder.join(DECK), deck)?;
-
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(DECK)
-        .current_dir(folder)
-        .env("PDK", kit::NAME)
-        .output()
-        .map_err(|error| Error::Tool(format!("cannot run ngspice: {error}")))?;
-    let log_path = folder.join(LOG);
-    let log = format!(
-        "{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    fs::write(&log_path, &log)?;
-
-    // ngspice exits with 0 after most errors in a control section, so its log is searched as well.
-    if !output.status.success() {
-        return Err(Error::Tool(format!(
-            "ngspice failed ({}), see {}",
-            output.status,
-            log_path.display()
-        )));
-    }
-    if let Some(line) = log
-        .lines()
-        .find(|line| line.trim_start().starts_with("Error"))
-    {
-        return Err(Error::Tool(format!(
-            "ngspice: {}, see {}",
-            line.trim(),
-            log_path.display()
-        )));
-    }
-    let values = folder.join(VALUES);
-    fs::read_to_string(&values).map_err(|error| {
-        Error::Tool(format!(
-            "{}: {error}, see {}",
-            values.display(),
-            log_path.display()
-        ))
-    })
-}
-
-// Operating-point values
-
-/// Reads the `name = value` lines that the deck prints.
-pub fn parse_values(text: &str) -> Result<BTreeMap<String, f64>, Error> {
-    let mut values = BTreeMap::new();
-    for (number, line) in text.lines().enumerate() {
-        let line = line.trim();
-        if line.is_empty() || line.starts_with('#') {
-            continue;
-        }
-        let garbled = || {
-            Error::Tool(format!(
-                "ngspice output line {}: cannot read '{line}'",
-                number + 1
-            ))
-        };
-        let (name, value) = line.split_once('=').ok_or_else(garbled)?;
-        let (name, value) = (name.trim(), value.trim());
-        if name.is_empty() || name.contains(char::is_whitespace) {
-            return Err(garbled());
-        }
-        if value.is_empty() {
-            return Err(Error::Tool(format!("ngspice printed no value for {name}")));
-        }
-        let value: f64 = value.parse().map_err(|_| garbled())?;
-        if !value.is_finite() {
-            return Err(garbled());
-        }
-        if values.insert(name.to_string(), value).is_some() {
-            return Err(Error::Tool(format!("ngspice printed {name} twice")));
-        }
-    }
-    Ok(values)
-}
-
-fn lookup(values: &BTreeMap<String, f64>, name: &str) -> Result<f64, Error> {
-    values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Error::Tool(format!("ngspice printed no value for {name}")))
-}
-
-/// PSP values of one device at one input level, in SI units.
+/// cap_cmim terms of one corner: farad per square micrometre and per micrometre of perimeter.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct DevicePoint {
-    pub gds: f64,
-    pub vgt: f64,
-    pub cgg: f64,
-    pub overlap_on: f64,
-    pub overlap_off: f64,
-    pub junction_off: f64,
+pub struct Mim {
+    pub area: f64,
+    pub perimeter: f64,
 }
 
-impl DevicePoint {
-    fn from_values(
-        values: &BTreeMap<String, f64>,
-        device: &str,
+impl Mim {
+    pub fn capacitance(&self, side: Length) -> f64 {
+        let side = side.um();
+        self.area * side * side + self.perimeter * 4.0 * side
+    }
+}
+
+/// Everything that the sizing knows of one corner.
+pub struct Conditions {
+    pub corner: Corner,
+    pub nmos: mos::Table,
+    pub pmos: mos::Table,
+    pub mim: Mim,
+    /// Both devices at reference width, for every level of THD_LEVELS
+    curves: Vec<(f64, Device, Device)>,
+}
+
+impl Conditions {
+    pub fn new(
+        corner: Corner,
+        nmos: mos::Table,
+        pmos: mos::Table,
+        mim: Mim,
+    ) -> Result<Conditions, Error> {
+        let length = SWITCH_LENGTH as f64 * 1e-9;
+        let mut curves = Vec::new();
+        for level in THD_LEVELS {
+            let n = Device::new(&nmos, nmos.width, length, level)?;
+            let p = Device::new(&pmos, pmos.width, length, corner.vdd - level)?;
+            curves.push((level, n, p));
+        }
+        Ok(Conditions {
+            corner,
+            nmos,
+            pmos,
+            mim,
+            curves,
+        })
+    }
+
+    fn switch(
+        &self,
         level: f64,
-    ) -> Result<DevicePoint, Error> {
-        let read = |(state, parameter): (&str, &str)| {
-            lookup(values, &key(device, state, level, parameter))
-        };
-        let [gds, vgt, cgg, overlap_on, overlap_off, junction_off] = READS;
-        Ok(DevicePoint {
-            gds: read(gds)?,
-            vgt: read(vgt)?,
-            cgg: read(cgg)?,
-            overlap_on: read(overlap_on)?,
-            overlap_off: read(overlap_off)?,
-            junction_off: read(junction_off)?,
-        })
-    }
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct LevelPoint {
-    pub input: f64,
-    pub nmos: DevicePoint,
-    pub pmos: DevicePoint,
-}
-
-/// The operating point at every level, the cmim_core terms and the plan's hold capacitor.
-#[derive(Clone, Debug, PartialEq)]
-pub struct OperatingPoint {
-    pub levels: Vec<LevelPoint>,
-    /// Farad per square micrometre
-    pub mim_area: f64,
-    /// Farad per micrometre of perimeter
-    pub mim_perimeter: f64,
-    pub hold_capacitance: f64,
-}
-
-impl OperatingPoint {
-    pub fn from_values(values: &BTreeMap<String, f64>) -> Result<OperatingPoint, Error> {
-        let mut levels = Vec::new();
-        for input in LEVELS {
-            levels.push(LevelPoint {
-                input,
-                nmos: DevicePoint::from_values(values, "nmos", input)?,
-                pmos: DevicePoint::from_values(values, "pmos", input)?,
-            });
-        }
-        Ok(OperatingPoint {
-            levels,
-            mim_area: lookup(values, "mim.area")?,
-            mim_perimeter: lookup(values, "mim.perimeter")?,
-            hold_capacitance: lookup(values, "hold.capacitance")?,
+        sizes: &SwitchSizes,
+        source: Option<(f64, f64)>,
+    ) -> Result<Switch, Error> {
+        let (_, n, p) = self
+            .curves
+            .iter()
+            .find(|(at, _, _)| (at - level).abs() < 1e-9)
+            .ok_or_else(|| Error::Tool(format!("the sizing has no device curves at {level} V")))?;
+        Ok(Switch {
+            nmos: n.with_width(sizes.nmos.width.um() * 1e-6),
+            pmos: p.with_width(sizes.pmos.width.um() * 1e-6),
+            vdd: self.corner.vdd,
+            level,
+            hold: self.mim.capacitance(sizes.hold.width) + BUFFER_INPUT_ESTIMATE,
+            source,
         })
     }
 
-    pub fn mim(&self, hold: &Sized) -> f64 {
-        mim_capacitance(hold.width, hold.length, self.mim_area, self.mim_perimeter)
+    /// On-resistance of a reference-width nmos with its gate boosted to vin + vdd.
+    pub fn nmos_resistance(&self, level: f64) -> Result<f64, Error> {
+        let point = self
+            .nmos
+            .at(SWITCH_LENGTH as f64 * 1e-9, self.corner.vdd, 0.0, level)?;
+        Ok(1.0 / point.gds)
     }
 
-    /// Refuses MIM terms that do not give the capacitance ngspice reports for the same capacitor.
-    pub fn check_hold(&self, hold: &Sized) -> Result<(), Error> {
-        let ours = self.mim(hold);
-        if (ours / self.hold_capacitance - 1.0).abs() > 1e-3 {
-            return Err(Error::Tool(format!(
-                "cap_cmim is {:.3} fF in ngspice but its area and perimeter terms give {:.3} fF",
-                self.hold_capacitance * 1e15,
-                ours * 1e15
-            )));
-        }
-        Ok(())
+    /// The switch's capacitance on one side with the switch open, at a level.
+    pub fn open_capacitance(&self, level: f64, sizes: &SwitchSizes) -> Result<f64, Error> {
+        let length = SWITCH_LENGTH as f64 * 1e-9;
+        let n = self.nmos.at(length, -level, 0.0, level)?;
+        let p = self.pmos.at(
+            length,
+            level - self.corner.vdd,
+            0.0,
+            self.corner.vdd - level,
+        )?;
+        Ok(n.cdd * sizes.nmos.width.um() * 1e-6 / self.nmos.width
+            + p.cdd * sizes.pmos.width.um() * 1e-6 / self.pmos.width)
     }
 }
 
-// First-order equations
-
-pub fn on_resistance(conductance: f64) -> f64 {
-    1.0 / conductance
+pub fn noise(capacitance: f64) -> f64 {
+    (BOLTZMANN * NOISE_KELVIN / capacitance).sqrt()
 }
 
-pub fn alpha(pulse: f64, resistance: f64, capacitance: f64) -> f64 {
-    -(-pulse / (resistance * capacitance)).exp_m1()
+pub fn decibels(ratio: f64) -> f64 {
+    20.0 * ratio.abs().log10()
 }
 
-pub fn aperture_bandwidth(pulse: f64) -> f64 {
-    0.443 / pulse
+/// Predicted figures of one corner.
+#[derive(Clone, Debug)]
+pub struct CornerFigures {
+    pub corner: String,
+    pub vdd: f64,
+    pub hold: f64,
+    pub open_hold_side: f64,
+    pub node: f64,
+    pub nmos_resistance: f64,
+    pub levels: Vec<LevelFigures>,
+    pub thd: f64,
+    pub noise: f64,
+    pub alone_bandwidth: f64,
 }
 
-pub fn settling_bandwidth(resistance: f64, capacitance: f64) -> f64 {
-    1.0 / (2.0 * PI * resistance * capacitance)
-}
-
-/// The 3 dB frequency of the sampling window, an exponential with the switch's time constant cut
-/// off by the pulse. It is the aperture bandwidth for a slow switch and the settling bandwidth for a
-/// fast one.
-pub fn sampling_bandwidth(pulse: f64, time_constant: f64) -> f64 {
-    let x = pulse / time_constant;
-    let power = |frequency: f64| {
-        let omega = 2.0 * PI * frequency;
-        let ripple = (omega * pulse / 2.0).sin().powi(2);
-        if x < 1e-9 {
-            return ripple / (omega * pulse / 2.0).powi(2);
-        }
-        let settled = -(-x).exp_m1();
-        let rate = 1.0 / time_constant;
-        rate * rate * (settled * settled + 4.0 * (-x).exp() * ripple)
-            / (settled * settled * (rate * rate + omega * omega))
-    };
-
-    let mut high = 1e6;
-    while power(high) >= 0.5 {
-        high *= 1.25;
+impl CornerFigures {
+    fn main_levels(&self) -> impl Iterator<Item = &LevelFigures> {
+        self.levels.iter().filter(|figures| {
+            LEVELS
+                .iter()
+                .any(|level| (level - figures.level).abs() < 1e-9)
+        })
     }
-    let mut low = high / 1.25;
-    for _ in 0..60 {
-        let middle = (low + high) / 2.0;
-        if power(middle) >= 0.5 {
-            low = middle;
-        } else {
-            high = middle;
-        }
+
+    pub fn feedthrough_db(&self, figures: &LevelFigures) -> f64 {
+        decibels(figures.excursion / self.vdd)
     }
-    (low + high) / 2.0
-}
 
-pub fn ktc_noise(capacitance: f64, kelvin: f64) -> f64 {
-    (BOLTZMANN * kelvin / capacitance).sqrt()
-}
+    pub fn worst_feedthrough_db(&self) -> f64 {
+        largest(
+            self.main_levels()
+                .map(|figures| self.feedthrough_db(figures)),
+        )
+    }
 
-pub fn mim_capacitance(width: Length, length: Length, area: f64, perimeter: f64) -> f64 {
-    let (w, l) = (width.um(), length.um());
-    area * w * l + perimeter * 2.0 * (w + l)
-}
+    pub fn worst_offset(&self) -> f64 {
+        largest_magnitude(self.main_levels().map(LevelFigures::offset))
+    }
 
-/// Everything on the hold node with the switch open.
-pub fn node_capacitance(level: &LevelPoint, hold: f64) -> f64 {
-    let device = |point: &DevicePoint| point.overlap_off + point.junction_off;
-    hold + device(&level.nmos) + device(&level.pmos)
-}
+    pub fn least_alpha(&self) -> f64 {
+        smallest(self.main_levels().map(|figures| figures.alpha))
+    }
 
-/// Overlap charge over a gate swing. The PSP overlap capacitance depends on bias, so we take the
-/// mean of the open and closed values.
-pub fn overlap_charge(device: &DevicePoint, swing: f64) -> f64 {
-    (device.overlap_on + device.overlap_off) / 2.0 * swing
-}
+    pub fn least_bandwidth(&self) -> f64 {
+        smallest(self.main_levels().map(|figures| figures.bandwidth))
+    }
 
-pub fn channel_charge(device: &DevicePoint) -> f64 {
-    device.cgg * device.vgt.max(0.0)
-}
+    pub fn largest_kickback(&self) -> f64 {
+        largest(self.main_levels().map(|figures| figures.kickback))
+    }
 
-/// Hold-node step from the overlap charge of both gates, the nmos falling from vin + vdd and the
-/// pmos rising by vdd.
-pub fn overlap_step(level: &LevelPoint, node: f64) -> f64 {
-    (overlap_charge(&level.pmos, VDD) - overlap_charge(&level.nmos, level.input + VDD)) / node
-}
-
-/// Net step per pulse from the channel charges, half of each going to the hold node.
-pub fn pedestal(level: &LevelPoint, node: f64) -> f64 {
-    (channel_charge(&level.pmos) - channel_charge(&level.nmos)) / 2.0 / node
-}
-
-/// Hold-node step at turn-off. At the plan's sizes the two overlap charges nearly cancel, so the
-/// overlap step alone has the wrong sign and the channel charge decides it.
-pub fn turn_off_step(overlap: f64, pedestal: f64) -> f64 {
-    overlap + pedestal
-}
-
-/// Held value minus input. The overlap steps of the two edges cancel over a pulse except for the
-/// last one, while the pedestal builds up until the pulse's settling removes it.
-pub fn offset(overlap: f64, pedestal: f64, alpha: f64) -> f64 {
-    overlap + pedestal / alpha
-}
-
-pub fn decibels(step: f64, reference: f64) -> f64 {
-    20.0 * (step.abs() / reference).log10()
+    pub fn largest_lag(&self) -> f64 {
+        sampler::tracking_lag(self.least_alpha(), SAMPLES, SINE_FREQUENCY)
+    }
 }
 
 // Worst values
@@ -475,165 +248,179 @@ pub fn largest_magnitude(values: impl IntoIterator<Item = f64>) -> f64 {
     })
 }
 
-// Predicted figures
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct LevelFigures {
-    pub input: f64,
-    pub node_capacitance: f64,
-    pub nmos_resistance: f64,
-    pub pmos_resistance: f64,
-    pub resistance: f64,
-    pub alpha: f64,
-    pub settling_bandwidth: f64,
-    pub sampling_bandwidth: f64,
-    pub overlap: f64,
-    pub pedestal: f64,
-    pub feedthrough: f64,
-    pub offset: f64,
+/// What a candidate is judged on: DC levels only, THD as well, or everything with bandwidths.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Depth {
+    Levels,
+    Distortion,
+    Full,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct Figures {
-    pub hold_capacitance: f64,
-    pub levels: Vec<LevelFigures>,
-    pub aperture_bandwidth: f64,
-    pub noise: f64,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Limit {
-    Max(f64),
-    Min(f64),
-    Within(f64),
-}
-
-/// A predicted figure against a specification row, in the row's unit.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Row {
-    pub name: &'static str,
-    pub figure: f64,
-    pub limit: Limit,
-    pub unit: &'static str,
-}
-
-impl Row {
-    pub fn margin(&self) -> f64 {
-        match self.limit {
-            Limit::Max(limit) => limit - self.figure,
-            Limit::Min(limit) => self.figure - limit,
-            Limit::Within(limit) => limit - self.figure.abs(),
-        }
+pub fn corner_figures(
+    conditions: &Conditions,
+    sizes: &SwitchSizes,
+    depth: Depth,
+) -> Result<CornerFigures, Error> {
+    let levels: &[f64] = if depth == Depth::Levels {
+        &LEVELS
+    } else {
+        &THD_LEVELS
+    };
+    let source = Some((SOURCE_RESISTANCE, SOURCE_CAPACITANCE));
+    let mut figures = Vec::new();
+    for &level in levels {
+        let main = LEVELS.iter().any(|at| (at - level).abs() < 1e-9);
+        let switch = conditions.switch(level, sizes, source)?;
+        figures.push(sampler::level_figures(
+            &switch,
+            main && depth == Depth::Full,
+        )?);
     }
+    let thd = if depth == Depth::Levels {
+        f64::NAN
+    } else {
+        sampler::tracking_thd(&figures, SINE_CENTRE, SINE_AMPLITUDE, SAMPLES)?
+    };
+    let alone_bandwidth = if depth == Depth::Full {
+        let switch = conditions.switch(SINE_CENTRE, sizes, None)?;
+        let (held, _) = switch.settled()?;
+        switch.bandwidth(held)?
+    } else {
+        f64::NAN
+    };
 
-    pub fn passes(&self) -> bool {
-        self.margin() >= 0.0
-    }
-}
-
-impl Figures {
-    pub fn worst_resistance(&self) -> f64 {
-        largest(self.levels.iter().map(|level| level.resistance))
-    }
-
-    pub fn least_alpha(&self) -> f64 {
-        smallest(self.levels.iter().map(|level| level.alpha))
-    }
-
-    pub fn least_bandwidth(&self) -> f64 {
-        smallest(self.levels.iter().map(|level| level.sampling_bandwidth))
-    }
-
-    pub fn worst_feedthrough(&self) -> f64 {
-        largest_magnitude(self.levels.iter().map(|level| level.feedthrough))
-    }
-
-    pub fn worst_offset(&self) -> f64 {
-        largest_magnitude(self.levels.iter().map(|level| level.offset))
-    }
-
-    pub fn rows(&self) -> [Row; 3] {
-        [
-            Row {
-                name: "bandwidth",
-                figure: self.least_bandwidth() / 1e6,
-                limit: Limit::Min(BANDWIDTH_MIN_MHZ),
-                unit: "MHz",
-            },
-            Row {
-                name: "feedthrough",
-                figure: decibels(self.worst_feedthrough(), VDD),
-                limit: Limit::Max(FEEDTHROUGH_MAX_DB),
-                unit: "dB",
-            },
-            Row {
-                name: "offset",
-                figure: self.worst_offset() * 1e3,
-                limit: Limit::Within(OFFSET_MAX_MV),
-                unit: "mV",
-            },
-        ]
-    }
-
-    pub fn failing(&self) -> Vec<&'static str> {
-        self.rows()
+    let hold = conditions.mim.capacitance(sizes.hold.width);
+    let open = smallest(
+        LEVELS
             .iter()
-            .filter(|row| !row.passes())
-            .map(|row| row.name)
+            .map(|&level| conditions.open_capacitance(level, sizes))
+            .collect::<Result<Vec<f64>, Error>>()?,
+    );
+    let node = hold + open + BUFFER_INPUT_ESTIMATE;
+    let resistance = largest(
+        LEVELS
+            .iter()
+            .map(|&level| conditions.nmos_resistance(level))
+            .collect::<Result<Vec<f64>, Error>>()?,
+    ) * conditions.nmos.width
+        / (sizes.nmos.width.um() * 1e-6);
+    Ok(CornerFigures {
+        corner: conditions.corner.name.clone(),
+        vdd: conditions.corner.vdd,
+        hold,
+        open_hold_side: open,
+        node,
+        nmos_resistance: resistance,
+        levels: figures,
+        thd,
+        noise: noise(node),
+        alone_bandwidth,
+    })
+}
+
+/// Every corner at once, one thread a corner.
+pub fn all_figures(
+    conditions: &[Conditions],
+    sizes: &SwitchSizes,
+    depth: Depth,
+) -> Result<Vec<CornerFigures>, Error> {
+    std::thread::scope(|scope| {
+        let handles: Vec<_> = conditions
+            .iter()
+            .map(|conditions| scope.spawn(move || corner_figures(conditions, sizes, depth)))
+            .collect();
+        handles
+            .into_iter()
+            .map(|handle| {
+                handle.join().unwrap_or_else(|_| {
+                    Err(Error::Tool("a corner's model thread failed".to_string()))
+                })
+            })
             .collect()
-    }
+    })
 }
 
-pub fn predict_level(level: &LevelPoint, hold: f64) -> LevelFigures {
-    let node = node_capacitance(level, hold);
-    let resistance = on_resistance(level.nmos.gds + level.pmos.gds);
-    let alpha = alpha(PULSE, resistance, node);
-    let overlap = overlap_step(level, node);
-    let pedestal = pedestal(level, node);
-    LevelFigures {
-        input: level.input,
-        node_capacitance: node,
-        nmos_resistance: on_resistance(level.nmos.gds),
-        pmos_resistance: on_resistance(level.pmos.gds),
-        resistance,
-        alpha,
-        settling_bandwidth: settling_bandwidth(resistance, node),
-        sampling_bandwidth: sampling_bandwidth(PULSE, resistance * node),
-        overlap,
-        pedestal,
-        feedthrough: turn_off_step(overlap, pedestal),
-        offset: offset(overlap, pedestal, alpha),
-    }
+// Bounds on the hold capacitor
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bound {
+    pub name: &'static str,
+    pub limit: f64,
+    pub unit: &'static str,
+    /// Worst predicted value and where it occurs
+    pub worst: f64,
+    pub corner_index: usize,
+    /// Positive when met
+    pub margin: f64,
 }
 
-pub fn predict(point: &OperatingPoint, sizes: &SwitchSizes) -> Figures {
-    let hold = point.mim(&sizes.hold);
-    let levels: Vec<LevelFigures> = point
-        .levels
-        .iter()
-        .map(|level| predict_level(level, hold))
-        .collect();
-    let least_node = smallest(levels.iter().map(|level| level.node_capacitance));
-    Figures {
-        hold_capacitance: hold,
-        levels,
-        aperture_bandwidth: aperture_bandwidth(PULSE),
-        noise: ktc_noise(least_node, NOISE_KELVIN),
-    }
+/// The kT/C, feedthrough, THD and offset bounds at their worst corner.
+pub fn bounds(figures: &[CornerFigures]) -> Vec<Bound> {
+    let worst_of = |value: &dyn Fn(&CornerFigures) -> f64, larger_is_worse: bool| {
+        let mut best = (0, value(&figures[0]));
+        for (index, corner) in figures.iter().enumerate().skip(1) {
+            let candidate = value(corner);
+            if (larger_is_worse && candidate > best.1) || (!larger_is_worse && candidate < best.1) {
+                best = (index, candidate);
+            }
+        }
+        best
+    };
+    let noise = worst_of(&|corner| corner.noise * 1e6, true);
+    let feedthrough = worst_of(&|corner| corner.worst_feedthrough_db(), true);
+    let thd = worst_of(&|corner| corner.thd, true);
+    let offset = worst_of(&|corner| corner.worst_offset().abs() * 1e3, true);
+    vec![
+        Bound {
+            name: "kT/C noise at 125 C",
+            limit: NOISE_BOUND_UV,
+            unit: "uV rms",
+            worst: noise.1,
+            corner_index: noise.0,
+            margin: NOISE_BOUND_UV - noise.1,
+        },
+        Bound {
+            name: "feedthrough",
+            limit: FEEDTHROUGH_BOUND_DB,
+            unit: "dB",
+            worst: feedthrough.1,
+            corner_index: feedthrough.0,
+            margin: FEEDTHROUGH_BOUND_DB - feedthrough.1,
+        },
+        Bound {
+            name: "THD",
+            limit: THD_BOUND_DBC,
+            unit: "dBc",
+            worst: thd.1,
+            corner_index: thd.0,
+            margin: THD_BOUND_DBC - thd.1,
+        },
+        Bound {
+            name: "offset magnitude",
+            limit: OFFSET_BOUND_MV,
+            unit: "mV",
+            worst: offset.1,
+            corner_index: offset.0,
+            margin: OFFSET_BOUND_MV - offset.1,
+        },
+    ]
 }
 
-// Hold capacitor
-
-#[derive(Clone, Debug, PartialEq)]
-pub enum Outcome {
-    Kept,
-    /// Enlarged because these rows failed at the plan's size
-    Resized(Vec<&'static str>),
-    /// No capacitor up to the largest side meets these rows
-    Unmet(Vec<&'static str>),
+/// The bound with the least margin in proportion to its limit.
+pub fn binding(bounds: &[Bound]) -> Option<&Bound> {
+    bounds.iter().min_by(|a, b| {
+        let share = |bound: &Bound| bound.margin / bound.limit.abs();
+        share(a).total_cmp(&share(b))
+    })
 }
 
-pub fn with_hold_side(sizes: &SwitchSizes, side: i64) -> SwitchSizes {
+fn meets(figures: &[CornerFigures]) -> bool {
+    bounds(figures).iter().all(|bound| bound.margin >= 0.0)
+}
+
+// Choices
+
+fn with_side(sizes: &SwitchSizes, side: i64) -> SwitchSizes {
     let hold = Sized {
         width: Length(side),
         length: Length(side),
@@ -642,214 +429,511 @@ pub fn with_hold_side(sizes: &SwitchSizes, side: i64) -> SwitchSizes {
     SwitchSizes { hold, ..*sizes }
 }
 
-/// Keeps the plan unless a row fails, and then takes the smallest square capacitor on the 10 nm
-/// grid that meets every row.
-pub fn choose_hold(point: &OperatingPoint, plan: &SwitchSizes) -> (SwitchSizes, Outcome) {
-    let failing = predict(point, plan).failing();
-    if failing.is_empty() {
-        return (*plan, Outcome::Kept);
-    }
-    let first = plan
-        .hold
-        .width
-        .0
-        .max(plan.hold.length.0)
-        .max(kit::MIM_MIN_SIDE);
-    let first = (first + HOLD_GRID - 1) / HOLD_GRID * HOLD_GRID;
-    for side in (first..=HOLD_MAX_SIDE).step_by(HOLD_GRID as usize) {
-        let sizes = with_hold_side(plan, side);
-        if predict(point, &sizes).failing().is_empty() {
-            return (sizes, Outcome::Resized(failing));
+fn with_pmos(sizes: &SwitchSizes, width: i64) -> SwitchSizes {
+    let pmos = Sized {
+        width: Length(width),
+        ..sizes.pmos
+    };
+    SwitchSizes { pmos, ..*sizes }
+}
+
+fn round_up(value: i64, grid: i64) -> i64 {
+    (value + grid - 1) / grid * grid
+}
+
+/// The worst boosted on-resistance of an nmos of a width, and where it occurs.
+pub fn nmos_resistance(conditions: &[Conditions], width: i64) -> Result<(f64, String), Error> {
+    let mut worst = (0.0, String::new());
+    for corner in conditions {
+        for level in LEVELS {
+            let resistance =
+                corner.nmos_resistance(level)? * corner.nmos.width / (width as f64 * 1e-9);
+            if resistance > worst.0 {
+                worst = (resistance, format!("{} at {level} V", corner.corner.name));
+            }
         }
     }
-    (*plan, Outcome::Unmet(failing))
+    Ok(worst)
+}
+
+/// The pmos width with the smallest worst offset over corners and levels: first on a coarse
+/// grid, then on the fine grid around the best coarse width.
+pub fn pmos_width(conditions: &[Conditions], sizes: &SwitchSizes) -> Result<(i64, f64), Error> {
+    let worst_offset = |width: i64| -> Result<f64, Error> {
+        let figures = all_figures(conditions, &with_pmos(sizes, width), Depth::Levels)?;
+        Ok(largest(
+            figures.iter().map(|corner| corner.worst_offset().abs()),
+        ))
+    };
+    let best_of = |widths: Vec<i64>| -> Result<(i64, f64), Error> {
+        let mut best: Option<(i64, f64)> = None;
+        for width in widths {
+            let offset = worst_offset(width)?;
+            if best.is_none_or(|(_, least)| offset < least) {
+                best = Some((width, offset));
+            }
+        }
+        best.ok_or_else(|| Error::Tool("no pmos width was tried".to_string()))
+    };
+    let (coarse, _) = best_of(
+        (LEAST_WIDTH..=PMOS_MOST_WIDTH)
+            .step_by(PMOS_COARSE_GRID as usize)
+            .collect(),
+    )?;
+    let from = (coarse - PMOS_COARSE_GRID).max(LEAST_WIDTH);
+    let to = (coarse + PMOS_COARSE_GRID).min(PMOS_MOST_WIDTH);
+    best_of((from..=to).step_by(PMOS_GRID as usize).collect())
+}
+
+/// The smallest side on the grid whose capacitor meets every bound, or None.
+pub fn hold_side(conditions: &[Conditions], sizes: &SwitchSizes) -> Result<Option<i64>, Error> {
+    let passes = |side: i64| -> Result<bool, Error> {
+        let candidate = with_side(sizes, side);
+        let quick = all_figures(conditions, &candidate, Depth::Levels)?;
+        let cheap = bounds(&quick)
+            .iter()
+            .filter(|bound| bound.name != "THD")
+            .all(|bound| bound.margin >= 0.0);
+        Ok(cheap && meets(&all_figures(conditions, &candidate, Depth::Distortion)?))
+    };
+
+    // Capacitance in steps of 15%, then halving on the 10 nm grid.
+    let mut low = LEAST_SIDE;
+    if passes(low)? {
+        return Ok(Some(low));
+    }
+    let mut high = low;
+    loop {
+        high = round_up((high as f64 * 1.0724) as i64, SIDE_GRID);
+        if high > MOST_SIDE {
+            return Ok(None);
+        }
+        if passes(high)? {
+            break;
+        }
+        low = high;
+    }
+    while high - low > SIDE_GRID {
+        let middle = round_up((low + high) / 2, SIDE_GRID);
+        if middle >= high {
+            break;
+        }
+        if passes(middle)? {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    Ok(Some(high))
+}
+
+// Runs
+
+fn mim_deck(corner: &Corner) -> String {
+    let side = Length(PLAN_SIDE);
+    let hold = Circuit::Mim {
+        name: "hold".to_string(),
+        top: Net::new("top"),
+        bottom: Net::new("0"),
+        width: side,
+        length: side,
+    };
+    let mut deck = format!(
+        "* cap_cmim terms at {} (sarprobe size switch)\n",
+        corner.name
+    );
+    deck += &format!(".lib cornerCAP.lib {}\n", corner.capacitor_section());
+    deck += "vtop top 0 1\n";
+    deck += &(hold.spice_line() + "\n");
+    deck += CONTROL;
+    deck += "op\n";
+    deck += &spice::echo_value(0, "mim.area", "@cmim_core[cj]", "values.txt");
+    deck += &spice::echo_value(1, "mim.perimeter", "@cmim_core[cjsw]", "values.txt");
+    deck += &spice::echo_value(
+        2,
+        "hold.capacitance",
+        "@c.xhold.c1[capacitance]",
+        "values.txt",
+    );
+    deck += ".endc\n.end\n";
+    deck
+}
+
+/// Reads the cap_cmim terms of a corner and checks them against the capacitance that ngspice
+/// reports for a capacitor of the plan's size.
+pub fn mim(corner: &Corner, folder: &Path) -> Result<Mim, Error> {
+    spice::run(folder, &mim_deck(corner))?;
+    let values = spice::parse_values(&spice::output(folder, "values.txt")?)?;
+    let mim = Mim {
+        area: spice::value(&values, "mim.area")?,
+        perimeter: spice::value(&values, "mim.perimeter")?,
+    };
+    let reported = spice::value(&values, "hold.capacitance")?;
+    let ours = mim.capacitance(Length(PLAN_SIDE));
+    if (ours / reported - 1.0).abs() > 1e-3 {
+        return Err(Error::Tool(format!(
+            "cap_cmim at {} is {:.3} fF in ngspice but its area and perimeter terms give {:.3} fF",
+            corner.name,
+            reported * 1e15,
+            ours * 1e15
+        )));
+    }
+    Ok(mim)
+}
+
+pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
+    let corners = corner::read(Path::new(corner::MONITOR_LIMITS))?;
+    let mut conditions = Vec::new();
+    for corner in corners {
+        let nmos = mos::Table::read(
+            &lut::path(tables, lut::Device::Nmos, &corner.name),
+            lut::Device::Nmos,
+        )?;
+        let pmos = mos::Table::read(
+            &lut::path(tables, lut::Device::Pmos, &corner.name),
+            lut::Device::Pmos,
+        )?;
+        let mim = mim(
+            &corner,
+            &build.join("sizing").join(format!("mim.{}", corner.name)),
+        )?;
+        conditions.push(Conditions::new(corner, nmos, pmos, mim)?);
+    }
+    Ok(conditions)
+}
+
+/// A sized switch with the figure that set each size.
+pub struct Design {
+    pub sizes: SwitchSizes,
+    pub nmos_resistance: (f64, String),
+    /// nmos widths tried before this one, with what failed
+    pub narrower: Vec<(i64, String)>,
+    pub pmos_offset: f64,
+    pub rounds: usize,
+    pub figures: Vec<CornerFigures>,
+}
+
+/// The pmos and hold capacitor for one nmos, chosen in turn until neither changes. None when
+/// no capacitor meets every bound.
+fn fit(conditions: &[Conditions], nmos: i64) -> Result<Option<(SwitchSizes, f64, usize)>, Error> {
+    let mos = |model, width| Sized {
+        model,
+        width: Length(width),
+        length: Length(SWITCH_LENGTH),
+        fingers: 1,
+    };
+    let mut sizes = SwitchSizes {
+        nmos: mos(Model::LvNmos, nmos),
+        pmos: mos(Model::LvPmos, 2 * nmos),
+        hold: Sized {
+            model: Model::CapCmim,
+            width: Length(PLAN_SIDE),
+            length: Length(PLAN_SIDE),
+            fingers: 1,
+        },
+    };
+    for round in 1..=4 {
+        let (pmos, offset) = pmos_width(conditions, &sizes)?;
+        let next = with_pmos(&sizes, pmos);
+        let Some(side) = hold_side(conditions, &next)? else {
+            return Ok(None);
+        };
+        let next = with_side(&next, side);
+        if next == sizes || round == 4 {
+            return Ok(Some((next, offset, round)));
+        }
+        sizes = next;
+    }
+    Ok(None)
+}
+
+pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
+    let mut narrower = Vec::new();
+    for nmos in (LEAST_WIDTH..=NMOS_MOST_WIDTH).step_by(NMOS_GRID as usize) {
+        let Some((sizes, pmos_offset, rounds)) = fit(conditions, nmos)? else {
+            narrower.push((nmos, "no hold capacitor meets every bound".to_string()));
+            continue;
+        };
+        let figures = all_figures(conditions, &sizes, Depth::Full)?;
+        let bandwidth = smallest(figures.iter().map(CornerFigures::least_bandwidth)) / 1e6;
+        if bandwidth < BANDWIDTH_ROW_MHZ {
+            narrower.push((nmos, format!("bandwidth {bandwidth:.0} MHz")));
+            continue;
+        }
+        return Ok(Design {
+            sizes,
+            nmos_resistance: nmos_resistance(conditions, nmos)?,
+            narrower,
+            pmos_offset,
+            rounds,
+            figures,
+        });
+    }
+    Err(Error::Tool(format!(
+        "no nmos up to {} meets every bound: {}",
+        Length(NMOS_MOST_WIDTH),
+        narrower
+            .iter()
+            .map(|(width, reason)| format!("{} ({reason})", Length(*width)))
+            .collect::<Vec<_>>()
+            .join(", ")
+    )))
+}
+
+/// Writes the sizes, the figures file and the report, and returns the report's path.
+pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
+    let folder = build.join("sizing");
+    fs::create_dir_all(&folder)?;
+    let conditions = load(build, tables)?;
+    let design = design(&conditions)?;
+    fs::write(sizes_file(build, "switch"), design.sizes.format(HEADING))?;
+    fs::write(figures_file(build), figures_text(&design.figures))?;
+    let path = folder.join("switch.md");
+    fs::write(&path, report(&design, &conditions))?;
+    Ok(path)
+}
+
+// Figures file
+
+fn millivolts(level: f64) -> i64 {
+    (level * 1000.0).round() as i64
+}
+
+pub fn figures_text(figures: &[CornerFigures]) -> String {
+    let mut text = String::from(
+        "# Generated by sarprobe size switch: predicted figures, CORNER.NAME = value\n",
+    );
+    for corner in figures {
+        let mut line = |name: &str, value: f64| {
+            let _ = writeln!(text, "{}.{name} = {}", corner.corner, significant(value));
+        };
+        line("hold_ff", corner.hold * 1e15);
+        line("buffer_input_ff", BUFFER_INPUT_ESTIMATE * 1e15);
+        line("switch_hold_side_ff", corner.open_hold_side * 1e15);
+        line("hold_node_ff", corner.node * 1e15);
+        line("nmos_ron_ohm", corner.nmos_resistance);
+        line("alpha", corner.least_alpha());
+        line("bandwidth_mhz", corner.least_bandwidth() / 1e6);
+        line("switch_alone_bandwidth_mhz", corner.alone_bandwidth / 1e6);
+        line("feedthrough_db", corner.worst_feedthrough_db());
+        line("offset_mv", corner.worst_offset() * 1e3);
+        line("kickback_mv", corner.largest_kickback() * 1e3);
+        line("thd_dbc", corner.thd);
+        line("lag_ps", corner.largest_lag() * 1e12);
+        line("noise_uv", corner.noise * 1e6);
+        for level in corner.main_levels() {
+            let mv = millivolts(level.level);
+            line(&format!("alpha_{mv}mv"), level.alpha);
+            line(&format!("bandwidth_mhz_{mv}mv"), level.bandwidth / 1e6);
+            line(&format!("excursion_mv_{mv}mv"), level.excursion * 1e3);
+            line(
+                &format!("feedthrough_db_{mv}mv"),
+                corner.feedthrough_db(level),
+            );
+            line(&format!("offset_mv_{mv}mv"), level.offset() * 1e3);
+            line(&format!("kickback_mv_{mv}mv"), level.kickback * 1e3);
+            line(&format!("step_mv_{mv}mv"), level.step * 1e3);
+        }
+    }
+    text
 }
 
 // Report
 
-/// Three significant digits, or an exponent for very large and very small values.
-fn significant(value: f64) -> String {
+/// Four significant digits, or an exponent for very large and very small values.
+pub fn significant(value: f64) -> String {
     let size = value.abs();
-    if size == 0.0 {
-        return "0".to_string();
+    if size == 0.0 || !value.is_finite() {
+        return format!("{value}");
     }
-    if !(1e-3..1e5).contains(&size) {
-        return format!("{value:.2e}");
+    if !(1e-3..1e6).contains(&size) {
+        return format!("{value:.3e}");
     }
-    let decimals = (2 - size.log10().floor() as i64).max(0) as usize;
+    let decimals = (3 - size.log10().floor() as i64).max(0) as usize;
     format!("{value:.decimals$}")
 }
 
-fn device_row(device: &Sized) -> String {
-    let fingers = if device.model == Model::CapCmim {
-        "".to_string()
+fn short(value: f64) -> String {
+    let size = value.abs();
+    if size >= 100.0 {
+        format!("{value:.0}")
+    } else if size >= 10.0 {
+        format!("{value:.1}")
     } else {
-        device.fingers.to_string()
-    };
-    format!(
-        "| {} | {} | {} | {fingers} |\n",
-        device.model.spice_name(),
-        device.width,
-        device.length
-    )
-}
-
-fn sentence_list(names: &[&str]) -> String {
-    match names {
-        [] => String::new(),
-        [one] => format!("the {one} row"),
-        [first @ .., last] => format!("the {} and {last} rows", first.join(", ")),
+        format!("{value:.2}")
     }
 }
 
-pub fn report(
-    sizes: &SwitchSizes,
-    point: &OperatingPoint,
-    figures: &Figures,
-    outcome: &Outcome,
-) -> String {
+pub fn report(design: &Design, conditions: &[Conditions]) -> String {
+    let sizes = &design.sizes;
+    let figures = &design.figures;
     let mut text = String::from("# Switch sizing\n\n");
-    text += "The switch-and-hold core is one sg13_lv_nmos whose gate is boosted to about vin + vdd during the \
-             pulse, one sg13_lv_pmos on phi_b with its body at vdd, and a cap_cmim hold capacitor from hold to vss. \
-             These sizes are provisional, because they come from first-order equations with PSP operating-point \
-             values at tt and will be replaced by the lookup tables.\n\n";
+    text += "The switch-and-hold core is one sg13_lv_nmos whose gate is boosted to vin + vdd during \
+             the pulse, one sg13_lv_pmos on phi_b with its body at vdd, and a cap_cmim hold capacitor \
+             from hold to vss. The sizes come from the lookup tables in tests/cases/lut at the five \
+             corners of signoff/monitor.limits.toml. The figures come from the reduced pulse model \
+             (src/sizing/sampler.rs) with ideal 30 ps gate edges and the benches' source of 1 kohm \
+             with 10 fF at in.\n\n";
+    let _ = write!(
+        text,
+        "The hold node also carries the buffer's input capacitance. The buffer is not sized yet, \
+         so {} fF is an estimate, taken from the design review's R4 run.\n\n",
+        BUFFER_INPUT_ESTIMATE * 1e15
+    );
 
-    text += "## Sizes\n\n| Device | Model | W | L | Fingers |\n|---|---|---|---|---|\n";
-    for (role, device) in [
-        ("nmos", &sizes.nmos),
-        ("pmos", &sizes.pmos),
-        ("hold", &sizes.hold),
-    ] {
-        text += &format!("| {role} {}", device_row(device));
-    }
-    text.push('\n');
-    text += &match outcome {
-        Outcome::Kept => {
-            "The plan's sizes are kept, because every row is met with them.".to_string()
-        }
-        Outcome::Resized(rows) => format!(
-            "The hold capacitor was enlarged from the plan's size, because {} failed there. \
-             It is the smallest square capacitor on the 10 nm grid that meets every row.",
-            sentence_list(rows)
-        ),
-        Outcome::Unmet(rows) => format!(
-            "The plan's sizes are kept, but {} failed and no hold capacitor up to {} on a side meets them.",
-            sentence_list(rows),
-            Length(HOLD_MAX_SIDE)
-        ),
+    text += "## Sizes\n\n| Device | Model | W | L | Set by |\n|---|---|---|---|---|\n";
+    let bounds = bounds(figures);
+    let binding_bound = binding(&bounds);
+    let tightest = binding_bound.map(|bound| bound.name).unwrap_or("none");
+    let hold_reason = if sizes.hold.width.0 <= LEAST_SIDE {
+        format!(
+            "the least side that the switch layout takes, which meets every bound; {tightest} has the least margin"
+        )
+    } else {
+        format!("smallest that meets every bound, where {tightest} binds")
     };
+    let nmos_reason = format!(
+        "narrowest from {} with a pmos and hold capacitor that meet every bound",
+        Length(LEAST_WIDTH)
+    );
+    for (role, device, reason) in [
+        ("nmos", &sizes.nmos, nmos_reason),
+        (
+            "pmos",
+            &sizes.pmos,
+            format!(
+                "least worst offset over corners and levels, {:.2} mV",
+                design.pmos_offset * 1e3
+            ),
+        ),
+        ("hold", &sizes.hold, hold_reason),
+    ] {
+        let _ = writeln!(
+            text,
+            "| {role} | {} | {} | {} | {reason} |",
+            device.model.spice_name(),
+            device.width,
+            device.length
+        );
+    }
+    let _ = write!(
+        text,
+        "\nThe pmos and the hold capacitor were chosen in turn {} times until neither changed. \
+         The nmos's worst on-resistance with its gate boosted is {:.0} ohm, at {}.",
+        design.rounds, design.nmos_resistance.0, design.nmos_resistance.1
+    );
+    for (width, reason) in &design.narrower {
+        let _ = write!(
+            text,
+            " At {} the sizing failed on {reason}.",
+            Length(*width)
+        );
+    }
     text += "\n\n";
 
-    text += &format!(
-        "## Operating point\n\nThe values are from one ngspice run at tt, {TEMPERATURE} C and vdd = {VDD} V \
-         (`{RUN_FOLDER}/{DECK}`). The closed switch has its nmos gate at vin + vdd with the bulk at vss and its \
-         pmos gate at vss with the bulk at vdd, with {} mV across it. The open switch has the nmos gate at vss \
-         and the pmos gate at vdd.\n\n",
-        PROBE_VDS * 1e3
-    );
-    text += "| Device | vin (V) | gds closed (uS) | vgt closed (V) | cgg closed (fF) | cgdol closed (fF) \
-             | cgdol open (fF) | cjd open (fF) |\n|---|---|---|---|---|---|---|---|\n";
-    for level in &point.levels {
-        for (name, device) in [("nmos", &level.nmos), ("pmos", &level.pmos)] {
-            text += &format!(
-                "| {name} | {} | {} | {} | {} | {} | {} | {} |\n",
-                level.input,
-                significant(device.gds * 1e6),
-                significant(device.vgt),
-                significant(device.cgg * 1e15),
-                significant(device.overlap_on * 1e15),
-                significant(device.overlap_off * 1e15),
-                significant(device.junction_off * 1e15),
+    text += "## Bounds on the hold capacitor\n\nEach bound is the sampler's share of a specification \
+             row, at its worst corner and level.\n\n| Bound | Limit | Worst | Corner | Margin |\n|---|---|---|---|---|\n";
+    for bound in &bounds {
+        let _ = writeln!(
+            text,
+            "| {} | max {} {} | {} {} | {} | {} {} |",
+            bound.name,
+            bound.limit,
+            bound.unit,
+            short(bound.worst),
+            bound.unit,
+            figures[bound.corner_index].corner,
+            short(bound.margin),
+            bound.unit
+        );
+    }
+    if let Some(bound) = binding_bound {
+        let _ = write!(
+            text,
+            "\nThe {} bound has the least margin for its size.\n\n",
+            bound.name
+        );
+    }
+
+    text += "## Figures at each corner\n\n| Figure |";
+    for corner in figures {
+        let _ = write!(text, " {} |", corner.corner);
+    }
+    text += "\n|---|";
+    text += &"---|".repeat(figures.len());
+    text.push('\n');
+    let rows: [(&str, fn(&CornerFigures) -> f64); 14] = [
+        ("Hold capacitor (fF)", |c| c.hold * 1e15),
+        ("Open switch on hold (fF)", |c| c.open_hold_side * 1e15),
+        ("Hold node (fF)", |c| c.node * 1e15),
+        ("nmos on-resistance, worst level (ohm)", |c| {
+            c.nmos_resistance
+        }),
+        ("Least alpha", CornerFigures::least_alpha),
+        ("Bandwidth with the source (MHz)", |c| {
+            c.least_bandwidth() / 1e6
+        }),
+        ("Bandwidth of the switch alone (MHz)", |c| {
+            c.alone_bandwidth / 1e6
+        }),
+        (
+            "Feedthrough, worst level (dB)",
+            CornerFigures::worst_feedthrough_db,
+        ),
+        ("Offset, worst level (mV)", |c| c.worst_offset() * 1e3),
+        ("Kickback, worst level (mV)", |c| c.largest_kickback() * 1e3),
+        ("THD at M = 256 (dBc)", |c| c.thd),
+        ("Tracking lag (ps)", |c| c.largest_lag() * 1e12),
+        ("kT/C at 125 C (uV rms)", |c| c.noise * 1e6),
+        ("Supply (V)", |c| c.vdd),
+    ];
+    for (name, value) in rows {
+        let _ = write!(text, "| {name} |");
+        for corner in figures {
+            let _ = write!(text, " {} |", short(value(corner)));
+        }
+        text.push('\n');
+    }
+
+    text += "\n## Levels at each corner\n\n| Corner | Level (V) | alpha | Offset (mV) | Excursion (mV) \
+             | Feedthrough (dB) | Turn-off step (mV) | Kickback (mV) | Bandwidth (MHz) |\n\
+             |---|---|---|---|---|---|---|---|---|\n";
+    for corner in figures {
+        for level in corner.main_levels() {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                corner.corner,
+                level.level,
+                significant(level.alpha),
+                short(level.offset() * 1e3),
+                short(level.excursion * 1e3),
+                short(corner.feedthrough_db(level)),
+                short(level.step * 1e3),
+                short(level.kickback * 1e3),
+                short(level.bandwidth / 1e6)
             );
         }
     }
-    text += &format!(
-        "\nThe cmim_core model gives {} fF per square micrometre and {} fF per micrometre of perimeter.\n\n",
-        significant(point.mim_area * 1e15),
-        significant(point.mim_perimeter * 1e15)
-    );
 
-    text += &format!(
-        "## Predicted figures\n\nThe hold-node capacitance is the hold capacitor plus the overlap and junction \
-         capacitance of both open devices. The buffer's input capacitance is not yet included. Steps are taken at \
-         turn-off with a {} ns pulse. The overlap step counts the overlap charge of both gates, the pedestal \
-         counts half of each channel charge, and the feedthrough step is their sum. The offset is the held value \
-         minus the input. The feedthrough row's figure is the peak-to-peak excursion of the hold node over a \
-         whole period, which also holds the dip at turn-on. These equations do not model that dip, so the \
-         feedthrough margin below is optimistic.\n\n",
-        PULSE * 1e9
+    text += "\n## Models\n\n";
+    text += "The reduced model integrates `in` and `hold` through one pulse. Each device conducts its \
+             tabulated drain current and couples its gate edges into both nodes through its gate-drain \
+             capacitance at VDS = 0, which holds half the channel charge and the overlap. The nmos \
+             gate rises to vin + vdd and the pmos gate falls from vdd, each in 30 ps, with 0.47 ns \
+             between the edges. The settled held value is the one that a pulse returns unchanged, \
+             alpha is the share of a disturbance that one pulse removes, and the feedthrough is the \
+             hold node's peak-to-peak excursion over the settled pulse against vdd. The bandwidth is \
+             the 3 dB point of the held value's response to a tone at the source, against its \
+             response at 1 MHz. The THD comes from the equivalent-time record at M = 256, where each \
+             pulse moves the held value by alpha of its gap to the settled value at the sampled \
+             input, both read between nine levels from 0.25 V to 0.65 V.\n\n";
+    let _ = writeln!(
+        text,
+        "The cap_cmim terms at each corner were read from ngspice (build/sizing/mim.CORNER), for \
+         example {} fF per square micrometre at {}.",
+        significant(conditions[0].mim.area * 1e15),
+        conditions[0].corner.name
     );
-    let header: Vec<String> = figures
-        .levels
-        .iter()
-        .map(|level| format!("{} V", level.input))
-        .collect();
-    text += &format!(
-        "| Figure | {} |\n|---|{}\n",
-        header.join(" | "),
-        "---|".repeat(header.len())
-    );
-    let per_level: [(&str, fn(&LevelFigures) -> f64); 12] = [
-        ("Hold-node capacitance (fF)", |l| l.node_capacitance * 1e15),
-        ("R_on nmos (ohm)", |l| l.nmos_resistance),
-        ("R_on pmos (ohm)", |l| l.pmos_resistance),
-        ("R_on of the pair (ohm)", |l| l.resistance),
-        ("alpha", |l| l.alpha),
-        ("Settling bandwidth (MHz)", |l| l.settling_bandwidth / 1e6),
-        ("Sampling bandwidth (MHz)", |l| l.sampling_bandwidth / 1e6),
-        ("Overlap step (mV)", |l| l.overlap * 1e3),
-        ("Pedestal per pulse (mV)", |l| l.pedestal * 1e3),
-        ("Feedthrough step (mV)", |l| l.feedthrough * 1e3),
-        ("Feedthrough (dB against vdd)", |l| {
-            decibels(l.feedthrough, VDD)
-        }),
-        ("Offset (mV)", |l| l.offset * 1e3),
-    ];
-    for (name, figure) in per_level {
-        let values: Vec<String> = figures
-            .levels
-            .iter()
-            .map(|level| significant(figure(level)))
-            .collect();
-        text += &format!("| {name} | {} |\n", values.join(" | "));
-    }
-
-    text += "\nThe worst level of each figure is set against its row of the monitor's specification.\n\n";
-    text += "| Figure | Predicted | Limit | Margin |\n|---|---|---|---|\n";
-    text += &format!(
-        "| Hold capacitor | {} fF | | |\n",
-        significant(figures.hold_capacitance * 1e15)
-    );
-    text += &format!(
-        "| Worst R_on of the pair | {} ohm | | |\n",
-        significant(figures.worst_resistance())
-    );
-    text += &format!(
-        "| Least alpha | {} | | |\n",
-        significant(figures.least_alpha())
-    );
-    text += &format!(
-        "| Aperture bandwidth, 0.443 / T_pulse | {} MHz | | |\n",
-        significant(figures.aperture_bandwidth / 1e6)
-    );
-    text += &format!(
-        "| kT/C noise at 125 C | {} uV rms | | |\n",
-        significant(figures.noise * 1e6)
-    );
-    for row in figures.rows() {
-        let limit = match row.limit {
-            Limit::Max(limit) => format!("max {limit} {}", row.unit),
-            Limit::Min(limit) => format!("min {limit} {}", row.unit),
-            Limit::Within(limit) => format!("-{limit} to {limit} {}", row.unit),
-        };
-        text += &format!(
-            "| {} | {} {} | {limit} | {} {} |\n",
-            row.name[..1].to_uppercase() + &row.name[1..],
-            significant(row.figure),
-            row.unit,
-            significant(row.margin()),
-            row.unit
-        );
-    }
     text
 }

@@ -1,0 +1,443 @@
+//! The ngspice sweeps that make the tables, one run a corner in a folder of its own.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+use super::{Device, Header, mos, npn};
+use crate::Error;
+use crate::corner::{self, Corner};
+use crate::kit;
+use crate::spice::{self, CONTROL, Columns};
+
+const MOS_OUTPUT: &str = "sweep.txt";
+
+/// PSP operating-point values that a MOS sweep saves for every device.
+const MOS_READS: [&str; 12] = [
+    "ids", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd",
+];
+
+/// One table to make.
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub device: Device,
+    pub corner: Corner,
+}
+
+pub fn jobs(devices: &[Device]) -> Result<Vec<Job>, Error> {
+    let mut jobs = Vec::new();
+    for &device in devices {
+        for corner in corner::read(Path::new(device.limits()))? {
+            jobs.push(Job { device, corner });
+        }
+    }
+    Ok(jobs)
+}
+
+/// Runs every job, `parallel` at a time, and writes each table into `tables`. Returns the
+/// tables' paths in the jobs' order; the first failure stops the sweep with its message.
+pub fn run_all(
+    jobs: &[Job],
+    parallel: usize,
+    work: &Path,
+    tables: &Path,
+    version: &str,
+) -> Result<Vec<PathBuf>, Error> {
+    fs::create_dir_all(tables)?;
+    let next = Mutex::new(0usize);
+    let results: Mutex<Vec<Option<Result<PathBuf, Error>>>> =
+        Mutex::new((0..jobs.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..parallel.max(1).min(jobs.len().max(1)) {
+            scope.spawn(|| {
+                loop {
+                    let slot = {
+                        let mut next = next.lock().unwrap_or_else(|poison| poison.into_inner());
+                        let slot = *next;
+                        *next += 1;
+                        slot
+                    };
+                    let Some(job) = jobs.get(slot) else { break };
+                    let result = run_one(job, work, tables, version);
+                    results.lock().unwrap_or_else(|poison| poison.into_inner())[slot] =
+                        Some(result);
+                }
+            });
+        }
+    });
+    results
+        .into_inner()
+        .unwrap_or_else(|poison| poison.into_inner())
+        .into_iter()
+        .map(|result| result.unwrap_or_else(|| Err(Error::Tool("a sweep did not run".to_string()))))
+        .collect()
+}
+
+fn run_one(job: &Job, work: &Path, tables: &Path, version: &str) -> Result<PathBuf, Error> {
+    let folder = work.join(format!("{}.{}", job.device.name(), job.corner.name));
+    let text = match job.device {
+        Device::Nmos | Device::Pmos => {
+            let table = mos_table(job.device, &job.corner, &folder, version)?;
+            table.format()
+        }
+        Device::Npn => npn_table(&job.corner, &folder, version)?.format(),
+    };
+    let path = super::path(tables, job.device, &job.corner.name);
+    fs::write(&path, text)?;
+    Ok(path)
+}
+
+fn header(
+    device: Device,
+    corner: &Corner,
+    section: String,
+    version: &str,
+) -> Vec<(String, String)> {
+    let line = |key: &str, value: String| (key.to_string(), value);
+    vec![
+        line("kit", kit::NAME.to_string()),
+        line("device", device.name().to_string()),
+        line("corner", corner.name.clone()),
+        line("section", section),
+        line("supply", format!("{}", corner.vdd)),
+        line("ngspice", version.to_string()),
+        line("command", format!("sarprobe sweep {}", device.name())),
+    ]
+}
+
+// MOS
+
+fn micrometres(metres: f64) -> String {
+    format!("{}u", mos::round_volts(metres * 1e6))
+}
+
+fn metres(value: f64) -> String {
+    format!("{:e}", (value * 1e12).round() / 1e12)
+}
+
+/// The deck that sweeps VGS for one device per point of the L, VSB and VDS axes at once.
+pub fn mos_deck(device: Device, corner: &Corner) -> String {
+    let sign = if device == Device::Pmos { -1.0 } else { 1.0 };
+    let vsb_axis = mos::vsb_axis(device);
+    let vgs_axis = mos::vgs_axis(device);
+    let mut deck = format!(
+        "* {} lookup table at {} (sarprobe sweep {})\n",
+        device.name(),
+        corner.name,
+        device.name()
+    );
+    deck += &format!(
+        ".lib cornerMOSlv.lib {}\n.temp {}\n\n",
+        corner.mos_section(),
+        corner.temperature
+    );
+    deck += "vgate g 0 0\n";
+    for (k, vsb) in vsb_axis.iter().enumerate() {
+        deck += &format!("vbody{k} b{k} 0 {}\n", -sign * vsb);
+    }
+    for (j, vds) in mos::VDS.iter().enumerate() {
+        deck += &format!("vdrain{j} d{j} 0 {}\n", sign * vds);
+    }
+    let mut saves = Vec::new();
+    let mut number = 0;
+    for length in mos::LENGTHS {
+        for k in 0..vsb_axis.len() {
+            for j in 0..mos::VDS.len() {
+                deck += &format!(
+                    "x{number} d{j} g 0 b{k} {} w={} l={} ng=1\n",
+                    device.name(),
+                    micrometres(mos::REFERENCE_WIDTH),
+                    micrometres(length)
+                );
+                for read in MOS_READS {
+                    saves.push(format!("@n.x{number}.n{}[{read}]", device.name()));
+                }
+                number += 1;
+            }
+        }
+    }
+
+    // The pmos gate is swept from -1.32 V up, so its VGS magnitudes come out in falling order.
+    let (start, stop) = if device == Device::Pmos {
+        (-mos::VGS_MAX, -vgs_axis[0])
+    } else {
+        (vgs_axis[0], mos::VGS_MAX)
+    };
+    deck += CONTROL;
+    deck += "set wr_singlescale\nset wr_vecnames\n";
+    // ngspice drops a save line that is too long without a word, so each device gets its own.
+    for device_saves in saves.chunks(MOS_READS.len()) {
+        deck += &format!("save {}\n", device_saves.join(" "));
+    }
+    deck += &format!("dc vgate {start} {stop} {}\n", mos::VGS_STEP);
+    deck += &format!("wrdata {MOS_OUTPUT} {}\n", saves.join(" "));
+    deck += ".endc\n.end\n";
+    deck
+}
+
+pub fn mos_table(
+    device: Device,
+    corner: &Corner,
+    folder: &Path,
+    version: &str,
+) -> Result<mos::Table, Error> {
+    spice::run(folder, &mos_deck(device, corner))?;
+    let columns = Columns::parse(&spice::output(folder, MOS_OUTPUT)?)
+        .map_err(|error| Error::Tool(format!("{}: {error}", folder.join(MOS_OUTPUT).display())))?;
+    mos_from_columns(device, corner, &columns, version)
+}
+
+/// Turns the sweep's columns into a table, picking the grid's VGS points out of the sweep.
+pub fn mos_from_columns(
+    device: Device,
+    corner: &Corner,
+    columns: &Columns,
+    version: &str,
+) -> Result<mos::Table, Error> {
+    let sign = if device == Device::Pmos { -1.0 } else { 1.0 };
+    let vsb_axis = mos::vsb_axis(device).to_vec();
+    let vgs_axis = mos::vgs_axis(device);
+
+    let mut row_of_vgs = vec![None; vgs_axis.len()];
+    for (row, values) in columns.rows.iter().enumerate() {
+        let vgs = mos::round_volts(sign * values[0]);
+        if let Some(slot) = vgs_axis
+            .iter()
+            .position(|&node| super::same_point(node, vgs))
+        {
+            row_of_vgs[slot] = Some(row);
+        }
+    }
+    let row_of_vgs: Vec<usize> = row_of_vgs
+        .iter()
+        .zip(&vgs_axis)
+        .map(|(row, vgs)| {
+            row.ok_or_else(|| Error::Tool(format!("the sweep has no point at vgs = {vgs}")))
+        })
+        .collect::<Result<_, _>>()?;
+
+    let mut data = Vec::new();
+    let mut number = 0;
+    for _ in mos::LENGTHS {
+        for _ in &vsb_axis {
+            for _ in mos::VDS {
+                let indices: Vec<usize> = MOS_READS
+                    .iter()
+                    .map(|read| columns.index(&format!("@n.x{number}.n{}[{read}]", device.name())))
+                    .collect::<Result<_, _>>()?;
+                for &row in &row_of_vgs {
+                    let read = |k: usize| columns.rows[row][indices[k]];
+                    let [
+                        ids,
+                        gm,
+                        gds,
+                        gmb,
+                        vth,
+                        cgg,
+                        cgs,
+                        cgd,
+                        cdd,
+                        cgsol,
+                        cgdol,
+                        cjd,
+                    ] = std::array::from_fn(read);
+                    data.push([
+                        ids,
+                        gm,
+                        gds,
+                        gmb,
+                        vth,
+                        cgg + cgsol + cgdol,
+                        cgs + cgsol,
+                        cgd + cgdol,
+                        cdd + cgdol + cjd,
+                    ]);
+                }
+                number += 1;
+            }
+        }
+    }
+
+    let axis = |values: &[f64]| {
+        values
+            .iter()
+            .map(|value| format!("{value}"))
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
+    let lengths: Vec<String> = mos::LENGTHS.iter().map(|&l| metres(l)).collect();
+    let mut lines = header(
+        device,
+        corner,
+        format!("cornerMOSlv.lib {}", corner.mos_section()),
+        version,
+    );
+    lines.insert(
+        4,
+        ("temperature".to_string(), format!("{}", corner.temperature)),
+    );
+    lines.push(("width".to_string(), format!("{:e}", mos::REFERENCE_WIDTH)));
+    lines.push((
+        "about".to_string(),
+        "values per reference width; pmos voltages and currents are magnitudes; cgg, cgs, cgd \
+         and cdd include the overlap capacitances, and cdd the drain junction"
+            .to_string(),
+    ));
+    lines.push(("l".to_string(), lengths.join(" ")));
+    lines.push(("vsb".to_string(), axis(&vsb_axis)));
+    lines.push(("vds".to_string(), axis(&mos::VDS)));
+    lines.push(("vgs".to_string(), axis(&vgs_axis)));
+    let mut names = vec!["l", "vsb", "vds", "vgs"];
+    names.extend(mos::COLUMNS);
+    lines.push(("columns".to_string(), names.join(" ")));
+    let mut units = vec!["m", "V", "V", "V"];
+    units.extend(mos::UNITS);
+    lines.push(("units".to_string(), units.join(" ")));
+
+    mos::Table::new(
+        device,
+        Header { lines },
+        [mos::LENGTHS.to_vec(), vsb_axis, mos::VDS.to_vec(), vgs_axis],
+        data,
+    )
+    .map_err(Error::Tool)
+}
+
+// npn13G2
+
+fn npn_output(step: usize) -> String {
+    format!("current{step}.txt")
+}
+
+/// The deck that sweeps temperature at each collector current, one diode-connected device per
+/// emitter count. A high-gain source drives the base so that VCB stays at zero and the current
+/// source sets the collector current alone.
+pub fn npn_deck(corner: &Corner) -> String {
+    let mut deck = format!(
+        "* npn13G2 lookup table at {} (sarprobe sweep npn13G2)\n",
+        corner.name
+    );
+    deck += &format!(".lib cornerHBT.lib {}\n\n", corner.bipolar_section());
+    let mut vectors = Vec::new();
+    let mut saves = Vec::new();
+    for (slot, nx) in npn::EMITTERS.iter().enumerate() {
+        deck += &format!("icollector{slot} 0 c{slot} 1e-6\n");
+        deck += &format!("ebase{slot} b{slot} 0 c{slot} b{slot} 1e6\n");
+        deck += &format!("x{slot} c{slot} b{slot} 0 0 npn13G2 Nx={nx}\n");
+        let gm = format!("@q.x{slot}.qnpn13g2[gm]");
+        vectors.push(format!("v(b{slot}) i(ebase{slot}) {gm}"));
+        saves.push(gm);
+    }
+    deck += CONTROL;
+    deck += "set wr_singlescale\nset wr_vecnames\n";
+    deck += &format!("save all {}\n", saves.join(" "));
+    for (step, current) in npn::currents().iter().enumerate() {
+        for slot in 0..npn::EMITTERS.len() {
+            deck += &format!("alter icollector{slot} dc = {current:e}\n");
+        }
+        deck += &format!(
+            "dc temp {} {} {}\n",
+            npn::TEMPERATURE_FROM,
+            npn::TEMPERATURE_TO,
+            npn::TEMPERATURE_STEP
+        );
+        deck += &format!("wrdata {} {}\n", npn_output(step), vectors.join(" "));
+    }
+    deck += ".endc\n.end\n";
+    deck
+}
+
+pub fn npn_table(corner: &Corner, folder: &Path, version: &str) -> Result<npn::Table, Error> {
+    spice::run(folder, &npn_deck(corner))?;
+    let currents = npn::currents();
+    let temperatures = npn::temperatures();
+    let mut runs = Vec::new();
+    for step in 0..currents.len() {
+        let name = npn_output(step);
+        let columns = Columns::parse(&spice::output(folder, &name)?)
+            .map_err(|error| Error::Tool(format!("{}: {error}", folder.join(&name).display())))?;
+        if columns.rows.len() != temperatures.len()
+            || !columns
+                .rows
+                .iter()
+                .zip(&temperatures)
+                .all(|(row, temp)| super::same_point(row[0], *temp))
+        {
+            return Err(Error::Tool(format!(
+                "{}: the temperature sweep does not match the table's axis",
+                folder.join(&name).display()
+            )));
+        }
+        runs.push(columns);
+    }
+
+    let mut data = Vec::new();
+    for slot in 0..npn::EMITTERS.len() {
+        for (t, _) in temperatures.iter().enumerate() {
+            for (step, current) in currents.iter().enumerate() {
+                let columns = &runs[step];
+                let vbe = columns.rows[t][columns.index(&format!("v(b{slot})"))?];
+                let base = -columns.rows[t][columns.index(&format!("i(ebase{slot})"))?];
+                let gm = columns.rows[t][columns.index(&format!("@q.x{slot}.qnpn13g2[gm]"))?];
+                if base <= 0.0 {
+                    return Err(Error::Tool(format!(
+                        "npn13G2 sweep at {}: no base current at nx = {}, ic = {current:e}",
+                        corner.name,
+                        npn::EMITTERS[slot]
+                    )));
+                }
+                data.push([vbe, current / base, gm]);
+            }
+        }
+    }
+
+    let join = |values: Vec<String>| values.join(" ");
+    let mut lines = header(
+        Device::Npn,
+        corner,
+        format!("cornerHBT.lib {}", corner.bipolar_section()),
+        version,
+    );
+    lines.insert(
+        4,
+        (
+            "temperature".to_string(),
+            format!(
+                "{} to {} (the temp axis; the corner itself is at {})",
+                npn::TEMPERATURE_FROM,
+                npn::TEMPERATURE_TO,
+                corner.temperature
+            ),
+        ),
+    );
+    lines.push((
+        "about".to_string(),
+        "diode-connected, VCB = 0, emitter and substrate at ground; vbe at the terminals"
+            .to_string(),
+    ));
+    lines.push((
+        "nx".to_string(),
+        join(npn::EMITTERS.iter().map(|nx| nx.to_string()).collect()),
+    ));
+    lines.push((
+        "temp".to_string(),
+        join(temperatures.iter().map(|t| format!("{t}")).collect()),
+    ));
+    lines.push((
+        "ic".to_string(),
+        join(currents.iter().map(|ic| format!("{ic:e}")).collect()),
+    ));
+    lines.push(("columns".to_string(), "nx temp ic vbe beta gm".to_string()));
+    lines.push(("units".to_string(), "1 C A V 1 S".to_string()));
+
+    npn::Table::new(
+        Header { lines },
+        [
+            npn::EMITTERS.iter().map(|&nx| f64::from(nx)).collect(),
+            temperatures,
+            currents,
+        ],
+        data,
+    )
+    .map_err(Error::Tool)
+}

@@ -8,7 +8,7 @@ sarprobe is a Rust tool that sizes, generates and signs off on-chip observation 
 |---|---|---|
 | switch | sg13_lv_nmos and sg13_lv_pmos transmission gate, cap_cmim hold capacitor, ptap ring, ntap for the pmos well | drawn, clean in DRC, LVS and extraction |
 
-The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes are provisional until the lookup tables exist, and `build/sizing/switch.md` says how they were found.
+The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes come from the lookup tables at every corner, and `build/sizing/switch.md` says how they were found. `doc/switch.rst` describes the cell and `doc/lut.rst` the tables.
 
 ## Commands
 
@@ -20,14 +20,17 @@ Tests:
 
     make test
 
-Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and netgen. `make lock` refreshes the project's copy of the locked corners and specification, which is committed.
+Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and netgen. `make lock` refreshes the project's copy of the locked corners and specification, which is committed. `make tables` makes the committed lookup tables again from the kit.
 
 | Command | Result |
 |---|---|
-| `sarprobe size switch` | Sizes in `build/sizing/switch.sizes` and a report in `build/sizing/switch.md` |
+| `sarprobe sweep DEVICE... [-j N]` | Lookup tables of sg13_lv_nmos, sg13_lv_pmos or npn13G2 (or `all`) at every corner in `tests/cases/lut`, N ngspice runs at once |
+| `sarprobe lookup DEVICE --corner NAME ...` | Interpolated table values as `name = value` lines in SI units |
+| `sarprobe size switch` | Sizes in `build/sizing/switch.sizes`, predicted figures in `build/sizing/switch.figures` and a report in `build/sizing/switch.md` |
+| `sarprobe aperture` | Boxcar-aperture bandwidths of the 2 ns and 0.5 ns pulses and of the sized switch, without and with the observed node's load, beside the reference paper's figure |
 | `sarprobe generate switch` | `build/spice/switch.spice`, the KLayout script in `build/klayout`, `build/gds/switch.gds` and `build/lef/switch.lef` |
 
-`generate` reads the sizes that `size` wrote, or the file given with `--sizes`. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
+`size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table stops it. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
 
 ## Sign-off
 
@@ -39,6 +42,6 @@ The project needs the `signoff` tool, which judges DRC, LVS, extraction, the LEF
 |---|---|
 | `src/` | The tool: kit, circuit, layout, sizing and blocks |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Rust tests, with their inputs in `tests/cases/` |
-| `study/` | Short simulations of the review cases |
-| `doc/` | The design review table |
+| `tests/` | Rust tests, with their inputs in `tests/cases/` and the lookup tables in `tests/cases/lut/` |
+| `study/` | Short simulations of the review cases and the checks of the sizing models |
+| `doc/` | The design review table and the documents of the cell and the tables |
