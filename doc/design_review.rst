@@ -58,7 +58,8 @@ and later issues fill in their runs.
        agreement check takes offset sigma from an operating-point Monte Carlo, and CI prints the
        sign-off time.
      - Sign-off timed under ``taskset -c 0,1`` at each landing and held to 45 minutes. Only the
-       switch is signed off so far, in 6 s on eight cores and 8 to 9 s under ``taskset -c 0,1``.
+       switch is signed off so far. With the table-driven sizing, ``signoff run`` took 6.0 to 6.2 s
+       on eight cores and 8.3 to 8.8 s under ``taskset -c 0,1``.
        The monitor is not built yet.
    * - R6
      - A plain selector between a bank channel's hold node and the shared buffer has the dead

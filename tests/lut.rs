@@ -627,83 +627,44 @@ fn lookup_prints_si_values_with_the_reference_width() {
     assert!((0.5..0.9).contains(&vbe), "{vbe}");
 }
 
+/// An nmos lookup at tt with one option changed, dropped (empty value) or added.
+fn nmos_lookup(changes: &[(&str, &str)]) -> Output {
+    let mut options = vec![
+        ("--corner", "tt"),
+        ("--l", "0.3"),
+        ("--vgs", "0.5"),
+        ("--vds", "0.6"),
+    ];
+    for &(flag, value) in changes {
+        match options.iter().position(|(name, _)| *name == flag) {
+            Some(slot) if value.is_empty() => {
+                options.remove(slot);
+            }
+            Some(slot) => options[slot].1 = value,
+            None => options.push((flag, value)),
+        }
+    }
+    let mut arguments = vec!["lookup", "sg13_lv_nmos"];
+    for (flag, value) in options {
+        arguments.extend([flag, value]);
+    }
+    sarprobe(&arguments)
+}
+
 #[test]
 fn lookup_refuses_bad_requests() {
+    refused(&nmos_lookup(&[("--vgs", "1.5")]), "lies outside");
     refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "tt",
-            "--l",
-            "0.3",
-            "--vgs",
-            "1.5",
-            "--vds",
-            "0.6",
-        ]),
-        "lies outside",
-    );
-    refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "nokit",
-            "--l",
-            "0.3",
-            "--vgs",
-            "0.5",
-            "--vds",
-            "0.6",
-        ]),
+        &nmos_lookup(&[("--corner", "nokit")]),
         "unknown corner 'nokit'",
     );
     refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "tt",
-            "--l",
-            "0.3",
-            "--vds",
-            "0.6",
-        ]),
+        &nmos_lookup(&[("--vgs", "")]),
         "give one of --vgs and --gm-id",
     );
-    refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "tt",
-            "--l",
-            "0.3",
-            "--vgs",
-            "0.5",
-            "--gm-id",
-            "10",
-            "--vds",
-            "0.6",
-        ]),
-        "give one of",
-    );
-    refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "tt",
-            "--l",
-            "wide",
-            "--vgs",
-            "0.5",
-            "--vds",
-            "0.6",
-        ]),
-        "not a number",
-    );
+    refused(&nmos_lookup(&[("--gm-id", "10")]), "give one of");
+    refused(&nmos_lookup(&[("--l", "wide")]), "not a number");
+    refused(&nmos_lookup(&[("--depth", "2")]), "unknown option --depth");
     refused(
         &sarprobe(&["lookup", "nfet_nokit", "--corner", "tt"]),
         "no lookup table for 'nfet_nokit'",
@@ -715,41 +676,11 @@ fn lookup_refuses_bad_requests() {
         ]),
         "is a MOS option",
     );
-    refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "tt",
-            "--l",
-            "0.3",
-            "--vgs",
-            "0.5",
-            "--vds",
-            "0.6",
-            "--depth",
-            "2",
-        ]),
-        "unknown option --depth",
-    );
 
     let empty = work("no_tables");
     fs::create_dir_all(&empty).unwrap();
     refused(
-        &sarprobe(&[
-            "lookup",
-            "sg13_lv_nmos",
-            "--corner",
-            "tt",
-            "--l",
-            "0.3",
-            "--vgs",
-            "0.5",
-            "--vds",
-            "0.6",
-            "--tables",
-            empty.to_str().unwrap(),
-        ]),
+        &nmos_lookup(&[("--tables", empty.to_str().unwrap())]),
         "run sarprobe sweep",
     );
     refused(
