@@ -75,6 +75,18 @@ impl Arguments {
             .ok_or_else(|| Error::Input(format!("{}: {flag} is needed\n{USAGE}", self.command)))
     }
 
+    /// Refuses options that belong to another kind of device.
+    fn refuse(&self, flags: &[&str], kind: &str) -> Result<(), Error> {
+        match flags.iter().find(|flag| self.flags.contains_key(**flag)) {
+            Some(flag) => Err(Error::Input(format!(
+                "{} {}: {flag} is {kind}",
+                self.command,
+                self.words.join(" ")
+            ))),
+            None => Ok(()),
+        }
+    }
+
     fn check_kit(&self) -> Result<(), Error> {
         match self.flags.get("--kit") {
             Some(name) => kit::check_name(name),
@@ -203,13 +215,10 @@ fn run_lookup(arguments: &Arguments) -> Result<(), Error> {
     );
 
     if device == Device::Npn {
-        for flag in ["--l", "--vgs", "--gm-id", "--vds", "--vsb"] {
-            if arguments.flags.contains_key(flag) {
-                return Err(Error::Input(format!(
-                    "lookup npn13G2: {flag} is a MOS option"
-                )));
-            }
-        }
+        arguments.refuse(
+            &["--l", "--vgs", "--gm-id", "--vds", "--vsb"],
+            "a MOS option",
+        )?;
         let emitters = arguments.required("--nx")?;
         if emitters.fract() != 0.0 || emitters < 1.0 {
             return Err(Error::Input(format!(
@@ -227,13 +236,7 @@ fn run_lookup(arguments: &Arguments) -> Result<(), Error> {
         return Ok(());
     }
 
-    for flag in ["--nx", "--temp", "--ic"] {
-        if arguments.flags.contains_key(flag) {
-            return Err(Error::Input(format!(
-                "lookup {name}: {flag} is an npn13G2 option"
-            )));
-        }
-    }
+    arguments.refuse(&["--nx", "--temp", "--ic"], "an npn13G2 option")?;
     let table = mos::Table::read(&path, device)?;
     let length = arguments.required("--l")? * 1e-6;
     let vds = arguments.required("--vds")?;

@@ -104,7 +104,8 @@ pub fn version() -> Result<String, Error> {
         .ok_or_else(|| Error::Tool("ngspice -v printed no version".to_string()))
 }
 
-/// Reads the `name = value` lines that a deck prints.
+/// Reads `name = value` lines, as a deck prints them and the figures file holds them. The caller
+/// names the file in its message.
 pub fn parse_values(text: &str) -> Result<BTreeMap<String, f64>, Error> {
     let mut values = BTreeMap::new();
     for (number, line) in text.lines().enumerate() {
@@ -112,26 +113,21 @@ pub fn parse_values(text: &str) -> Result<BTreeMap<String, f64>, Error> {
         if line.is_empty() || line.starts_with('#') {
             continue;
         }
-        let garbled = || {
-            Error::Tool(format!(
-                "ngspice output line {}: cannot read '{line}'",
-                number + 1
-            ))
-        };
+        let garbled = || Error::Tool(format!("line {}: cannot read '{line}'", number + 1));
         let (name, value) = line.split_once('=').ok_or_else(garbled)?;
         let (name, value) = (name.trim(), value.trim());
         if name.is_empty() || name.contains(char::is_whitespace) {
             return Err(garbled());
         }
         if value.is_empty() {
-            return Err(Error::Tool(format!("ngspice printed no value for {name}")));
+            return Err(Error::Tool(format!("no value for {name}")));
         }
         let value: f64 = value.parse().map_err(|_| garbled())?;
         if !value.is_finite() {
             return Err(garbled());
         }
         if values.insert(name.to_string(), value).is_some() {
-            return Err(Error::Tool(format!("ngspice printed {name} twice")));
+            return Err(Error::Tool(format!("{name} is given twice")));
         }
     }
     Ok(values)

@@ -296,13 +296,13 @@ impl Switch {
         1.0 - (up - down) / (2.0 * delta)
     }
 
-    /// Magnitude of the held value's response to a tone at the source, per volt of tone.
-    pub fn window(&self, settled: f64, frequency: f64) -> f64 {
+    /// Magnitude of the held value's response to a tone at the source, per volt of tone, against
+    /// the end of the same pulse without the tone.
+    fn window(&self, settled: f64, base: f64, frequency: f64) -> f64 {
         let amplitude = 1e-3;
         let omega = 2.0 * PI * frequency;
         let centre = EDGE + FLAT / 2.0;
         let level = self.level;
-        let base = self.pulse(&self.constant(), settled).end;
         let cosine = move |t: f64| {
             let phase = omega * (t - centre);
             (
@@ -324,8 +324,10 @@ impl Switch {
 
     /// Frequency at which the window falls 3 dB below its value at 1 MHz.
     pub fn bandwidth(&self, settled: f64) -> Result<f64, Error> {
-        let reference = self.window(settled, 1e6);
-        let below = |frequency: f64| self.window(settled, frequency) < reference / 2f64.sqrt();
+        let base = self.pulse(&self.constant(), settled).end;
+        let reference = self.window(settled, base, 1e6);
+        let below =
+            |frequency: f64| self.window(settled, base, frequency) < reference / 2f64.sqrt();
         let mut low = 1e6;
         let mut high = low * 1.25;
         while !below(high) {

@@ -563,7 +563,9 @@ fn mim_deck(corner: &Corner) -> String {
 /// reports for a capacitor of the plan's size.
 pub fn mim(corner: &Corner, folder: &Path) -> Result<Mim, Error> {
     spice::run(folder, &mim_deck(corner))?;
-    let values = spice::parse_values(&spice::output(folder, "values.txt")?)?;
+    let values = spice::parse_values(&spice::output(folder, "values.txt")?).map_err(|error| {
+        Error::Tool(format!("{}: {error}", folder.join("values.txt").display()))
+    })?;
     let mim = Mim {
         area: spice::value(&values, "mim.area")?,
         perimeter: spice::value(&values, "mim.perimeter")?,
