@@ -1,7 +1,8 @@
 # sarprobe: build, generate and sign off
 
 SARPROBE = target/release/sarprobe
-BLOCKS = switch
+BLOCKS = switch driver bootstrap sampler
+SIZED = switch sampler
 JOBS ?= $(shell nproc)
 
 .PHONY: all tool tables sizes views lock signoff test clean
@@ -16,7 +17,7 @@ tables: tool
 	$(SARPROBE) sweep all -j $(JOBS)
 
 sizes: tool
-	$(foreach block,$(BLOCKS),$(SARPROBE) size $(block) &&) true
+	$(foreach block,$(SIZED),$(SARPROBE) size $(block) &&) true
 
 views: sizes
 	$(foreach block,$(BLOCKS),$(SARPROBE) generate $(block) &&) true

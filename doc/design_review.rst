@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The plan had one design review before any design work (Design review of the plan, Findings). This
-table keeps each finding with the test or run that will cover it. The runs of R2, R4 and R7 and
-the sign-off time of R5 are done. The other tests need cells that are still on the pending list,
+table keeps each finding with the test or run that will cover it. The runs of R2, R4 and R7, the
+sampler's runs of R1 and the sign-off time of R5 are done. The other tests need cells that are still on the pending list,
 and later issues fill in their runs.
 
 .. list-table::
@@ -22,8 +22,10 @@ and later issues fill in their runs.
      - High
      - The bottom plate is driven from the buffer output with break-before-make phases and a
        small boosted node. The bootstrap's edge rates are sized with the feedthrough bench.
-     - Feedthrough bench at five corners with the 1 kohm source, printing kickback_mv beside
-       feedthrough_db. Not yet run.
+     - The sampler_dc bench at five corners on the extracted sampler, with the 1 kohm source and
+       ``follow`` from an ideal copy of ``hold``, printing kickback_mv beside feedthrough_db
+       (``signoff run signoff/monitor.toml``, figures in the sampler document). The monitor's
+       feedthrough bench is not built yet.
    * - R2
      - With the nmos gate boosted, a quarter-width pmos improves THD (-58 to -67 dBc at tt), so
        the planted fault cannot fail the THD row.
@@ -57,10 +59,9 @@ and later issues fill in their runs.
      - The THD bench discards only the measured settling, the bandwidth bench uses M = 64, the
        agreement check takes offset sigma from an operating-point Monte Carlo, and CI prints the
        sign-off time.
-     - Sign-off timed under ``taskset -c 0,1`` at each landing and held to 45 minutes. Only the
-       switch is signed off so far. With the table-driven sizing, ``signoff run`` took 6.0 to 6.2 s
-       on eight cores and 8.3 to 8.8 s under ``taskset -c 0,1``.
-       The monitor is not built yet.
+     - Sign-off timed under ``taskset -c 0,1`` at each landing and held to 45 minutes. With the
+       sampler and its two benches at five corners, ``signoff run`` took 1 min 32 s on eight
+       cores and 4 min 9 s under ``taskset -c 0,1``. The monitor is not built yet.
    * - R6
      - A plain selector between a bank channel's hold node and the shared buffer has the dead
        zone (119 kohm at 0.54 V, ss_cold), and a switch-over moves the new hold node by about
@@ -163,7 +164,9 @@ its part on the pending list.
        0.23 V and so removes the boost, leaving a level-dependent pedestal of about 3.7 mV.
      - The bootstrap keeps the gate within 1.32 V of the channel for a full-range square wave,
        with a limit that follows the input rather than a fixed clamp. A square-wave bench prints
-       the largest oxide voltage.
+       the largest oxide voltage. The square_wave bench runs at five corners on the extracted
+       sampler (``signoff run signoff/monitor.toml``), and its figures are in the sampler
+       document.
    * - 3
      - The sensor's trim error row is a nominal sweep, while amplifier offset after a one-point
        trim dominates the error, so the judged figure holds no mismatch.
@@ -177,3 +180,82 @@ first. The second is that the kit's npn13G2 pair at p = 3 and N = 8 is not propo
 absolute temperature in the model. With no offset at all it is 6.5 C off at 125 C and 2.5 C off
 at -40 C after a trim at 27 C, so a one-point trim alone cannot meet the 1.0 C row. It stands with
 the sensor's row on the pending list.
+
+Review of the bootstrap change
+------------------------------
+
+The sampler's bootstrap changes the plan. Its gate stands a fraction of vdd above ``follow``
+instead of a whole vdd, so that a full-range falling edge cannot overstress the switch. The
+change was read by one reviewer who had only the plan, the specification and a description of
+the change, before the bootstrap and the sampler were laid out. The reviewer ran decks of their
+own with assumed sizes. The table keeps each finding and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 8 30
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - THD at ss_cold
+     - With the gate at 0.708 vdd plus 0.9 times the held value, a 1 um and 2 um switch gives
+       -47.3 dBc at ss_cold against -65.7 dBc with a full boost. A wider switch trades THD for
+       feedthrough. A boost that does not scale with vdd would keep -60 dBc.
+     - High
+     - Open. The switch sizing misses the sampler's -55 dBc share at ss_cold and is sized to
+       the -50 dBc row instead (-50.5 dBc predicted). A regulated precharge was tried and left
+       out, because its reference sagged at ss_cold.
+   * - Base started with the gate switch
+     - Starting ``base`` on phi lifts ``boost`` above vdd while the precharge pmos is still on,
+       and the boost charge returns to vdd.
+     - High
+     - Changed. The starting devices are gone. The base is held at ground by the release until
+       the late copy of phi, and only the device on the boosted gate lifts it.
+   * - Drive of the base at ss_cold
+     - The base reaches only 0.50 to 0.58 V in 450 ps at ss_cold, and the gate takes 256 to
+       344 ps to reach 90 %.
+     - High
+     - Open. The sampler_dc bench shows the same at ss_cold.
+   * - Charge-sharing formula
+     - The boost node's parasitic capacitance is precharged too, so it adds to the fraction. The
+       50 mV margin should come from extraction.
+     - High
+     - The formula is corrected in the sizing. The margin stays at 50 mV and is checked by the
+       square_wave bench on the extracted sampler.
+   * - Turn-off order
+     - The gate switch is turned off on phi while the reset pulls the gate down on phi_b, with
+       no gap, and ``base`` undershoots.
+     - High
+     - Partly changed. The release grounds the base one stage after phi falls, and MP6 pulls
+       ``control`` to vdd instead of ``boost``, so phi's fall no longer puts the boosted level
+       across MP6. The non-overlap between the gate switch and the reset is not added, and the
+       square_wave bench still finds more than 1.32 V in the bootstrap (sampler document).
+   * - Junctions on the boosted nodes
+     - The wells of the pmos on ``boost`` and the drains on ``gate_n`` reach 1.45 to 1.59 V to
+       the substrate.
+     - High
+     - Open. It needs the kit's junction rating or sg13_hv devices on those nodes.
+   * - pmos gate late
+     - A pmos gate delayed against the nmos gate raises feedthrough and kickback.
+     - Medium
+     - Changed to an inverter from the late copy, two stages after phi. The edges still do not
+       match, as the kickback figures show.
+   * - Start-up and ``follow`` out of range
+     - A ``follow`` above the input range raises the gate with it.
+     - Medium
+     - Open, for the monitor's start-up bench.
+   * - Load on ``follow``
+     - Each pulse dips a 10 pF ``follow`` by 1.5 to 2.4 mV.
+     - Low
+     - Open, for the buffer issue.
+   * - Rising edges and the bank
+     - After a rising edge the gate is only 0.34 V above ``in`` at ss_cold.
+     - Medium
+     - Open, for the bank.
+   * - Release against phi
+     - An overlap of the base reset with a device to ``follow`` shorts ``follow`` to ground.
+     - Low
+     - Open. The starting devices are gone, but the release now falls with the late copy, after
+       the gate has begun to rise, so the base reset and the device on the boosted gate overlap
+       for about one inverter delay.

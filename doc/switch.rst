@@ -2,7 +2,7 @@ Switch-and-hold core
 ====================
 
 The cell ``switch`` is the transmission gate and hold capacitor of the monitor's sampler. An
-sg13_lv_nmos, whose gate the bootstrap will drive to about vin + vdd, sits under an sg13_lv_pmos
+sg13_lv_nmos, whose gate the bootstrap lifts above the held value, sits under an sg13_lv_pmos
 on phi_b in one column. Their left strips form ``in`` and their right strips form ``hold``. A
 cap_cmim from ``hold`` to ``vss`` stands to the right, and a closed ring of ptap ties surrounds the
 cell. An ntap in the pmos well ties it to ``vdd``.
@@ -46,6 +46,10 @@ edges into both nodes through its gate-drain capacitance at VDS = 0. The hold no
 capacitor, the open switch's overlap and junction capacitance and the buffer's input capacitance.
 The buffer is not sized yet, so its 42 fF is an estimate from the design review's R4 run.
 
+The nmos gate rises to the level that the bootstrap gives, 0.708 vdd plus 0.9 times the held
+value, which the sampler document explains. It stands on the held value and not on the source,
+as the bootstrap's bottom plate does.
+
 The sizing chooses in this order.
 
 #. The pmos is the width, on a 50 nm grid, that gives the smallest worst offset over corners and
@@ -54,11 +58,10 @@ The sizing chooses in this order.
    corner and input level (0.25, 0.45 and 0.65 V). The pmos and the capacitor are chosen again
    until neither changes.
 #. The nmos is the narrowest width from 0.5 um, the least that the layout contacts, for which a
-   pmos and a capacitor meet every bound and the bandwidth row holds. A wider nmos only adds
-   charge, kickback and input capacitance, because the 1 kohm source and the pulse already set
-   the window.
+   pmos and a capacitor meet every bound and the bandwidth row holds.
 
-Each bound is the sampler's share of a row of the specification.
+When no size meets the sampler's THD share, the search runs again against the THD row itself,
+and the report says so.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +82,9 @@ Each bound is the sampler's share of a row of the specification.
      - 506 uV rms
      - Noise in one bin of a 256-point record stays a tenth of the harmonic that the THD row allows
 
-The run of ``sarprobe size switch`` at this revision chose the following sizes.
+With the bootstrap's boost no size meets the THD share at ss_cold, where the boost is 0.75 V at
+0.25 V and 0.71 V at 0.65 V. The search against the -50 dBc row chose the following sizes
+(``sarprobe size switch`` at this revision).
 
 .. list-table::
    :header-rows: 1
@@ -90,22 +95,19 @@ The run of ``sarprobe size switch`` at this revision chose the following sizes.
      - Set by
    * - MN
      - sg13_lv_nmos
-     - W 0.5 um, L 0.13 um, one finger
-     - The least width already meets every bound
+     - W 0.8 um, L 0.13 um, one finger
+     - Narrowest with a pmos and capacitor that meet every bound against the THD row
    * - MP
      - sg13_lv_pmos
-     - W 1.1 um, L 0.13 um, one finger
-     - Worst offset 0.90 mV, at ss_cold
+     - W 1.2 um, L 0.13 um, one finger
+     - Worst offset 1.17 mV, at ss_cold
    * - CH
      - cap_cmim
      - 2.3 um square, 8.3 fF at tt
      - The least side that the layout takes already meets every bound
 
-The hold node is 51.5 fF at tt, of which the buffer's estimate is 42 fF. The capacitor is thus at
-the layout's least size, far under the plan's 100 to 200 fF. Once the buffer is sized, its real
-input capacitance replaces the estimate and the switch is sized again. Charge balance between the
-two devices is sharp, as the pmos width sweep of the design review's R2 run shows, which is why
-the pmos grid is 50 nm.
+The hold node is 51.9 fF at tt, of which the buffer's estimate is 42 fF. Once the buffer is
+sized, its real input capacitance replaces the estimate and the switch is sized again.
 
 Predicted figures
 -----------------
@@ -123,63 +125,66 @@ The same run predicts these figures, which ``build/sizing/switch.figures`` holds
      - ff_cold
      - ff_hot
    * - Hold node (fF)
-     - 51.5
-     - 52.4
-     - 52.4
-     - 50.7
-     - 50.7
+     - 51.9
+     - 52.7
+     - 52.8
+     - 51.0
+     - 51.1
    * - Least alpha
-     - 0.97
-     - 0.95
      - 0.93
+     - 0.65
+     - 0.78
      - 0.98
-     - 0.97
+     - 0.98
    * - Bandwidth with the source (MHz)
-     - 1269
-     - 1165
-     - 1114
-     - 1400
-     - 1272
+     - 1090
+     - 961
+     - 986
+     - 1252
+     - 1235
    * - Feedthrough, worst level (dB)
-     - -60.1
-     - -58.6
-     - -59.5
-     - -58.2
-     - -60.3
+     - -59.8
+     - -57.9
+     - -59.2
+     - -59.2
+     - -60.7
    * - Offset, worst level (mV)
-     - 0.57
-     - 0.90
-     - 0.76
-     - -0.43
-     - 0.27
+     - 0.78
+     - 1.18
+     - 0.93
+     - -0.54
+     - -0.47
    * - Kickback, worst level (mV)
+     - 2.70
      - 2.81
-     - 2.95
-     - 2.69
-     - 3.02
-     - 2.62
+     - 2.46
+     - 3.28
+     - 2.77
    * - THD at M = 256 (dBc)
-     - -60.3
-     - -66.8
-     - -61.2
-     - -58.9
-     - -59.4
+     - -60.0
+     - -50.5
+     - -59.1
+     - -59.0
+     - -59.2
    * - kT/C at 125 C (uV rms)
-     - 327
-     - 324
-     - 324
-     - 329
-     - 329
+     - 325
+     - 323
+     - 323
+     - 328
+     - 328
 
-The THD bound has the least margin, 3.9 dB at ff_cold. The nmos's on-resistance reaches 2.56 kohm
-at ss_hot and 0.65 V, more than the source's 1 kohm, and still alpha stays above 0.93.
+THD at ss_cold misses the sampler's share by 4.5 dB, and it stands on the pending list. The
+nmos's on-resistance reaches 11.2 kohm at ss_cold and 0.65 V, where alpha falls to 0.65.
 
 Prediction against simulation
 -----------------------------
 
-Each model was compared once with ngspice runs of the sized switch at tt, with the same ideal gate
-edges, source and 42 fF buffer estimate (``study/model_check.sh``, which runs
-``study/ideal_switch.sh``). The feedthrough is the hold node's peak-to-peak excursion over a
+Each model was compared once with ngspice runs of the switch sized at the previous revision
+(nmos 0.5 um, pmos 1.1 um) at tt, with the same ideal gate edges, source and 42 fF buffer
+estimate (``study/model_check.sh``, which runs ``study/ideal_switch.sh``). That revision boosted
+the gate to the source plus vdd, which the model still does when it is given that reference, so
+the comparison holds for the model's parts. The comparison with the real bootstrap is in the
+sampler document. The feedthrough is the hold node's peak-to-peak excursion over a
 settled period against vdd, as the plan's feedthrough bench measures it. The bandwidth run uses
 single tones that fold onto one bin of a 64-point record, against a reference tone at 1.6 MHz.
 
@@ -232,9 +237,9 @@ Layout and sign-off
 -------------------
 
 ``signoff run signoff/monitor.toml`` passes drc, lvs, pex and lef for the cell. On the layout of
-this revision the cell is 11.65 by 7.21 um, 84.0 um2, with 4.04 fF of extracted wiring
+this revision the cell is 11.65 by 7.61 um, 88.7 um2, with 4.06 fF of extracted wiring
 capacitance. The bottom plate of a short hold capacitor gets fewer ties, so that the tie pads keep
-their spacing. ``hold`` leaves on Metal3 at the top, away from the input's wiring, and extraction
-gives 0.32 fF from ``hold`` to ``in``. That passes about 0.6% of the input to the 52 fF hold node
-while the switch is open. The specification rows need the monitor's top cell and benches and stand
+their spacing. ``hold`` leaves on Metal3 at the top, away from the input's wiring. On the layout of the previous
+revision extraction gave 0.32 fF from ``hold`` to ``in``, which passes about 0.6% of the input to
+the 52 fF hold node while the switch is open. The specification rows need the monitor's top cell and benches and stand
 in ``signoff/pending``.

@@ -253,11 +253,20 @@ fn tap_resistance(width: Length, length: Length) -> String {
     format!("{:.1}", 1.0 / (1.0 / area + 1.0 / edge))
 }
 
+/// An instance of one of our own cells, with its nets in the cell's port order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<Net>,
+}
+
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
     pub ports: Vec<Net>,
     pub devices: Vec<Device>,
+    pub instances: Vec<Instance>,
 }
 
 impl Cell {
@@ -266,6 +275,7 @@ impl Cell {
             device.check()?;
         }
         let mut names: Vec<&str> = self.devices.iter().map(Device::name).collect();
+        names.extend(self.instances.iter().map(|instance| instance.name.as_str()));
         names.sort_unstable();
         if let Some(pair) = names.windows(2).find(|pair| pair[0] == pair[1]) {
             return Err(Error::Input(format!(
@@ -285,6 +295,10 @@ impl Cell {
         for device in &self.devices {
             text += &device.spice_line();
             text.push('\n');
+        }
+        for instance in &self.instances {
+            let nets: Vec<&str> = instance.nets.iter().map(|net| net.0.as_str()).collect();
+            text += &format!("X{} {} {}\n", instance.name, nets.join(" "), instance.cell);
         }
         text += &format!(".ends {}\n", self.name);
         Ok(text)

@@ -4,6 +4,8 @@
 //! PCells and writes their GDS, gds21 reads that GDS back and adds our shapes, pins and labels to
 //! the top cell, and lef21 writes the abstract from the merged geometry.
 
+pub mod rows;
+
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
@@ -140,6 +142,24 @@ impl Layout {
             placement.x += dx;
             placement.y += dy;
         }
+    }
+
+    /// Takes over another layout's placements and shapes, moved by (dx, dy), without its pins.
+    pub fn append(&mut self, part: &Layout, dx: i64, dy: i64) {
+        let mut moved = part.clone();
+        moved.pins.clear();
+        moved.translate(dx, dy);
+        self.placements.extend(moved.placements);
+        self.shapes.extend(moved.shapes);
+    }
+
+    /// The tap devices placed, in the order of placement, for the netlist.
+    pub fn taps(&self) -> Vec<Device> {
+        self.placements
+            .iter()
+            .filter(|placement| matches!(placement.device, Device::Tap { .. }))
+            .map(|placement| placement.device.clone())
+            .collect()
     }
 
     pub fn pin(&mut self, net: &str, shape: Rect, direction: LefPinDirection, usage: PinUse) {
@@ -363,10 +383,16 @@ fn boundary(shape: &Rect) -> GdsElement {
 /// SARPROBE_KLAYOUT names another KLayout binary.
 pub fn run_klayout(script: &Path, gds: &Path) -> Result<(), Error> {
     let program = std::env::var("SARPROBE_KLAYOUT").unwrap_or_else(|_| "klayout".to_string());
+
+    // The kit's PCell library writes and deletes fixed file names in the temporary folder, so
+    // two KLayout runs at once break each other. Each run gets a folder of its own.
+    let scratch = script.with_extension("tmp");
+    fs::create_dir_all(&scratch)?;
     let output = Command::new(&program)
         .args(["-zz", "-r"])
         .arg(script)
         .env("KLAYOUT_PATH", kit::klayout_path()?)
+        .env("TMPDIR", &scratch)
         .output()
         .map_err(|error| Error::Tool(format!("cannot start {program}: {error}")))?;
     let log = String::from_utf8_lossy(&output.stderr).to_string()

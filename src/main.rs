@@ -118,11 +118,20 @@ fn run(arguments: &[String]) -> Result<(), Error> {
         Some("size") => {
             let arguments = split(arguments, &["--kit", "--build", "--tables"])?;
             arguments.check_kit()?;
-            arguments.block()?;
-            let report = sizing::switch::size(
-                &arguments.path("--build", "build"),
-                &arguments.path("--tables", lut::FOLDER),
-            )?;
+            let [block] = arguments.words.as_slice() else {
+                return Err(usage());
+            };
+            let build = arguments.path("--build", "build");
+            let tables = arguments.path("--tables", lut::FOLDER);
+            let report = match block.as_str() {
+                "switch" => sizing::switch::size(&build, &tables)?,
+                "sampler" => sizing::bootstrap::size(&build, &tables)?,
+                other => {
+                    return Err(Error::Input(format!(
+                        "sarprobe size knows switch and sampler, not '{other}'"
+                    )));
+                }
+            };
             println!("{}", report.display());
             Ok(())
         }
@@ -135,7 +144,7 @@ fn run(arguments: &[String]) -> Result<(), Error> {
                 .flags
                 .get("--sizes")
                 .map(PathBuf::from)
-                .unwrap_or_else(|| sizing::sizes_file(&build, block));
+                .unwrap_or_else(|| blocks::sizes_file(&build, block));
             let outputs = blocks::generate(block, &sizes, &build)?;
             for path in [&outputs.spice, &outputs.script, &outputs.gds, &outputs.lef] {
                 println!("{}", path.display());

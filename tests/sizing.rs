@@ -9,9 +9,9 @@ use sarprobe::aperture;
 use sarprobe::circuit::Length;
 use sarprobe::corner;
 use sarprobe::lut::{self, Device as Tabulated, mos};
-use sarprobe::sizing::sampler::{self, Device, LevelFigures, Switch};
+use sarprobe::sizing::sampler::{self, Device, LevelFigures, Reference, Switch};
 use sarprobe::sizing::switch::{
-    self, Bound, CornerFigures, Mim, binding, bounds, decibels, figures_text, largest,
+    self, Bound, CornerFigures, Mim, binding, bounds, bounds_with, decibels, figures_text, largest,
     largest_magnitude, noise, smallest,
 };
 use sarprobe::spice;
@@ -55,6 +55,8 @@ fn switch_at(level: f64, nmos: f64, pmos: f64, hold: f64, source: Option<(f64, f
         nmos: n,
         pmos: p,
         vdd: 1.2,
+        boost: 1.2,
+        reference: Reference::Source,
         level,
         hold,
         source,
@@ -324,6 +326,17 @@ fn a_bound_just_past_its_limit_fails() {
     let excursion = 1.2 * 10f64.powf((switch::FEEDTHROUGH_BOUND_DB + 0.01) / 20.0);
     let loud = corner_figures("a", excursion, 0.0, -70.0, 100e-15);
     assert!(bound(&bounds(&[loud]), "feedthrough").margin < 0.0);
+}
+
+#[test]
+fn the_thd_limit_of_the_fallback_search_is_judged_just_past_it() {
+    // THD 0.01 dB past the row's -50 dBc fails against the row and passes nothing tighter.
+    let past = corner_figures("a", 1e-3, 0.5e-3, switch::THD_ROW_DBC + 0.01, 100e-15);
+    assert!(bound(&bounds_with(&[past.clone()], switch::THD_ROW_DBC), "THD").margin < 0.0);
+    assert!(bound(&bounds(&[past]), "THD").margin < 0.0);
+    let inside = corner_figures("a", 1e-3, 0.5e-3, switch::THD_ROW_DBC - 0.01, 100e-15);
+    assert!(bound(&bounds_with(&[inside.clone()], switch::THD_ROW_DBC), "THD").margin > 0.0);
+    assert!(bound(&bounds(&[inside]), "THD").margin < 0.0);
 }
 
 #[test]

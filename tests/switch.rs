@@ -179,8 +179,8 @@ fn command_line_refuses_bad_input() {
         "unknown kit 'nokit'",
     );
     refused(
-        &sarprobe(&["generate", "sampler", "--build", build], None),
-        "unknown block 'sampler'",
+        &sarprobe(&["generate", "sideband", "--build", build], None),
+        "unknown block 'sideband'",
     );
 }
 

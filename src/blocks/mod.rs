@@ -1,12 +1,43 @@
 //! Block generators, one file each.
 
+pub mod bootstrap;
+pub mod driver;
+pub mod sampler;
 pub mod switch;
 
 use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::Error;
-use crate::sizing::SwitchSizes;
+use crate::circuit::{Cell, Device, Net};
+use crate::sizing::{self, RoleSizes, Sized, SwitchSizes};
+
+/// A MOS device of a sized role.
+pub fn mos(name: &str, sized: Sized, drain: &str, gate: &str, source: &str, bulk: &str) -> Device {
+    Device::Mos {
+        name: name.to_string(),
+        model: sized.model,
+        drain: Net::new(drain),
+        gate: Net::new(gate),
+        source: Net::new(source),
+        bulk: Net::new(bulk),
+        width: sized.width,
+        length: sized.length,
+        fingers: sized.fingers,
+    }
+}
+
+/// A cell of devices alone, checked.
+pub fn flat_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Result<Cell, Error> {
+    let cell = Cell {
+        name: name.to_string(),
+        ports: ports.iter().map(|port| Net::new(port)).collect(),
+        devices,
+        instances: Vec::new(),
+    };
+    cell.check()?;
+    Ok(cell)
+}
 
 /// Files that `sarprobe generate` writes for one block.
 pub struct Outputs {
@@ -27,26 +58,58 @@ impl Outputs {
     }
 }
 
-pub const BLOCKS: [&str; 1] = [switch::NAME];
+pub const BLOCKS: [&str; 4] = [switch::NAME, driver::NAME, bootstrap::NAME, sampler::NAME];
+
+/// The sizes file that a block reads by default. The driver and the bootstrap share the
+/// sampler's.
+pub fn sizes_file(build: &Path, block: &str) -> PathBuf {
+    match block {
+        driver::NAME | bootstrap::NAME => sizing::sizes_file(build, sampler::NAME),
+        _ => sizing::sizes_file(build, block),
+    }
+}
 
 /// Writes the netlist, the KLayout script, the GDS and the LEF of a block.
 pub fn generate(block: &str, sizes_file: &Path, build: &Path) -> Result<Outputs, Error> {
     let outputs = Outputs::new(build, block);
-    match block {
+    let (netlist, layout) = match block {
         switch::NAME => {
             let sizes = SwitchSizes::read(sizes_file)?;
-            let netlist = switch::circuit(&sizes)?.spice()?;
-            let layout = switch::layout(&sizes)?;
-            if let Some(folder) = outputs.spice.parent() {
-                fs::create_dir_all(folder)?;
-            }
-            fs::write(&outputs.spice, netlist)?;
-            let work = outputs.script.parent().unwrap_or(build);
-            layout.write(work, &outputs.gds, &outputs.lef)?;
+            (switch::circuit(&sizes)?.spice()?, switch::layout(&sizes)?)
+        }
+        driver::NAME => {
+            let sizes = RoleSizes::read(sizes_file, &sampler::roles())?;
+            let layout = driver::layout(&sizes)?;
+            (driver::circuit(&sizes, layout.taps())?.spice()?, layout)
+        }
+        bootstrap::NAME => {
+            let sizes = RoleSizes::read(sizes_file, &sampler::roles())?;
+            let layout = bootstrap::layout(&sizes)?;
+            (bootstrap::circuit(&sizes, layout.taps())?.spice()?, layout)
+        }
+        sampler::NAME => {
+            let sizes = RoleSizes::read(sizes_file, &sampler::roles())?;
+            let switch_sizes = SwitchSizes::read(&sizes_file.with_file_name("switch.sizes"))?;
+            let sampler = sampler::build(&sizes, &switch_sizes)?;
+            (sampler.netlist, sampler.layout)
         }
         _ => return Err(unknown_block(block)),
+    };
+    if let Some(folder) = outputs.spice.parent() {
+        fs::create_dir_all(folder)?;
     }
+    fs::write(&outputs.spice, netlist)?;
+    let work = outputs.script.parent().unwrap_or(build);
+    layout.write(work, &outputs.gds, &outputs.lef)?;
     Ok(outputs)
+}
+
+/// Names the block in a layout generator's refusal.
+pub fn in_layout(block: &str, error: Error) -> Error {
+    match error {
+        Error::Input(message) => Error::Input(format!("{block} layout: {message}")),
+        other => other,
+    }
 }
 
 pub fn unknown_block(block: &str) -> Error {

@@ -8,10 +8,11 @@
 use lef21::LefPinDirection;
 
 use crate::Error;
+use crate::blocks::{flat_cell, mos};
 use crate::circuit::{Cell, Device, Length, Net};
 use crate::kit::{self, Model, rule};
 use crate::layout::{Layout, PinUse, Rect, via_stack};
-use crate::sizing::{Sized, SwitchSizes};
+use crate::sizing::SwitchSizes;
 
 pub const NAME: &str = "switch";
 pub const PORTS: [&str; 6] = ["in", "gate_n", "gate_p", "hold", "vdd", "vss"];
@@ -21,20 +22,6 @@ const RING: i64 = kit::TAP_MIN_SIDE;
 
 /// The ring's pSD reaches this far outside its Activ, so the cell is moved by it to start at 0.
 const EDGE: i64 = 30;
-
-fn mos(name: &str, sized: Sized, drain: &str, gate: &str, source: &str, bulk: &str) -> Device {
-    Device::Mos {
-        name: name.to_string(),
-        model: sized.model,
-        drain: Net::new(drain),
-        gate: Net::new(gate),
-        source: Net::new(source),
-        bulk: Net::new(bulk),
-        width: sized.width,
-        length: sized.length,
-        fingers: sized.fingers,
-    }
-}
 
 fn tap(name: &str, model: Model, net: &str, width: i64, length: i64) -> Device {
     Device::Tap {
@@ -180,13 +167,7 @@ pub fn circuit(sizes: &SwitchSizes) -> Result<Cell, Error> {
     let plan = Plan::new(sizes)?;
     let mut devices = vec![plan.nmos, plan.pmos, plan.hold, plan.well];
     devices.extend(plan.ring);
-    let cell = Cell {
-        name: NAME.to_string(),
-        ports: PORTS.iter().map(|port| Net::new(port)).collect(),
-        devices,
-    };
-    cell.check()?;
-    Ok(cell)
+    flat_cell(NAME, &PORTS, devices)
 }
 
 pub fn layout(sizes: &SwitchSizes) -> Result<Layout, Error> {

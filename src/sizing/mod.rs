@@ -6,6 +6,7 @@ use crate::Error;
 use crate::circuit::Length;
 use crate::kit::{self, Model};
 
+pub mod bootstrap;
 pub mod sampler;
 pub mod switch;
 
@@ -63,75 +64,23 @@ impl SwitchSizes {
     }
 
     pub fn parse(text: &str) -> Result<SwitchSizes, Error> {
-        let mut kit_name = None;
-        let mut found: [Option<Sized>; 3] = [None; 3];
-        for (number, line) in text.lines().enumerate() {
-            let line = line.trim();
-            if line.is_empty() || line.starts_with('#') {
-                continue;
-            }
-            let garbled = || Error::Input(format!("line {}: cannot read '{line}'", number + 1));
-            let (key, value) = line.split_once('=').ok_or_else(garbled)?;
-            let (key, value) = (key.trim(), value.trim());
-            if key == "kit" {
-                kit::check_name(value)?;
-                kit_name = Some(value.to_string());
-                continue;
-            }
-            let slot = SWITCH_ROLES
-                .iter()
-                .position(|(role, _)| *role == key)
-                .ok_or_else(|| {
-                    Error::Input(format!("line {}: unknown role '{key}'", number + 1))
-                })?;
-            if found[slot].is_some() {
-                return Err(Error::Input(format!(
-                    "line {}: {key} given twice",
-                    number + 1
-                )));
-            }
-            found[slot] =
-                Some(
-                    parse_device(value, SWITCH_ROLES[slot].1).map_err(|error| match error {
-                        Error::Input(message) => {
-                            Error::Input(format!("line {}: {message}", number + 1))
-                        }
-                        other => other,
-                    })?,
-                );
-        }
-        if kit_name.is_none() {
-            return Err(Error::Input("no kit named".to_string()));
-        }
-        let take = |slot: usize| {
-            found[slot].ok_or_else(|| Error::Input(format!("no size for {}", SWITCH_ROLES[slot].0)))
-        };
+        let sizes = RoleSizes::parse(text, &SWITCH_ROLES)?;
         Ok(SwitchSizes {
-            nmos: take(0)?,
-            pmos: take(1)?,
-            hold: take(2)?,
+            nmos: sizes.get("nmos")?,
+            pmos: sizes.get("pmos")?,
+            hold: sizes.get("hold")?,
         })
     }
 
     pub fn format(&self, heading: &str) -> String {
-        let mut text = format!("# {heading}\nkit = {}\n", kit::NAME);
-        for (role, device) in [
-            ("nmos", self.nmos),
-            ("pmos", self.pmos),
-            ("hold", self.hold),
-        ] {
-            text += &format!(
-                "{role} = {} w={} l={}",
-                device.model.spice_name(),
-                device.width,
-                device.length
-            );
-            if device.model != Model::CapCmim {
-                text += &format!(" ng={}", device.fingers);
-            }
-            text.push('\n');
+        RoleSizes {
+            devices: vec![
+                ("nmos".to_string(), self.nmos),
+                ("pmos".to_string(), self.pmos),
+                ("hold".to_string(), self.hold),
+            ],
         }
-        text
+        .format(heading)
     }
 }
 
@@ -177,4 +126,91 @@ pub fn sizes_file(build: &Path, block: &str) -> std::path::PathBuf {
 
 pub fn figures_file(build: &Path) -> std::path::PathBuf {
     build.join("sizing").join("switch.figures")
+}
+
+/// Sizes of a block whose devices are named by role, in the order that the block lists them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RoleSizes {
+    pub devices: Vec<(String, Sized)>,
+}
+
+impl RoleSizes {
+    pub fn get(&self, role: &str) -> Result<Sized, Error> {
+        self.devices
+            .iter()
+            .find(|(name, _)| name == role)
+            .map(|(_, sized)| *sized)
+            .ok_or_else(|| Error::Input(format!("no size for {role}")))
+    }
+
+    pub fn read(path: &Path, roles: &[(&str, Model)]) -> Result<RoleSizes, Error> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|error| Error::Input(format!("{}: {error}", path.display())))?;
+        RoleSizes::parse(&text, roles).map_err(|error| match error {
+            Error::Input(message) => Error::Input(format!("{}: {message}", path.display())),
+            other => other,
+        })
+    }
+
+    /// Reads `role = model w=.. l=.. [ng=..]` lines. Every role must appear once, and a role
+    /// that the block does not have is refused.
+    pub fn parse(text: &str, roles: &[(&str, Model)]) -> Result<RoleSizes, Error> {
+        let mut kit_name = None;
+        let mut found: Vec<Option<Sized>> = vec![None; roles.len()];
+        for (number, line) in text.lines().enumerate() {
+            let line = line.trim();
+            if line.is_empty() || line.starts_with('#') {
+                continue;
+            }
+            let at = |message: String| Error::Input(format!("line {}: {message}", number + 1));
+            let (key, value) = line
+                .split_once('=')
+                .ok_or_else(|| at(format!("cannot read '{line}'")))?;
+            let (key, value) = (key.trim(), value.trim());
+            if key == "kit" {
+                kit::check_name(value)?;
+                kit_name = Some(value.to_string());
+                continue;
+            }
+            let slot = roles
+                .iter()
+                .position(|(role, _)| *role == key)
+                .ok_or_else(|| at(format!("unknown role '{key}'")))?;
+            if found[slot].is_some() {
+                return Err(at(format!("{key} given twice")));
+            }
+            found[slot] = Some(parse_device(value, roles[slot].1).map_err(
+                |error| match error {
+                    Error::Input(message) => at(message),
+                    other => other,
+                },
+            )?);
+        }
+        if kit_name.is_none() {
+            return Err(Error::Input("no kit named".to_string()));
+        }
+        let mut devices = Vec::new();
+        for ((role, _), sized) in roles.iter().zip(found) {
+            let sized = sized.ok_or_else(|| Error::Input(format!("no size for {role}")))?;
+            devices.push((role.to_string(), sized));
+        }
+        Ok(RoleSizes { devices })
+    }
+
+    pub fn format(&self, heading: &str) -> String {
+        let mut text = format!("# {heading}\nkit = {}\n", kit::NAME);
+        for (role, device) in &self.devices {
+            text += &format!(
+                "{role} = {} w={} l={}",
+                device.model.spice_name(),
+                device.width,
+                device.length
+            );
+            if device.model != Model::CapCmim {
+                text += &format!(" ng={}", device.fingers);
+            }
+            text.push('\n');
+        }
+        text
+    }
 }

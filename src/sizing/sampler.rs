@@ -137,12 +137,24 @@ impl Device {
     }
 }
 
+/// What the boosted nmos gate stands on during a pulse.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Reference {
+    /// The source itself, as an ideal bootstrap from `in` would give
+    Source,
+    /// The held value before the pulse, as the bootstrap's bottom plate on `follow` gives
+    Held,
+}
+
 /// The switch at one corner and input level.
 #[derive(Clone, Debug)]
 pub struct Switch {
     pub nmos: Device,
     pub pmos: Device,
     pub vdd: f64,
+    /// Height of the nmos gate above its reference during the pulse
+    pub boost: f64,
+    pub reference: Reference,
     pub level: f64,
     /// Hold capacitor and buffer input, without the switch's own capacitance
     pub hold: f64,
@@ -180,11 +192,14 @@ fn ramp(t: f64) -> (f64, f64) {
 }
 
 impl Switch {
-    /// Gate voltages and slopes: the nmos to the input plus vdd, the pmos from vdd to ground.
-    fn gates(&self, t: f64, source: (f64, f64)) -> [(f64, f64); 2] {
+    /// Gate voltages and slopes: the nmos to the input plus the boost, the pmos from vdd to ground.
+    fn gates(&self, t: f64, source: (f64, f64), held: f64) -> [(f64, f64); 2] {
         let (fraction, slope) = ramp(t);
-        let (value, value_slope) = source;
-        let boosted = value + self.vdd;
+        let (value, value_slope) = match self.reference {
+            Reference::Source => source,
+            Reference::Held => (held, 0.0),
+        };
+        let boosted = value + self.boost;
         [
             (fraction * boosted, slope * boosted + fraction * value_slope),
             (self.vdd * (1.0 - fraction), -self.vdd * slope),
@@ -192,9 +207,9 @@ impl Switch {
     }
 
     /// Slopes of the `in` and `hold` voltages.
-    fn slopes(&self, t: f64, input: Input, node_in: f64, hold: f64) -> (f64, f64) {
+    fn slopes(&self, t: f64, input: Input, held: f64, node_in: f64, hold: f64) -> (f64, f64) {
         let source = input(t);
-        let [(gate_n, slope_n), (gate_p, slope_p)] = self.gates(t, source);
+        let [(gate_n, slope_n), (gate_p, slope_p)] = self.gates(t, source, held);
         let vds = (node_in - hold).abs();
         let direction = if node_in >= hold { 1.0 } else { -1.0 };
         let vgs_n = gate_n - node_in.min(hold);
@@ -228,21 +243,28 @@ impl Switch {
                 before_turn_off = hold;
             }
             let t = step as f64 * STEP;
-            let (a_in, a_hold) = self.slopes(t, input, node_in, hold);
+            let (a_in, a_hold) = self.slopes(t, input, held, node_in, hold);
             let (b_in, b_hold) = self.slopes(
                 t + STEP / 2.0,
                 input,
+                held,
                 node_in + a_in * STEP / 2.0,
                 hold + a_hold * STEP / 2.0,
             );
             let (c_in, c_hold) = self.slopes(
                 t + STEP / 2.0,
                 input,
+                held,
                 node_in + b_in * STEP / 2.0,
                 hold + b_hold * STEP / 2.0,
             );
-            let (d_in, d_hold) =
-                self.slopes(t + STEP, input, node_in + c_in * STEP, hold + c_hold * STEP);
+            let (d_in, d_hold) = self.slopes(
+                t + STEP,
+                input,
+                held,
+                node_in + c_in * STEP,
+                hold + c_hold * STEP,
+            );
             node_in += STEP / 6.0 * (a_in + 2.0 * b_in + 2.0 * c_in + d_in);
             hold += STEP / 6.0 * (a_hold + 2.0 * b_hold + 2.0 * c_hold + d_hold);
             highest = highest.max(hold);

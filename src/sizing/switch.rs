@@ -10,7 +10,10 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::sampler::{self, Device, LevelFigures, SOURCE_CAPACITANCE, SOURCE_RESISTANCE, Switch};
+use super::bootstrap;
+use super::sampler::{
+    self, Device, LevelFigures, Reference, SOURCE_CAPACITANCE, SOURCE_RESISTANCE, Switch,
+};
 use super::{Sized, SwitchSizes, figures_file, sizes_file};
 use crate::Error;
 use crate::circuit::{Device as Circuit, Length, Net};
@@ -92,6 +95,9 @@ pub struct Conditions {
     pub nmos: mos::Table,
     pub pmos: mos::Table,
     pub mim: Mim,
+    /// The boosted gate as a fraction of vdd plus a share of the held value
+    pub boost_fraction: f64,
+    pub tracking: f64,
     /// Both devices at reference width, for every level of THD_LEVELS
     curves: Vec<(f64, Device, Device)>,
 }
@@ -102,6 +108,7 @@ impl Conditions {
         nmos: mos::Table,
         pmos: mos::Table,
         mim: Mim,
+        boost_fraction: f64,
     ) -> Result<Conditions, Error> {
         let length = SWITCH_LENGTH as f64 * 1e-9;
         let mut curves = Vec::new();
@@ -111,6 +118,8 @@ impl Conditions {
             curves.push((level, n, p));
         }
         Ok(Conditions {
+            boost_fraction,
+            tracking: bootstrap::TRACKING,
             corner,
             nmos,
             pmos,
@@ -134,17 +143,24 @@ impl Conditions {
             nmos: n.with_width(sizes.nmos.width.um() * 1e-6),
             pmos: p.with_width(sizes.pmos.width.um() * 1e-6),
             vdd: self.corner.vdd,
+            boost: self.boost(level),
+            reference: Reference::Held,
             level,
             hold: self.mim.capacitance(sizes.hold.width) + BUFFER_INPUT_ESTIMATE,
             source,
         })
     }
 
-    /// On-resistance of a reference-width nmos with its gate boosted to vin + vdd.
+    /// Height of the boosted gate above a held level.
+    pub fn boost(&self, level: f64) -> f64 {
+        bootstrap::gate_level(self.boost_fraction, self.tracking, self.corner.vdd, level) - level
+    }
+
+    /// On-resistance of a reference-width nmos with its gate boosted above the input.
     pub fn nmos_resistance(&self, level: f64) -> Result<f64, Error> {
         let point = self
             .nmos
-            .at(SWITCH_LENGTH as f64 * 1e-9, self.corner.vdd, 0.0, level)?;
+            .at(SWITCH_LENGTH as f64 * 1e-9, self.boost(level), 0.0, level)?;
         Ok(1.0 / point.gds)
     }
 
@@ -356,6 +372,11 @@ pub struct Bound {
 
 /// The kT/C, feedthrough, THD and offset bounds at their worst corner.
 pub fn bounds(figures: &[CornerFigures]) -> Vec<Bound> {
+    bounds_with(figures, THD_BOUND_DBC)
+}
+
+/// The same bounds with another THD limit.
+pub fn bounds_with(figures: &[CornerFigures], thd_limit: f64) -> Vec<Bound> {
     let worst_of = |value: &dyn Fn(&CornerFigures) -> f64, larger_is_worse: bool| {
         let mut best = (0, value(&figures[0]));
         for (index, corner) in figures.iter().enumerate().skip(1) {
@@ -389,11 +410,11 @@ pub fn bounds(figures: &[CornerFigures]) -> Vec<Bound> {
         },
         Bound {
             name: "THD",
-            limit: THD_BOUND_DBC,
+            limit: thd_limit,
             unit: "dBc",
             worst: thd.1,
             corner_index: thd.0,
-            margin: THD_BOUND_DBC - thd.1,
+            margin: thd_limit - thd.1,
         },
         Bound {
             name: "offset magnitude",
@@ -414,8 +435,10 @@ pub fn binding(bounds: &[Bound]) -> Option<&Bound> {
     })
 }
 
-fn meets(figures: &[CornerFigures]) -> bool {
-    bounds(figures).iter().all(|bound| bound.margin >= 0.0)
+fn meets(figures: &[CornerFigures], thd_limit: f64) -> bool {
+    bounds_with(figures, thd_limit)
+        .iter()
+        .all(|bound| bound.margin >= 0.0)
 }
 
 // Choices
@@ -486,7 +509,11 @@ pub fn pmos_width(conditions: &[Conditions], sizes: &SwitchSizes) -> Result<(i64
 }
 
 /// The smallest side on the grid whose capacitor meets every bound, or None.
-pub fn hold_side(conditions: &[Conditions], sizes: &SwitchSizes) -> Result<Option<i64>, Error> {
+pub fn hold_side(
+    conditions: &[Conditions],
+    sizes: &SwitchSizes,
+    thd_limit: f64,
+) -> Result<Option<i64>, Error> {
     let passes = |side: i64| -> Result<bool, Error> {
         let candidate = with_side(sizes, side);
         let quick = all_figures(conditions, &candidate, Depth::Levels)?;
@@ -494,7 +521,11 @@ pub fn hold_side(conditions: &[Conditions], sizes: &SwitchSizes) -> Result<Optio
             .iter()
             .filter(|bound| bound.name != "THD")
             .all(|bound| bound.margin >= 0.0);
-        Ok(cheap && meets(&all_figures(conditions, &candidate, Depth::Distortion)?))
+        Ok(cheap
+            && meets(
+                &all_figures(conditions, &candidate, Depth::Distortion)?,
+                thd_limit,
+            ))
     };
 
     // Capacitance in steps of 15%, then halving on the 10 nm grid.
@@ -585,6 +616,7 @@ pub fn mim(corner: &Corner, folder: &Path) -> Result<Mim, Error> {
 
 pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
     let corners = corner::read(Path::new(corner::MONITOR_LIMITS))?;
+    let fraction = bootstrap::boost_fraction(&corners);
     let mut conditions = Vec::new();
     for corner in corners {
         let nmos = mos::Table::read(
@@ -599,13 +631,15 @@ pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
             &corner,
             &build.join("sizing").join(format!("mim.{}", corner.name)),
         )?;
-        conditions.push(Conditions::new(corner, nmos, pmos, mim)?);
+        conditions.push(Conditions::new(corner, nmos, pmos, mim, fraction)?);
     }
     Ok(conditions)
 }
 
 /// A sized switch with the figure that set each size.
 pub struct Design {
+    /// The THD limit that the sizes meet: the sampler's share, or the row when the share is missed
+    pub thd_limit: f64,
     pub sizes: SwitchSizes,
     pub nmos_resistance: (f64, String),
     /// nmos widths tried before this one, with what failed
@@ -617,7 +651,11 @@ pub struct Design {
 
 /// The pmos and hold capacitor for one nmos, chosen in turn until neither changes. None when
 /// no capacitor meets every bound.
-fn fit(conditions: &[Conditions], nmos: i64) -> Result<Option<(SwitchSizes, f64, usize)>, Error> {
+fn fit(
+    conditions: &[Conditions],
+    nmos: i64,
+    thd_limit: f64,
+) -> Result<Option<(SwitchSizes, f64, usize)>, Error> {
     let mos = |model, width| Sized {
         model,
         width: Length(width),
@@ -637,7 +675,7 @@ fn fit(conditions: &[Conditions], nmos: i64) -> Result<Option<(SwitchSizes, f64,
     for round in 1..=4 {
         let (pmos, offset) = pmos_width(conditions, &sizes)?;
         let next = with_pmos(&sizes, pmos);
-        let Some(side) = hold_side(conditions, &next)? else {
+        let Some(side) = hold_side(conditions, &next, thd_limit)? else {
             return Ok(None);
         };
         let next = with_side(&next, side);
@@ -649,10 +687,26 @@ fn fit(conditions: &[Conditions], nmos: i64) -> Result<Option<(SwitchSizes, f64,
     Ok(None)
 }
 
+/// The narrowest nmos with a pmos and capacitor that meet every bound. When none meets the
+/// sampler's THD share, the search runs again against the THD row itself, and the design
+/// records the share as missed.
 pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
+    match design_with(conditions, THD_BOUND_DBC) {
+        Ok(design) => Ok(design),
+        Err(Error::Tool(share)) => {
+            let mut design = design_with(conditions, THD_ROW_DBC)
+                .map_err(|error| Error::Tool(format!("{share}; against the THD row: {error}")))?;
+            design.thd_limit = THD_ROW_DBC;
+            Ok(design)
+        }
+        Err(error) => Err(error),
+    }
+}
+
+fn design_with(conditions: &[Conditions], thd_limit: f64) -> Result<Design, Error> {
     let mut narrower = Vec::new();
     for nmos in (LEAST_WIDTH..=NMOS_MOST_WIDTH).step_by(NMOS_GRID as usize) {
-        let Some((sizes, pmos_offset, rounds)) = fit(conditions, nmos)? else {
+        let Some((sizes, pmos_offset, rounds)) = fit(conditions, nmos, thd_limit)? else {
             narrower.push((nmos, "no hold capacitor meets every bound".to_string()));
             continue;
         };
@@ -663,6 +717,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             continue;
         }
         return Ok(Design {
+            thd_limit,
             sizes,
             nmos_resistance: nmos_resistance(conditions, nmos)?,
             narrower,
@@ -770,8 +825,8 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
     let sizes = &design.sizes;
     let figures = &design.figures;
     let mut text = String::from("# Switch sizing\n\n");
-    text += "The switch-and-hold core is one sg13_lv_nmos whose gate is boosted to vin + vdd during \
-             the pulse, one sg13_lv_pmos on phi_b with its body at vdd, and a cap_cmim hold capacitor \
+    text += "The switch-and-hold core is one sg13_lv_nmos whose gate the bootstrap lifts to a \
+             fraction of vdd above the held value during the pulse, one sg13_lv_pmos on phi_b with its body at vdd, and a cap_cmim hold capacitor \
              from hold to vss. The sizes come from the lookup tables in tests/cases/lut at the five \
              corners of signoff/monitor.limits.toml. The figures come from the reduced pulse model \
              (src/sizing/sampler.rs) with ideal 30 ps gate edges and the benches' source of 1 kohm \
@@ -783,6 +838,23 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
         BUFFER_INPUT_ESTIMATE * 1e15
     );
 
+    let fraction = conditions
+        .first()
+        .map(|corner| corner.boost_fraction)
+        .unwrap_or(f64::NAN);
+    let _ = write!(
+        text,
+        "The gate rises to {fraction:.3} vdd plus {} times the held value (src/sizing/bootstrap.rs).\n\n",
+        bootstrap::TRACKING
+    );
+    if design.thd_limit != THD_BOUND_DBC {
+        let _ = write!(
+            text,
+            "**No size meets the sampler's THD share of {THD_BOUND_DBC} dBc.** The sizes below \
+             meet the THD row of {} dBc instead, with every other bound.\n\n",
+            design.thd_limit
+        );
+    }
     text += "## Sizes\n\n| Device | Model | W | L | Set by |\n|---|---|---|---|---|\n";
     let bounds = bounds(figures);
     let binding_bound = binding(&bounds);
@@ -922,7 +994,7 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
     text += "The reduced model integrates `in` and `hold` through one pulse. Each device conducts its \
              tabulated drain current and couples its gate edges into both nodes through its gate-drain \
              capacitance at VDS = 0, which holds half the channel charge and the overlap. The nmos \
-             gate rises to vin + vdd and the pmos gate falls from vdd, each in 30 ps, with 0.47 ns \
+             gate rises from ground to its boosted level above the held value and the pmos gate falls from vdd, each in 30 ps, with 0.47 ns \
              between the edges. The settled held value is the one that a pulse returns unchanged, \
              alpha is the share of a disturbance that one pulse removes, and the feedthrough is the \
              hold node's peak-to-peak excursion over the settled pulse against vdd. The bandwidth is \

@@ -1,0 +1,613 @@
+//! Sizing of the bootstrap and the pulse driver from the lookup tables.
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use super::sampler::EDGE;
+use super::switch::{self, Conditions, Depth, Mim};
+use super::{Sized, SwitchSizes, sizes_file};
+use crate::Error;
+use crate::circuit::Length;
+use crate::corner::Corner;
+use crate::kit::Model;
+use crate::lut::mos::Table;
+
+/// Gate oxide and junction limit of the kit's low-voltage devices
+pub const OXIDE_LIMIT: f64 = 1.32;
+
+/// The monitor's input range
+pub const RANGE: (f64, f64) = (0.25, 0.65);
+
+/// Kept under the oxide limit for the spread of the charge division over corners.
+pub const OXIDE_MARGIN: f64 = 0.05;
+
+/// Share of the held value that reaches the gate. The parasitic capacitance of the boosted node
+/// starts at ground and takes the rest.
+pub const TRACKING: f64 = 0.9;
+
+/// The boosted gate level. The boost capacitor holds vdd and a second capacitor from the gate to
+/// the bottom plate holds nothing, so when the bottom plate rises to the held value the gate
+/// rises to a fraction of vdd above it.
+pub fn gate_level(fraction: f64, tracking: f64, vdd: f64, held: f64) -> f64 {
+    fraction * vdd + tracking * held
+}
+
+/// The largest fraction that keeps the gate within the oxide limit of `in`. Just after a fast
+/// falling edge the held value is still at the top of the input range while `in` is at the
+/// bottom, at the highest supply of the corners.
+pub fn boost_fraction(corners: &[Corner]) -> f64 {
+    fraction_for(highest_supply(corners), TRACKING)
+}
+
+pub fn fraction_for(highest_vdd: f64, tracking: f64) -> f64 {
+    (OXIDE_LIMIT + RANGE.0 - tracking * RANGE.1 - OXIDE_MARGIN) / highest_vdd
+}
+
+pub fn highest_supply(corners: &[Corner]) -> f64 {
+    corners.iter().map(|corner| corner.vdd).fold(0.0, f64::max)
+}
+
+/// The worst gate-to-channel voltage of the rule: the gate standing on the top of the range
+/// while `in` is at the bottom.
+pub fn worst_oxide(fraction: f64, tracking: f64, vdd: f64) -> f64 {
+    gate_level(fraction, tracking, vdd, RANGE.1) - RANGE.0
+}
+
+// Bootstrap and driver sizing
+
+/// The boosted gate must be up within this time of the start of its rise.
+pub const BOOST_TIME: f64 = 50e-12;
+
+/// Wiring on `boost` and `gate_n` together, and on `gate_p`, as the first extraction of the
+/// sampler gave them (18.3 fF and 12.9 fF).
+pub const BOOST_WIRING_ESTIMATE: f64 = 18e-15;
+pub const GATE_P_WIRING_ESTIMATE: f64 = 13e-15;
+
+/// Time to precharge the boost capacitor and to release or reset the base, both far inside the
+/// 19.5 ns that the switch is open at the fastest sampling rate.
+const SLOW_TIME: f64 = 1e-9;
+
+/// The base may dip this far below ground while the gate is pulled down.
+const BASE_DIP: f64 = 0.2;
+
+/// The inverters ahead of the last stages drive a fan-out of this many of their own size.
+const FAN_OUT: f64 = 2.0;
+
+const LEAST_WIDTH: i64 = 500;
+const WIDTH_GRID: i64 = 100;
+const MOST_WIDTH: i64 = 8000;
+const LEAST_SIDE: i64 = 2300;
+const SIDE_GRID: i64 = 10;
+const LENGTH: i64 = 130;
+
+const HEADING: &str = "sampler sizes (sarprobe size sampler) for the driver and the bootstrap, from the lookup tables";
+
+/// One sized transistor and the figure that set its width.
+#[derive(Clone, Debug)]
+pub struct Choice {
+    pub role: &'static str,
+    pub width: i64,
+    pub reason: String,
+}
+
+/// Capacitances and ratios of the boosted node at one corner. The boost node's own parasitic
+/// capacitance is precharged with the boost capacitor, so it adds to the fraction.
+#[derive(Clone, Debug)]
+pub struct Division {
+    pub corner: String,
+    pub vdd: f64,
+    pub boost: f64,
+    pub divider: f64,
+    pub parasitic: f64,
+    pub fraction: f64,
+    pub tracking: f64,
+}
+
+impl Division {
+    pub fn gate_boost(&self, held: f64) -> f64 {
+        gate_level(self.fraction, self.tracking, self.vdd, held) - held
+    }
+
+    pub fn worst_oxide(&self) -> f64 {
+        worst_oxide(self.fraction, self.tracking, self.vdd)
+    }
+}
+
+pub struct Design {
+    pub choices: Vec<Choice>,
+    pub boost_side: i64,
+    pub divider_side: i64,
+    pub divisions: Vec<Division>,
+    pub gate_p_edge: f64,
+    pub sizes: crate::sizing::RoleSizes,
+}
+
+/// Drain current per metre of width at a bias, from a corner's table.
+fn current(table: &Table, vgs: f64, vds: f64, vsb: f64) -> Result<f64, Error> {
+    Ok(table.at(LENGTH as f64 * 1e-9, vgs, vds, vsb)?.id / table.width)
+}
+
+/// Capacitances per metre of width at a bias: (gate, drain).
+fn capacitance(table: &Table, vgs: f64, vds: f64, vsb: f64) -> Result<(f64, f64), Error> {
+    let point = table.at(LENGTH as f64 * 1e-9, vgs, vds, vsb)?;
+    Ok((point.cgg / table.width, point.cdd / table.width))
+}
+
+/// The width that moves a charge in a time at a current per metre, on the grid.
+fn width_for(charge: f64, time: f64, per_metre: f64) -> i64 {
+    let width = charge / time / per_metre * 1e9;
+    let width = (width / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
+    width.clamp(LEAST_WIDTH, MOST_WIDTH)
+}
+
+/// The smallest square side on the grid with at least this capacitance.
+fn side_for(mim: &Mim, capacitance: f64) -> i64 {
+    let mut side = LEAST_SIDE;
+    while mim.capacitance(Length(side)) < capacitance && side < 100_000 {
+        side += SIDE_GRID;
+    }
+    side
+}
+
+struct Nodes {
+    gate: f64,
+    boost: f64,
+    base: f64,
+    control: f64,
+    gate_p: f64,
+}
+
+/// Node capacitances to ground at one corner for a set of widths, in farads.
+fn nodes(
+    conditions: &Conditions,
+    switch: &SwitchSizes,
+    widths: &dyn Fn(&str) -> f64,
+    held: f64,
+) -> Result<Nodes, Error> {
+    let (n, p) = (&conditions.nmos, &conditions.pmos);
+    let vdd = conditions.corner.vdd;
+    let boost_level = conditions.boost(held);
+    let switch_gate = capacitance(n, boost_level, 0.0, held)?.0 * switch.nmos.width.um() * 1e-6;
+    let switch_pmos = capacitance(p, held, 0.0, vdd - held)?.0 * switch.pmos.width.um() * 1e-6;
+    let (n_gate_on, n_drain_on) = capacitance(n, boost_level, 0.0, held)?;
+    let (_, n_drain_off) = capacitance(n, 0.0, 0.0, 0.0)?;
+    let (p_gate_off, p_drain_off) = capacitance(p, 0.0, 0.0, 0.0)?;
+    let (p_gate_on, p_drain_on) = capacitance(p, vdd, 0.0, 0.0)?;
+    Ok(Nodes {
+        gate: switch_gate
+            + n_gate_on * widths("base_boosted")
+            + p_gate_off * widths("precharge")
+            + n_drain_off * widths("cascode")
+            + p_drain_on * widths("gate_switch")
+            + BOOST_WIRING_ESTIMATE / 2.0,
+        boost: p_drain_off * widths("precharge")
+            + p_drain_on * widths("gate_switch")
+            + BOOST_WIRING_ESTIMATE / 2.0,
+        base: n_drain_on * (widths("base_boosted") + widths("control_n"))
+            + n_drain_off * widths("base_reset"),
+        control: p_gate_on * widths("gate_switch")
+            + n_drain_on * widths("control_n")
+            + p_drain_off * widths("control_p"),
+        gate_p: switch_pmos + GATE_P_WIRING_ESTIMATE,
+    })
+}
+
+/// Sizes the driver and the bootstrap for a sized switch. Widths come from the charge that each
+/// device must move in its time at tt, and the two capacitors from the boosted node's parasitic
+/// capacitance and the division that the oxide rule allows.
+pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design, Error> {
+    let typical = conditions
+        .iter()
+        .find(|corner| corner.corner.name == "tt")
+        .ok_or_else(|| Error::Tool("the sizing needs the tt corner".to_string()))?;
+    let corners: Vec<Corner> = conditions.iter().map(|c| c.corner.clone()).collect();
+    let highest = highest_supply(&corners);
+    let (n, p) = (&typical.nmos, &typical.pmos);
+    let vdd = typical.corner.vdd;
+    let held = (RANGE.0 + RANGE.1) / 2.0;
+
+    let mut widths: BTreeMap<&'static str, i64> = BTreeMap::new();
+    let mut choices: Vec<Choice> = Vec::new();
+    let (mut boost_side, mut divider_side) = (LEAST_SIDE, LEAST_SIDE);
+    for _round in 0..12 {
+        let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
+        let node = nodes(typical, switch, &width, held)?;
+        let parasitic = node.gate + node.boost;
+        let gate_level = typical.boost(held) + held;
+        choices.clear();
+        let mut choose =
+            |role: &'static str, charge: f64, time: f64, per_metre: f64, what: &str| {
+                let chosen = width_for(charge, time, per_metre);
+                let needed = charge / time / per_metre * 1e6;
+                let limit = if needed * 1000.0 > MOST_WIDTH as f64 {
+                    format!(
+                        ", held at the {} limit where {needed:.1} um is needed",
+                        Length(MOST_WIDTH)
+                    )
+                } else {
+                    String::new()
+                };
+                choices.push(Choice {
+                    role,
+                    width: chosen,
+                    reason: format!(
+                        "{what}: {:.1} fC in {:.0} ps at tt, {:.0} uA/um{limit}",
+                        charge * 1e15,
+                        time * 1e12,
+                        per_metre
+                    ),
+                });
+                chosen
+            };
+
+        // boosted path
+        let boost_drive = typical.boost(RANGE.1);
+        let base_charge = (node.base + parasitic) * RANGE.1;
+        let w = choose(
+            "base_boosted",
+            base_charge,
+            BOOST_TIME,
+            current(n, boost_drive, RANGE.1 / 2.0, RANGE.1 / 2.0)?,
+            "lifts base and the boosted node to follow",
+        );
+        widths.insert("base_boosted", w);
+        let w = choose(
+            "gate_switch",
+            node.gate * gate_level,
+            BOOST_TIME,
+            current(p, vdd, gate_level / 2.0, 0.0)?,
+            "joins boost to gate_n",
+        );
+        widths.insert("gate_switch", w);
+        let w = choose(
+            "control_n",
+            node.control * vdd,
+            BOOST_TIME / 2.0,
+            current(n, vdd, vdd / 2.0, 0.0)?,
+            "turns the gate switch on",
+        );
+        widths.insert("control_n", w);
+        let w = choose(
+            "control_p",
+            node.control * vdd,
+            BOOST_TIME,
+            current(p, vdd, vdd / 2.0, 0.0)?,
+            "turns the gate switch off",
+        );
+        widths.insert("control_p", w);
+
+        // gate reset, two devices in series
+        let reset_current = current(n, vdd, gate_level / 4.0, 0.0)? / 2.0;
+        for role in ["cascode", "reset"] {
+            let w = choose(
+                role,
+                node.gate * gate_level,
+                BOOST_TIME,
+                reset_current,
+                "pulls gate_n down in series",
+            );
+            widths.insert(role, w);
+        }
+
+        // base reset and precharge
+        let mim = &typical.mim;
+        // The divider couples the gate's fall into the base, which the reset holds near ground.
+        let w = choose(
+            "base_reset",
+            mim.capacitance(Length(divider_side)) * gate_level,
+            2.0 * BOOST_TIME,
+            current(n, vdd, BASE_DIP, 0.0)?,
+            "holds base near ground while gate_n falls",
+        );
+        widths.insert("base_reset", w);
+        let boost_cap = mim.capacitance(Length(boost_side));
+        let w = choose(
+            "precharge",
+            boost_cap * (vdd - typical.boost_fraction * vdd),
+            SLOW_TIME,
+            current(p, vdd, vdd / 4.0, 0.0)?,
+            "recharges the boost capacitor",
+        );
+        widths.insert("precharge", w);
+
+        // capacitors: the divider as small as the layout takes, the boost for the fraction
+        let mut tracking = TRACKING;
+        let divider = mim
+            .capacitance(Length(divider_side))
+            .max((TRACKING - fraction_for(highest, TRACKING)) * parasitic / (1.0 - TRACKING));
+        divider_side = side_for(mim, divider);
+        let divider = mim.capacitance(Length(divider_side));
+        let mut boost = 0.0;
+        for _ in 0..20 {
+            let fraction = fraction_for(highest, tracking);
+            boost = (fraction * (divider + parasitic) - node.boost) / (1.0 - fraction);
+            tracking = (boost + divider) / (boost + divider + parasitic);
+        }
+        boost_side = side_for(mim, boost);
+
+        // driver: the pmos gate from the edge rate, the rest by fan-out
+        let edge_charge = node.gate_p * vdd;
+        let w = choose(
+            "gate_p_n",
+            edge_charge,
+            EDGE,
+            current(n, vdd, vdd / 2.0, 0.0)?,
+            "pulls gate_p down",
+        );
+        widths.insert("gate_p_n", w);
+        let w = choose(
+            "gate_p_p",
+            edge_charge,
+            EDGE,
+            current(p, vdd, vdd / 2.0, 0.0)?,
+            "pulls gate_p up",
+        );
+        widths.insert("gate_p_p", w);
+        let fan =
+            |total: i64| ((total as f64 / FAN_OUT) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
+        let late_load = widths["gate_p_n"]
+            + widths["gate_p_p"]
+            + widths.get("release_n").copied().unwrap_or(LEAST_WIDTH)
+            + widths.get("release_p").copied().unwrap_or(2 * LEAST_WIDTH);
+        let phi_b_load = widths.get("late_n").copied().unwrap_or(LEAST_WIDTH)
+            + widths.get("late_p").copied().unwrap_or(2 * LEAST_WIDTH)
+            + widths["reset"];
+        let phi_load = widths.get("phi_b_n").copied().unwrap_or(LEAST_WIDTH)
+            + widths.get("phi_b_p").copied().unwrap_or(2 * LEAST_WIDTH)
+            + widths.get("release_n").copied().unwrap_or(LEAST_WIDTH)
+            + widths.get("release_p").copied().unwrap_or(2 * LEAST_WIDTH)
+            + widths["control_n"]
+            + widths["control_p"];
+        for (stage, load) in [
+            ("late", late_load),
+            ("phi_b", phi_b_load),
+            ("phi", phi_load),
+        ] {
+            let total = fan(load).max(3 * LEAST_WIDTH);
+            let nmos = (total / 3 / WIDTH_GRID * WIDTH_GRID).max(LEAST_WIDTH);
+            let pmos = (total - nmos).max(2 * LEAST_WIDTH);
+            for (suffix, width) in [("_n", nmos), ("_p", pmos)] {
+                let role: &'static str = match (stage, suffix) {
+                    ("late", "_n") => "late_n",
+                    ("late", _) => "late_p",
+                    ("phi_b", "_n") => "phi_b_n",
+                    ("phi_b", _) => "phi_b_p",
+                    ("phi", "_n") => "phi_n",
+                    _ => "phi_p",
+                };
+                widths.insert(role, width);
+                choices.push(Choice {
+                    role,
+                    width,
+                    reason: format!(
+                        "fan-out of {FAN_OUT} onto {:.1} um of gates",
+                        load as f64 / 1000.0
+                    ),
+                });
+            }
+        }
+        let first_load = widths["phi_n"] + widths["phi_p"];
+        let first_n = (fan(first_load) / 3 / WIDTH_GRID * WIDTH_GRID).max(LEAST_WIDTH);
+        let first_p = (fan(first_load) - first_n).max(2 * LEAST_WIDTH);
+        for (role, width) in [("first_n", first_n), ("first_p", first_p)] {
+            widths.insert(role, width);
+            choices.push(Choice {
+                role,
+                width,
+                reason: format!(
+                    "fan-out of {FAN_OUT} onto {:.1} um of gates",
+                    first_load as f64 / 1000.0
+                ),
+            });
+        }
+        // release = NAND(phi, late), two nmos in series
+        let release_gate = capacitance(n, vdd, 0.0, 0.0)?.0 * widths["base_reset"] as f64 * 1e-9;
+        for (role, per_metre) in [
+            ("release_n", current(n, vdd, vdd / 2.0, 0.0)? / 2.0),
+            ("release_p", current(p, vdd, vdd / 2.0, 0.0)?),
+        ] {
+            let charge = release_gate * vdd;
+            let width = width_for(charge, EDGE, per_metre);
+            widths.insert(role, width);
+            choices.push(Choice {
+                role,
+                width,
+                reason: format!(
+                    "drives the base reset's gate: {:.1} fC in {:.0} ps at tt, {:.0} uA/um",
+                    charge * 1e15,
+                    EDGE * 1e12,
+                    per_metre
+                ),
+            });
+        }
+    }
+
+    // divisions at every corner with the drawn capacitors
+    let mut divisions = Vec::new();
+    for corner in conditions {
+        let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
+        let node = nodes(corner, switch, &width, held)?;
+        let parasitic = node.gate + node.boost;
+        let boost = corner.mim.capacitance(Length(boost_side));
+        let divider = corner.mim.capacitance(Length(divider_side));
+        let total = boost + divider + parasitic;
+        divisions.push(Division {
+            corner: corner.corner.name.clone(),
+            vdd: corner.corner.vdd,
+            boost,
+            divider,
+            parasitic,
+            fraction: (boost + node.boost) / total,
+            tracking: (boost + divider) / total,
+        });
+    }
+    let worst = divisions
+        .iter()
+        .map(Division::worst_oxide)
+        .fold(f64::NEG_INFINITY, f64::max);
+    if worst > OXIDE_LIMIT {
+        return Err(Error::Tool(format!(
+            "the drawn capacitors put the gate {worst:.3} V over `in` after a falling edge, over the {OXIDE_LIMIT} V limit"
+        )));
+    }
+
+    let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
+    let node = nodes(typical, switch, &width, held)?;
+    let gate_p_edge =
+        node.gate_p * vdd / current(p, vdd, vdd / 2.0, 0.0)? / (widths["gate_p_p"] as f64 * 1e-9);
+
+    let mut devices = Vec::new();
+    for (role, model) in crate::blocks::sampler::roles() {
+        let sized =
+            match model {
+                Model::CapCmim => {
+                    let side = if role == "boost" {
+                        boost_side
+                    } else {
+                        divider_side
+                    };
+                    Sized {
+                        model,
+                        width: Length(side),
+                        length: Length(side),
+                        fingers: 1,
+                    }
+                }
+                _ => Sized {
+                    model,
+                    width: Length(*widths.get(role).ok_or_else(|| {
+                        Error::Tool(format!("the sizing chose no width for {role}"))
+                    })?),
+                    length: Length(LENGTH),
+                    fingers: 1,
+                },
+            };
+        devices.push((role.to_string(), sized));
+    }
+    choices.sort_by_key(|choice| {
+        crate::blocks::sampler::roles()
+            .iter()
+            .position(|(role, _)| *role == choice.role)
+    });
+    Ok(Design {
+        choices,
+        boost_side,
+        divider_side,
+        divisions,
+        gate_p_edge,
+        sizes: crate::sizing::RoleSizes { devices },
+    })
+}
+
+/// Predicted figures of the sampler's DC bench at each corner: the gate boost from the drawn
+/// division, and kickback and feedthrough from the switch model with that division.
+pub fn figures_text(
+    design: &Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+) -> Result<String, Error> {
+    let mut text = String::from(
+        "# Generated by sarprobe size sampler: predicted figures, CORNER.NAME = value\n",
+    );
+    for (corner, division) in conditions.iter_mut().zip(&design.divisions) {
+        corner.boost_fraction = division.fraction;
+        corner.tracking = division.tracking;
+        let figures = switch::corner_figures(corner, switch, Depth::Levels)?;
+        let mut line = |name: &str, value: f64| {
+            let _ = writeln!(
+                text,
+                "{}.{name} = {}",
+                division.corner,
+                switch::significant(value)
+            );
+        };
+        line("boost_fraction", division.fraction);
+        line("tracking", division.tracking);
+        line("boost_cap_ff", division.boost * 1e15);
+        line("divider_cap_ff", division.divider * 1e15);
+        line("parasitic_ff", division.parasitic * 1e15);
+        line("worst_oxide_v", division.worst_oxide());
+        for level in &figures.levels {
+            let mv = (level.level * 1000.0).round() as i64;
+            line(
+                &format!("gate_boost_v_{mv}mv"),
+                division.gate_boost(level.level),
+            );
+            line(&format!("kickback_mv_{mv}mv"), level.kickback * 1e3);
+            line(
+                &format!("feedthrough_db_{mv}mv"),
+                figures.feedthrough_db(level),
+            );
+            line(&format!("hold_error_mv_{mv}mv"), level.offset() * 1e3);
+        }
+        line("kickback_mv", figures.largest_kickback() * 1e3);
+        line("feedthrough_db", figures.worst_feedthrough_db());
+    }
+    Ok(text)
+}
+
+pub fn report(design: &Design) -> String {
+    let mut text = String::from("# Sampler sizing\n\n");
+    text += "The driver and the bootstrap are sized at tt from the lookup tables for the switch in \
+             build/sizing/switch.sizes. Each transistor is the least width that moves its node's \
+             charge in its time, and the boost and divider capacitors give the division that keeps \
+             the gate within the oxide limit after a full-range falling edge (src/sizing/bootstrap.rs).\n\n";
+    text += "## Transistors\n\n| Role | W (um) | Set by |\n|---|---|---|\n";
+    for choice in &design.choices {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} |",
+            choice.role,
+            Length(choice.width),
+            choice.reason
+        );
+    }
+    let _ = write!(
+        text,
+        "\nThe pmos gate's edge at tt is {:.1} ps against the model's {:.0} ps.\n\n",
+        design.gate_p_edge * 1e12,
+        EDGE * 1e12
+    );
+    text += "## Capacitors\n\n";
+    let _ = write!(
+        text,
+        "The boost capacitor is {} square and the divider {} square. The divider is the least \
+         that the layout takes unless the tracking needs more.\n\n",
+        Length(design.boost_side),
+        Length(design.divider_side)
+    );
+    text += "| Corner | Boost (fF) | Divider (fF) | Parasitic (fF) | a | b | Boost at 0.25 / 0.65 V (V) | Worst oxide (V) |\n|---|---|---|---|---|---|---|---|\n";
+    for division in &design.divisions {
+        let _ = writeln!(
+            text,
+            "| {} | {:.1} | {:.1} | {:.1} | {:.3} | {:.3} | {:.3} / {:.3} | {:.3} |",
+            division.corner,
+            division.boost * 1e15,
+            division.divider * 1e15,
+            division.parasitic * 1e15,
+            division.fraction,
+            division.tracking,
+            division.gate_boost(RANGE.0),
+            division.gate_boost(RANGE.1),
+            division.worst_oxide()
+        );
+    }
+    text
+}
+
+/// Writes the sampler's sizes, figures and report, and returns the report's path.
+pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
+    let folder = build.join("sizing");
+    fs::create_dir_all(&folder)?;
+    let switch = SwitchSizes::read(&sizes_file(build, "switch"))?;
+    let mut conditions = switch::load(build, tables)?;
+    let design = design(&conditions, &switch)?;
+    fs::write(sizes_file(build, "sampler"), design.sizes.format(HEADING))?;
+    let figures = figures_text(&design, &mut conditions, &switch)?;
+    fs::write(folder.join("sampler.figures"), figures)?;
+    let path = folder.join("sampler.md");
+    fs::write(&path, report(&design))?;
+    Ok(path)
+}

@@ -1,0 +1,229 @@
+//! The sampler's benches against the cells they measure, and the bootstrap's rules.
+
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::Path;
+
+use sarprobe::blocks::{bootstrap, driver, sampler, switch};
+use sarprobe::circuit::Device;
+use sarprobe::sizing::bootstrap::{Division, OXIDE_LIMIT, OXIDE_MARGIN, fraction_for, worst_oxide};
+use sarprobe::sizing::{RoleSizes, SwitchSizes};
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn sizes() -> RoleSizes {
+    RoleSizes::read(
+        &root().join("tests/cases/sampler/provisional.sizes"),
+        &sampler::roles(),
+    )
+    .unwrap()
+}
+
+/// The bench's name of a net inside one of the sampler's instances.
+fn bench_net(instance: &str, ports: &[&str], nets: &[String], net: &str) -> String {
+    let top = ["in", "sample", "follow", "hold", "vdd"];
+    let sampler_net = match ports.iter().position(|port| *port == net) {
+        Some(index) => nets[index].clone(),
+        None => return format!("xdut.x{instance}.{net}"),
+    };
+    if sampler_net == "vss" {
+        "0".to_string()
+    } else if top.contains(&sampler_net.as_str()) {
+        sampler_net
+    } else {
+        format!("xdut.{sampler_net}")
+    }
+}
+
+/// Pairs of nets that the square-wave bench measures, as (gate, other) in either order.
+fn measured_pairs() -> BTreeSet<(String, String)> {
+    let text = fs::read_to_string(root().join("tb/square_wave.sp")).unwrap();
+    let net = |word: &str| -> String {
+        let word = word.trim();
+        if word == "0" {
+            return "0".to_string();
+        }
+        word.trim_start_matches("v(")
+            .trim_end_matches(')')
+            .to_string()
+    };
+    let mut pairs = BTreeSet::new();
+    for line in text.lines() {
+        let Some(body) = line.strip_prefix("let across = abs(") else {
+            continue;
+        };
+        let body = body.strip_suffix(')').unwrap();
+        let (a, b) = body.split_once(" - ").unwrap();
+        let (a, b) = (net(a), net(b));
+        pairs.insert((a.clone(), b.clone()));
+        pairs.insert((b, a));
+    }
+    pairs
+}
+
+#[test]
+fn square_wave_measures_every_channel_end() {
+    let pairs = measured_pairs();
+    assert!(pairs.len() > 10, "the bench lists too few pairs");
+    let switch_sizes = SwitchSizes::read(&root().join("tests/cases/switch/plan.sizes")).unwrap();
+    let instances = sampler::instances();
+    let devices: Vec<(&str, &[&str], Vec<Device>)> = vec![
+        ("driver", &driver::PORTS, driver::devices(&sizes()).unwrap()),
+        (
+            "bootstrap",
+            &bootstrap::PORTS,
+            bootstrap::devices(&sizes()).unwrap(),
+        ),
+        (
+            "switch",
+            &switch::PORTS,
+            switch::circuit(&switch_sizes).unwrap().devices,
+        ),
+    ];
+    let mut missing = Vec::new();
+    for (name, ports, cell_devices) in devices {
+        let instance = instances.iter().find(|i| i.name == name).unwrap();
+        let nets: Vec<String> = instance.nets.iter().map(|n| n.0.clone()).collect();
+        for device in cell_devices {
+            let Device::Mos {
+                name: device_name,
+                gate,
+                drain,
+                source,
+                ..
+            } = device
+            else {
+                continue;
+            };
+            let gate = bench_net(name, ports, &nets, &gate.0);
+            for end in [drain, source] {
+                let end = bench_net(name, ports, &nets, &end.0);
+                if gate != end && !pairs.contains(&(gate.clone(), end.clone())) {
+                    missing.push(format!("{name}.{device_name}: {gate} to {end}"));
+                }
+            }
+        }
+    }
+    assert!(missing.is_empty(), "not measured: {}", missing.join(", "));
+
+    // every net that the bench names exists
+    let mut nets = BTreeSet::from(["0".to_string()]);
+    for (name, ports, cell_devices) in [
+        (
+            "driver",
+            &driver::PORTS[..],
+            driver::devices(&sizes()).unwrap(),
+        ),
+        (
+            "bootstrap",
+            &bootstrap::PORTS[..],
+            bootstrap::devices(&sizes()).unwrap(),
+        ),
+    ] {
+        let instance = instances.iter().find(|i| i.name == name).unwrap();
+        let instance_nets: Vec<String> = instance.nets.iter().map(|n| n.0.clone()).collect();
+        for device in cell_devices {
+            if let Device::Mos {
+                gate,
+                drain,
+                source,
+                ..
+            } = device
+            {
+                for net in [gate, drain, source] {
+                    nets.insert(bench_net(name, ports, &instance_nets, &net.0));
+                }
+            }
+        }
+    }
+    nets.extend(["in", "hold", "xdut.gate_n", "xdut.gate_p"].map(String::from));
+    let unknown: Vec<&String> = pairs
+        .iter()
+        .map(|(a, _)| a)
+        .filter(|net| !nets.contains(*net))
+        .collect();
+    assert!(
+        unknown.is_empty(),
+        "the bench names nets that the sampler lacks: {unknown:?}"
+    );
+}
+
+#[test]
+fn a_bench_without_a_pair_is_caught() {
+    let pairs = measured_pairs();
+    let gate = "xdut.gate_n".to_string();
+    assert!(pairs.contains(&(gate.clone(), "in".to_string())));
+    assert!(!pairs.contains(&(gate, "nowhere".to_string())));
+}
+
+// Bootstrap rules
+
+#[test]
+fn fraction_by_hand() {
+    // (1.32 + 0.25 - 0.9 * 0.65 - 0.05) / 1.32 = 0.70833
+    assert!((fraction_for(1.32, 0.9) - 0.708333).abs() < 1e-6);
+    // The rule's worst case lands on the limit less the margin.
+    let worst = worst_oxide(fraction_for(1.32, 0.9), 0.9, 1.32);
+    assert!((worst - (OXIDE_LIMIT - OXIDE_MARGIN)).abs() < 1e-9);
+}
+
+#[test]
+fn a_fraction_just_past_the_rule_breaks_the_limit_less_margin() {
+    let fraction = fraction_for(1.32, 0.9) + 0.001;
+    assert!(worst_oxide(fraction, 0.9, 1.32) > OXIDE_LIMIT - OXIDE_MARGIN);
+    assert!(worst_oxide(fraction - 0.002, 0.9, 1.32) < OXIDE_LIMIT - OXIDE_MARGIN);
+}
+
+#[test]
+fn division_by_hand() {
+    // 240 fF boost, 70 fF divider, 30 fF parasitic of which 10 fF on boost:
+    // a = 250 / 340, b = 310 / 340, boost above 0.45 V at 1.2 V = a * 1.2 - (1 - b) * 0.45
+    let division = Division {
+        corner: "tt".to_string(),
+        vdd: 1.2,
+        boost: 240e-15,
+        divider: 70e-15,
+        parasitic: 30e-15,
+        fraction: 250.0 / 340.0,
+        tracking: 310.0 / 340.0,
+    };
+    let expected = 250.0 / 340.0 * 1.2 - 30.0 / 340.0 * 0.45;
+    assert!((division.gate_boost(0.45) - expected).abs() < 1e-12);
+    assert!(division.gate_boost(0.65) < division.gate_boost(0.25));
+}
+
+// Sizes files
+
+const GOOD: &str = "kit = ihp-sg13g2\nboost = cap_cmim w=10u l=10u\n";
+
+#[test]
+fn role_sizes_refuse_bad_files() {
+    use sarprobe::kit::Model;
+    let roles = [("boost", Model::CapCmim), ("reset", Model::LvNmos)];
+    let reset = "reset = sg13_lv_nmos w=1u l=0.13u ng=1\n";
+    assert!(RoleSizes::parse(&format!("{GOOD}{reset}"), &roles).is_ok());
+    let cases = [
+        (GOOD.to_string(), "no size for reset"),
+        (format!("{GOOD}{reset}{reset}"), "given twice"),
+        (
+            format!("{GOOD}{reset}other = sg13_lv_nmos w=1u l=0.13u\n"),
+            "unknown role",
+        ),
+        (
+            format!("{GOOD}reset = sg13_lv_pmos w=1u l=0.13u\n"),
+            "where a sg13_lv_nmos",
+        ),
+        (format!("{GOOD}reset sg13_lv_nmos\n"), "cannot read"),
+        (format!("boost = cap_cmim w=10u l=10u\n{reset}"), "no kit"),
+        (
+            format!("kit = nokit\nboost = cap_cmim w=10u l=10u\n{reset}"),
+            "unknown kit",
+        ),
+    ];
+    for (text, expected) in cases {
+        let error = RoleSizes::parse(&text, &roles).unwrap_err().to_string();
+        assert!(error.contains(expected), "'{error}' lacks '{expected}'");
+    }
+}

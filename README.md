@@ -1,14 +1,17 @@
 # sarprobe
 
-sarprobe is a Rust tool that sizes, generates and signs off on-chip observation circuits on IHP SG13G2. It proves itself on two blocks, an undersampling monitor and a temperature and process sensor. The first cell of the monitor, the switch-and-hold core, is built so far. Everything else of the plan stands in `signoff/pending` with its reason.
+sarprobe is a Rust tool that sizes, generates and signs off on-chip observation circuits on IHP SG13G2. It proves itself on two blocks, an undersampling monitor and a temperature and process sensor. The monitor's sampler is built so far: the switch-and-hold core, its bootstrap and its pulse driver. Everything else of the plan stands in `signoff/pending` with its reason.
 
 ## Cells
 
 | Cell | Contents | State |
 |---|---|---|
 | switch | sg13_lv_nmos and sg13_lv_pmos transmission gate, cap_cmim hold capacitor, ptap ring, ntap for the pmos well | drawn, clean in DRC, LVS and extraction |
+| driver | inverter chain for phi, phi_b and the pmos gate, NAND for the bootstrap's plate release | drawn, clean in DRC, LVS and extraction |
+| bootstrap | boost and divider capacitors (cap_cmim) and the devices that lift the nmos gate above `follow` | drawn, clean in DRC, LVS and extraction |
+| sampler | switch, bootstrap and driver inside one substrate guard ring | drawn, clean in DRC, LVS and extraction |
 
-The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes come from the lookup tables at every corner, and `build/sizing/switch.md` says how they were found. `doc/switch.rst` describes the cell and `doc/lut.rst` the tables.
+The sampler's ports are `in`, `sample`, `follow`, `hold`, `vdd` and `vss`, and `doc/sampler.rst` describes it. The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes come from the lookup tables at every corner, and `build/sizing/switch.md` says how they were found. `doc/switch.rst` describes the cell and `doc/lut.rst` the tables.
 
 ## Commands
 
@@ -27,10 +30,11 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 | `sarprobe sweep DEVICE... [-j N]` | Lookup tables of sg13_lv_nmos, sg13_lv_pmos or npn13G2 (or `all`) at every corner in `tests/cases/lut`, N ngspice runs at once |
 | `sarprobe lookup DEVICE --corner NAME ...` | Interpolated table values as `name = value` lines in SI units |
 | `sarprobe size switch` | Sizes in `build/sizing/switch.sizes`, predicted figures in `build/sizing/switch.figures` and a report in `build/sizing/switch.md` |
+| `sarprobe size sampler` | Bootstrap and driver sizes for the sized switch in `build/sizing/sampler.sizes`, with `sampler.figures` and `sampler.md` beside it |
 | `sarprobe aperture` | Boxcar-aperture bandwidths of the 2 ns and 0.5 ns pulses and of the sized switch, without and with the observed node's load, beside the reference paper's figure |
-| `sarprobe generate switch` | `build/spice/switch.spice`, the KLayout script in `build/klayout`, `build/gds/switch.gds` and `build/lef/switch.lef` |
+| `sarprobe generate BLOCK` | For switch, driver, bootstrap or sampler: `build/spice/BLOCK.spice`, the KLayout script in `build/klayout`, `build/gds/BLOCK.gds` and `build/lef/BLOCK.lef` |
 
-`size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table stops it. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
+`size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table stops it. `size sampler` needs the switch's sizes first. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`; the driver and the bootstrap read the sampler's file, and the sampler reads the switch's file beside its own. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
 
 ## Sign-off
 
@@ -42,6 +46,7 @@ The project needs the `signoff` tool, which judges DRC, LVS, extraction, the LEF
 |---|---|
 | `src/` | The tool: kit, circuit, layout, sizing and blocks |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tb/` | Benches that sign-off runs on the extracted cells |
 | `tests/` | Rust tests, with their inputs in `tests/cases/` and the lookup tables in `tests/cases/lut/` |
 | `study/` | Short simulations of the review cases and the checks of the sizing models |
-| `doc/` | The design review table and the documents of the cell and the tables |
+| `doc/` | The design review table and the documents of the cells and the tables |
