@@ -1,3 +1,5 @@
+mod common;
+
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -6,7 +8,7 @@ use sarprobe::Error;
 use sarprobe::blocks::{self, bootstrap, driver, sampler, switch};
 use sarprobe::circuit::Device;
 use sarprobe::kit::{self, Model};
-use sarprobe::layout::{Layout, Rect, encloses, flatten, labels};
+use sarprobe::layout::{Layout, Rect, encloses, flatten};
 use sarprobe::sizing::{RoleSizes, SwitchSizes};
 
 fn provisional() -> PathBuf {
@@ -101,31 +103,7 @@ fn generated_block_holds_together(block: &str, ports: &[&str]) {
     }
 
     // Every port labelled once on its metal
-    let shapes = flatten(&library, block).unwrap();
-    let found = labels(&library, block).unwrap();
-    let mut names: Vec<&str> = found.iter().map(|label| label.0.as_str()).collect();
-    names.sort_unstable();
-    let mut expected = ports.to_vec();
-    expected.sort_unstable();
-    assert_eq!(names, expected);
-    for (name, layer, datatype, x, y) in &found {
-        assert_eq!(
-            *datatype,
-            kit::PIN_DATATYPE,
-            "{name} is not on a pin datatype"
-        );
-        let metal = kit::METALS
-            .iter()
-            .find(|m| m.number == *layer)
-            .unwrap_or_else(|| panic!("{name} is not on metal"));
-        assert!(
-            shapes
-                .iter()
-                .any(|r| r.layer == *metal && r.contains(*x, *y)),
-            "{name} has no {} under it",
-            metal.name
-        );
-    }
+    common::ports_on_metal(&library, block, ports);
 
     // Same devices in the netlist as in the layout
     let netlist = fs::read_to_string(&outputs.spice).unwrap();

@@ -1,3 +1,5 @@
+mod common;
+
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -7,7 +9,7 @@ use sarprobe::Error;
 use sarprobe::blocks::{self, switch};
 use sarprobe::circuit::{Device, Length, Net};
 use sarprobe::kit::{self, Model};
-use sarprobe::layout::{Rect, encloses, flatten, labels};
+use sarprobe::layout::{Rect, encloses, flatten};
 use sarprobe::sizing::SwitchSizes;
 
 fn case(name: &str) -> PathBuf {
@@ -265,30 +267,7 @@ fn merged_layout_has_a_closed_ring_and_labels_on_metal() {
     assert!(encloses(&metal1, x - 2000, y - 1000));
 
     // Labels on metal
-    let found = labels(&library, switch::NAME).unwrap();
-    let mut names: Vec<&str> = found.iter().map(|label| label.0.as_str()).collect();
-    names.sort_unstable();
-    let mut ports = switch::PORTS.to_vec();
-    ports.sort_unstable();
-    assert_eq!(names, ports);
-    for (name, layer, datatype, x, y) in &found {
-        assert_eq!(
-            *datatype,
-            kit::PIN_DATATYPE,
-            "{name} is not on a pin datatype"
-        );
-        let metal = kit::METALS
-            .iter()
-            .find(|m| m.number == *layer)
-            .unwrap_or_else(|| panic!("{name} is not on metal"));
-        assert!(
-            shapes
-                .iter()
-                .any(|r| r.layer == *metal && r.contains(*x, *y)),
-            "{name} has no {} under it",
-            metal.name
-        );
-    }
+    common::ports_on_metal(&library, switch::NAME, &switch::PORTS);
 }
 
 // Ring closure
