@@ -83,6 +83,9 @@ and the report says so.
      - 506 uV rms
      - Noise in one bin of a 256-point record stays a tenth of the harmonic that the THD row allows
 
+The sizing reads these rows from ``signoff/monitor.limits.toml`` and holds only the margins under
+them, so a changed row moves its share with it.
+
 With the bootstrap's boost no size meets the THD share at ss_cold, where the boost is 0.75 V at
 0.25 V and 0.71 V at 0.65 V. The search against the -50 dBc row chose the following sizes
 (``sarprobe size switch`` at this revision).

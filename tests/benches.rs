@@ -6,7 +6,8 @@ use std::path::Path;
 
 use sarprobe::blocks::{bootstrap, driver, sampler, switch};
 use sarprobe::circuit::Device;
-use sarprobe::sizing::bootstrap::{Division, OXIDE_LIMIT, OXIDE_MARGIN, fraction_for, worst_oxide};
+use sarprobe::sizing::boost::{OXIDE_LIMIT, OXIDE_MARGIN, fraction_for, worst_oxide};
+use sarprobe::sizing::bootstrap::Division;
 use sarprobe::sizing::{RoleSizes, SwitchSizes};
 
 fn root() -> &'static Path {

@@ -6,7 +6,7 @@ use std::fs;
 use std::path::Path;
 
 use sarprobe::agree::{self, Pair};
-use sarprobe::sizing::buffer;
+use sarprobe::sizing::{self, buffer};
 use sarprobe::spice;
 
 // Sizing rules
@@ -78,13 +78,13 @@ fn sheet_resistance_refuses_an_unknown_section() {
 fn input_capacitance_needs_its_figures_file() {
     let folder = work("buffer_figures");
     let missing = folder.join("buffer.figures");
-    assert!(buffer::input_capacitance(&missing).is_err());
+    assert!(sizing::buffer_input_capacitance(&missing).is_err());
     fs::write(&missing, "# figures\ninput_capacitance_ff = many\n").unwrap();
-    assert!(buffer::input_capacitance(&missing).is_err());
+    assert!(sizing::buffer_input_capacitance(&missing).is_err());
     fs::write(&missing, "# figures\ntt.gbw_mhz = 5\n").unwrap();
-    assert!(buffer::input_capacitance(&missing).is_err());
+    assert!(sizing::buffer_input_capacitance(&missing).is_err());
     fs::write(&missing, "# figures\ninput_capacitance_ff = 39.5\n").unwrap();
-    close(buffer::input_capacitance(&missing).unwrap(), 39.5e-15, 1e-9);
+    close(sizing::buffer_input_capacitance(&missing).unwrap(), 39.5e-15, 1e-9);
 }
 
 // Agreement

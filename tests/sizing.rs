@@ -12,10 +12,11 @@ use sarprobe::aperture;
 use sarprobe::circuit::Length;
 use sarprobe::corner;
 use sarprobe::lut::{self, Device as Tabulated, mos};
+use sarprobe::sizing::monitor::{LEVELS, Limits};
 use sarprobe::sizing::sampler::{self, Device, LevelFigures, Reference, Switch};
+use sarprobe::sizing::shared::{Mim, decibels, largest, largest_magnitude, smallest};
 use sarprobe::sizing::switch::{
-    self, Bound, CornerFigures, Mim, binding, bounds, bounds_with, decibels, figures_text, largest,
-    largest_magnitude, noise, smallest,
+    self, Bound, CornerFigures, Shares, binding, bounds, bounds_with, figures_text, noise,
 };
 use sarprobe::spice;
 
@@ -205,7 +206,7 @@ fn model_agrees_with_the_ideal_gate_simulation_at_tt() {
     };
     // The study's hold node carries 42 fF for the buffer's input.
     let hold = mim.capacitance(Length((size("hold_side_um") * 1000.0).round() as i64)) + 42e-15;
-    for level in switch::LEVELS {
+    for level in LEVELS {
         let mv = (level * 1000.0).round() as i64;
         let model = switch_at(
             level,
@@ -249,7 +250,7 @@ fn corner_figures(
     thd: f64,
     node: f64,
 ) -> CornerFigures {
-    let levels = switch::LEVELS
+    let levels = LEVELS
         .iter()
         .map(|&level| LevelFigures {
             excursion: feedthrough_excursion,
@@ -271,6 +272,14 @@ fn corner_figures(
     }
 }
 
+fn limits() -> Limits {
+    Limits::read(&root().join(corner::MONITOR_LIMITS)).unwrap()
+}
+
+fn shares() -> Shares {
+    Shares::of(&limits())
+}
+
 fn bound<'a>(bounds: &'a [Bound], name: &str) -> &'a Bound {
     bounds.iter().find(|bound| bound.name == name).unwrap()
 }
@@ -283,7 +292,7 @@ fn bounds_take_the_worst_corner_in_either_order() {
         (vec![mild.clone(), harsh.clone()], 1),
         (vec![harsh, mild], 0),
     ] {
-        let found = bounds(&figures);
+        let found = bounds(&figures, &shares());
         for name in [
             "feedthrough",
             "THD",
@@ -300,7 +309,7 @@ fn bounds_take_the_worst_corner_in_either_order() {
         close(bound(&found, "offset magnitude").worst, 1.5, 1e-9);
         close(
             bound(&found, "THD").margin,
-            switch::THD_BOUND_DBC + 60.0,
+            shares().thd_dbc + 60.0,
             1e-9,
         );
     }
@@ -310,23 +319,24 @@ fn bounds_take_the_worst_corner_in_either_order() {
 fn a_bound_just_past_its_limit_fails() {
     // Offset 1 uV past the 2 mV bound, and feedthrough 0.01 dB past -46 dB.
     let offset = corner_figures("a", 1e-3, 2.001e-3, -70.0, 100e-15);
-    assert!(bound(&bounds(&[offset]), "offset magnitude").margin < 0.0);
+    assert!(bound(&bounds(&[offset], &shares()), "offset magnitude").margin < 0.0);
     let inside = corner_figures("a", 1e-3, 1.999e-3, -70.0, 100e-15);
-    assert!(bound(&bounds(&[inside]), "offset magnitude").margin > 0.0);
-    let excursion = 1.2 * 10f64.powf((switch::FEEDTHROUGH_BOUND_DB + 0.01) / 20.0);
+    assert!(bound(&bounds(&[inside], &shares()), "offset magnitude").margin > 0.0);
+    let excursion = 1.2 * 10f64.powf((shares().feedthrough_db + 0.01) / 20.0);
     let loud = corner_figures("a", excursion, 0.0, -70.0, 100e-15);
-    assert!(bound(&bounds(&[loud]), "feedthrough").margin < 0.0);
+    assert!(bound(&bounds(&[loud], &shares()), "feedthrough").margin < 0.0);
 }
 
 #[test]
 fn the_thd_limit_of_the_fallback_search_is_judged_just_past_it() {
     // THD 0.01 dB past the row's -50 dBc fails against the row and passes nothing tighter.
-    let past = corner_figures("a", 1e-3, 0.5e-3, switch::THD_ROW_DBC + 0.01, 100e-15);
-    assert!(bound(&bounds_with(&[past.clone()], switch::THD_ROW_DBC), "THD").margin < 0.0);
-    assert!(bound(&bounds(&[past]), "THD").margin < 0.0);
-    let inside = corner_figures("a", 1e-3, 0.5e-3, switch::THD_ROW_DBC - 0.01, 100e-15);
-    assert!(bound(&bounds_with(&[inside.clone()], switch::THD_ROW_DBC), "THD").margin > 0.0);
-    assert!(bound(&bounds(&[inside]), "THD").margin < 0.0);
+    let (shares, row) = (shares(), limits().thd_max_dbc);
+    let past = corner_figures("a", 1e-3, 0.5e-3, row + 0.01, 100e-15);
+    assert!(bound(&bounds_with(&[past.clone()], &shares, row), "THD").margin < 0.0);
+    assert!(bound(&bounds(&[past], &shares), "THD").margin < 0.0);
+    let inside = corner_figures("a", 1e-3, 0.5e-3, row - 0.01, 100e-15);
+    assert!(bound(&bounds_with(&[inside.clone()], &shares, row), "THD").margin > 0.0);
+    assert!(bound(&bounds(&[inside], &shares), "THD").margin < 0.0);
 }
 
 #[test]

@@ -5,57 +5,17 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use super::boost::{OXIDE_LIMIT, TRACKING, fraction_for, gate_level, highest_supply, worst_oxide};
+use super::monitor::RANGE;
 use super::sampler::EDGE;
-use super::switch::{self, Conditions, Depth, Mim};
-use super::{Sized, SwitchSizes, sizes_file};
+use super::shared::{Mim, significant};
+use super::switch::{self, Conditions, Depth};
+use super::{RoleSizes, Sized, SwitchSizes, sizes_file};
 use crate::Error;
 use crate::circuit::Length;
 use crate::corner::Corner;
 use crate::kit::Model;
 use crate::lut::mos::Table;
-
-/// Gate oxide and junction limit of the kit's low-voltage devices
-pub const OXIDE_LIMIT: f64 = 1.32;
-
-/// The monitor's input range
-pub const RANGE: (f64, f64) = (0.25, 0.65);
-
-/// Kept under the oxide limit for the spread of the charge division over corners.
-pub const OXIDE_MARGIN: f64 = 0.05;
-
-/// Share of the held value that reaches the gate. The parasitic capacitance of the boosted node
-/// starts at ground and takes the rest.
-pub const TRACKING: f64 = 0.9;
-
-/// The boosted gate level. The boost capacitor holds vdd and a second capacitor from the gate to
-/// the bottom plate holds nothing, so when the bottom plate rises to the held value the gate
-/// rises to a fraction of vdd above it.
-pub fn gate_level(fraction: f64, tracking: f64, vdd: f64, held: f64) -> f64 {
-    fraction * vdd + tracking * held
-}
-
-/// The largest fraction that keeps the gate within the oxide limit of `in`. Just after a fast
-/// falling edge the held value is still at the top of the input range while `in` is at the
-/// bottom, at the highest supply of the corners.
-pub fn boost_fraction(corners: &[Corner]) -> f64 {
-    fraction_for(highest_supply(corners), TRACKING)
-}
-
-pub fn fraction_for(highest_vdd: f64, tracking: f64) -> f64 {
-    (OXIDE_LIMIT + RANGE.0 - tracking * RANGE.1 - OXIDE_MARGIN) / highest_vdd
-}
-
-pub fn highest_supply(corners: &[Corner]) -> f64 {
-    corners.iter().map(|corner| corner.vdd).fold(0.0, f64::max)
-}
-
-/// The worst gate-to-channel voltage of the rule: the gate standing on the top of the range
-/// while `in` is at the bottom.
-pub fn worst_oxide(fraction: f64, tracking: f64, vdd: f64) -> f64 {
-    gate_level(fraction, tracking, vdd, RANGE.1) - RANGE.0
-}
-
-// Bootstrap and driver sizing
 
 /// The boosted gate must be up within this time of the start of its rise.
 pub const BOOST_TIME: f64 = 50e-12;
@@ -121,7 +81,7 @@ pub struct Design {
     pub divider_side: i64,
     pub divisions: Vec<Division>,
     pub gate_p_edge: f64,
-    pub sizes: crate::sizing::RoleSizes,
+    pub sizes: RoleSizes,
 }
 
 /// Drain current per metre of width at a bias, from a corner's table.
@@ -497,7 +457,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         divider_side,
         divisions,
         gate_p_edge,
-        sizes: crate::sizing::RoleSizes { devices },
+        sizes: RoleSizes { devices },
     })
 }
 
@@ -516,12 +476,7 @@ pub fn figures_text(
         corner.tracking = division.tracking;
         let figures = switch::corner_figures(corner, switch, Depth::Levels)?;
         let mut line = |name: &str, value: f64| {
-            let _ = writeln!(
-                text,
-                "{}.{name} = {}",
-                division.corner,
-                switch::significant(value)
-            );
+            let _ = writeln!(text, "{}.{name} = {}", division.corner, significant(value));
         };
         line("boost_fraction", division.fraction);
         line("tracking", division.tracking);
@@ -553,7 +508,7 @@ pub fn report(design: &Design) -> String {
     text += "The driver and the bootstrap are sized at tt from the lookup tables for the switch in \
              build/sizing/switch.sizes. Each transistor is the least width that moves its node's \
              charge in its time, and the boost and divider capacitors give the division that keeps \
-             the gate within the oxide limit after a full-range falling edge (src/sizing/bootstrap.rs).\n\n";
+             the gate within the oxide limit after a full-range falling edge (src/sizing/boost.rs).\n\n";
     text += "## Transistors\n\n| Role | W (um) | Set by |\n|---|---|---|\n";
     for choice in &design.choices {
         let _ = writeln!(

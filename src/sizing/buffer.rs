@@ -12,39 +12,28 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use super::monitor::{
+    self, BIAS_CURRENT, LEVELS, LOAD, PHASE_MARGIN_GOAL, RANGE, SAMPLE_PERIOD, SAMPLES,
+    SINE_AMPLITUDE, SINE_CENTRE, SLEW_GOAL, STATIC_THD_GOAL,
+};
+use super::shared::{Mim, largest, mim, significant, smallest};
+use super::{RoleSizes, Sized, buffer_figures_file, sizes_file};
 use crate::Error;
 use crate::circuit::Length;
-use crate::corner::{self, Corner};
+use crate::corner::Corner;
 use crate::kit::Model;
 use crate::lut::mismatch::{self, Mismatch};
 use crate::lut::mos::{self, Table, bisect};
 use crate::lut::{self, Device};
-use crate::sizing::bootstrap::RANGE;
-use crate::sizing::switch::{self, Mim};
-use crate::sizing::switch::{
-    LEVELS, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE, SINE_FREQUENCY, largest, smallest,
-};
-use crate::sizing::{RoleSizes, Sized, sizes_file};
-
-// Specification of the buffer
-pub const LOAD: f64 = 10e-12;
-pub const BIAS_CURRENT: f64 = 2e-6;
-pub const PHASE_MARGIN_LIMIT: f64 = 60.0;
-pub const SLEW_LIMIT: f64 = 1e6;
-pub const STATIC_THD_LIMIT: f64 = -60.0;
-
-/// The undersampling bench's sine, and its sample period k / f + 1 / (M f) at k = 1.
-const CENTRE: f64 = SINE_CENTRE;
-const SAMPLE_PERIOD: f64 = (1.0 + 1.0 / SAMPLES as f64) / SINE_FREQUENCY;
 
 /// Hold-node budget for the buffer's input, the value that the switch was first sized with.
 pub const INPUT_BUDGET: f64 = 42e-15;
 
-/// Aims past the limits, with room for the wiring that extraction adds and for the model's
+/// Aims past the goals, with room for the wiring that extraction adds and for the model's
 /// error, which the agreement check holds to 20 %.
-const PHASE_MARGIN_AIM: f64 = PHASE_MARGIN_LIMIT + 8.0;
-const SLEW_AIM: f64 = 1.5 * SLEW_LIMIT;
-const STATIC_THD_AIM: f64 = STATIC_THD_LIMIT - 3.0;
+const PHASE_MARGIN_AIM: f64 = PHASE_MARGIN_GOAL + 8.0;
+const SLEW_AIM: f64 = 1.5 * SLEW_GOAL;
+const STATIC_THD_AIM: f64 = STATIC_THD_GOAL - 3.0;
 
 // Fixed lengths and units
 const BIAS_LENGTH: f64 = 4e-6;
@@ -114,7 +103,7 @@ pub fn resistor_length(sheet: f64, width: f64, ohms: f64) -> f64 {
 /// static curve's bow within a sample period.
 pub fn settling_bandwidth() -> f64 {
     let step = 2.0 * PI * SINE_AMPLITUDE / SAMPLES as f64;
-    let bow = SINE_AMPLITUDE * 10f64.powf(STATIC_THD_LIMIT / 20.0);
+    let bow = SINE_AMPLITUDE * 10f64.powf(STATIC_THD_GOAL / 20.0);
     (step / bow).ln() / (2.0 * PI * SAMPLE_PERIOD)
 }
 
@@ -639,7 +628,7 @@ pub fn static_thd(conditions: &Conditions, choice: &Choice) -> Result<f64, Error
     let mut curve = Vec::with_capacity(count);
     for index in 0..count {
         let phase = 2.0 * PI * index as f64 / count as f64;
-        let level = CENTRE + SINE_AMPLITUDE * phase.sin();
+        let level = SINE_CENTRE + SINE_AMPLITUDE * phase.sin();
         let point = conditions.point(choice, level)?;
         curve.push((
             phase,
@@ -745,7 +734,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             let current = BIAS_CURRENT / 2.0;
             let gate = diode(&c.nmos, width, SINK_LENGTH, current)?;
             let low = device(&c.nmos, width, SINK_LENGTH, gate, RANGE.0, 0.0)?.id;
-            let high = device(&c.nmos, width, SINK_LENGTH, gate, CENTRE, 0.0)?.id;
+            let high = device(&c.nmos, width, SINK_LENGTH, gate, SINE_CENTRE, 0.0)?.id;
             worst = worst.min(low / high);
         }
         if worst >= SINK_SATURATION {
@@ -806,7 +795,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
                     points.push((c, c.point(&choice, level)?));
                 }
             }
-            let middle = typical.point(&choice, CENTRE)?;
+            let middle = typical.point(&choice, SINE_CENTRE)?;
             choice.compensation = mim_side(typical, middle.gm_pair / (2.0 * PI * gbw_target));
             if least_slew(&points, &choice) < SLEW_AIM {
                 continue;
@@ -894,7 +883,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             .iter()
             .map(|(_, figures)| figures.phase_margin)
     }));
-    let slew = smallest(corners.iter().map(|corner| corner.at(CENTRE).1.slew));
+    let slew = smallest(corners.iter().map(|corner| corner.at(SINE_CENTRE).1.slew));
     let thd = largest(corners.iter().map(|corner| corner.static_thd));
     reasons.push((
         "output".to_string(),
@@ -920,7 +909,7 @@ fn least_slew(points: &[(&Conditions, Point)], choice: &Choice) -> f64 {
     smallest(
         points
             .iter()
-            .filter(|(_, point)| lut::same_point(point.level, CENTRE))
+            .filter(|(_, point)| lut::same_point(point.level, SINE_CENTRE))
             .map(|(c, point)| loop_slew(point, c.compensation_capacitance(choice.compensation))),
     )
 }
@@ -953,7 +942,7 @@ pub fn offset_sigma(
     choice: &Choice,
     pair_sigma: &dyn Fn(Device, f64, f64, f64) -> Result<f64, Error>,
 ) -> Result<f64, Error> {
-    let point = typical.point(choice, CENTRE)?;
+    let point = typical.point(choice, SINE_CENTRE)?;
     let pair = pair_sigma(
         Device::Nmos,
         choice.pair_width * PAIR_UNITS as f64,
@@ -1051,10 +1040,10 @@ pub fn choice_of(sizes: &RoleSizes) -> Result<Choice, Error> {
 
 pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
     let mut conditions = Vec::new();
-    for corner in corner::read(Path::new(corner::MONITOR_LIMITS))? {
+    for corner in monitor::corners()? {
         let nmos = Table::read(&lut::path(tables, Device::Nmos, &corner.name), Device::Nmos)?;
         let pmos = Table::read(&lut::path(tables, Device::Pmos, &corner.name), Device::Pmos)?;
-        let mim = switch::mim(
+        let mim = mim(
             &corner,
             &build.join("sizing").join(format!("mim.{}", corner.name)),
         )?;
@@ -1076,7 +1065,7 @@ pub fn figures_text(design: &Design) -> String {
         "# Generated by sarprobe size buffer: predicted figures, CORNER.NAME = value\n",
     );
     let mut line = |name: String, value: f64| {
-        let _ = writeln!(text, "{name} = {}", switch::significant(value));
+        let _ = writeln!(text, "{name} = {}", significant(value));
     };
     line("gbw_target_mhz".to_string(), design.gbw_target / 1e6);
     line("tt.offset_sigma_mv".to_string(), design.offset_sigma * 1e3);
@@ -1110,7 +1099,7 @@ pub fn figures_text(design: &Design) -> String {
             );
             input = input.max(point.input_capacitance);
         }
-        let middle = figures.at(CENTRE);
+        let middle = figures.at(SINE_CENTRE);
         line(format!("{name}.gbw_mhz"), middle.1.gbw / 1e6);
         line(
             format!("{name}.supply_current_ua"),
@@ -1119,18 +1108,6 @@ pub fn figures_text(design: &Design) -> String {
     }
     line("input_capacitance_ff".to_string(), input * 1e15);
     text
-}
-
-/// The worst input capacitance that a figures file gives, for the hold node.
-pub fn input_capacitance(figures: &Path) -> Result<f64, Error> {
-    let text = fs::read_to_string(figures).map_err(|error| {
-        Error::Input(format!(
-            "{}: {error}; run sarprobe size buffer first",
-            figures.display()
-        ))
-    })?;
-    let values = crate::spice::parse_values(&text)?;
-    Ok(crate::spice::value(&values, "input_capacitance_ff")? * 1e-15)
 }
 
 pub fn report(design: &Design) -> String {
@@ -1189,7 +1166,7 @@ pub fn report(design: &Design) -> String {
             "| {} | {:.1} | {:.1} |",
             figures.corner,
             figures.static_thd,
-            figures.at(CENTRE).0.input_capacitance * 1e15
+            figures.at(SINE_CENTRE).0.input_capacitance * 1e15
         );
     }
     let _ = writeln!(
@@ -1218,7 +1195,7 @@ pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
         sizes_file(build, "buffer"),
         sizes(&design.choice).format(HEADING),
     )?;
-    fs::write(folder.join("buffer.figures"), figures_text(&design))?;
+    fs::write(buffer_figures_file(build), figures_text(&design))?;
     let path = folder.join("buffer.md");
     fs::write(&path, report(&design))?;
     Ok(path)

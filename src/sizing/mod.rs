@@ -6,9 +6,12 @@ use crate::Error;
 use crate::circuit::Length;
 use crate::kit::{self, Model};
 
+pub mod boost;
 pub mod bootstrap;
 pub mod buffer;
+pub mod monitor;
 pub mod sampler;
+pub mod shared;
 pub mod switch;
 
 /// One sized device: the kit's model and its size.
@@ -127,6 +130,22 @@ pub fn sizes_file(build: &Path, block: &str) -> std::path::PathBuf {
 
 pub fn figures_file(build: &Path) -> std::path::PathBuf {
     build.join("sizing").join("switch.figures")
+}
+
+pub fn buffer_figures_file(build: &Path) -> std::path::PathBuf {
+    build.join("sizing").join("buffer.figures")
+}
+
+/// The worst input capacitance of the buffer that its figures file gives, for the hold node.
+pub fn buffer_input_capacitance(figures: &Path) -> Result<f64, Error> {
+    let text = std::fs::read_to_string(figures).map_err(|error| {
+        Error::Input(format!(
+            "{}: {error}; run sarprobe size buffer first",
+            figures.display()
+        ))
+    })?;
+    let values = crate::spice::parse_values(&text)?;
+    Ok(crate::spice::value(&values, "input_capacitance_ff")? * 1e-15)
 }
 
 /// Sizes of a block whose devices are named by role, in the order that the block lists them.

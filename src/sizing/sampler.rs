@@ -11,11 +11,9 @@ use std::f64::consts::PI;
 use crate::Error;
 use crate::lut::mos::Table;
 
-// Pulse and bench source, as the benches and the study decks set them
+// Pulse, as the benches and the study decks set it
 pub const EDGE: f64 = 30e-12;
 pub const FLAT: f64 = 0.47e-9;
-pub const SOURCE_RESISTANCE: f64 = 1e3;
-pub const SOURCE_CAPACITANCE: f64 = 10e-15;
 
 const STEP: f64 = 0.25e-12;
 const BEFORE: f64 = 100e-12;

@@ -10,49 +10,34 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::bootstrap;
-use super::sampler::{
-    self, Device, LevelFigures, Reference, SOURCE_CAPACITANCE, SOURCE_RESISTANCE, Switch,
+use super::boost::{self, TRACKING};
+use super::monitor::{
+    self, LEVELS, Limits, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE, SINE_FREQUENCY, SOURCE_CAPACITANCE,
+    SOURCE_RESISTANCE, THD_LEVELS,
 };
-use super::{Sized, SwitchSizes, figures_file, sizes_file};
+use super::sampler::{self, Device, LevelFigures, Reference, Switch};
+use super::shared::{Mim, decibels, largest, largest_magnitude, mim, significant, smallest};
+use super::{
+    Sized, SwitchSizes, buffer_figures_file, buffer_input_capacitance, figures_file, sizes_file,
+};
 use crate::Error;
-use crate::circuit::{Device as Circuit, Length, Net};
-use crate::corner::{self, Corner};
+use crate::circuit::Length;
+use crate::corner::Corner;
 use crate::kit::Model;
 use crate::lut::{self, mos};
-use crate::spice::{self, CONTROL};
-
-// Input levels
-pub const LEVELS: [f64; 3] = [0.25, 0.45, 0.65];
-const THD_LEVELS: [f64; 9] = [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65];
-
-// The THD bench's sine
-pub const SINE_CENTRE: f64 = 0.45;
-pub const SINE_AMPLITUDE: f64 = 0.2;
-pub const SINE_FREQUENCY: f64 = 10e6;
-pub const SAMPLES: usize = 256;
 
 pub const NOISE_KELVIN: f64 = 398.15;
 const BOLTZMANN: f64 = 1.380649e-23;
 
-// Rows of signoff/monitor.limits.toml
-pub const BANDWIDTH_ROW_MHZ: f64 = 400.0;
-pub const FEEDTHROUGH_ROW_DB: f64 = -40.0;
-pub const OFFSET_ROW_MV: f64 = 10.0;
-pub const THD_ROW_DBC: f64 = -50.0;
-
-// The sampler's share of each row
-/// 6 dB are kept for the real bootstrap's edges and the layout.
-pub const FEEDTHROUGH_BOUND_DB: f64 = -46.0;
-/// The buffer's mismatch takes about 8 mV of the 10 mV at 3 sigma (design review, offset at
-/// ss_hot), which leaves 2 mV for the sampler's systematic offset.
-pub const OFFSET_BOUND_MV: f64 = 2.0;
-/// With the buffer's static curve at its -60 dBc, -55 dBc here sums to -51 dBc in the worst
-/// phase, 1 dB inside the row.
-pub const THD_BOUND_DBC: f64 = -55.0;
-/// Noise in one bin of a 256-point record (sigma times 2 / sqrt(M)) stays a tenth of the
-/// harmonic amplitude that the THD row allows on the 0.2 V sine.
-pub const NOISE_BOUND_UV: f64 = 506.0;
+// Margins under the rows
+/// Kept for the real bootstrap's edges and the layout.
+const FEEDTHROUGH_MARGIN_DB: f64 = 6.0;
+/// The buffer's mismatch at 3 sigma (design review, offset at ss_hot). The sampler's systematic
+/// offset has the rest of the row.
+const BUFFER_OFFSET_MV: f64 = 8.0;
+/// With the buffer's static curve at its goal, a share this far under the row sums to 1 dB
+/// inside the row in the worst phase.
+const THD_MARGIN_DB: f64 = 5.0;
 
 // Device choices in nm; the switch layout needs 0.5 um for its contacts and pads
 pub const SWITCH_LENGTH: i64 = 130;
@@ -67,22 +52,35 @@ const PMOS_MOST_WIDTH: i64 = 8000;
 const LEAST_SIDE: i64 = 2300;
 const MOST_SIDE: i64 = 30000;
 const SIDE_GRID: i64 = 10;
-const PLAN_SIDE: i64 = 8160;
 
 const HEADING: &str = "switch sizes (sarprobe size switch) from the lookup tables at every corner";
 
-/// cap_cmim terms of one corner: farad per square micrometre and per micrometre of perimeter.
+/// The sampler's share of each row of the specification.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Mim {
-    pub area: f64,
-    pub perimeter: f64,
+pub struct Shares {
+    pub feedthrough_db: f64,
+    /// Magnitude
+    pub offset_mv: f64,
+    pub thd_dbc: f64,
+    pub noise_uv: f64,
 }
 
-impl Mim {
-    pub fn capacitance(&self, side: Length) -> f64 {
-        let side = side.um();
-        self.area * side * side + self.perimeter * 4.0 * side
+impl Shares {
+    pub fn of(limits: &Limits) -> Shares {
+        Shares {
+            feedthrough_db: limits.feedthrough_max_db - FEEDTHROUGH_MARGIN_DB,
+            offset_mv: limits.offset_max_mv.min(-limits.offset_min_mv) - BUFFER_OFFSET_MV,
+            thd_dbc: limits.thd_max_dbc - THD_MARGIN_DB,
+            noise_uv: noise_share(limits.thd_max_dbc),
+        }
     }
+}
+
+/// Noise in one bin of the record (sigma times 2 / sqrt(M)) stays a tenth of the harmonic
+/// amplitude that the THD row allows on the sine. The share is rounded to the microvolt.
+fn noise_share(thd_max_dbc: f64) -> f64 {
+    let harmonic = SINE_AMPLITUDE * 10f64.powf(thd_max_dbc / 20.0);
+    (harmonic / 10.0 * (SAMPLES as f64).sqrt() / 2.0 * 1e6).round()
 }
 
 /// Everything that the sizing knows of one corner.
@@ -119,7 +117,7 @@ impl Conditions {
         Ok(Conditions {
             boost_fraction,
             buffer_input,
-            tracking: bootstrap::TRACKING,
+            tracking: TRACKING,
             corner,
             nmos,
             pmos,
@@ -153,7 +151,7 @@ impl Conditions {
 
     /// Height of the boosted gate above a held level.
     pub fn boost(&self, level: f64) -> f64 {
-        bootstrap::gate_level(self.boost_fraction, self.tracking, self.corner.vdd, level) - level
+        boost::gate_level(self.boost_fraction, self.tracking, self.corner.vdd, level) - level
     }
 
     /// On-resistance of a reference-width nmos with its gate boosted above the input.
@@ -181,10 +179,6 @@ impl Conditions {
 
 pub fn noise(capacitance: f64) -> f64 {
     (BOLTZMANN * NOISE_KELVIN / capacitance).sqrt()
-}
-
-pub fn decibels(ratio: f64) -> f64 {
-    20.0 * ratio.abs().log10()
 }
 
 /// Predicted figures of one corner.
@@ -242,27 +236,6 @@ impl CornerFigures {
     pub fn largest_lag(&self) -> f64 {
         sampler::tracking_lag(self.least_alpha(), SAMPLES, SINE_FREQUENCY)
     }
-}
-
-// Worst values
-
-pub fn largest(values: impl IntoIterator<Item = f64>) -> f64 {
-    values.into_iter().fold(f64::NEG_INFINITY, f64::max)
-}
-
-pub fn smallest(values: impl IntoIterator<Item = f64>) -> f64 {
-    values.into_iter().fold(f64::INFINITY, f64::min)
-}
-
-/// The value of largest magnitude, with its sign.
-pub fn largest_magnitude(values: impl IntoIterator<Item = f64>) -> f64 {
-    values.into_iter().fold(0.0, |worst, value| {
-        if value.abs() > worst.abs() {
-            value
-        } else {
-            worst
-        }
-    })
 }
 
 /// What a candidate is judged on: DC levels only, THD as well, or everything with bandwidths.
@@ -373,12 +346,12 @@ pub struct Bound {
 }
 
 /// The kT/C, feedthrough, THD and offset bounds at their worst corner.
-pub fn bounds(figures: &[CornerFigures]) -> Vec<Bound> {
-    bounds_with(figures, THD_BOUND_DBC)
+pub fn bounds(figures: &[CornerFigures], shares: &Shares) -> Vec<Bound> {
+    bounds_with(figures, shares, shares.thd_dbc)
 }
 
 /// The same bounds with another THD limit.
-pub fn bounds_with(figures: &[CornerFigures], thd_limit: f64) -> Vec<Bound> {
+pub fn bounds_with(figures: &[CornerFigures], shares: &Shares, thd_limit: f64) -> Vec<Bound> {
     let worst_of = |value: &dyn Fn(&CornerFigures) -> f64, larger_is_worse: bool| {
         let mut best = (0, value(&figures[0]));
         for (index, corner) in figures.iter().enumerate().skip(1) {
@@ -396,19 +369,19 @@ pub fn bounds_with(figures: &[CornerFigures], thd_limit: f64) -> Vec<Bound> {
     vec![
         Bound {
             name: "kT/C noise at 125 C",
-            limit: NOISE_BOUND_UV,
+            limit: shares.noise_uv,
             unit: "uV rms",
             worst: noise.1,
             corner_index: noise.0,
-            margin: NOISE_BOUND_UV - noise.1,
+            margin: shares.noise_uv - noise.1,
         },
         Bound {
             name: "feedthrough",
-            limit: FEEDTHROUGH_BOUND_DB,
+            limit: shares.feedthrough_db,
             unit: "dB",
             worst: feedthrough.1,
             corner_index: feedthrough.0,
-            margin: FEEDTHROUGH_BOUND_DB - feedthrough.1,
+            margin: shares.feedthrough_db - feedthrough.1,
         },
         Bound {
             name: "THD",
@@ -420,11 +393,11 @@ pub fn bounds_with(figures: &[CornerFigures], thd_limit: f64) -> Vec<Bound> {
         },
         Bound {
             name: "offset magnitude",
-            limit: OFFSET_BOUND_MV,
+            limit: shares.offset_mv,
             unit: "mV",
             worst: offset.1,
             corner_index: offset.0,
-            margin: OFFSET_BOUND_MV - offset.1,
+            margin: shares.offset_mv - offset.1,
         },
     ]
 }
@@ -437,8 +410,8 @@ pub fn binding(bounds: &[Bound]) -> Option<&Bound> {
     })
 }
 
-fn meets(figures: &[CornerFigures], thd_limit: f64) -> bool {
-    bounds_with(figures, thd_limit)
+fn meets(figures: &[CornerFigures], shares: &Shares, thd_limit: f64) -> bool {
+    bounds_with(figures, shares, thd_limit)
         .iter()
         .all(|bound| bound.margin >= 0.0)
 }
@@ -514,18 +487,20 @@ pub fn pmos_width(conditions: &[Conditions], sizes: &SwitchSizes) -> Result<(i64
 pub fn hold_side(
     conditions: &[Conditions],
     sizes: &SwitchSizes,
+    shares: &Shares,
     thd_limit: f64,
 ) -> Result<Option<i64>, Error> {
     let passes = |side: i64| -> Result<bool, Error> {
         let candidate = with_side(sizes, side);
         let quick = all_figures(conditions, &candidate, Depth::Levels)?;
-        let cheap = bounds(&quick)
+        let cheap = bounds(&quick, shares)
             .iter()
             .filter(|bound| bound.name != "THD")
             .all(|bound| bound.margin >= 0.0);
         Ok(cheap
             && meets(
                 &all_figures(conditions, &candidate, Depth::Distortion)?,
+                shares,
                 thd_limit,
             ))
     };
@@ -562,63 +537,9 @@ pub fn hold_side(
 
 // Runs
 
-fn mim_deck(corner: &Corner) -> String {
-    let side = Length(PLAN_SIDE);
-    let hold = Circuit::Mim {
-        name: "hold".to_string(),
-        top: Net::new("top"),
-        bottom: Net::new("0"),
-        width: side,
-        length: side,
-    };
-    let mut deck = format!(
-        "* cap_cmim terms at {} (sarprobe size switch)\n",
-        corner.name
-    );
-    deck += &format!(".lib cornerCAP.lib {}\n", corner.capacitor_section());
-    deck += "vtop top 0 1\n";
-    deck += &(hold.spice_line() + "\n");
-    deck += CONTROL;
-    deck += "op\n";
-    deck += &spice::echo_value(0, "mim.area", "@cmim_core[cj]", "values.txt");
-    deck += &spice::echo_value(1, "mim.perimeter", "@cmim_core[cjsw]", "values.txt");
-    deck += &spice::echo_value(
-        2,
-        "hold.capacitance",
-        "@c.xhold.c1[capacitance]",
-        "values.txt",
-    );
-    deck += ".endc\n.end\n";
-    deck
-}
-
-/// Reads the cap_cmim terms of a corner and checks them against the capacitance that ngspice
-/// reports for a capacitor of the plan's size.
-pub fn mim(corner: &Corner, folder: &Path) -> Result<Mim, Error> {
-    spice::run(folder, &mim_deck(corner))?;
-    let values = spice::parse_values(&spice::output(folder, "values.txt")?).map_err(|error| {
-        Error::Tool(format!("{}: {error}", folder.join("values.txt").display()))
-    })?;
-    let mim = Mim {
-        area: spice::value(&values, "mim.area")?,
-        perimeter: spice::value(&values, "mim.perimeter")?,
-    };
-    let reported = spice::value(&values, "hold.capacitance")?;
-    let ours = mim.capacitance(Length(PLAN_SIDE));
-    if (ours / reported - 1.0).abs() > 1e-3 {
-        return Err(Error::Tool(format!(
-            "cap_cmim at {} is {:.3} fF in ngspice but its area and perimeter terms give {:.3} fF",
-            corner.name,
-            reported * 1e15,
-            ours * 1e15
-        )));
-    }
-    Ok(mim)
-}
-
 pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
-    let corners = corner::read(Path::new(corner::MONITOR_LIMITS))?;
-    let fraction = bootstrap::boost_fraction(&corners);
+    let corners = monitor::corners()?;
+    let fraction = boost::boost_fraction(&corners);
     let mut conditions = Vec::new();
     for corner in corners {
         let nmos = mos::Table::read(
@@ -635,8 +556,7 @@ pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
         )?;
         conditions.push((corner, nmos, pmos, mim));
     }
-    let buffer_input =
-        super::buffer::input_capacitance(&build.join("sizing").join("buffer.figures"))?;
+    let buffer_input = buffer_input_capacitance(&buffer_figures_file(build))?;
     conditions
         .into_iter()
         .map(|(corner, nmos, pmos, mim)| {
@@ -647,6 +567,7 @@ pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
 
 /// A sized switch with the figure that set each size.
 pub struct Design {
+    pub shares: Shares,
     /// The THD limit that the sizes meet: the sampler's share, or the row when the share is missed
     pub thd_limit: f64,
     pub sizes: SwitchSizes,
@@ -663,6 +584,7 @@ pub struct Design {
 fn fit(
     conditions: &[Conditions],
     nmos: i64,
+    shares: &Shares,
     thd_limit: f64,
 ) -> Result<Option<(SwitchSizes, f64, usize)>, Error> {
     let mos = |model, width| Sized {
@@ -674,17 +596,12 @@ fn fit(
     let mut sizes = SwitchSizes {
         nmos: mos(Model::LvNmos, nmos),
         pmos: mos(Model::LvPmos, 2 * nmos),
-        hold: Sized {
-            model: Model::CapCmim,
-            width: Length(PLAN_SIDE),
-            length: Length(PLAN_SIDE),
-            fingers: 1,
-        },
+        hold: SwitchSizes::plan().hold,
     };
     for round in 1..=4 {
         let (pmos, offset) = pmos_width(conditions, &sizes)?;
         let next = with_pmos(&sizes, pmos);
-        let Some(side) = hold_side(conditions, &next, thd_limit)? else {
+        let Some(side) = hold_side(conditions, &next, shares, thd_limit)? else {
             return Ok(None);
         };
         let next = with_side(&next, side);
@@ -699,33 +616,41 @@ fn fit(
 /// The narrowest nmos with a pmos and capacitor that meet every bound. When none meets the
 /// sampler's THD share, the search runs again against the THD row itself, and the design
 /// records the share as missed.
-pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
-    match design_with(conditions, THD_BOUND_DBC) {
+pub fn design(conditions: &[Conditions], limits: &Limits) -> Result<Design, Error> {
+    let shares = Shares::of(limits);
+    match design_with(conditions, limits, &shares, shares.thd_dbc) {
         Ok(design) => Ok(design),
         Err(Error::Tool(share)) => {
-            let mut design = design_with(conditions, THD_ROW_DBC)
+            let row = limits.thd_max_dbc;
+            let mut design = design_with(conditions, limits, &shares, row)
                 .map_err(|error| Error::Tool(format!("{share}; against the THD row: {error}")))?;
-            design.thd_limit = THD_ROW_DBC;
+            design.thd_limit = row;
             Ok(design)
         }
         Err(error) => Err(error),
     }
 }
 
-fn design_with(conditions: &[Conditions], thd_limit: f64) -> Result<Design, Error> {
+fn design_with(
+    conditions: &[Conditions],
+    limits: &Limits,
+    shares: &Shares,
+    thd_limit: f64,
+) -> Result<Design, Error> {
     let mut narrower = Vec::new();
     for nmos in (LEAST_WIDTH..=NMOS_MOST_WIDTH).step_by(NMOS_GRID as usize) {
-        let Some((sizes, pmos_offset, rounds)) = fit(conditions, nmos, thd_limit)? else {
+        let Some((sizes, pmos_offset, rounds)) = fit(conditions, nmos, shares, thd_limit)? else {
             narrower.push((nmos, "no hold capacitor meets every bound".to_string()));
             continue;
         };
         let figures = all_figures(conditions, &sizes, Depth::Full)?;
         let bandwidth = smallest(figures.iter().map(CornerFigures::least_bandwidth)) / 1e6;
-        if bandwidth < BANDWIDTH_ROW_MHZ {
+        if bandwidth < limits.bandwidth_min_mhz {
             narrower.push((nmos, format!("bandwidth {bandwidth:.0} MHz")));
             continue;
         }
         return Ok(Design {
+            shares: *shares,
             thd_limit,
             sizes,
             nmos_resistance: nmos_resistance(conditions, nmos)?,
@@ -748,10 +673,11 @@ fn design_with(conditions: &[Conditions], thd_limit: f64) -> Result<Design, Erro
 
 /// Writes the sizes, the figures file and the report, and returns the report's path.
 pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
+    let limits = monitor::limits()?;
     let folder = build.join("sizing");
     fs::create_dir_all(&folder)?;
     let conditions = load(build, tables)?;
-    let design = design(&conditions)?;
+    let design = design(&conditions, &limits)?;
     fs::write(sizes_file(build, "switch"), design.sizes.format(HEADING))?;
     fs::write(figures_file(build), figures_text(&design.figures))?;
     let path = folder.join("switch.md");
@@ -806,19 +732,6 @@ pub fn figures_text(figures: &[CornerFigures]) -> String {
 
 // Report
 
-/// Four significant digits, or an exponent for very large and very small values.
-pub fn significant(value: f64) -> String {
-    let size = value.abs();
-    if size == 0.0 || !value.is_finite() {
-        return format!("{value}");
-    }
-    if !(1e-3..1e6).contains(&size) {
-        return format!("{value:.3e}");
-    }
-    let decimals = (3 - size.log10().floor() as i64).max(0) as usize;
-    format!("{value:.decimals$}")
-}
-
 fn short(value: f64) -> String {
     let size = value.abs();
     if size >= 100.0 {
@@ -853,19 +766,18 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
         .unwrap_or(f64::NAN);
     let _ = write!(
         text,
-        "The gate rises to {fraction:.3} vdd plus {} times the held value (src/sizing/bootstrap.rs).\n\n",
-        bootstrap::TRACKING
+        "The gate rises to {fraction:.3} vdd plus {TRACKING} times the held value (src/sizing/boost.rs).\n\n"
     );
-    if design.thd_limit != THD_BOUND_DBC {
+    if design.thd_limit != design.shares.thd_dbc {
         let _ = write!(
             text,
-            "**No size meets the sampler's THD share of {THD_BOUND_DBC} dBc.** The sizes below \
+            "**No size meets the sampler's THD share of {} dBc.** The sizes below \
              meet the THD row of {} dBc instead, with every other bound.\n\n",
-            design.thd_limit
+            design.shares.thd_dbc, design.thd_limit
         );
     }
     text += "## Sizes\n\n| Device | Model | W | L | Set by |\n|---|---|---|---|---|\n";
-    let bounds = bounds(figures);
+    let bounds = bounds(figures, &design.shares);
     let binding_bound = binding(&bounds);
     let tightest = binding_bound.map(|bound| bound.name).unwrap_or("none");
     let hold_reason = if sizes.hold.width.0 <= LEAST_SIDE {
