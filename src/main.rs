@@ -6,7 +6,7 @@ use sarprobe::lut::{self, Device, mismatch, mos, npn, sweep};
 use sarprobe::{Error, agree, aperture, blocks, corner, kit, sizing, spice};
 
 const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--build DIR]
-       sarprobe lookup DEVICE --corner NAME --l UM (--vgs V | --gm-id X) --vds V [--vsb V] [--tables DIR]
+       sarprobe lookup DEVICE --corner NAME --l UM [--w UM] (--vgs V | --gm-id X) --vds V [--vsb V] [--tables DIR]
        sarprobe lookup npn13G2 --corner NAME --nx N --temp C --ic A [--tables DIR]
        sarprobe size BLOCK [--kit NAME] [--build DIR] [--tables DIR]
        sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]
@@ -113,8 +113,8 @@ fn run(arguments: &[String]) -> Result<(), Error> {
         Some("lookup") => run_lookup(&split(
             arguments,
             &[
-                "--corner", "--l", "--vgs", "--gm-id", "--vds", "--vsb", "--nx", "--temp", "--ic",
-                "--tables",
+                "--corner", "--l", "--w", "--vgs", "--gm-id", "--vds", "--vsb", "--nx", "--temp",
+                "--ic", "--tables",
             ],
         )?),
         Some("size") => {
@@ -264,7 +264,7 @@ fn run_lookup(arguments: &Arguments) -> Result<(), Error> {
 
     if device == Device::Npn {
         arguments.refuse(
-            &["--l", "--vgs", "--gm-id", "--vds", "--vsb"],
+            &["--l", "--w", "--vgs", "--gm-id", "--vds", "--vsb"],
             "a MOS option",
         )?;
         let emitters = arguments.required("--nx")?;
@@ -289,17 +289,34 @@ fn run_lookup(arguments: &Arguments) -> Result<(), Error> {
     let length = arguments.required("--l")? * 1e-6;
     let vds = arguments.required("--vds")?;
     let vsb = arguments.number("--vsb")?.unwrap_or(0.0);
-    let vgs = match (arguments.number("--vgs")?, arguments.number("--gm-id")?) {
-        (Some(vgs), None) => vgs,
-        (None, Some(gm_id)) => table.vgs_at_gm_id(length, gm_id, vds, vsb)?,
-        _ => {
-            return Err(Error::Input(format!(
-                "lookup: give one of --vgs and --gm-id\n{USAGE}"
-            )));
+    let gate = (arguments.number("--vgs")?, arguments.number("--gm-id")?);
+    if matches!(gate, (Some(_), Some(_)) | (None, None)) {
+        return Err(Error::Input(format!(
+            "lookup: give one of --vgs and --gm-id\n{USAGE}"
+        )));
+    }
+
+    // Without --w the reference finger of the table itself; with it, one finger of that width
+    let (width, vgs, point) = match arguments.number("--w")? {
+        None => {
+            let vgs = match gate {
+                (Some(vgs), _) => vgs,
+                (_, Some(gm_id)) => table.vgs_at_gm_id(length, gm_id, vds, vsb)?,
+                _ => unreachable!(),
+            };
+            (table.width, vgs, table.at(length, vgs, vds, vsb)?)
+        }
+        Some(micrometres) => {
+            let finger = table.finger(micrometres * 1e-6, length)?;
+            let vgs = match gate {
+                (Some(vgs), _) => vgs,
+                (_, Some(gm_id)) => finger.vgs_at_gm_id(gm_id, vds, vsb)?,
+                _ => unreachable!(),
+            };
+            (finger.width, vgs, finger.at(vgs, vds, vsb)?)
         }
     };
-    let point = table.at(length, vgs, vds, vsb)?;
-    print_line("w", table.width);
+    print_line("w", width);
     print_line("l", length);
     print_line("vgs", vgs);
     print_line("vds", vds);
@@ -314,7 +331,7 @@ fn run_lookup(arguments: &Arguments) -> Result<(), Error> {
     print_line("cgd", point.cgd);
     print_line("cdd", point.cdd);
     print_line("gm_id", point.gm / point.id);
-    print_line("id_w", point.id / table.width);
+    print_line("id_w", point.id / width);
     print_line("ft", point.gm / (2.0 * std::f64::consts::PI * point.cgg));
     print_line("gain", point.gm / point.gds);
     Ok(())

@@ -84,7 +84,11 @@ fn input_capacitance_needs_its_figures_file() {
     fs::write(&missing, "# figures\ntt.gbw_mhz = 5\n").unwrap();
     assert!(sizing::buffer_input_capacitance(&missing).is_err());
     fs::write(&missing, "# figures\ninput_capacitance_ff = 39.5\n").unwrap();
-    close(sizing::buffer_input_capacitance(&missing).unwrap(), 39.5e-15, 1e-9);
+    close(
+        sizing::buffer_input_capacitance(&missing).unwrap(),
+        39.5e-15,
+        1e-9,
+    );
 }
 
 // Agreement

@@ -307,11 +307,7 @@ fn bounds_take_the_worst_corner_in_either_order() {
             1e-9,
         );
         close(bound(&found, "offset magnitude").worst, 1.5, 1e-9);
-        close(
-            bound(&found, "THD").margin,
-            shares().thd_dbc + 60.0,
-            1e-9,
-        );
+        close(bound(&found, "THD").margin, shares().thd_dbc + 60.0, 1e-9);
     }
 }
 

@@ -15,6 +15,7 @@ pub mod mismatch;
 pub mod mos;
 pub mod npn;
 pub mod sweep;
+pub mod width;
 
 /// Where the committed tables live, relative to the project's root.
 pub const FOLDER: &str = "tests/cases/lut";

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use super::mismatch::{self, Coefficients, Mismatch};
+use super::width::{self, Correction, Measured};
 use super::{Device, Header, mos, npn};
 use crate::Error;
 use crate::corner::{self, Corner};
@@ -34,8 +35,17 @@ pub fn jobs(devices: &[Device]) -> Result<Vec<Job>, Error> {
     Ok(jobs)
 }
 
-/// Runs every job, `parallel` at a time, and writes each table into `tables`. Returns the
-/// tables' paths in the jobs' order; the first failure stops the sweep with its message.
+/// What one ngspice run of a job makes: its table, or one finger width of a MOS correction.
+enum Made {
+    Mos(mos::Table),
+    Npn(npn::Table),
+    Width(Measured),
+}
+
+/// Runs every job, `parallel` runs at a time, and writes each table into `tables`, with the
+/// width correction beside each MOS table. A MOS job is one run for the reference table and one
+/// for each finger width. Returns the tables' paths in the jobs' order; the first failure stops
+/// the sweep with its message.
 pub fn run_all(
     jobs: &[Job],
     parallel: usize,
@@ -44,23 +54,66 @@ pub fn run_all(
     version: &str,
 ) -> Result<Vec<PathBuf>, Error> {
     fs::create_dir_all(tables)?;
-    spice::in_parallel(jobs.len(), parallel, |slot| {
-        run_one(&jobs[slot], work, tables, version)
-    })
-}
-
-fn run_one(job: &Job, work: &Path, tables: &Path, version: &str) -> Result<PathBuf, Error> {
-    let folder = work.join(format!("{}.{}", job.device.name(), job.corner.name));
-    let text = match job.device {
-        Device::Nmos | Device::Pmos => {
-            let table = mos_table(job.device, &job.corner, &folder, version)?;
-            table.format()
+    let mut runs: Vec<(usize, Option<f64>)> = Vec::new();
+    for (index, job) in jobs.iter().enumerate() {
+        runs.push((index, None));
+        if job.device != Device::Npn {
+            runs.extend(width::WIDTHS.iter().map(|&w| (index, Some(w))));
         }
-        Device::Npn => npn_table(&job.corner, &folder, version)?.format(),
-    };
-    let path = super::path(tables, job.device, &job.corner.name);
-    fs::write(&path, text)?;
-    Ok(path)
+    }
+    let made = spice::in_parallel(runs.len(), parallel, |slot| {
+        let (index, width) = runs[slot];
+        let job = &jobs[index];
+        let folder = work.join(format!("{}.{}", job.device.name(), job.corner.name));
+        Ok(match (job.device, width) {
+            (Device::Npn, _) => Made::Npn(npn_table(&job.corner, &folder, version)?),
+            (device, None) => Made::Mos(mos_table(device, &job.corner, &folder, version)?),
+            (device, Some(width)) => {
+                let folder = work.join(format!(
+                    "{}.{}.{}",
+                    job.device.name(),
+                    job.corner.name,
+                    micrometres(width)
+                ));
+                Made::Width(width_run(device, &job.corner, width, &folder)?)
+            }
+        })
+    })?;
+
+    let mut references: Vec<Option<mos::Table>> = jobs.iter().map(|_| None).collect();
+    let mut measured: Vec<Vec<Measured>> = jobs.iter().map(|_| Vec::new()).collect();
+    let mut paths = Vec::new();
+    for ((index, _), made) in runs.iter().zip(made) {
+        let job = &jobs[*index];
+        match made {
+            Made::Npn(table) => {
+                let path = super::path(tables, job.device, &job.corner.name);
+                fs::write(&path, table.format())?;
+                paths.push(path);
+            }
+            Made::Mos(table) => references[*index] = Some(table),
+            Made::Width(finger) => measured[*index].push(finger),
+        }
+    }
+    for (index, job) in jobs.iter().enumerate() {
+        let Some(reference) = references[index].take() else {
+            continue;
+        };
+        let header = width_header(job.device, &job.corner, version);
+        let correction =
+            Correction::build(&reference, header, &measured[index]).map_err(|message| {
+                Error::Tool(format!(
+                    "{} at {}: {message}",
+                    job.device.name(),
+                    job.corner.name
+                ))
+            })?;
+        let path = super::path(tables, job.device, &job.corner.name);
+        fs::write(&path, reference.format())?;
+        fs::write(mos::width_path(&path), correction.format(job.device))?;
+        paths.push(path);
+    }
+    Ok(paths)
 }
 
 fn header(
@@ -91,15 +144,17 @@ fn metres(value: f64) -> String {
     format!("{:e}", (value * 1e12).round() / 1e12)
 }
 
-/// The deck that sweeps VGS for one device per point of the L, VSB and VDS axes at once.
-pub fn mos_deck(device: Device, corner: &Corner) -> String {
+/// The deck that sweeps VGS for one device of a finger width per point of the L, VSB and VDS
+/// axes at once.
+pub fn mos_deck(device: Device, corner: &Corner, width: f64, lengths: &[f64]) -> String {
     let sign = if device == Device::Pmos { -1.0 } else { 1.0 };
     let vsb_axis = mos::vsb_axis(device);
     let vgs_axis = mos::vgs_axis(device);
     let mut deck = format!(
-        "* {} lookup table at {} (sarprobe sweep {})\n",
+        "* {} lookup table at {}, one finger of {} (sarprobe sweep {})\n",
         device.name(),
         corner.name,
+        micrometres(width),
         device.name()
     );
     deck += &format!(
@@ -116,13 +171,13 @@ pub fn mos_deck(device: Device, corner: &Corner) -> String {
     }
     let mut saves = Vec::new();
     let mut number = 0;
-    for length in mos::LENGTHS {
+    for &length in lengths {
         for k in 0..vsb_axis.len() {
             for j in 0..mos::VDS.len() {
                 deck += &format!(
                     "x{number} d{j} g 0 b{k} {} w={} l={} ng=1\n",
                     device.name(),
-                    micrometres(mos::REFERENCE_WIDTH),
+                    micrometres(width),
                     micrometres(length)
                 );
                 for read in MOS_READS {
@@ -151,29 +206,56 @@ pub fn mos_deck(device: Device, corner: &Corner) -> String {
     deck
 }
 
+fn mos_run(
+    device: Device,
+    corner: &Corner,
+    width: f64,
+    lengths: &[f64],
+    folder: &Path,
+) -> Result<Columns, Error> {
+    spice::run(folder, &mos_deck(device, corner, width, lengths))?;
+    Columns::parse(&spice::output(folder, MOS_OUTPUT)?)
+        .map_err(|error| Error::Tool(format!("{}: {error}", folder.join(MOS_OUTPUT).display())))
+}
+
 pub fn mos_table(
     device: Device,
     corner: &Corner,
     folder: &Path,
     version: &str,
 ) -> Result<mos::Table, Error> {
-    spice::run(folder, &mos_deck(device, corner))?;
-    let columns = Columns::parse(&spice::output(folder, MOS_OUTPUT)?)
-        .map_err(|error| Error::Tool(format!("{}: {error}", folder.join(MOS_OUTPUT).display())))?;
+    let columns = mos_run(device, corner, mos::REFERENCE_WIDTH, &mos::LENGTHS, folder)?;
     mos_from_columns(device, corner, &columns, version)
 }
 
-/// Turns the sweep's columns into a table, picking the grid's VGS points out of the sweep.
-pub fn mos_from_columns(
+/// One finger width of the correction, on the correction's lengths and gate biases.
+fn width_run(
     device: Device,
     corner: &Corner,
-    columns: &Columns,
-    version: &str,
-) -> Result<mos::Table, Error> {
-    let sign = if device == Device::Pmos { -1.0 } else { 1.0 };
-    let vsb_axis = mos::vsb_axis(device).to_vec();
-    let vgs_axis = mos::vgs_axis(device);
+    width: f64,
+    folder: &Path,
+) -> Result<Measured, Error> {
+    let columns = mos_run(device, corner, width, &width::LENGTHS, folder)?;
+    Ok(Measured {
+        width,
+        values: mos_values(
+            device,
+            &columns,
+            width::LENGTHS.len(),
+            &width::vgs_axis(device),
+        )?,
+    })
+}
 
+/// The table's values of every device of a sweep, by length, VSB, VDS and VGS, at the points of
+/// a VGS axis picked out of the sweep.
+pub fn mos_values(
+    device: Device,
+    columns: &Columns,
+    lengths: usize,
+    vgs_axis: &[f64],
+) -> Result<Vec<[f64; 9]>, Error> {
+    let sign = if device == Device::Pmos { -1.0 } else { 1.0 };
     let mut row_of_vgs = vec![None; vgs_axis.len()];
     for (row, values) in columns.rows.iter().enumerate() {
         let vgs = mos::round_volts(sign * values[0]);
@@ -186,53 +268,61 @@ pub fn mos_from_columns(
     }
     let row_of_vgs: Vec<usize> = row_of_vgs
         .iter()
-        .zip(&vgs_axis)
+        .zip(vgs_axis)
         .map(|(row, vgs)| {
             row.ok_or_else(|| Error::Tool(format!("the sweep has no point at vgs = {vgs}")))
         })
         .collect::<Result<_, _>>()?;
 
     let mut data = Vec::new();
-    let mut number = 0;
-    for _ in mos::LENGTHS {
-        for _ in &vsb_axis {
-            for _ in mos::VDS {
-                let indices: Vec<usize> = MOS_READS
-                    .iter()
-                    .map(|read| columns.index(&format!("@n.x{number}.n{}[{read}]", device.name())))
-                    .collect::<Result<_, _>>()?;
-                for &row in &row_of_vgs {
-                    let read = |k: usize| columns.rows[row][indices[k]];
-                    let [
-                        ids,
-                        gm,
-                        gds,
-                        gmb,
-                        vth,
-                        cgg,
-                        cgs,
-                        cgd,
-                        cdd,
-                        cgsol,
-                        cgdol,
-                        cjd,
-                    ] = std::array::from_fn(read);
-                    data.push([
-                        ids,
-                        gm,
-                        gds,
-                        gmb,
-                        vth,
-                        cgg + cgsol + cgdol,
-                        cgs + cgsol,
-                        cgd + cgdol,
-                        cdd + cgdol + cjd,
-                    ]);
-                }
-                number += 1;
-            }
+    let devices = lengths * mos::vsb_axis(device).len() * mos::VDS.len();
+    for number in 0..devices {
+        let indices: Vec<usize> = MOS_READS
+            .iter()
+            .map(|read| columns.index(&format!("@n.x{number}.n{}[{read}]", device.name())))
+            .collect::<Result<_, _>>()?;
+        for &row in &row_of_vgs {
+            let read = |k: usize| columns.rows[row][indices[k]];
+            let [
+                ids,
+                gm,
+                gds,
+                gmb,
+                vth,
+                cgg,
+                cgs,
+                cgd,
+                cdd,
+                cgsol,
+                cgdol,
+                cjd,
+            ] = std::array::from_fn(read);
+            data.push([
+                ids,
+                gm,
+                gds,
+                gmb,
+                vth,
+                cgg + cgsol + cgdol,
+                cgs + cgsol,
+                cgd + cgdol,
+                cdd + cgdol + cjd,
+            ]);
         }
     }
+    Ok(data)
+}
+
+/// Turns the sweep's columns into a table, picking the grid's VGS points out of the sweep.
+pub fn mos_from_columns(
+    device: Device,
+    corner: &Corner,
+    columns: &Columns,
+    version: &str,
+) -> Result<mos::Table, Error> {
+    let vsb_axis = mos::vsb_axis(device).to_vec();
+    let vgs_axis = mos::vgs_axis(device);
+    let data = mos_values(device, columns, mos::LENGTHS.len(), &vgs_axis)?;
 
     let axis = |values: &[f64]| {
         values
@@ -277,6 +367,54 @@ pub fn mos_from_columns(
         data,
     )
     .map_err(Error::Tool)
+}
+
+/// The correction's header: the reference table's lines, then its own axes.
+fn width_header(device: Device, corner: &Corner, version: &str) -> Header {
+    let axis = |values: &[f64], scientific: bool| {
+        values
+            .iter()
+            .map(|&value| {
+                if scientific {
+                    metres(value)
+                } else {
+                    format!("{value}")
+                }
+            })
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
+    let mut lines = header(
+        device,
+        corner,
+        format!("cornerMOSlv.lib {}", corner.mos_section()),
+        version,
+    );
+    lines.insert(
+        4,
+        ("temperature".to_string(), format!("{}", corner.temperature)),
+    );
+    let line = |key: &str, value: String| (key.to_string(), value);
+    lines.extend([
+        line("reference", format!("{:e}", mos::REFERENCE_WIDTH)),
+        line(
+            "about",
+            "one finger of each width w against the reference finger of the table beside this \
+             one scaled to w; a block line gives w, l, vsb, vds and the threshold shift in mV, and \
+             each row under it one vgs, with each column as 1000 (value / scaled value - 1) \
+             rounded; the reference width itself is the table beside this one"
+                .to_string(),
+        ),
+        line("w", axis(&width::WIDTHS, true)),
+        line("l", axis(&width::LENGTHS, true)),
+        line("vsb", axis(mos::vsb_axis(device), false)),
+        line("vds", axis(&mos::VDS, false)),
+        line("vgs", axis(&width::vgs_axis(device), false)),
+        line("block", "w l vsb vds dvth".to_string()),
+        line("columns", "id gm gds gmb cgg cgs cgd cdd".to_string()),
+        line("units", "m m V V mV, then parts per thousand".to_string()),
+    ]);
+    Header { lines }
 }
 
 // npn13G2

@@ -43,7 +43,7 @@ pub struct Device {
 
 impl Device {
     pub fn new(table: &Table, width: f64, length: f64, vsb: f64) -> Result<Device, Error> {
-        let slice = table.slice(length, vsb)?;
+        let slice = table.finger(width, length)?.slice(vsb)?;
         let (vgs_from, vgs_to) = (table.vgs[0], table.vgs[table.vgs.len() - 1]);
         let vgs_count = ((vgs_to - vgs_from) / VGS_STEP).floor() as usize + 1;
         let vgs_at = |k: usize| (vgs_from + k as f64 * VGS_STEP).min(vgs_to);
@@ -78,7 +78,7 @@ impl Device {
         }
         Ok(Device {
             width,
-            reference: table.width,
+            reference: width,
             vgs_from,
             vgs_count,
             vds,
