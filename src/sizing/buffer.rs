@@ -16,7 +16,7 @@ use super::monitor::{
     self, BIAS_CURRENT, LEVELS, LOAD, PHASE_MARGIN_GOAL, RANGE, SAMPLE_PERIOD, SAMPLES,
     SINE_AMPLITUDE, SINE_CENTRE, SLEW_GOAL, STATIC_THD_GOAL,
 };
-use super::shared::{Mim, largest, mim, significant, smallest};
+use super::shared::{Mim, largest, mim, mos_tables, significant, smallest};
 use super::{RoleSizes, Sized, buffer_figures_file, sizes_file};
 use crate::Error;
 use crate::circuit::Length;
@@ -1041,8 +1041,7 @@ pub fn choice_of(sizes: &RoleSizes) -> Result<Choice, Error> {
 pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
     let mut conditions = Vec::new();
     for corner in monitor::corners()? {
-        let nmos = Table::read(&lut::path(tables, Device::Nmos, &corner.name), Device::Nmos)?;
-        let pmos = Table::read(&lut::path(tables, Device::Pmos, &corner.name), Device::Pmos)?;
+        let (nmos, pmos) = mos_tables(tables, &corner)?;
         let mim = mim(
             &corner,
             &build.join("sizing").join(format!("mim.{}", corner.name)),

@@ -1,4 +1,5 @@
-//! Worst values, number formats and the MIM capacitor's terms, which every block's sizing uses.
+//! The lookup tables, worst values, number formats and the MIM capacitor's terms, which every
+//! block's sizing uses.
 
 use std::path::Path;
 
@@ -6,7 +7,18 @@ use super::SwitchSizes;
 use crate::Error;
 use crate::circuit::{Device as Circuit, Length, Net};
 use crate::corner::Corner;
+use crate::lut::{self, Device, mos::Table};
 use crate::spice::{self, CONTROL};
+
+// Lookup tables
+
+/// The nmos and pmos tables of a corner, each with its width data. Every block's sizing reads
+/// its tables here.
+pub fn mos_tables(folder: &Path, corner: &Corner) -> Result<(Table, Table), Error> {
+    let nmos = Table::read(&lut::path(folder, Device::Nmos, &corner.name), Device::Nmos)?;
+    let pmos = Table::read(&lut::path(folder, Device::Pmos, &corner.name), Device::Pmos)?;
+    Ok((nmos, pmos))
+}
 
 // Worst values
 

@@ -16,7 +16,9 @@ use super::monitor::{
     SOURCE_RESISTANCE, THD_LEVELS,
 };
 use super::sampler::{self, Device, LevelFigures, Reference, Switch};
-use super::shared::{Mim, decibels, largest, largest_magnitude, mim, significant, smallest};
+use super::shared::{
+    Mim, decibels, largest, largest_magnitude, mim, mos_tables, significant, smallest,
+};
 use super::{
     Sized, SwitchSizes, buffer_figures_file, buffer_input_capacitance, figures_file, sizes_file,
 };
@@ -24,7 +26,7 @@ use crate::Error;
 use crate::circuit::Length;
 use crate::corner::Corner;
 use crate::kit::Model;
-use crate::lut::{self, mos};
+use crate::lut::mos;
 
 pub const NOISE_KELVIN: f64 = 398.15;
 const BOLTZMANN: f64 = 1.380649e-23;
@@ -542,14 +544,7 @@ pub fn load(build: &Path, tables: &Path) -> Result<Vec<Conditions>, Error> {
     let fraction = boost::boost_fraction(&corners);
     let mut conditions = Vec::new();
     for corner in corners {
-        let nmos = mos::Table::read(
-            &lut::path(tables, lut::Device::Nmos, &corner.name),
-            lut::Device::Nmos,
-        )?;
-        let pmos = mos::Table::read(
-            &lut::path(tables, lut::Device::Pmos, &corner.name),
-            lut::Device::Pmos,
-        )?;
+        let (nmos, pmos) = mos_tables(tables, &corner)?;
         let mim = mim(
             &corner,
             &build.join("sizing").join(format!("mim.{}", corner.name)),
