@@ -23,7 +23,7 @@ use crate::sizing::{RoleSizes, Sized};
 pub const NAME: &str = "buffer";
 pub const PORTS: [&str; 6] = ["plus", "minus", "out", "ibias", "vdd", "vss"];
 
-/// Each MOS role is a unit device of one finger, and ng counts the units.
+/// Each MOS role is `units` instances of one unit device, whose w and ng the sizes give.
 pub const ROLES: [(&str, Model); 8] = [
     ("bias", Model::LvNmos),
     ("tail", Model::LvNmos),
@@ -41,10 +41,7 @@ pub fn roles() -> Vec<(&'static str, Model)> {
 
 /// One unit of a role.
 fn unit(sized: Sized) -> Sized {
-    Sized {
-        fingers: 1,
-        ..sized
-    }
+    Sized { units: 1, ..sized }
 }
 
 /// `count` units of a role named PREFIX1, PREFIX2 and on.
@@ -83,11 +80,11 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
             "buffer: the output's unit must be the mirror unit".to_string(),
         ));
     }
-    if mirror.fingers != 1 || sink.fingers != output.fingers {
+    if mirror.units != 1 || sink.units != output.units {
         return Err(Error::Input(format!(
             "buffer: the mirror is one unit and the sink has as many units as the output, \
              not {} and {} against {}",
-            mirror.fingers, sink.fingers, output.fingers
+            mirror.units, sink.units, output.units
         )));
     }
     let compensation = sizes.get("compensation")?;
@@ -103,7 +100,7 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
         ("MPLUS", pair, ["first", "plus", "tail", "vss"]),
     ];
     for (prefix, sized, nets) in stages {
-        devices.extend(units(prefix, sized.fingers, sized, nets));
+        devices.extend(units(prefix, sized.units, sized, nets));
     }
     for side in ["MDUMMYL", "MDUMMYR"] {
         devices.push(mos(side, unit(pair), "tail", "vss", "tail", "vss"));
@@ -121,7 +118,7 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
         ("MSINK", sink, ["out", "copy", "vss", "vss"]),
     ];
     for (prefix, sized, nets) in outputs {
-        devices.extend(units(prefix, sized.fingers, sized, nets));
+        devices.extend(units(prefix, sized.units, sized, nets));
     }
 
     // compensation

@@ -433,6 +433,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                         width: Length(side),
                         length: Length(side),
                         fingers: 1,
+                        units: 1,
                     }
                 }
                 _ => Sized {
@@ -442,6 +443,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                     })?),
                     length: Length(LENGTH),
                     fingers: 1,
+                    units: 1,
                 },
             };
         devices.push((role.to_string(), sized));

@@ -43,7 +43,8 @@ const PAIR_UNITS: u32 = 2;
 const MIRROR_LENGTH: f64 = 1e-6;
 const SINK_LENGTH: f64 = 1e-6;
 const WIDTH_STEP: f64 = 0.5e-6;
-const WIDEST: f64 = 20e-6;
+/// The tables' widest finger
+const WIDEST: f64 = 10e-6;
 const WIDEST_MIRROR: f64 = 8e-6;
 const MOST_OUTPUT_UNITS: u32 = 40;
 
@@ -73,7 +74,7 @@ const TAIL_WIRING: f64 = 9e-15;
 const OUT_WIRING: f64 = 35e-15;
 
 const HEADING: &str = "buffer sizes (sarprobe size buffer) from the lookup tables; each MOS role \
-                       is a one-finger unit and ng counts the units";
+                       is `units` instances of one finger of width w";
 
 /// Sheet resistance of rppd in the corner's resistor section.
 pub fn sheet_resistance(corner: &Corner) -> Result<f64, Error> {
@@ -125,6 +126,42 @@ pub struct Choice {
     pub output_units: u32,
     pub compensation: f64,
     pub zero: f64,
+}
+
+/// The units of each role, as the generator draws them.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Parts {
+    pub bias: Part,
+    pub pair: Part,
+    pub mirror: Part,
+    pub output: Part,
+    pub sense: Part,
+    pub sink: Part,
+}
+
+impl Choice {
+    pub fn parts(&self) -> Parts {
+        Parts {
+            bias: Part::one(BIAS_WIDTH, BIAS_LENGTH),
+            pair: Part {
+                finger: self.pair_width,
+                units: PAIR_UNITS,
+                length: PAIR_LENGTH,
+            },
+            mirror: Part::one(self.mirror_width, MIRROR_LENGTH),
+            output: Part {
+                finger: self.mirror_width,
+                units: self.output_units,
+                length: MIRROR_LENGTH,
+            },
+            sense: Part::one(self.sink_width, SINK_LENGTH),
+            sink: Part {
+                finger: self.sink_width,
+                units: self.output_units,
+                length: SINK_LENGTH,
+            },
+        }
+    }
 }
 
 /// The follower's operating point and small-signal figures at one input level.
@@ -189,27 +226,49 @@ fn micrometres(value: f64) -> f64 {
     value * 1e6
 }
 
-/// A device of width `width` at a bias, scaled from the table's reference width.
-fn device(
-    table: &Table,
-    width: f64,
-    length: f64,
-    vgs: f64,
-    vds: f64,
-    vsb: f64,
-) -> Result<mos::Point, Error> {
-    let point = table.at(length, vgs, vds, vsb)?;
-    let scale = width / table.width;
+/// Repeated units of one finger, as the generator draws them: the finger's width and length in
+/// metres and the count of units.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Part {
+    pub finger: f64,
+    pub units: u32,
+    pub length: f64,
+}
+
+impl Part {
+    fn one(finger: f64, length: f64) -> Part {
+        Part {
+            finger,
+            units: 1,
+            length,
+        }
+    }
+
+    fn describe(&self, table: &Table) -> String {
+        format!(
+            "{} {} x {:.3} um / {:.2} um",
+            table.device.name(),
+            self.units,
+            micrometres(self.finger),
+            micrometres(self.length)
+        )
+    }
+}
+
+/// The units of a part together at a bias, each from the finger of its own width.
+fn device(table: &Table, part: Part, vgs: f64, vds: f64, vsb: f64) -> Result<mos::Point, Error> {
+    let point = table.finger(part.finger, part.length)?.at(vgs, vds, vsb)?;
+    let units = f64::from(part.units);
     Ok(mos::Point {
-        id: point.id * scale,
-        gm: point.gm * scale,
-        gds: point.gds * scale,
-        gmb: point.gmb * scale,
+        id: point.id * units,
+        gm: point.gm * units,
+        gds: point.gds * units,
+        gmb: point.gmb * units,
         vth: point.vth,
-        cgg: point.cgg * scale,
-        cgs: point.cgs * scale,
-        cgd: point.cgd * scale,
-        cdd: point.cdd * scale,
+        cgg: point.cgg * units,
+        cgs: point.cgs * units,
+        cgd: point.cgd * units,
+        cdd: point.cdd * units,
     })
 }
 
@@ -229,38 +288,21 @@ fn root(
     bisect(low, high, function)
 }
 
-/// Gate voltage at which a device carries `current`.
-fn gate_for(
-    table: &Table,
-    width: f64,
-    length: f64,
-    current: f64,
-    vds: f64,
-    vsb: f64,
-) -> Result<f64, Error> {
+/// Gate voltage at which a part carries `current`.
+fn gate_for(table: &Table, part: Part, current: f64, vds: f64, vsb: f64) -> Result<f64, Error> {
     let top = table.vgs[table.vgs.len() - 1];
-    let what = format!(
-        "{} {:.3} um / {:.2} um at {current:.3e} A",
-        table.device.name(),
-        micrometres(width),
-        micrometres(length)
-    );
+    let what = format!("{} at {current:.3e} A", part.describe(table));
     root(&what, 0.0, top, |vgs| {
-        Ok(device(table, width, length, vgs, vds, vsb)?.id - current)
+        Ok(device(table, part, vgs, vds, vsb)?.id - current)
     })
 }
 
 /// A diode's gate voltage at `current`.
-fn diode(table: &Table, width: f64, length: f64, current: f64) -> Result<f64, Error> {
+fn diode(table: &Table, part: Part, current: f64) -> Result<f64, Error> {
     let top = table.vgs[table.vgs.len() - 1];
-    let what = format!(
-        "{} diode {:.3} um / {:.2} um at {current:.3e} A",
-        table.device.name(),
-        micrometres(width),
-        micrometres(length)
-    );
+    let what = format!("{} diode at {current:.3e} A", part.describe(table));
     root(&what, 0.05, top, |vgs| {
-        Ok(device(table, width, length, vgs, vgs, 0.0)?.id - current)
+        Ok(device(table, part, vgs, vgs, 0.0)?.id - current)
     })
 }
 
@@ -270,19 +312,18 @@ impl Conditions {
     pub fn point(&self, choice: &Choice, level: f64) -> Result<Point, Error> {
         let vdd = self.corner.vdd;
         let (nmos, pmos) = (&self.nmos, &self.pmos);
-        let pair_width = choice.pair_width * PAIR_UNITS as f64;
-        let bias = diode(nmos, BIAS_WIDTH, BIAS_LENGTH, BIAS_CURRENT)?;
+        let parts = choice.parts();
+        let bias = diode(nmos, parts.bias, BIAS_CURRENT)?;
 
         // Tail node, with the pair's drain first guessed and then taken from the mirror
         let mut mirror_voltage = vdd - 0.45;
         let mut tail_voltage = 0.0;
         for _ in 0..3 {
             let balance = |tail: f64| -> Result<f64, Error> {
-                let tail_current = device(nmos, BIAS_WIDTH, BIAS_LENGTH, bias, tail, 0.0)?.id;
+                let tail_current = device(nmos, parts.bias, bias, tail, 0.0)?.id;
                 let pair = device(
                     nmos,
-                    pair_width,
-                    PAIR_LENGTH,
+                    parts.pair,
                     level - tail,
                     (mirror_voltage - tail).max(0.0),
                     tail,
@@ -290,75 +331,35 @@ impl Conditions {
                 Ok(2.0 * pair.id - tail_current)
             };
             tail_voltage = root("the tail node", 0.0, level, balance)?;
-            let tail_current = device(nmos, BIAS_WIDTH, BIAS_LENGTH, bias, tail_voltage, 0.0)?.id;
-            mirror_voltage =
-                vdd - diode(pmos, choice.mirror_width, MIRROR_LENGTH, tail_current / 2.0)?;
+            let tail_current = device(nmos, parts.bias, bias, tail_voltage, 0.0)?.id;
+            mirror_voltage = vdd - diode(pmos, parts.mirror, tail_current / 2.0)?;
         }
-        let tail_current = device(nmos, BIAS_WIDTH, BIAS_LENGTH, bias, tail_voltage, 0.0)?.id;
+        let tail_current = device(nmos, parts.bias, bias, tail_voltage, 0.0)?.id;
         let half = tail_current / 2.0;
         let source_gate = vdd - mirror_voltage;
 
         // Second stage: the sink copies the mirror through the sense diode
-        let units = choice.output_units as f64;
-        let sense = diode(nmos, choice.sink_width, SINK_LENGTH, half)?;
-        let sink = device(
-            nmos,
-            choice.sink_width * units,
-            SINK_LENGTH,
-            sense,
-            level,
-            0.0,
-        )?;
+        let sense = diode(nmos, parts.sense, half)?;
+        let sink = device(nmos, parts.sink, sense, level, 0.0)?;
         let output_current = sink.id;
-        let output_width = choice.mirror_width * units;
-        let output_gate = gate_for(
-            pmos,
-            output_width,
-            MIRROR_LENGTH,
-            output_current,
-            vdd - level,
-            0.0,
-        )?;
-        let output = device(
-            pmos,
-            output_width,
-            MIRROR_LENGTH,
-            output_gate,
-            vdd - level,
-            0.0,
-        )?;
+        let output_gate = gate_for(pmos, parts.output, output_current, vdd - level, 0.0)?;
+        let output = device(pmos, parts.output, output_gate, vdd - level, 0.0)?;
         let first_voltage = vdd - output_gate;
 
         // First stage
         let pair_vds = mirror_voltage - tail_voltage;
         let pair = device(
             nmos,
-            pair_width,
-            PAIR_LENGTH,
+            parts.pair,
             level - tail_voltage,
             pair_vds.max(0.0),
             tail_voltage,
         )?;
-        let load = device(
-            pmos,
-            choice.mirror_width,
-            MIRROR_LENGTH,
-            source_gate,
-            vdd - first_voltage,
-            0.0,
-        )?;
-        let diode_point = device(
-            pmos,
-            choice.mirror_width,
-            MIRROR_LENGTH,
-            source_gate,
-            source_gate,
-            0.0,
-        )?;
+        let load = device(pmos, parts.mirror, source_gate, vdd - first_voltage, 0.0)?;
+        let diode_point = device(pmos, parts.mirror, source_gate, source_gate, 0.0)?;
         let plus_pair = device(
             nmos,
-            pair_width,
-            PAIR_LENGTH,
+            parts.pair,
             level - tail_voltage,
             (first_voltage - tail_voltage).max(0.0),
             tail_voltage,
@@ -370,16 +371,9 @@ impl Conditions {
         // Node capacitances
         let first_capacitance = output.cgg + load.cdd + plus_pair.cdd + FIRST_WIRING;
         let mirror_capacitance = 3.0 * diode_point.cgg + diode_point.cdd + pair.cdd + MIRROR_WIRING;
-        let tail = device(nmos, BIAS_WIDTH, BIAS_LENGTH, bias, tail_voltage, 0.0)?;
-        let copy = device(
-            pmos,
-            choice.mirror_width,
-            MIRROR_LENGTH,
-            source_gate,
-            vdd - sense,
-            0.0,
-        )?;
-        let sense_point = device(nmos, choice.sink_width, SINK_LENGTH, sense, sense, 0.0)?;
+        let tail = device(nmos, parts.bias, bias, tail_voltage, 0.0)?;
+        let copy = device(pmos, parts.mirror, source_gate, vdd - sense, 0.0)?;
+        let sense_point = device(nmos, parts.sense, sense, sense, 0.0)?;
         let network = Network {
             gm_minus: pair.gm,
             gds_minus: pair.gds,
@@ -732,9 +726,10 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
         let mut worst: f64 = 1.0;
         for c in conditions {
             let current = BIAS_CURRENT / 2.0;
-            let gate = diode(&c.nmos, width, SINK_LENGTH, current)?;
-            let low = device(&c.nmos, width, SINK_LENGTH, gate, RANGE.0, 0.0)?.id;
-            let high = device(&c.nmos, width, SINK_LENGTH, gate, SINE_CENTRE, 0.0)?.id;
+            let sink = Part::one(width, SINK_LENGTH);
+            let gate = diode(&c.nmos, sink, current)?;
+            let low = device(&c.nmos, sink, gate, RANGE.0, 0.0)?.id;
+            let high = device(&c.nmos, sink, gate, SINE_CENTRE, 0.0)?.id;
             worst = worst.min(low / high);
         }
         if worst >= SINK_SATURATION {
@@ -974,51 +969,36 @@ fn length(metres: f64) -> Length {
 }
 
 pub fn sizes(choice: &Choice) -> RoleSizes {
-    let mos = |model, width: f64, len: f64, fingers| Sized {
+    let parts = choice.parts();
+    let mos = |model, part: Part| Sized {
         model,
-        width: length(width),
-        length: length(len),
-        fingers,
+        width: length(part.finger),
+        length: length(part.length),
+        fingers: 1,
+        units: part.units,
     };
     let mim = Sized {
         model: Model::CapCmim,
         width: length(choice.compensation),
         length: length(choice.compensation),
         fingers: 1,
+        units: 1,
     };
     let zero = Sized {
         model: Model::Rppd,
         width: length(RESISTOR_WIDTH),
         length: length(choice.zero),
         fingers: 1,
+        units: 1,
     };
-    let units = choice.output_units;
     RoleSizes {
         devices: vec![
-            (
-                "bias".to_string(),
-                mos(Model::LvNmos, BIAS_WIDTH, BIAS_LENGTH, 1),
-            ),
-            (
-                "tail".to_string(),
-                mos(Model::LvNmos, BIAS_WIDTH, BIAS_LENGTH, 1),
-            ),
-            (
-                "pair".to_string(),
-                mos(Model::LvNmos, choice.pair_width, PAIR_LENGTH, PAIR_UNITS),
-            ),
-            (
-                "mirror".to_string(),
-                mos(Model::LvPmos, choice.mirror_width, MIRROR_LENGTH, 1),
-            ),
-            (
-                "output".to_string(),
-                mos(Model::LvPmos, choice.mirror_width, MIRROR_LENGTH, units),
-            ),
-            (
-                "sink".to_string(),
-                mos(Model::LvNmos, choice.sink_width, SINK_LENGTH, units),
-            ),
+            ("bias".to_string(), mos(Model::LvNmos, parts.bias)),
+            ("tail".to_string(), mos(Model::LvNmos, parts.bias)),
+            ("pair".to_string(), mos(Model::LvNmos, parts.pair)),
+            ("mirror".to_string(), mos(Model::LvPmos, parts.mirror)),
+            ("output".to_string(), mos(Model::LvPmos, parts.output)),
+            ("sink".to_string(), mos(Model::LvNmos, parts.sink)),
             ("compensation".to_string(), mim),
             ("zero".to_string(), zero),
         ],
@@ -1032,7 +1012,7 @@ pub fn choice_of(sizes: &RoleSizes) -> Result<Choice, Error> {
         pair_width: metres(sizes.get("pair")?.width),
         mirror_width: metres(sizes.get("mirror")?.width),
         sink_width: metres(sizes.get("sink")?.width),
-        output_units: sizes.get("output")?.fingers,
+        output_units: sizes.get("output")?.units,
         compensation: metres(sizes.get("compensation")?.width),
         zero: metres(sizes.get("zero")?.length),
     })
@@ -1134,10 +1114,50 @@ pub fn report(design: &Design) -> String {
             sized.width,
             sized.length,
             if matches!(sized.model, Model::LvNmos | Model::LvPmos) {
-                format!(" x{}", sized.fingers)
+                format!(" ng={} units={}", sized.fingers, sized.units)
             } else {
                 String::new()
             }
+        );
+    }
+    text += "\n## Fingers\n\n";
+    text += "Every MOS role is drawn as units of one finger, and each finger is predicted at its own \
+             width from the tables. The rows of the layout take one finger a device, so a role that \
+             needs more than one finger repeats its unit instead.\n\n";
+    text += "| Role | Finger (um) | Units | Why |\n|---|---|---|---|\n";
+    let parts = choice.parts();
+    for (role, part, why) in [
+        (
+            "bias, tail",
+            parts.bias,
+            "one long finger, fixed, so that the tail copies the bias exactly",
+        ),
+        (
+            "pair",
+            parts.pair,
+            "two units a side, interleaved with dummies at both ends for a common centroid; the finger is the widest within the input budget",
+        ),
+        (
+            "mirror",
+            parts.mirror,
+            "one finger, the unit of the output stage",
+        ),
+        (
+            "output",
+            parts.output,
+            "units of the mirror's finger, so that the second stage carries a fixed multiple of the first stage's current",
+        ),
+        (
+            "sink",
+            parts.sink,
+            "units of the sense diode's finger, as many as the output's",
+        ),
+    ] {
+        let _ = writeln!(
+            text,
+            "| {role} | {:.2} | {} | {why} |",
+            micrometres(part.finger),
+            part.units
         );
     }
     text += "\n## Both ends of the range (design review R3)\n\n";

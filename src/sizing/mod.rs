@@ -14,13 +14,23 @@ pub mod sampler;
 pub mod shared;
 pub mod switch;
 
-/// One sized device: the kit's model and its size.
+/// One sized device: the kit's model and its size. A MOS is `units` instances of the kit's device,
+/// each `width` wide with `fingers` fingers as its w and ng, so that the netlist repeats exactly
+/// what the sizing chose.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Sized {
     pub model: Model,
     pub width: Length,
     pub length: Length,
     pub fingers: u32,
+    pub units: u32,
+}
+
+impl Sized {
+    /// Width of one finger.
+    pub fn finger_width(&self) -> Length {
+        Length(self.width.0 / self.fingers.max(1) as i64)
+    }
 }
 
 /// Sizes of the switch-and-hold core.
@@ -45,6 +55,7 @@ impl SwitchSizes {
             width: Length(width),
             length: Length(130),
             fingers: 1,
+            units: 1,
         };
         SwitchSizes {
             nmos: mos(Model::LvNmos, 1000),
@@ -54,6 +65,7 @@ impl SwitchSizes {
                 width: Length(8160),
                 length: Length(8160),
                 fingers: 1,
+                units: 1,
             },
         }
     }
@@ -98,7 +110,15 @@ fn parse_device(text: &str, expected: Model) -> Result<Sized, Error> {
             expected.spice_name()
         )));
     }
-    let (mut width, mut length, mut fingers) = (None, None, 1);
+    let (mut width, mut length, mut fingers, mut units) = (None, None, 1, 1);
+    let count = |value: &str, what: &str| -> Result<u32, Error> {
+        value
+            .parse()
+            .ok()
+            .filter(|count| *count > 0)
+            .ok_or_else(|| Error::Input(format!("'{value}' is not a {what} count")))
+    };
+    let mos = !matches!(model, Model::CapCmim | Model::Rppd);
     for word in words {
         let (key, value) = word
             .split_once('=')
@@ -106,11 +126,8 @@ fn parse_device(text: &str, expected: Model) -> Result<Sized, Error> {
         match key {
             "w" => width = Some(Length::parse(value)?),
             "l" => length = Some(Length::parse(value)?),
-            "ng" if !matches!(model, Model::CapCmim | Model::Rppd) => {
-                fingers = value
-                    .parse()
-                    .map_err(|_| Error::Input(format!("'{value}' is not a finger count")))?
-            }
+            "ng" if mos => fingers = count(value, "finger")?,
+            "units" if mos => units = count(value, "unit")?,
             _ => return Err(Error::Input(format!("unknown parameter '{key}'"))),
         }
     }
@@ -121,6 +138,7 @@ fn parse_device(text: &str, expected: Model) -> Result<Sized, Error> {
         width,
         length,
         fingers,
+        units,
     })
 }
 
@@ -172,7 +190,7 @@ impl RoleSizes {
         })
     }
 
-    /// Reads `role = model w=.. l=.. [ng=..]` lines. Every role must appear once, and a role
+    /// Reads `role = model w=.. l=.. [ng=..] [units=..]` lines. Every role must appear once, and a role
     /// that the block does not have is refused.
     pub fn parse(text: &str, roles: &[(&str, Model)]) -> Result<RoleSizes, Error> {
         let mut kit_name = None;
@@ -228,6 +246,9 @@ impl RoleSizes {
             );
             if !matches!(device.model, Model::CapCmim | Model::Rppd) {
                 text += &format!(" ng={}", device.fingers);
+                if device.units > 1 {
+                    text += &format!(" units={}", device.units);
+                }
             }
             text.push('\n');
         }

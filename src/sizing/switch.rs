@@ -587,6 +587,7 @@ fn fit(
         width: Length(width),
         length: Length(SWITCH_LENGTH),
         fingers: 1,
+        units: 1,
     };
     let mut sizes = SwitchSizes {
         nmos: mos(Model::LvNmos, nmos),
