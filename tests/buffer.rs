@@ -179,3 +179,84 @@ fn buffer_refuses_sizes_that_its_layout_cannot_hold() {
     assert!(!folder.join("gds/buffer.gds").exists());
     assert!(!folder.join("spice/buffer.spice").exists());
 }
+
+#[test]
+fn the_netlist_draws_each_role_as_its_sizes_say() {
+    let sizes = RoleSizes::read(&case("unlike.sizes"), &buffer::roles()).unwrap();
+    let (_, layout) = layout("unlike.sizes");
+    let circuit = buffer::circuit(&sizes, layout.taps()).unwrap();
+    for (role, prefix) in [
+        ("pair", "MPLUS"),
+        ("pair", "MMINUS"),
+        ("output", "MSOURCE"),
+        ("sink", "MSINK"),
+        ("tail", "MTAIL"),
+    ] {
+        let sized = sizes.get(role).unwrap();
+        let drawn: Vec<&Device> = circuit
+            .devices
+            .iter()
+            .filter(|device| {
+                device
+                    .name()
+                    .strip_prefix(prefix)
+                    .is_some_and(|rest| rest.parse::<u32>().is_ok())
+            })
+            .collect();
+        assert_eq!(drawn.len() as u32, sized.units, "{prefix}");
+        for device in drawn {
+            let Device::Mos {
+                width,
+                length,
+                fingers,
+                ..
+            } = device
+            else {
+                panic!("{prefix} is no MOS");
+            };
+            assert_eq!(
+                (*width, *length, *fingers),
+                (sized.width, sized.length, sized.fingers),
+                "{prefix}"
+            );
+        }
+    }
+}
+
+#[test]
+fn units_of_a_sizes_file_must_be_a_positive_count() {
+    let good = fs::read_to_string(case("provisional.sizes")).unwrap();
+    let read = |text: &str| RoleSizes::parse(text, &buffer::roles());
+    assert_eq!(read(&good).unwrap().get("output").unwrap().units, 20);
+    assert_eq!(read(&good).unwrap().get("mirror").unwrap().units, 1);
+    for (changed, words) in [
+        (
+            good.replace("ng=1 units=20\nsink", "ng=1 units=0\nsink"),
+            "'0' is not a unit count",
+        ),
+        (
+            good.replace("ng=1 units=20\nsink", "ng=1 units=x\nsink"),
+            "'x' is not a unit count",
+        ),
+        (
+            good.replace("ng=1 units=20\nsink", "ng=1 units=-2\nsink"),
+            "not a unit count",
+        ),
+        (
+            good.replace("w=28u l=28u", "w=28u l=28u units=2"),
+            "unknown parameter 'units'",
+        ),
+        (
+            good.replace("l=4u ng=1\ntail", "l=4u ng=0\ntail"),
+            "'0' is not a finger count",
+        ),
+    ] {
+        match read(&changed) {
+            Err(Error::Input(message)) => assert!(message.contains(words), "{message}"),
+            other => panic!("expected '{words}', got {other:?}"),
+        }
+    }
+    let sizes = read(&good).unwrap();
+    let again = read(&sizes.format("again")).unwrap();
+    assert_eq!(again, sizes);
+}

@@ -158,3 +158,24 @@ fn best_length_takes_the_greatest_margin_in_either_order() {
     assert_eq!(buffer::best_length([2.0, 6.0], margin), 6.0);
     assert!(buffer::best_length([], margin).is_nan());
 }
+
+#[test]
+fn sizes_carry_each_role_as_units_of_one_finger() {
+    let choice = buffer::Choice {
+        pair_width: 6.5e-6,
+        mirror_width: 2e-6,
+        sink_width: 0.5e-6,
+        output_units: 15,
+        compensation: 22.34e-6,
+        zero: 50e-6,
+    };
+    let sizes = buffer::sizes(&choice);
+    let units = |role: &str| sizes.get(role).unwrap().units;
+    assert_eq!(
+        ["bias", "tail", "pair", "mirror", "output", "sink"].map(units),
+        [1, 1, 2, 1, 15, 15]
+    );
+    assert_eq!(sizes.get("pair").unwrap().width.to_string(), "6.5u");
+    assert!(sizes.devices.iter().all(|(_, sized)| sized.fingers == 1));
+    assert_eq!(buffer::sizes(&buffer::choice_of(&sizes).unwrap()), sizes);
+}
