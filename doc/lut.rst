@@ -3,8 +3,10 @@ Lookup tables
 
 The sizing reads the kit's devices from lookup tables rather than from one operating point. A
 table holds one device at one corner on a rectangular grid, and values between the grid points
-are interpolated. The tables are plain text in ``tests/cases/lut``, one file for each device and
-corner, and they are committed with the project.
+are interpolated. A MOS table holds one finger of 1 um, and the width data beside it carry that
+finger to every finger width from the kit's minimum of 0.15 um to 10 um. The tables are plain
+text in ``tests/cases/lut``, one file for each device and corner and one more for the width data
+of each MOS table, and they are committed with the project.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,8 @@ range instead, because the sensor is characterised over temperature at every pro
 MOS tables
 ----------
 
-A MOS table holds, per micrometre of width (the reference width of 1 um), the drain current, gm,
-gds, gmb, the threshold, and cgg, cgs, cgd and cdd. The capacitances include the overlap
+A MOS table holds, for one finger of the reference width of 1 um, the drain current, gm, gds,
+gmb, the threshold, and cgg, cgs, cgd and cdd. The capacitances include the overlap
 capacitances, and cdd also the drain junction, so that they are the ones that a node sees. For the
 pmos every voltage and current is a magnitude. The grid is as follows.
 
@@ -42,20 +44,69 @@ pmos every voltage and current is a magnitude. The grid is as follows.
    * - VDS
      - 0, 0.03, 0.06, 0.12, 0.2, 0.3, 0.45, 0.6, 0.8, 1.05 and 1.32 V
    * - VGS
-     - 0 to 1.32 V in 66 mV steps, and below zero -0.396 and -0.66 V for the nmos and also
-       -0.924 and -1.122 V for the pmos
+     - 0 to 1.32 V in 66 mV steps, and below zero -0.198, -0.396 and -0.66 V for the nmos and
+       also -0.924 and -1.122 V for the pmos
 
 The axes go past the plan's minimum where the switch needs them. An open switch device sits at
 VGS = -vin (nmos) or vin - vdd (pmos), down to -1.07 V, and the pmos of a closed switch has its
 body at vdd, so its VSB reaches 1.07 V. Lengths are dense below 0.35 um, where the threshold
 rolls off quickly.
 
-Along each axis four neighbouring points are interpolated with a cubic. Currents and conductances
-are interpolated as logarithms along VSB and L, and against log L. Along VDS they are interpolated
-as they are, except gds, which falls by decades into saturation. Along VGS the drain current
-and gm go together through a cubic Hermite curve of ln(id), whose slope at each grid point is
-gm/id. That curve follows the bend from weak to strong inversion, where four points of ln(id)
-alone were 2.8% off in id and 4.6% in gm at ss_cold. A point outside the grid is an error.
+Along each axis four neighbouring points are interpolated. Currents, conductances and
+capacitances are interpolated as logarithms along VSB and L, and against log L, with a cubic.
+Along VGS the drain current and gm go together through a cubic Hermite curve of ln(id), whose
+slope at each grid point is gm/id. That curve follows the bend from weak to strong inversion,
+where four points of ln(id) alone were 2.8% off in id and 4.6% in gm at ss_cold.
+
+Two kinds of value bend too sharply for a cubic. gds falls by decades into saturation, and the
+capacitances step at the saturation knee along VDS and at the onset of inversion along VGS. They
+follow a monotone cubic (Fritsch and Carlson) as logarithms, which cannot swing past its
+neighbours. The drain current and gm along VDS are interpolated over the channel's opening,
+1 - exp(-VDS / (kT/q)), which takes out the bend of the first few thermal voltages in weak
+inversion. At VDS = 0 the current over the opening tends to gds times kT/q, which the table holds, and
+gm over the opening takes the gm/ID of the next point. A point outside the grid is an error.
+
+Finger width
+------------
+
+A finger's current per micrometre changes with its width, and differently at each length, bias
+and corner. At L = 0.5 um, VGS = 0.7 V and VDS = 0.6 V at tt an nmos finger of 10 um carries 24%
+more per micrometre than one of 1 um, and a pmos finger 11% less. In weak inversion the effect
+grows (design review, R11), and below 0.5 um the narrow-width effect turns it round.
+
+The width data hold, for each finger width, the ratio of every value to the reference finger's
+value scaled to that width, and the shift of the threshold. A full width axis would repeat the
+reference grid at every width, and at the reference table's density the third width passes the
+20 MB that the tables may take. The ratio changes far more slowly than the values themselves,
+and in strong inversion hardly at all, so its grid can be coarser than the reference grid except
+along VDS, where the drain's share of the channel moves the ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - Finger width
+     - 0.15, 0.2, 0.3, 0.5, 1, 2, 4 and 10 um, dense at the narrow end where the threshold moves
+       most with width. The 1 um finger is the reference table itself
+   * - L
+     - 0.13, 0.18, 0.35, 1, 2 and 4 um, which hold every length that the cells draw
+   * - VSB and VDS
+     - those of the reference table
+   * - VGS
+     - the reference table's points below zero, 0 to 0.66 V in 66 mV steps, and 0.792, 0.99,
+       1.188 and 1.32 V
+
+A finger of a given width and length is built once. The reference values at that length are
+scaled to the width and multiplied by the ratio, which is interpolated as a cubic along log width
+and log L and as a monotone cubic along VGS, on the reference grid of VSB, VDS and VGS. Lookups
+then interpolate that finger as they do the reference table. At VDS = 0 the current and gm vanish,
+and the width data hold the ratio of gds for both, which is their ratio as VDS goes to zero.
+
+The sizing predicts every device with its own finger width. A device of several fingers is drawn
+as repeated units of one finger each, because the layout's rows take one finger a device, and the
+sizes file names the count as ``units`` beside the kit's ``w`` and ``ng``. The generator repeats
+the instance that many times with exactly that w and ng.
 
 npn13G2 tables
 --------------
@@ -132,6 +183,16 @@ the kit and the device, and that every row holds the grid point that its place i
 calls for. A missing table, a garbled line, a header that names another kit and a row out of
 order each stop the tool with the file and line.
 
+The width data ``DEVICE.CORNER.width.lut`` have the same header, with the reference width and
+their own axes. Their data are blocks, one for each stored width, length, VSB and VDS in that
+order. A block line starts with ``@`` and gives the width, the length, VSB, VDS and the threshold
+shift in mV. Under it comes one row for each VGS point with the ratios of id, gm, gds, gmb, cgg,
+cgs, cgd and cdd, each written as 1000 (ratio - 1) rounded, which keeps the files small. The
+reader checks that the corner, the model section and the reference width are the reference
+table's, that VSB and VDS are its axes, that every block stands where the grid calls for it with
+all its rows, and that every ratio is positive. A MOS table without its width data, or with width
+data that fail any of these checks, stops the tool.
+
 Commands
 --------
 
@@ -142,122 +203,178 @@ Commands
      - Result
    * - ``sarprobe sweep DEVICE... [-j N]``
      - The tables of the devices at every corner, one ngspice run with one thread for each
-       corner in ``build/sweep/DEVICE.CORNER``, N runs at once. ``all`` names every device and
-       the mismatch table, and ``make tables`` runs it on every core.
+       corner in ``build/sweep/DEVICE.CORNER``, and for a MOS device one more for each stored
+       finger width in ``build/sweep/DEVICE.CORNER.WIDTH``, N runs at once. ``all`` names every
+       device and the mismatch table, and ``make tables`` runs it on every core.
    * - ``sarprobe sweep mismatch [-j N]``
      - The mismatch table, one run for each MOS device in ``build/sweep/DEVICE.tt.mismatch``.
-   * - ``sarprobe lookup DEVICE --corner NAME --l UM --vgs V --vds V [--vsb V]``
-     - ``name = value`` lines in SI units, with the table's width ``w`` and the derived
-       ``gm_id``, ``id_w``, ``ft`` and intrinsic ``gain``. ``--gm-id X`` in place of ``--vgs``
-       finds the gate bias on the falling side of the gm/ID curve.
+   * - ``sarprobe lookup DEVICE --corner NAME --l UM [--w UM] --vgs V --vds V [--vsb V]``
+     - ``name = value`` lines in SI units for one finger of width ``w``, with the derived
+       ``gm_id``, ``id_w`` (per metre of width), ``ft`` and intrinsic ``gain``. Without ``--w``
+       the finger is the reference table's 1 um. ``--gm-id X`` in place of ``--vgs`` finds the
+       gate bias on the falling side of the gm/ID curve. A width outside 0.15 to 10 um is an
+       error, as is any point off the grid.
    * - ``sarprobe lookup npn13G2 --corner NAME --nx N --temp C --ic A``
      - vbe, beta and gm
 
 Accuracy
 --------
 
-The tests hold three points per MOS device and one npn13G2 point, each off the grid in every
-axis, to a fresh ngspice operating point at tt within 2% for the drain current and gm. All of
-them are within 0.5%.
+The finger-width error before and after the width data, at three points per device at tt, is
+below (``study/finger_width.sh`` at this revision). Before is the reference table's 1 um finger
+scaled to the width, as the sizing read the tables until then, and after is the finger of that
+width, each against ngspice.
 
-A wider sample was run with ``study/lut_accuracy.sh DEVICE CORNER 300`` for each MOS device and
-corner, 300 random points drawn with a fixed seed over L, VGS from 0.15 V, VDS from 20 mV and the
-VSB axis. Points below 100 pA per micrometre are left out. There, at the cold corners, gm is set by
-leakage terms, changes sign between grid points and is no design point. The drain current agreed
-within 2% at every one of the 2,899 points kept. gm was more than 2% off at 7 points, all at
-ss_cold and ff_cold, by at most 2.43%.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - VGS, VDS, VSB (V)
+     - id before
+     - gm before
+     - id after
+     - gm after
+   * - sg13_lv_nmos
+     - 5 / 0.5
+     - 0.7, 0.6, 0
+     - -12.2%
+     - -8.4%
+     - -0.16%
+     - +0.06%
+   * - sg13_lv_nmos
+     - 5 / 0.5
+     - 0.25, 0.6, 0
+     - -39.0%
+     - -34.4%
+     - +0.54%
+     - +0.95%
+   * - sg13_lv_nmos
+     - 0.8 / 0.13
+     - 0.8, 0.02, 0.45
+     - +3.9%
+     - +3.1%
+     - -0.17%
+     - +0.12%
+   * - sg13_lv_pmos
+     - 5 / 0.5
+     - 0.7, 0.6, 0
+     - +10.3%
+     - +10.5%
+     - -0.11%
+     - +0.16%
+   * - sg13_lv_pmos
+     - 5 / 0.5
+     - 0.25, 0.6, 0
+     - +15.8%
+     - +14.8%
+     - -0.14%
+     - -0.16%
+   * - sg13_lv_pmos
+     - 2 / 1
+     - 0.6, 0.6, 0
+     - +6.2%
+     - +6.0%
+     - +0.02%
+     - +0.11%
+
+The test ``fingers_at_random_points_match_ngspice`` (``tests/finger.rs``) draws 40 points for
+each device and corner with a fixed seed, log-uniform in finger width from 0.15 to 10 um and in L
+from 0.13 to 4 um, and uniform over the whole VGS, VDS and VSB axes, each point off both grids. It
+holds each finger to a fresh ngspice operating point of one finger of that width, id and gm within
+2% and gds and every capacitance within 5%. Below 100 pA per micrometre the channel is no design
+point, and id, gm and gds are judged only above it. Of about 2,400 values, 15 at 10 points miss
+their bound. They are listed in ``tests/cases/lut/finger_misses.txt``, and the test fails when the
+misses are no longer exactly those.
+
+A wider sample was run with ``study/lut_accuracy.sh DEVICE CORNER 1000`` for each MOS device and
+corner, 1,000 random points drawn in the same way. The table gives the 95th percentile and the
+count over the bound of each column.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Corner
-     - id, 95th percentile
-     - id, largest
-     - gm, 95th percentile
-     - gm, largest
-     - gm over 2%
-     - gds, 95th percentile
+     - Points above 100 pA/um
+     - id p95, over 2%
+     - gm p95, over 2%
+     - gds p95, over 5%
+     - Capacitances, worst p95, over 5%
    * - sg13_lv_nmos
      - tt
-     - 0.54%
-     - 1.06%
-     - 0.72%
-     - 1.45%
-     - 0
-     - 5.1%
+     - 642
+     - 0.76%, 2
+     - 0.96%, 7
+     - 2.75%, 17
+     - 1.38%, 23
    * - sg13_lv_nmos
      - ss_cold
-     - 0.79%
-     - 1.90%
-     - 1.19%
-     - 2.43%
-     - 2
-     - 5.1%
+     - 566
+     - 1.22%, 5
+     - 1.33%, 11
+     - 3.32%, 13
+     - 1.49%, 29
    * - sg13_lv_nmos
      - ss_hot
-     - 0.46%
-     - 0.96%
-     - 0.72%
-     - 1.77%
-     - 0
-     - 4.7%
+     - 693
+     - 0.66%, 2
+     - 0.87%, 3
+     - 4.25%, 29
+     - 1.49%, 23
    * - sg13_lv_nmos
      - ff_cold
-     - 0.60%
-     - 1.22%
-     - 0.78%
-     - 1.63%
-     - 0
-     - 6.0%
+     - 622
+     - 1.39%, 12
+     - 1.41%, 16
+     - 3.26%, 18
+     - 1.46%, 36
    * - sg13_lv_nmos
      - ff_hot
-     - 0.42%
-     - 1.03%
-     - 0.73%
-     - 1.40%
-     - 0
-     - 5.1%
+     - 757
+     - 1.10%, 12
+     - 1.22%, 16
+     - 6.80%, 51
+     - 1.39%, 40
    * - sg13_lv_pmos
      - tt
-     - 0.44%
-     - 1.35%
-     - 0.71%
-     - 1.57%
-     - 0
-     - 3.9%
+     - 460
+     - 0.73%, 5
+     - 1.00%, 4
+     - 2.88%, 6
+     - 1.57%, 21
    * - sg13_lv_pmos
      - ss_cold
-     - 0.84%
-     - 1.77%
-     - 1.32%
-     - 2.36%
-     - 3
-     - 5.0%
+     - 403
+     - 1.02%, 5
+     - 1.65%, 14
+     - 5.61%, 28
+     - 1.89%, 31
    * - sg13_lv_pmos
      - ss_hot
-     - 0.33%
-     - 1.10%
-     - 0.62%
-     - 1.02%
-     - 0
-     - 3.9%
+     - 491
+     - 0.58%, 3
+     - 0.73%, 2
+     - 3.06%, 5
+     - 1.93%, 7
    * - sg13_lv_pmos
      - ff_cold
-     - 0.59%
-     - 1.47%
-     - 0.99%
-     - 2.35%
-     - 2
-     - 5.4%
+     - 452
+     - 1.36%, 10
+     - 1.67%, 15
+     - 6.26%, 29
+     - 2.05%, 30
    * - sg13_lv_pmos
      - ff_hot
-     - 0.30%
-     - 0.70%
-     - 0.53%
-     - 1.22%
-     - 0
-     - 3.8%
+     - 536
+     - 0.65%, 8
+     - 0.78%, 9
+     - 3.41%, 14
+     - 1.92%, 7
 
-gds is the weakest column. It is within 6% at 95% of the points but up to 26% off near the
-saturation knee of long devices, so an intrinsic gain read from the tables carries that error.
+The capacitance column counts misses of cgg, cgs, cgd and cdd together, out of 4,000 values. gds
+is the weakest column at the hot corners, where its misses gather in weak inversion at long L.
+The capacitances miss mostly at the saturation knee of long devices. The largest single errors
+are far larger than the percentiles. They lie at negative VGS, where the hot corners still carry
+a little more than the current floor: up to 10% in id, and several times in gm at high VDS, where
+the drain's leakage turns gm through zero. A prediction at such a point carries that error.
