@@ -85,6 +85,28 @@ and later issues fill in their runs.
        (``study/model_check.sh``): 1269 MHz against 1238 MHz, 2.5% apart. Without the source the
        model gives 1956 MHz (``sarprobe aperture``), so leaving the source out would have been
        58% high.
+   * - R11
+     - A correction of the tables by finger width alone misses the 2% bound. The per-um current
+       of a 5 um nmos finger against a 1 um finger at L = 0.5 um is 1.14 times at VGS = 0.7 V
+       but 1.64 times at 0.25 V.
+     - Medium
+     - The width data hold a ratio for every finger width, length, VSB, VDS and VGS of their grid
+       and the threshold shift, for each device and corner (lookup tables document, Finger
+       width).
+     - ``fingers_at_random_points_match_ngspice`` in ``tests/finger.rs``, 40 fixed-seed points
+       for each device and corner at random finger widths, lengths and biases, weak inversion
+       and negative VGS included, against ngspice. 15 of about 2,400 values miss and are listed.
+       ``study/finger_width.sh`` gives the error before and after at three points per device.
+   * - R12
+     - The tables_swapped fault edited the buffer sizing's own reading of the tables, which the
+       finger-width change rewrites, and it swapped tables for the buffer alone.
+     - Medium
+     - Every block's sizing reads its tables through one function, ``sizing::shared::mos_tables``,
+       and the patch swaps the tables there, for every block.
+     - The tables_swapped [[fault]] in ``signoff run signoff/monitor.toml``, which runs
+       ``make agree`` on the patched copy and must see ``agree buffer: FAIL``. With the patch
+       applied by hand, ``sarprobe agree buffer`` predicted 3.15 MHz against the bench's
+       5.08 MHz (-38.0%) and an offset sigma 21.8% high, and failed.
 
 Runs of R2 and R4
 -----------------
