@@ -105,7 +105,7 @@ and later issues fill in their runs.
        and the patch swaps the tables there, for every block.
      - The tables_swapped [[fault]] in ``signoff run signoff/monitor.toml``, which runs
        ``make agree`` on the patched copy and must see ``agree buffer: FAIL``. With the patch
-       applied by hand, ``sarprobe agree buffer`` predicted 3.15 MHz against the bench's
+       applied to the working tree, ``sarprobe agree buffer`` predicted 3.15 MHz against the bench's
        5.08 MHz (-38.0%) and an offset sigma 21.8% high, and failed.
 
 Runs of R2 and R4
