@@ -1,6 +1,6 @@
 # sarprobe
 
-sarprobe is a Rust tool that sizes, generates and signs off on-chip observation circuits on IHP SG13G2. It proves itself on two blocks, an undersampling monitor and a temperature and process sensor. The monitor's sampler is built so far: the switch-and-hold core, its bootstrap and its pulse driver. Everything else of the plan stands in `signoff/pending` with its reason.
+sarprobe is a Rust tool that sizes, generates and signs off on-chip observation circuits on IHP SG13G2. It proves itself on two blocks, an undersampling monitor and a temperature and process sensor. Five cells of the monitor are built so far: the sampler with its switch-and-hold core, bootstrap and pulse driver, and the two-stage Miller buffer. The lookup tables of the kit's low-voltage MOS devices cover one finger of any width from 0.15 um to 10 um at every corner, and every block is sized from them. The monitor's top cell, the sensor and the bank are not built yet. Everything of the plan that is not built or not met stands in `signoff/pending` with its reason.
 
 ## Cells
 
@@ -10,8 +10,9 @@ sarprobe is a Rust tool that sizes, generates and signs off on-chip observation 
 | driver | inverter chain for phi, phi_b and the pmos gate, NAND for the bootstrap's plate release | drawn, clean in DRC, LVS and extraction |
 | bootstrap | boost and divider capacitors (cap_cmim) and the devices that lift the nmos gate above `follow` | drawn, clean in DRC, LVS and extraction |
 | sampler | switch, bootstrap and driver inside one substrate guard ring | drawn, clean in DRC, LVS and extraction |
+| buffer | two-stage Miller follower: nmos input pair of two units a side between dummies, pmos mirror, pmos output stage with an nmos sink that copies the first stage's current, cap_cmim Miller capacitor and rppd nulling resistor, ptap ring | drawn, clean in DRC, LVS and extraction |
 
-The sampler's ports are `in`, `sample`, `follow`, `hold`, `vdd` and `vss`, and `doc/sampler.rst` describes it. The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes come from the lookup tables at every corner, and `build/sizing/switch.md` says how they were found. `doc/switch.rst` describes the cell and `doc/lut.rst` the tables.
+The sampler's ports are `in`, `sample`, `follow`, `hold`, `vdd` and `vss`, and `doc/sampler.rst` describes it. The buffer's ports are `plus`, `minus`, `out`, `ibias`, `vdd` and `vss`, and `doc/buffer.rst` describes it. The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes come from the lookup tables at every corner, and `build/sizing/switch.md` says how they were found. `doc/switch.rst` describes the cell and `doc/lut.rst` the tables.
 
 ## Commands
 
@@ -27,8 +28,8 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 
 | Command | Result |
 |---|---|
-| `sarprobe sweep DEVICE... [-j N]` | Lookup tables of sg13_lv_nmos, sg13_lv_pmos or npn13G2 at every corner, or the mismatch coefficients of both MOS devices at tt (`mismatch`; `all` makes every table), in `tests/cases/lut`, N ngspice runs at once |
-| `sarprobe lookup DEVICE --corner NAME ...` | Interpolated table values as `name = value` lines in SI units |
+| `sarprobe sweep DEVICE... [-j N]` | Lookup tables of sg13_lv_nmos, sg13_lv_pmos (each with its width data) or npn13G2 at every corner, or the mismatch coefficients of both MOS devices at tt (`mismatch`; `all` makes every table), in `tests/cases/lut`, N ngspice runs at once |
+| `sarprobe lookup DEVICE --corner NAME --l UM [--w UM] ...` | Interpolated values of one finger as `name = value` lines in SI units, of width `--w` or of the tables' 1 um reference finger |
 | `sarprobe size buffer` | Buffer sizes in `build/sizing/buffer.sizes`, predicted figures in `build/sizing/buffer.figures` (the hold node's share among them) and a report in `build/sizing/buffer.md` |
 | `sarprobe size switch` | Sizes in `build/sizing/switch.sizes`, predicted figures in `build/sizing/switch.figures` and a report in `build/sizing/switch.md` |
 | `sarprobe size sampler` | Bootstrap and driver sizes for the sized switch in `build/sizing/sampler.sizes`, with `sampler.figures` and `sampler.md` beside it |
@@ -36,7 +37,7 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 | `sarprobe agree buffer [-j N]` | The buffer's predicted gain-bandwidth, phase margin and offset sigma at tt beside its benches on `build/spice/buffer.spice`, each pair within 20 % or a non-zero exit (`make agree`) |
 | `sarprobe generate BLOCK` | For switch, driver, bootstrap, sampler or buffer: `build/spice/BLOCK.spice`, the KLayout script in `build/klayout`, `build/gds/BLOCK.gds` and `build/lef/BLOCK.lef` |
 
-`size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table stops it. It reads the corners from `signoff/monitor.limits.toml` in the working folder, and `size switch` also reads the specification's rows there that it divides into shares. A missing or garbled limits file, or one without a row or bound that the sizing needs, stops it with a message that names the file and the missing row. `size switch` needs the buffer's figures first, for the buffer's input on the hold node, and `size sampler` needs the switch's sizes. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`; the driver and the bootstrap read the sampler's file, and the sampler reads the switch's file beside its own. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
+`size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table or width data stops it. It predicts every device with its own finger width, and the sizes files give each MOS as the kit's `w` and `ng` and, where a role repeats its unit, `units`; `generate` draws exactly that. It reads the corners from `signoff/monitor.limits.toml` in the working folder, and `size switch` also reads the specification's rows there that it divides into shares. A missing or garbled limits file, or one without a row or bound that the sizing needs, stops it with a message that names the file and the missing row. `size switch` needs the buffer's figures first, for the buffer's input on the hold node, and `size sampler` needs the switch's sizes. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`; the driver and the bootstrap read the sampler's file, and the sampler reads the switch's file beside its own. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
 
 ## Sign-off
 
