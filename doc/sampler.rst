@@ -67,8 +67,8 @@ gives a = 0.708 and a boost of 0.85 V at 1.2 V and 0.765 V at 1.08 V, less 0.1 t
 value.
 
 This costs drive at the slow corner, where the plan's full boost would be 1.08 V. The switch
-is sized again with this boost, and at ss_cold it misses the sampler's THD share (switch
-document).
+is sized again with this boost, and its nmos grows to 2.7 um to meet the sampler's THD share
+(switch document).
 
 Bootstrap
 ~~~~~~~~~
@@ -135,10 +135,18 @@ Sizes
 -----
 
 ``sarprobe size sampler`` sizes the bootstrap and the driver at tt from the lookup tables, for the
-switch that ``sarprobe size switch`` chose. Each transistor is the least width that moves its
-node's charge in its time. The boosted path has 50 ps, the gate's pull-down 50 ps through two
-devices in series, the pmos gate's driver 30 ps, which is the edge that the switch model and the
-R1 check assume, and the rest follows by a fan-out of 3. The wiring on ``boost`` and ``gate_n``
+switch that ``sarprobe size switch`` chose. Each transistor is one finger, because the rows draw
+one finger per device, and is the least width that moves its node's charge in its time. The
+boosted path has 50 ps, the gate's pull-down 50 ps through two devices in series, the pmos
+gate's driver 30 ps, which is the edge that the switch model and the R1 check assume, and the
+rest follows by a fan-out of 2.
+
+A finger's current per micrometre changes with its width, so the current of a candidate width
+is read from a finger of that width, and the width that this current needs is the next
+candidate. The candidates settle in a few rounds. Where two neighbouring widths on the 100 nm
+grid give each other back, we take the wider, which carries the charge. The sizing stops with an
+error when the widths do not settle in 20 rounds. The node capacitances come from the fingers of
+each role's width in the same way. The wiring on ``boost`` and ``gate_n``
 (18 fF together) and on ``gate_p`` (13 fF) is the first extraction of the sampler. The
 capacitors come from the division. ``build/sizing/sampler.md`` prints every size with the figure
 that set it, and the run at this revision chose these.
@@ -150,29 +158,29 @@ that set it, and the run at this revision chose these.
      - Size
      - Set by
    * - CB
-     - cap_cmim 15.63 um square, 369 fF at tt
-     - a = 0.713 at tt with the parasitic capacitance of 59.6 fF
+     - cap_cmim 16.15 um square, 394 fF at tt
+     - a = 0.713 at tt with the parasitic capacitance of 62.9 fF
    * - CF
-     - cap_cmim 8.68 um square, 114 fF at tt
+     - cap_cmim 8.91 um square, 120 fF at tt
      - b = 0.89 at tt
    * - MN4
      - 8 um
-     - Held at the 8 um limit, where 19.3 um would lift ``base`` and the boosted node in 50 ps
+     - Held at the 8 um limit, where 13.6 um would lift ``base`` and the boosted node in 50 ps
    * - MP5
-     - 5.9 um
-     - 51.8 fC onto ``gate_n`` in 50 ps
+     - 6.8 um
+     - 56.7 fC onto ``gate_n`` in 50 ps
    * - MN7, MN8
-     - 7.4 um each
-     - 51.8 fC off ``gate_n`` in 50 ps through both
+     - 6.8 um each
+     - 56.7 fC off ``gate_n`` in 50 ps through both
    * - MN2
-     - 6.6 um
+     - 6 um
      - Holds ``base`` within 0.2 V of ground while CF couples the gate's fall into it
    * - MP1
-     - 1.1 um
+     - 1.2 um
      - Recharges CB within 1 ns
    * - gate_p inverter
-     - nmos 1.7 um, pmos 3.4 um
-     - 17.3 fC in 30 ps
+     - nmos 1.9 um, pmos 4.3 um
+     - 21.1 fC in 30 ps
 
 The boost capacitor is far over the plan's 50 to 100 fF, because b = 0.9 needs CB and CF together
 to be nine times the parasitic capacitance.
@@ -221,59 +229,59 @@ levels are the worst of 0.25, 0.45 and 0.65 V, and the oxide runs are at 1.32 V 
      - ff_cold
      - ff_hot
    * - Gate boost over in (V)
-     - 0.799
-     - 0.302
-     - 0.587
-     - 0.893
-     - 0.878
+     - 0.801
+     - 0.442
+     - 0.640
+     - 0.899
+     - 0.886
    * - Boost rise, 10 % to 90 % (ps)
-     - 245
-     - 388
-     - 374
-     - 141
-     - 143
+     - 233
+     - 404
+     - 368
+     - 132
+     - 135
    * - Held error (mV)
-     - -1.03
-     - 2.76
-     - 2.15
-     - -1.73
-     - -1.64
+     - -2.84
+     - 3.01
+     - 2.19
+     - -3.28
+     - -4.23
    * - Kickback (mV)
-     - 15.6
-     - 7.4
-     - 8.4
-     - 20.5
+     - 27.8
+     - 17.3
      - 16.1
+     - 30.6
+     - 25.6
    * - Feedthrough (dB)
-     - -42.4
-     - -42.9
-     - -43.7
-     - -41.8
-     - -42.0
+     - -39.4
+     - -41.7
+     - -40.7
+     - -38.8
+     - -39.3
    * - Oxide, whole sampler (V)
-     - 1.424
-     - 1.428
-     - 1.435
-     - 1.419
-     - 1.397
+     - 1.422
+     - 1.438
+     - 1.442
+     - 1.415
+     - 1.401
    * - Oxide, switch (V)
-     - 1.163
-     - 1.162
-     - 1.131
-     - 1.184
-     - 1.148
+     - 1.125
+     - 1.139
+     - 1.095
+     - 1.151
+     - 1.107
    * - Oxide, bootstrap (V)
-     - 1.424
-     - 1.428
-     - 1.435
-     - 1.419
-     - 1.397
+     - 1.422
+     - 1.438
+     - 1.442
+     - 1.415
+     - 1.401
    * - Oxide, driver (V)
      - 1.397
-     - 1.418
+     - 1.416
      - 1.404
-     - 1.387
-     - 1.375
+     - 1.396
+     - 1.374
 
 The switch stays within 1.32 V of its channel on the full-range square wave at every corner,
 which is what the fraction was chosen for. The oxide goal of 1.32 V over the whole sampler is not
@@ -285,6 +293,12 @@ the bench's 30 ps edges of ``sample``. The goal stands on the pending list with 
 At the slow corners the boost is late and low. The driver and the charge sharing through MP5
 take most of the pulse before the release lets go of ``base``, and MN4's own drive is the
 reduced boost. The switch still samples, through its pmos, with 2 to 3 mV of held error.
+
+The switch of this revision is more than three times as wide as the last one's, which the THD
+share asks for. Its kickback is 16 to 31 mV, and its feedthrough of -38.8 dB at ff_cold,
+-39.3 dB at ff_hot and -39.4 dB at tt lies past the -40 dB row, which the monitor's feedthrough
+bench will judge. The switch sizing does not see this, because its model predicts 16 to 23 dB
+less feedthrough (below).
 
 Prediction against the bench
 ----------------------------
@@ -301,25 +315,25 @@ bench gives the following.
      - sampler_dc
      - Within 20 %
    * - Gate boost (V)
-     - 0.828 / 0.807 / 0.785
-     - 0.818 / 0.808 / 0.799
-     - yes, within 2 %
+     - 0.828 / 0.806 / 0.785
+     - 0.820 / 0.811 / 0.801
+     - yes, within 2.1 %
    * - Kickback (mV)
-     - 2.65 / 2.32 / 0.74
-     - 10.9 / 13.6 / 15.6
-     - no, 4 to 21 times more
+     - 6.80 / 6.50 / 2.99
+     - 21.0 / 26.6 / 27.8
+     - no, 3 to 9 times more
    * - Feedthrough (dB)
-     - -60.0 / -62.8 / -70.5
-     - -44.1 / -43.8 / -42.4
-     - no, 16 to 28 dB more
+     - -58.8 / -58.0 / -62.1
+     - -42.8 / -42.4 / -39.4
+     - no, 16 to 23 dB more
    * - Held error (mV)
-     - 0.73 / -0.17 / -0.32
-     - 0.91 / -0.10 / -1.03
-     - no at 0.45 V and 0.65 V, where both are small
+     - 0.57 / -0.59 / -0.72
+     - 0.90 / -0.26 / -2.84
+     - no, 0.33 mV to 2.1 mV apart
 
 The boost agrees, so the charge division and the extracted parasitic capacitance are in the
 model. Kickback and feedthrough are misses. The model moves both gates in 30 ps at the same
-time, while the real nmos gate rises in about 245 ps after the pmos gate has fallen in about
+time, while the real nmos gate rises in 204 to 233 ps after the pmos gate has fallen in about
 30 ps, and at turn-off the two edges are 30 to 40 ps apart. Each device's charge then reaches
 ``in`` and ``hold`` alone instead of cancelling. Both misses stand on the pending list.
 
@@ -337,17 +351,17 @@ passes drc, lvs, pex and lef for all four cells at this revision.
      - Size (um)
      - Extracted wiring (fF)
    * - driver
-     - 15.84 by 19.62
-     - 25.9
+     - 15.84 by 19.12
+     - 25.4
    * - bootstrap
-     - 33.85 by 30.05
-     - 39.8
+     - 34.52 by 31.08
+     - 41.0
    * - switch
-     - 11.65 by 7.61
-     - 4.1
+     - 16.93 by 12.26
+     - 6.5
    * - sampler
-     - 71.32 by 34.19
-     - 91.0
+     - 77.27 by 35.22
+     - 93.9
 
 The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
 KLayout runs at once break each other. Each run of ours gets a temporary folder of its own.

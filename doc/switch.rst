@@ -51,6 +51,13 @@ The nmos gate rises to the level that the bootstrap gives, 0.708 vdd plus 0.9 ti
 value, which the sampler document explains. It stands on the held value and not on the source,
 as the bootstrap's bottom plate does.
 
+Each transistor is one finger, because the switch layout draws one finger per device. The model
+reads each candidate as a finger of its own width from the tables' width data (lookup-table
+document), since a finger's current per micrometre changes with its width. In moderate
+inversion the change is large. At ss_cold and 0.65 V the 2.7 um finger has an on-resistance of
+2487 ohm, where the 1 um finger scaled to 2.7 um would give 3310 ohm. The sizing builds each
+width's curves once per corner and level.
+
 The sizing chooses in this order.
 
 #. The pmos is the width, on a 50 nm grid, that gives the smallest worst offset over corners and
@@ -86,9 +93,9 @@ and the report says so.
 The sizing reads these rows from ``signoff/monitor.limits.toml`` and holds only the margins under
 them, so a changed row moves its share with it.
 
-With the bootstrap's boost no size meets the THD share at ss_cold, where the boost is 0.75 V at
-0.25 V and 0.71 V at 0.65 V. The search against the -50 dBc row chose the following sizes
-(``sarprobe size switch`` at this revision).
+With the bootstrap's boost and each device read as its own finger, the search meets the THD
+share and chose the following sizes (``sarprobe size switch`` at this revision). No nmos from
+0.5 um to 2.6 um has a hold capacitor that meets every bound.
 
 .. list-table::
    :header-rows: 1
@@ -99,19 +106,18 @@ With the bootstrap's boost no size meets the THD share at ss_cold, where the boo
      - Set by
    * - MN
      - sg13_lv_nmos
-     - W 0.8 um, L 0.13 um, one finger
-     - Narrowest with a pmos and capacitor that meet every bound against the THD row
+     - W 2.7 um, L 0.13 um, one finger
+     - Narrowest with a pmos and capacitor that meet every bound
    * - MP
      - sg13_lv_pmos
-     - W 1.2 um, L 0.13 um, one finger
-     - Worst offset 1.17 mV, at ss_cold
+     - W 3.95 um, L 0.13 um, one finger
+     - Worst offset 1.28 mV, at ff_cold
    * - CH
      - cap_cmim
-     - 2.3 um square, 8.3 fF at tt
-     - The least side that the layout takes already meets every bound
+     - 7.58 um square, 87.4 fF at tt
+     - Smallest that meets every bound, where THD binds at ff_cold
 
-The hold node is 49.0 fF at tt, of which the buffer's input is 39.1 fF. The switch was sized
-again with it in place of the earlier 42 fF estimate, and every size stayed the same.
+The hold node is 131.7 fF at tt, of which the buffer's input is 39.1 fF.
 
 Predicted figures
 -----------------
@@ -129,56 +135,58 @@ The same run predicts these figures, which ``build/sizing/switch.figures`` holds
      - ff_cold
      - ff_hot
    * - Hold node (fF)
-     - 49.0
-     - 49.8
-     - 49.8
-     - 48.1
-     - 48.1
+     - 131.7
+     - 140.5
+     - 140.6
+     - 122.9
+     - 123.0
    * - Least alpha
+     - 0.89
+     - 0.70
+     - 0.78
+     - 0.95
      - 0.94
-     - 0.67
-     - 0.80
-     - 0.99
-     - 0.99
    * - Bandwidth with the source (MHz)
-     - 1110
-     - 964
-     - 993
-     - 1294
-     - 1275
+     - 1029
+     - 962
+     - 975
+     - 1090
+     - 1079
    * - Feedthrough, worst level (dB)
-     - -59.3
-     - -57.4
-     - -58.7
-     - -58.7
-     - -60.2
-   * - Offset, worst level (mV)
-     - 0.83
-     - 1.24
-     - 0.99
-     - -0.57
-     - -0.50
-   * - Kickback, worst level (mV)
-     - 2.70
-     - 2.81
-     - 2.46
-     - 3.28
-     - 2.77
-   * - THD at M = 256 (dBc)
-     - -59.6
-     - -51.1
-     - -59.0
+     - -58.1
+     - -57.0
      - -58.4
-     - -58.7
+     - -54.1
+     - -55.5
+   * - Offset, worst level (mV)
+     - -0.72
+     - 1.15
+     - 0.85
+     - -1.28
+     - -1.13
+   * - Kickback, worst level (mV)
+     - 6.95
+     - 7.34
+     - 6.34
+     - 8.77
+     - 7.61
+   * - THD at M = 256 (dBc)
+     - -57.4
+     - -55.2
+     - -58.6
+     - -55.0
+     - -55.8
    * - kT/C at 125 C (uV rms)
-     - 335
-     - 332
-     - 332
-     - 338
-     - 338
+     - 204
+     - 198
+     - 198
+     - 211
+     - 211
 
-THD at ss_cold misses the sampler's share by 3.9 dB, and it stands on the pending list. The
-nmos's on-resistance reaches 11.2 kohm at ss_cold and 0.65 V, where alpha falls to 0.67.
+THD meets the sampler's share at every corner, with 0.01 dB to spare at ff_cold. The nmos's
+on-resistance reaches 2.49 kohm at ss_cold and 0.65 V, where alpha falls to 0.70. With the larger
+devices the worst kickback rises from 3.28 mV to 8.77 mV against the 0.8 um switch of the
+previous revision.
 
 Prediction against simulation
 -----------------------------
@@ -241,7 +249,7 @@ Layout and sign-off
 -------------------
 
 ``signoff run signoff/monitor.toml`` passes drc, lvs, pex and lef for the cell. On the layout of
-this revision the cell is 11.65 by 7.61 um, 88.7 um2, with 4.06 fF of extracted wiring
+this revision the cell is 16.93 by 12.26 um, 207.6 um2, with 6.53 fF of extracted wiring
 capacitance. The bottom plate of a short hold capacitor gets fewer ties, so that the tie pads keep
 their spacing. ``hold`` leaves on Metal3 at the top, away from the input's wiring. On the layout of the previous
 revision extraction gave 0.32 fF from ``hold`` to ``in``, which passes about 0.6% of the input to

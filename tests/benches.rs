@@ -7,7 +7,7 @@ use std::path::Path;
 use sarprobe::blocks::{bootstrap, driver, sampler, switch};
 use sarprobe::circuit::Device;
 use sarprobe::sizing::boost::{OXIDE_LIMIT, OXIDE_MARGIN, fraction_for, worst_oxide};
-use sarprobe::sizing::bootstrap::Division;
+use sarprobe::sizing::bootstrap::{Division, MOST_WIDTH, width_for};
 use sarprobe::sizing::{RoleSizes, SwitchSizes};
 
 fn root() -> &'static Path {
@@ -193,6 +193,55 @@ fn division_by_hand() {
     let expected = 250.0 / 340.0 * 1.2 - 30.0 / 340.0 * 0.45;
     assert!((division.gate_boost(0.45) - expected).abs() < 1e-12);
     assert!(division.gate_boost(0.65) < division.gate_boost(0.25));
+}
+
+// Widths of the bootstrap's fingers
+
+/// 1 mA for 50 fC in 50 ps
+const CHARGE: f64 = 50e-15;
+const TIME: f64 = 50e-12;
+
+#[test]
+fn a_width_settles_where_its_finger_carries_the_charge() {
+    // 200 + 20 A/m per um of width. 3.6 um carries 3.6 * 272 = 979 uA and 3.7 um carries
+    // 3.7 * 274 = 1014 uA, so 3.7 um is the least on the grid.
+    let drive = width_for(CHARGE, TIME, |width| Ok(200.0 + 20.0 * width * 1e6)).unwrap();
+    assert_eq!(drive.width, 3700);
+    assert!((drive.per_metre - 274.0).abs() < 1e-9);
+    assert!((drive.needed - 1e-3 / 274.0).abs() < 1e-15);
+    assert_eq!(drive.held(), None);
+}
+
+#[test]
+fn neighbouring_widths_that_give_each_other_back_settle_on_the_wider() {
+    // Below 2.35 um the finger needs 2.35 um and above it 2.25 um, so 2.3 um and 2.4 um give
+    // each other back. Only 2.4 um carries the charge.
+    let per_metre = |width: f64| Ok(1e-3 / if width < 2.35e-6 { 2.35e-6 } else { 2.25e-6 });
+    let drive = width_for(CHARGE, TIME, per_metre).unwrap();
+    assert_eq!(drive.width, 2400);
+}
+
+#[test]
+fn a_width_that_does_not_settle_fails() {
+    // 1.2 um asks for 4.2 um and 4.2 um for 1.2 um.
+    let per_metre = |width: f64| Ok(if width < 2e-6 { 240.0 } else { 900.0 });
+    match width_for(CHARGE, TIME, per_metre) {
+        Err(error) => assert!(error.to_string().contains("did not settle"), "{error}"),
+        Ok(drive) => panic!("settled at {} nm", drive.width),
+    }
+}
+
+#[test]
+fn a_width_past_the_limit_is_held_at_it() {
+    // 100 A/m at every width needs 10 um.
+    let drive = width_for(CHARGE, TIME, |_| Ok(100.0)).unwrap();
+    assert_eq!(drive.width, MOST_WIDTH);
+    let needed = drive.held().unwrap();
+    assert!((needed - 10e-6).abs() < 1e-12, "{needed}");
+
+    let least = width_for(CHARGE, TIME, |_| Ok(1e5)).unwrap();
+    assert_eq!(least.width, 500);
+    assert_eq!(least.held(), None);
 }
 
 // Sizes files

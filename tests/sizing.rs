@@ -11,13 +11,16 @@ use sarprobe::Error;
 use sarprobe::aperture;
 use sarprobe::circuit::Length;
 use sarprobe::corner;
+use sarprobe::kit::Model;
 use sarprobe::lut::{self, Device as Tabulated, mos};
 use sarprobe::sizing::monitor::{LEVELS, Limits};
 use sarprobe::sizing::sampler::{self, Device, LevelFigures, Reference, Switch};
-use sarprobe::sizing::shared::{Mim, decibels, largest, largest_magnitude, smallest};
+use sarprobe::sizing::shared::{Mim, decibels, largest, largest_magnitude, mos_tables, smallest};
 use sarprobe::sizing::switch::{
-    self, Bound, CornerFigures, Shares, binding, bounds, bounds_with, figures_text, noise,
+    self, Bound, Conditions, CornerFigures, Shares, binding, bounds, bounds_with, figures_text,
+    noise,
 };
+use sarprobe::sizing::{Sized, SwitchSizes};
 use sarprobe::spice;
 
 fn root() -> &'static Path {
@@ -185,6 +188,96 @@ fn the_bench_source_lowers_the_bandwidth() {
         loaded.bandwidth(b).unwrap(),
         aperture::exponential_window(0.5e-9, (resistance + 1e3) * 300e-15),
         0.15,
+    );
+}
+
+// Fingers
+
+/// The tt corner with its tables as every sizing reads them.
+fn tt_conditions() -> Conditions {
+    let corners = corner::read(&root().join(corner::MONITOR_LIMITS)).unwrap();
+    let tt = corner::find(&corners, "tt").unwrap().clone();
+    let (nmos, pmos) = mos_tables(&root().join(lut::FOLDER), &tt).unwrap();
+    let mim = Mim {
+        area: 1.5e-15,
+        perimeter: 4e-17,
+    };
+    Conditions::new(tt, nmos, pmos, mim, 0.708, 42e-15).unwrap()
+}
+
+fn transistor(model: Model, width: i64) -> Sized {
+    Sized {
+        model,
+        width: Length(width),
+        length: Length(130),
+        fingers: 1,
+    }
+}
+
+#[test]
+fn model_devices_are_the_fingers_of_their_own_width() {
+    // Biases on the model's 5 mV grids, where it reads its finger without a grid of its own
+    // between. At 0.5 um and 5 um the current per um differs by more than 5%, so a model that
+    // scaled one width to the other would miss by far more than the tolerance.
+    let conditions = tt_conditions();
+    let level = 0.45;
+    for (model, table, vsb) in [
+        (Model::LvNmos, &conditions.nmos, level),
+        (Model::LvPmos, &conditions.pmos, 1.2 - level),
+    ] {
+        let mut per_um = Vec::new();
+        for width in [500, 5000] {
+            let sized = transistor(model, width);
+            let built = conditions.device(&sized, level).unwrap();
+            assert!(std::sync::Arc::ptr_eq(
+                &built,
+                &conditions.device(&sized, level).unwrap()
+            ));
+            let finger = table.finger(width as f64 * 1e-9, 0.13e-6).unwrap();
+            for (vgs, vds) in [(0.6, 0.05), (0.9, 0.1), (1.2, 0.02)] {
+                close(
+                    built.current(vgs, vds),
+                    finger.at(vgs, vds, vsb).unwrap().id,
+                    0.01,
+                );
+            }
+            for vgs in [-0.3, 0.3, 0.9] {
+                close(
+                    built.coupling(vgs),
+                    finger.at(vgs, 0.0, vsb).unwrap().cgd,
+                    0.01,
+                );
+            }
+            per_um.push(finger.at(0.6, 0.05, vsb).unwrap().id / width as f64);
+        }
+        let change = per_um[1] / per_um[0] - 1.0;
+        assert!(change.abs() > 0.05, "{model:?}: {change}");
+    }
+}
+
+#[test]
+fn switch_resistance_and_open_capacitance_come_from_the_fingers() {
+    let conditions = tt_conditions();
+    let sizes = SwitchSizes {
+        nmos: transistor(Model::LvNmos, 500),
+        pmos: transistor(Model::LvPmos, 5000),
+        ..SwitchSizes::plan()
+    };
+    let nmos = conditions.nmos.finger(0.5e-6, 0.13e-6).unwrap();
+    let pmos = conditions.pmos.finger(5e-6, 0.13e-6).unwrap();
+    let level = 0.25;
+    let on = nmos.at(conditions.boost(level), 0.0, level).unwrap();
+    close(
+        conditions.nmos_resistance(level, Length(500)).unwrap(),
+        1.0 / on.gds,
+        1e-9,
+    );
+    let open = nmos.at(-level, 0.0, level).unwrap().cdd
+        + pmos.at(level - 1.2, 0.0, 1.2 - level).unwrap().cdd;
+    close(
+        conditions.open_capacitance(level, &sizes).unwrap(),
+        open,
+        1e-9,
     );
 }
 

@@ -9,7 +9,7 @@ use super::boost::{OXIDE_LIMIT, TRACKING, fraction_for, gate_level, highest_supp
 use super::monitor::RANGE;
 use super::sampler::EDGE;
 use super::shared::{Mim, significant};
-use super::switch::{self, Conditions, Depth};
+use super::switch::{self, Conditions, Depth, finger_reason};
 use super::{RoleSizes, Sized, SwitchSizes, sizes_file};
 use crate::Error;
 use crate::circuit::Length;
@@ -37,7 +37,9 @@ const FAN_OUT: f64 = 2.0;
 
 const LEAST_WIDTH: i64 = 500;
 const WIDTH_GRID: i64 = 100;
-const MOST_WIDTH: i64 = 8000;
+pub const MOST_WIDTH: i64 = 8000;
+/// Widths settle in a few rounds, so a width still moving after this many never will.
+const WIDTH_ROUNDS: usize = 20;
 const LEAST_SIDE: i64 = 2300;
 const SIDE_GRID: i64 = 10;
 const LENGTH: i64 = 130;
@@ -50,6 +52,26 @@ pub struct Choice {
     pub role: &'static str,
     pub width: i64,
     pub reason: String,
+    /// The width that its charge needs, in metres, where that is past the limit
+    pub held: Option<f64>,
+}
+
+/// A transistor's width for a charge and the current of its finger.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Drive {
+    /// On the grid and inside the limits, in nm
+    pub width: i64,
+    /// Current per metre of a finger of that width
+    pub per_metre: f64,
+    /// The width that the charge needs at that current, in metres
+    pub needed: f64,
+}
+
+impl Drive {
+    /// The needed width where the limit holds the width under it.
+    pub fn held(&self) -> Option<f64> {
+        (self.needed * 1e9 > MOST_WIDTH as f64).then_some(self.needed)
+    }
 }
 
 /// Capacitances and ratios of the boosted node at one corner. The boost node's own parasitic
@@ -84,22 +106,72 @@ pub struct Design {
     pub sizes: RoleSizes,
 }
 
-/// Drain current per metre of width at a bias, from a corner's table.
-fn current(table: &Table, vgs: f64, vds: f64, vsb: f64) -> Result<f64, Error> {
-    Ok(table.at(LENGTH as f64 * 1e-9, vgs, vds, vsb)?.id / table.width)
+fn metres(width: i64) -> f64 {
+    width as f64 * 1e-9
 }
 
-/// Capacitances per metre of width at a bias: (gate, drain).
-fn capacitance(table: &Table, vgs: f64, vds: f64, vsb: f64) -> Result<(f64, f64), Error> {
-    let point = table.at(LENGTH as f64 * 1e-9, vgs, vds, vsb)?;
-    Ok((point.cgg / table.width, point.cdd / table.width))
+/// Drain current per metre of a finger of a width, in metres, at a bias.
+fn current(table: &Table, width: f64, vgs: f64, vds: f64, vsb: f64) -> Result<f64, Error> {
+    let finger = table.finger(width, metres(LENGTH))?;
+    Ok(finger.at(vgs, vds, vsb)?.id / width)
 }
 
-/// The width that moves a charge in a time at a current per metre, on the grid.
-fn width_for(charge: f64, time: f64, per_metre: f64) -> i64 {
-    let width = charge / time / per_metre * 1e9;
-    let width = (width / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
-    width.clamp(LEAST_WIDTH, MOST_WIDTH)
+/// Gate and drain capacitance of a finger of a width, in metres, at a bias.
+fn capacitance(
+    table: &Table,
+    width: f64,
+    vgs: f64,
+    vds: f64,
+    vsb: f64,
+) -> Result<(f64, f64), Error> {
+    let point = table.finger(width, metres(LENGTH))?.at(vgs, vds, vsb)?;
+    Ok((point.cgg, point.cdd))
+}
+
+/// The least width on the grid that moves a charge in a time at the current per metre of a
+/// finger of that width, which `per_metre` gives for a width in metres. Each candidate's
+/// current gives the next candidate, until one gives itself back.
+pub fn width_for(
+    charge: f64,
+    time: f64,
+    per_metre: impl Fn(f64) -> Result<f64, Error>,
+) -> Result<Drive, Error> {
+    let on_grid = |needed: f64| {
+        let width = (needed * 1e9 / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
+        width.clamp(LEAST_WIDTH, MOST_WIDTH)
+    };
+    let mut tried = vec![LEAST_WIDTH];
+    for _ in 0..WIDTH_ROUNDS {
+        let width = tried[tried.len() - 1];
+        let current = per_metre(metres(width))?;
+        let needed = charge / time / current;
+        let next = on_grid(needed);
+        let drive = Drive {
+            width,
+            per_metre: current,
+            needed,
+        };
+        if next == width {
+            return Ok(drive);
+        }
+        // A wider nmos finger carries more per micrometre, so two neighbouring widths can give
+        // each other back. We take the wider, which moves the charge where the narrower does not.
+        let before = tried.len().checked_sub(2).map(|at| tried[at]);
+        if before == Some(next) && width - next == WIDTH_GRID {
+            return Ok(drive);
+        }
+        tried.push(next);
+    }
+    Err(Error::Tool(format!(
+        "the width for {:.1} fC in {:.0} ps did not settle in {WIDTH_ROUNDS} rounds: {}",
+        charge * 1e15,
+        time * 1e12,
+        tried
+            .iter()
+            .map(|width| Length(*width).to_string())
+            .collect::<Vec<_>>()
+            .join(", ")
+    )))
 }
 
 /// The smallest square side on the grid with at least this capacitance.
@@ -119,7 +191,8 @@ struct Nodes {
     gate_p: f64,
 }
 
-/// Node capacitances to ground at one corner for a set of widths, in farads.
+/// Node capacitances to ground at one corner for a set of widths in metres, each from the
+/// finger of its role's width.
 fn nodes(
     conditions: &Conditions,
     switch: &SwitchSizes,
@@ -129,27 +202,25 @@ fn nodes(
     let (n, p) = (&conditions.nmos, &conditions.pmos);
     let vdd = conditions.corner.vdd;
     let boost_level = conditions.boost(held);
-    let switch_gate = capacitance(n, boost_level, 0.0, held)?.0 * switch.nmos.width.um() * 1e-6;
-    let switch_pmos = capacitance(p, held, 0.0, vdd - held)?.0 * switch.pmos.width.um() * 1e-6;
-    let (n_gate_on, n_drain_on) = capacitance(n, boost_level, 0.0, held)?;
-    let (_, n_drain_off) = capacitance(n, 0.0, 0.0, 0.0)?;
-    let (p_gate_off, p_drain_off) = capacitance(p, 0.0, 0.0, 0.0)?;
-    let (p_gate_on, p_drain_on) = capacitance(p, vdd, 0.0, 0.0)?;
+    let n_on = |role: &str| capacitance(n, widths(role), boost_level, 0.0, held);
+    let n_off = |role: &str| capacitance(n, widths(role), 0.0, 0.0, 0.0);
+    let p_on = |role: &str| capacitance(p, widths(role), vdd, 0.0, 0.0);
+    let p_off = |role: &str| capacitance(p, widths(role), 0.0, 0.0, 0.0);
+
+    // switch gates
+    let switch_gate = capacitance(n, metres(switch.nmos.width.0), boost_level, 0.0, held)?.0;
+    let switch_pmos = capacitance(p, metres(switch.pmos.width.0), held, 0.0, vdd - held)?.0;
+
     Ok(Nodes {
         gate: switch_gate
-            + n_gate_on * widths("base_boosted")
-            + p_gate_off * widths("precharge")
-            + n_drain_off * widths("cascode")
-            + p_drain_on * widths("gate_switch")
+            + n_on("base_boosted")?.0
+            + p_off("precharge")?.0
+            + n_off("cascode")?.1
+            + p_on("gate_switch")?.1
             + BOOST_WIRING_ESTIMATE / 2.0,
-        boost: p_drain_off * widths("precharge")
-            + p_drain_on * widths("gate_switch")
-            + BOOST_WIRING_ESTIMATE / 2.0,
-        base: n_drain_on * (widths("base_boosted") + widths("control_n"))
-            + n_drain_off * widths("base_reset"),
-        control: p_gate_on * widths("gate_switch")
-            + n_drain_on * widths("control_n")
-            + p_drain_off * widths("control_p"),
+        boost: p_off("precharge")?.1 + p_on("gate_switch")?.1 + BOOST_WIRING_ESTIMATE / 2.0,
+        base: n_on("base_boosted")?.1 + n_on("control_n")?.1 + n_off("base_reset")?.1,
+        control: p_on("gate_switch")?.0 + n_on("control_n")?.1 + p_off("control_p")?.1,
         gate_p: switch_pmos + GATE_P_WIRING_ESTIMATE,
     })
 }
@@ -177,30 +248,36 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         let parasitic = node.gate + node.boost;
         let gate_level = typical.boost(held) + held;
         choices.clear();
-        let mut choose =
-            |role: &'static str, charge: f64, time: f64, per_metre: f64, what: &str| {
-                let chosen = width_for(charge, time, per_metre);
-                let needed = charge / time / per_metre * 1e6;
-                let limit = if needed * 1000.0 > MOST_WIDTH as f64 {
-                    format!(
-                        ", held at the {} limit where {needed:.1} um is needed",
-                        Length(MOST_WIDTH)
-                    )
-                } else {
-                    String::new()
-                };
-                choices.push(Choice {
-                    role,
-                    width: chosen,
-                    reason: format!(
-                        "{what}: {:.1} fC in {:.0} ps at tt, {:.0} uA/um{limit}",
-                        charge * 1e15,
-                        time * 1e12,
-                        per_metre
-                    ),
-                });
-                chosen
+        let mut driven = Vec::new();
+        let mut choose = |role: &'static str,
+                          charge: f64,
+                          time: f64,
+                          per_metre: &dyn Fn(f64) -> Result<f64, Error>,
+                          what: &str|
+         -> Result<i64, Error> {
+            let drive = width_for(charge, time, per_metre)
+                .map_err(|error| Error::Tool(format!("{role}: {error}")))?;
+            let limit = match drive.held() {
+                Some(needed) => format!(
+                    ", held at the {} limit where {:.1} um is needed",
+                    Length(MOST_WIDTH),
+                    needed * 1e6
+                ),
+                None => String::new(),
             };
+            driven.push(Choice {
+                role,
+                width: drive.width,
+                reason: format!(
+                    "{what}: {:.1} fC in {:.0} ps at tt, {:.0} uA/um{limit}",
+                    charge * 1e15,
+                    time * 1e12,
+                    drive.per_metre
+                ),
+                held: drive.held(),
+            });
+            Ok(drive.width)
+        };
 
         // boosted path
         let boost_drive = typical.boost(RANGE.1);
@@ -209,45 +286,45 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             "base_boosted",
             base_charge,
             BOOST_TIME,
-            current(n, boost_drive, RANGE.1 / 2.0, RANGE.1 / 2.0)?,
+            &|w| current(n, w, boost_drive, RANGE.1 / 2.0, RANGE.1 / 2.0),
             "lifts base and the boosted node to follow",
-        );
+        )?;
         widths.insert("base_boosted", w);
         let w = choose(
             "gate_switch",
             node.gate * gate_level,
             BOOST_TIME,
-            current(p, vdd, gate_level / 2.0, 0.0)?,
+            &|w| current(p, w, vdd, gate_level / 2.0, 0.0),
             "joins boost to gate_n",
-        );
+        )?;
         widths.insert("gate_switch", w);
         let w = choose(
             "control_n",
             node.control * vdd,
             BOOST_TIME / 2.0,
-            current(n, vdd, vdd / 2.0, 0.0)?,
+            &|w| current(n, w, vdd, vdd / 2.0, 0.0),
             "turns the gate switch on",
-        );
+        )?;
         widths.insert("control_n", w);
         let w = choose(
             "control_p",
             node.control * vdd,
             BOOST_TIME,
-            current(p, vdd, vdd / 2.0, 0.0)?,
+            &|w| current(p, w, vdd, vdd / 2.0, 0.0),
             "turns the gate switch off",
-        );
+        )?;
         widths.insert("control_p", w);
 
         // gate reset, two devices in series
-        let reset_current = current(n, vdd, gate_level / 4.0, 0.0)? / 2.0;
+        let reset_current = |w: f64| Ok(current(n, w, vdd, gate_level / 4.0, 0.0)? / 2.0);
         for role in ["cascode", "reset"] {
             let w = choose(
                 role,
                 node.gate * gate_level,
                 BOOST_TIME,
-                reset_current,
+                &reset_current,
                 "pulls gate_n down in series",
-            );
+            )?;
             widths.insert(role, w);
         }
 
@@ -258,18 +335,18 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             "base_reset",
             mim.capacitance(Length(divider_side)) * gate_level,
             2.0 * BOOST_TIME,
-            current(n, vdd, BASE_DIP, 0.0)?,
+            &|w| current(n, w, vdd, BASE_DIP, 0.0),
             "holds base near ground while gate_n falls",
-        );
+        )?;
         widths.insert("base_reset", w);
         let boost_cap = mim.capacitance(Length(boost_side));
         let w = choose(
             "precharge",
             boost_cap * (vdd - typical.boost_fraction * vdd),
             SLOW_TIME,
-            current(p, vdd, vdd / 4.0, 0.0)?,
+            &|w| current(p, w, vdd, vdd / 4.0, 0.0),
             "recharges the boost capacitor",
-        );
+        )?;
         widths.insert("precharge", w);
 
         // capacitors: the divider as small as the layout takes, the boost for the fraction
@@ -293,17 +370,17 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             "gate_p_n",
             edge_charge,
             EDGE,
-            current(n, vdd, vdd / 2.0, 0.0)?,
+            &|w| current(n, w, vdd, vdd / 2.0, 0.0),
             "pulls gate_p down",
-        );
+        )?;
         widths.insert("gate_p_n", w);
         let w = choose(
             "gate_p_p",
             edge_charge,
             EDGE,
-            current(p, vdd, vdd / 2.0, 0.0)?,
+            &|w| current(p, w, vdd, vdd / 2.0, 0.0),
             "pulls gate_p up",
-        );
+        )?;
         widths.insert("gate_p_p", w);
         let fan =
             |total: i64| ((total as f64 / FAN_OUT) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
@@ -345,6 +422,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                         "fan-out of {FAN_OUT} onto {:.1} um of gates",
                         load as f64 / 1000.0
                     ),
+                    held: None,
                 });
             }
         }
@@ -360,28 +438,29 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                     "fan-out of {FAN_OUT} onto {:.1} um of gates",
                     first_load as f64 / 1000.0
                 ),
+                held: None,
             });
         }
         // release = NAND(phi, late), two nmos in series
-        let release_gate = capacitance(n, vdd, 0.0, 0.0)?.0 * widths["base_reset"] as f64 * 1e-9;
-        for (role, per_metre) in [
-            ("release_n", current(n, vdd, vdd / 2.0, 0.0)? / 2.0),
-            ("release_p", current(p, vdd, vdd / 2.0, 0.0)?),
-        ] {
-            let charge = release_gate * vdd;
-            let width = width_for(charge, EDGE, per_metre);
-            widths.insert(role, width);
-            choices.push(Choice {
-                role,
-                width,
-                reason: format!(
-                    "drives the base reset's gate: {:.1} fC in {:.0} ps at tt, {:.0} uA/um",
-                    charge * 1e15,
-                    EDGE * 1e12,
-                    per_metre
-                ),
-            });
-        }
+        let release_gate = capacitance(n, metres(widths["base_reset"]), vdd, 0.0, 0.0)?.0;
+        let what = "drives the base reset's gate";
+        let w = choose(
+            "release_n",
+            release_gate * vdd,
+            EDGE,
+            &|w| Ok(current(n, w, vdd, vdd / 2.0, 0.0)? / 2.0),
+            what,
+        )?;
+        widths.insert("release_n", w);
+        let w = choose(
+            "release_p",
+            release_gate * vdd,
+            EDGE,
+            &|w| current(p, w, vdd, vdd / 2.0, 0.0),
+            what,
+        )?;
+        widths.insert("release_p", w);
+        choices.extend(driven);
     }
 
     // divisions at every corner with the drawn capacitors
@@ -415,8 +494,8 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
 
     let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
     let node = nodes(typical, switch, &width, held)?;
-    let gate_p_edge =
-        node.gate_p * vdd / current(p, vdd, vdd / 2.0, 0.0)? / (widths["gate_p_p"] as f64 * 1e-9);
+    let pull_up = metres(widths["gate_p_p"]);
+    let gate_p_edge = node.gate_p * vdd / (current(p, pull_up, vdd, vdd / 2.0, 0.0)? * pull_up);
 
     let mut devices = Vec::new();
     for (role, model) in crate::blocks::sampler::roles() {
@@ -506,17 +585,26 @@ pub fn figures_text(
 pub fn report(design: &Design) -> String {
     let mut text = String::from("# Sampler sizing\n\n");
     text += "The driver and the bootstrap are sized at tt from the lookup tables for the switch in \
-             build/sizing/switch.sizes. Each transistor is the least width that moves its node's \
-             charge in its time, and the boost and divider capacitors give the division that keeps \
-             the gate within the oxide limit after a full-range falling edge (src/sizing/boost.rs).\n\n";
-    text += "## Transistors\n\n| Role | W (um) | Set by |\n|---|---|---|\n";
+             build/sizing/switch.sizes. Each transistor is one finger, and the least width that moves \
+             its node's charge in its time at the current of a finger of that width. The inverters \
+             ahead of the last stages follow by fan-out. The boost and divider capacitors give the \
+             division that keeps the gate within the oxide limit after a full-range falling edge \
+             (src/sizing/boost.rs).\n\n";
+    text += "## Transistors\n\nThe currents per micrometre are those of the chosen finger, and the node \
+             capacitances come from the fingers of each role's width.\n\n\
+             | Role | Finger W | Fingers | Set by | Finger count |\n|---|---|---|---|---|\n";
     for choice in &design.choices {
+        let fingers = design
+            .sizes
+            .get(choice.role)
+            .map_or(1, |sized| sized.fingers);
         let _ = writeln!(
             text,
-            "| {} | {} | {} |",
+            "| {} | {} | {fingers} | {} | {} |",
             choice.role,
             Length(choice.width),
-            choice.reason
+            choice.reason,
+            finger_reason("the rows draw", Length(choice.width), choice.held)
         );
     }
     let _ = write!(

@@ -1,9 +1,9 @@
 //! Reduced model of the switch and hold capacitor during one pulse, from the lookup tables.
 //!
 //! Two nodes are integrated in time: `in`, fed from the benches' source through its resistance,
-//! and `hold`. Each switch device conducts the table's drain current between them and couples
-//! its gate edges into both through its gate-drain capacitance at VDS = 0, where the channel
-//! charge divides evenly. From one pulse the model finds the settled held value, alpha, the
+//! and `hold`. Each switch device is one finger of its own width, which conducts its tabulated
+//! drain current between them and couples its gate edges into both through its gate-drain
+//! capacitance at VDS = 0, where the channel charge divides evenly. From one pulse the model finds the settled held value, alpha, the
 //! hold node's excursion, the kickback at `in` and the sampling window's bandwidth.
 
 use std::f64::consts::PI;
@@ -25,20 +25,29 @@ const VDS_FINE_STEP: f64 = 0.005;
 const VDS_FINE_TO: f64 = 0.2;
 const VDS_COARSE_STEP: f64 = 0.05;
 
-/// One switch device at one length and body bias, on fine grids for fast lookups. The curves
-/// are per reference width and `width` scales them.
+/// One switch device: a finger of its own width at one length and body bias, on fine grids
+/// for fast lookups.
 #[derive(Clone, Debug)]
 pub struct Device {
     pub width: f64,
-    reference: f64,
     vgs_from: f64,
     vgs_count: usize,
     vds: Vec<f64>,
-    /// Drain current by [vds][vgs]
-    current: Vec<Vec<f64>>,
+    /// Rows of the fine VDS grid below VDS_FINE_TO
+    fine_rows: usize,
+    /// Drain current by vds, then vgs
+    current: Vec<f64>,
     /// Gate-drain and drain capacitance at VDS = 0 by vgs
     coupling: Vec<f64>,
     drain: Vec<f64>,
+}
+
+/// Current and capacitances of a device at one bias.
+#[derive(Clone, Copy, Debug)]
+struct Bias {
+    current: f64,
+    coupling: f64,
+    drain: f64,
 }
 
 impl Device {
@@ -54,6 +63,7 @@ impl Device {
             vds.push(value);
             value += VDS_FINE_STEP;
         }
+        let fine_rows = vds.len();
         let vds_to = table.vds[table.vds.len() - 1];
         while value < vds_to - 1e-9 {
             vds.push(value);
@@ -61,13 +71,11 @@ impl Device {
         }
         vds.push(vds_to);
 
-        let mut current = Vec::with_capacity(vds.len());
+        let mut current = Vec::with_capacity(vds.len() * vgs_count);
         for &v in &vds {
-            let mut row = Vec::with_capacity(vgs_count);
             for k in 0..vgs_count {
-                row.push(slice.at(vgs_at(k), v)?.id.max(0.0));
+                current.push(slice.at(vgs_at(k), v)?.id.max(0.0));
             }
-            current.push(row);
         }
         let mut coupling = Vec::with_capacity(vgs_count);
         let mut drain = Vec::with_capacity(vgs_count);
@@ -78,10 +86,10 @@ impl Device {
         }
         Ok(Device {
             width,
-            reference: width,
             vgs_from,
             vgs_count,
             vds,
+            fine_rows,
             current,
             coupling,
             drain,
@@ -92,7 +100,8 @@ impl Device {
     /// either end of the table, where the device is taken as at the end.
     fn vgs_position(&self, vgs: f64) -> (usize, f64) {
         let position = ((vgs - self.vgs_from) / VGS_STEP).clamp(0.0, (self.vgs_count - 1) as f64);
-        let low = (position.floor() as usize).min(self.vgs_count - 2);
+        // The position is never negative here, so the cast floors it without a call to libm.
+        let low = (position as usize).min(self.vgs_count - 2);
         (low, position - low as f64)
     }
 
@@ -100,38 +109,54 @@ impl Device {
         values[low] + fraction * (values[low + 1] - values[low])
     }
 
-    pub fn with_width(&self, width: f64) -> Device {
-        Device {
-            width,
-            ..self.clone()
+    /// The VDS row at or below a VDS inside the grid, from its place on the two even grids.
+    fn vds_row(&self, vds: f64) -> usize {
+        let guess = if vds < VDS_FINE_TO {
+            vds / VDS_FINE_STEP
+        } else {
+            self.fine_rows as f64 + (vds - VDS_FINE_TO) / VDS_COARSE_STEP
+        };
+        let last = self.vds.len() - 2;
+        let mut row = (guess.max(0.0) as usize).min(last);
+        while row < last && self.vds[row + 1] <= vds {
+            row += 1;
+        }
+        while row > 0 && self.vds[row] > vds {
+            row -= 1;
+        }
+        row
+    }
+
+    fn current_at(&self, at: (usize, f64), vds: f64) -> f64 {
+        let vds = vds.min(self.vds[self.vds.len() - 1]);
+        let row = self.vds_row(vds);
+        let fraction = (vds - self.vds[row]) / (self.vds[row + 1] - self.vds[row]);
+        let count = self.vgs_count;
+        let low = Device::linear(&self.current[row * count..(row + 1) * count], at);
+        let high = Device::linear(&self.current[(row + 1) * count..(row + 2) * count], at);
+        low + fraction * (high - low)
+    }
+
+    fn bias(&self, vgs: f64, vds: f64) -> Bias {
+        let at = self.vgs_position(vgs);
+        Bias {
+            current: self.current_at(at, vds),
+            coupling: Device::linear(&self.coupling, at),
+            drain: Device::linear(&self.drain, at),
         }
     }
 
-    fn scale(&self) -> f64 {
-        self.width / self.reference
-    }
-
     pub fn coupling(&self, vgs: f64) -> f64 {
-        Device::linear(&self.coupling, self.vgs_position(vgs)) * self.scale()
+        Device::linear(&self.coupling, self.vgs_position(vgs))
     }
 
     pub fn drain(&self, vgs: f64) -> f64 {
-        Device::linear(&self.drain, self.vgs_position(vgs)) * self.scale()
+        Device::linear(&self.drain, self.vgs_position(vgs))
     }
 
     /// Drain current magnitude at a gate bias and a VDS magnitude.
     pub fn current(&self, vgs: f64, vds: f64) -> f64 {
-        let at = self.vgs_position(vgs);
-        let vds = vds.min(self.vds[self.vds.len() - 1]);
-        let row = self
-            .vds
-            .partition_point(|&node| node <= vds)
-            .clamp(1, self.vds.len() - 1)
-            - 1;
-        let fraction = (vds - self.vds[row]) / (self.vds[row + 1] - self.vds[row]);
-        let low = Device::linear(&self.current[row], at);
-        let high = Device::linear(&self.current[row + 1], at);
-        (low + fraction * (high - low)) * self.scale()
+        self.current_at(self.vgs_position(vgs), vds)
     }
 }
 
@@ -212,9 +237,10 @@ impl Switch {
         let direction = if node_in >= hold { 1.0 } else { -1.0 };
         let vgs_n = gate_n - node_in.min(hold);
         let vgs_p = node_in.max(hold) - gate_p;
-        let through = direction * (self.nmos.current(vgs_n, vds) + self.pmos.current(vgs_p, vds));
-        let coupled = self.nmos.coupling(vgs_n) * slope_n + self.pmos.coupling(vgs_p) * slope_p;
-        let own = self.nmos.drain(vgs_n) + self.pmos.drain(vgs_p);
+        let (n, p) = (self.nmos.bias(vgs_n, vds), self.pmos.bias(vgs_p, vds));
+        let through = direction * (n.current + p.current);
+        let coupled = n.coupling * slope_n + p.coupling * slope_p;
+        let own = n.drain + p.drain;
 
         let hold_slope = (through + coupled) / (self.hold + own);
         let in_slope = match self.source {

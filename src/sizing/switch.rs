@@ -6,9 +6,11 @@
 //! feedthrough, THD and offset bounds. The nmos is the narrowest from the layout's least width
 //! for which such a pmos and capacitor exist and the bandwidth row holds.
 
+use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, MutexGuard};
 
 use super::boost::{self, TRACKING};
 use super::monitor::{
@@ -26,7 +28,8 @@ use crate::Error;
 use crate::circuit::Length;
 use crate::corner::Corner;
 use crate::kit::Model;
-use crate::lut::mos;
+use crate::lut::{mos, width};
+use crate::spice;
 
 pub const NOISE_KELVIN: f64 = 398.15;
 const BOLTZMANN: f64 = 1.380649e-23;
@@ -85,6 +88,10 @@ fn noise_share(thd_max_dbc: f64) -> f64 {
     (harmonic / 10.0 * (SAMPLES as f64).sqrt() / 2.0 * 1e6).round()
 }
 
+/// Switch devices built so far at one corner, by width in nm and level in microvolts.
+type Devices = HashMap<(i64, i64), Arc<Device>>;
+type Built = Mutex<Devices>;
+
 /// Everything that the sizing knows of one corner.
 pub struct Conditions {
     pub corner: Corner,
@@ -96,8 +103,10 @@ pub struct Conditions {
     pub tracking: f64,
     /// The buffer's input on the hold node, from the buffer's sizing
     pub buffer_input: f64,
-    /// Both devices at reference width, for every level of THD_LEVELS
-    curves: Vec<(f64, Device, Device)>,
+    /// Each width is built once at each level, since the searches come back to it. The model's
+    /// tasks run in threads, hence the locks.
+    nmos_devices: Built,
+    pmos_devices: Built,
 }
 
 impl Conditions {
@@ -109,13 +118,6 @@ impl Conditions {
         boost_fraction: f64,
         buffer_input: f64,
     ) -> Result<Conditions, Error> {
-        let length = SWITCH_LENGTH as f64 * 1e-9;
-        let mut curves = Vec::new();
-        for level in THD_LEVELS {
-            let n = Device::new(&nmos, nmos.width, length, level)?;
-            let p = Device::new(&pmos, pmos.width, length, corner.vdd - level)?;
-            curves.push((level, n, p));
-        }
         Ok(Conditions {
             boost_fraction,
             buffer_input,
@@ -124,8 +126,29 @@ impl Conditions {
             nmos,
             pmos,
             mim,
-            curves,
+            nmos_devices: Built::default(),
+            pmos_devices: Built::default(),
         })
+    }
+
+    /// The nmos or pmos of the switch at its width and a level, as the pulse model reads it.
+    pub fn device(&self, sized: &Sized, level: f64) -> Result<Arc<Device>, Error> {
+        let (table, built, vsb) = match sized.model {
+            Model::LvNmos => (&self.nmos, &self.nmos_devices, level),
+            Model::LvPmos => (&self.pmos, &self.pmos_devices, self.corner.vdd - level),
+            other => {
+                return Err(Error::Tool(format!(
+                    "the switch model has no {} device",
+                    other.spice_name()
+                )));
+            }
+        };
+        let key = (sized.width.0, (level * 1e6).round() as i64);
+        if let Some(device) = lock(built)?.get(&key) {
+            return Ok(device.clone());
+        }
+        let device = Arc::new(Device::new(table, metres(sized.width), length(), vsb)?);
+        Ok(lock(built)?.entry(key).or_insert(device).clone())
     }
 
     fn switch(
@@ -134,14 +157,9 @@ impl Conditions {
         sizes: &SwitchSizes,
         source: Option<(f64, f64)>,
     ) -> Result<Switch, Error> {
-        let (_, n, p) = self
-            .curves
-            .iter()
-            .find(|(at, _, _)| (at - level).abs() < 1e-9)
-            .ok_or_else(|| Error::Tool(format!("the sizing has no device curves at {level} V")))?;
         Ok(Switch {
-            nmos: n.with_width(sizes.nmos.width.um() * 1e-6),
-            pmos: p.with_width(sizes.pmos.width.um() * 1e-6),
+            nmos: (*self.device(&sizes.nmos, level)?).clone(),
+            pmos: (*self.device(&sizes.pmos, level)?).clone(),
             vdd: self.corner.vdd,
             boost: self.boost(level),
             reference: Reference::Held,
@@ -156,27 +174,52 @@ impl Conditions {
         boost::gate_level(self.boost_fraction, self.tracking, self.corner.vdd, level) - level
     }
 
-    /// On-resistance of a reference-width nmos with its gate boosted above the input.
-    pub fn nmos_resistance(&self, level: f64) -> Result<f64, Error> {
-        let point = self
-            .nmos
-            .at(SWITCH_LENGTH as f64 * 1e-9, self.boost(level), 0.0, level)?;
-        Ok(1.0 / point.gds)
+    /// On-resistance of an nmos finger of a width with its gate boosted above the input.
+    pub fn nmos_resistance(&self, level: f64, width: Length) -> Result<f64, Error> {
+        let finger = self.nmos.finger(metres(width), length())?;
+        Ok(1.0 / finger.at(self.boost(level), 0.0, level)?.gds)
     }
 
     /// The switch's capacitance on one side with the switch open, at a level.
     pub fn open_capacitance(&self, level: f64, sizes: &SwitchSizes) -> Result<f64, Error> {
-        let length = SWITCH_LENGTH as f64 * 1e-9;
-        let n = self.nmos.at(length, -level, 0.0, level)?;
-        let p = self.pmos.at(
-            length,
-            level - self.corner.vdd,
-            0.0,
-            self.corner.vdd - level,
-        )?;
-        Ok(n.cdd * sizes.nmos.width.um() * 1e-6 / self.nmos.width
-            + p.cdd * sizes.pmos.width.um() * 1e-6 / self.pmos.width)
+        let vdd = self.corner.vdd;
+        let n = self.nmos.finger(metres(sizes.nmos.width), length())?;
+        let p = self.pmos.finger(metres(sizes.pmos.width), length())?;
+        Ok(n.at(-level, 0.0, level)?.cdd + p.at(level - vdd, 0.0, vdd - level)?.cdd)
     }
+}
+
+/// Why a transistor is one finger of its width, for the reports. `drawn` says which layout draws
+/// the device, and `needed` is the width in metres that a device held at the limit would need.
+pub fn finger_reason(drawn: &str, width: Length, needed: Option<f64>) -> String {
+    if let Some(needed) = needed {
+        return format!(
+            "one finger, as {drawn} one finger per device, held at the {} um finger limit where {:.1} um is needed",
+            width.um(),
+            needed * 1e6
+        );
+    }
+    let um = |metres: f64| Length((metres * 1e9).round() as i64).um();
+    format!(
+        "one finger: {drawn} one finger per device, and {} um lies inside the tables' {} to {} um",
+        width.um(),
+        um(width::WIDTHS[0]),
+        um(width::WIDTHS[width::WIDTHS.len() - 1])
+    )
+}
+
+fn metres(length: Length) -> f64 {
+    length.0 as f64 * 1e-9
+}
+
+fn length() -> f64 {
+    metres(Length(SWITCH_LENGTH))
+}
+
+fn lock(built: &Built) -> Result<MutexGuard<'_, Devices>, Error> {
+    built
+        .lock()
+        .map_err(|_| Error::Tool("a thread failed while it built a switch device".to_string()))
 }
 
 pub fn noise(capacitance: f64) -> f64 {
@@ -248,39 +291,98 @@ pub enum Depth {
     Full,
 }
 
+impl Depth {
+    fn levels(self) -> &'static [f64] {
+        if self == Depth::Levels {
+            &LEVELS
+        } else {
+            &THD_LEVELS
+        }
+    }
+}
+
+/// One task of the model: a level of a corner, or the switch alone on an ideal source.
+enum Piece {
+    Level(LevelFigures),
+    Alone(f64),
+}
+
 pub fn corner_figures(
     conditions: &Conditions,
     sizes: &SwitchSizes,
     depth: Depth,
 ) -> Result<CornerFigures, Error> {
-    let levels: &[f64] = if depth == Depth::Levels {
-        &LEVELS
-    } else {
-        &THD_LEVELS
-    };
-    let source = Some((SOURCE_RESISTANCE, SOURCE_CAPACITANCE));
-    let mut figures = Vec::new();
-    for &level in levels {
-        let main = LEVELS.iter().any(|at| (at - level).abs() < 1e-9);
-        let switch = conditions.switch(level, sizes, source)?;
-        figures.push(sampler::level_figures(
-            &switch,
-            main && depth == Depth::Full,
-        )?);
+    let mut figures = all_figures(std::slice::from_ref(conditions), sizes, depth)?;
+    figures
+        .pop()
+        .ok_or_else(|| Error::Tool("the model returned no corner".to_string()))
+}
+
+/// Every corner at once. Each level of each corner is a task of its own, and the tasks share
+/// the machine's threads.
+pub fn all_figures(
+    conditions: &[Conditions],
+    sizes: &SwitchSizes,
+    depth: Depth,
+) -> Result<Vec<CornerFigures>, Error> {
+    let mut tasks: Vec<(usize, Option<f64>)> = Vec::new();
+    for index in 0..conditions.len() {
+        tasks.extend(depth.levels().iter().map(|&level| (index, Some(level))));
+        if depth == Depth::Full {
+            tasks.push((index, None));
+        }
     }
+    let source = Some((SOURCE_RESISTANCE, SOURCE_CAPACITANCE));
+    let parallel = std::thread::available_parallelism().map_or(1, |count| count.get());
+    let pieces = spice::in_parallel(tasks.len(), parallel, |slot| {
+        let (index, level) = tasks[slot];
+        let corner = &conditions[index];
+        match level {
+            Some(level) => {
+                let main = LEVELS.iter().any(|at| (at - level).abs() < 1e-9);
+                let switch = corner.switch(level, sizes, source)?;
+                Ok(Piece::Level(sampler::level_figures(
+                    &switch,
+                    main && depth == Depth::Full,
+                )?))
+            }
+            None => {
+                let switch = corner.switch(SINE_CENTRE, sizes, None)?;
+                let (held, _) = switch.settled()?;
+                Ok(Piece::Alone(switch.bandwidth(held)?))
+            }
+        }
+    })?;
+
+    let mut levels: Vec<Vec<LevelFigures>> = conditions.iter().map(|_| Vec::new()).collect();
+    let mut alone = vec![f64::NAN; conditions.len()];
+    for ((index, _), piece) in tasks.iter().zip(pieces) {
+        match piece {
+            Piece::Level(figures) => levels[*index].push(figures),
+            Piece::Alone(bandwidth) => alone[*index] = bandwidth,
+        }
+    }
+    conditions
+        .iter()
+        .zip(levels)
+        .zip(alone)
+        .map(|((corner, levels), alone)| gather(corner, sizes, depth, levels, alone))
+        .collect()
+}
+
+/// A corner's figures from its levels.
+fn gather(
+    conditions: &Conditions,
+    sizes: &SwitchSizes,
+    depth: Depth,
+    levels: Vec<LevelFigures>,
+    alone_bandwidth: f64,
+) -> Result<CornerFigures, Error> {
     let thd = if depth == Depth::Levels {
         f64::NAN
     } else {
-        sampler::tracking_thd(&figures, SINE_CENTRE, SINE_AMPLITUDE, SAMPLES)?
+        sampler::tracking_thd(&levels, SINE_CENTRE, SINE_AMPLITUDE, SAMPLES)?
     };
-    let alone_bandwidth = if depth == Depth::Full {
-        let switch = conditions.switch(SINE_CENTRE, sizes, None)?;
-        let (held, _) = switch.settled()?;
-        switch.bandwidth(held)?
-    } else {
-        f64::NAN
-    };
-
     let hold = conditions.mim.capacitance(sizes.hold.width);
     let open = smallest(
         LEVELS
@@ -292,10 +394,9 @@ pub fn corner_figures(
     let resistance = largest(
         LEVELS
             .iter()
-            .map(|&level| conditions.nmos_resistance(level))
+            .map(|&level| conditions.nmos_resistance(level, sizes.nmos.width))
             .collect::<Result<Vec<f64>, Error>>()?,
-    ) * conditions.nmos.width
-        / (sizes.nmos.width.um() * 1e-6);
+    );
     Ok(CornerFigures {
         corner: conditions.corner.name.clone(),
         vdd: conditions.corner.vdd,
@@ -304,32 +405,10 @@ pub fn corner_figures(
         open_hold_side: open,
         node,
         nmos_resistance: resistance,
-        levels: figures,
+        levels,
         thd,
         noise: noise(node),
         alone_bandwidth,
-    })
-}
-
-/// Every corner at once, one thread a corner.
-pub fn all_figures(
-    conditions: &[Conditions],
-    sizes: &SwitchSizes,
-    depth: Depth,
-) -> Result<Vec<CornerFigures>, Error> {
-    std::thread::scope(|scope| {
-        let handles: Vec<_> = conditions
-            .iter()
-            .map(|conditions| scope.spawn(move || corner_figures(conditions, sizes, depth)))
-            .collect();
-        handles
-            .into_iter()
-            .map(|handle| {
-                handle.join().unwrap_or_else(|_| {
-                    Err(Error::Tool("a corner's model thread failed".to_string()))
-                })
-            })
-            .collect()
     })
 }
 
@@ -446,8 +525,7 @@ pub fn nmos_resistance(conditions: &[Conditions], width: i64) -> Result<(f64, St
     let mut worst = (0.0, String::new());
     for corner in conditions {
         for level in LEVELS {
-            let resistance =
-                corner.nmos_resistance(level)? * corner.nmos.width / (width as f64 * 1e-9);
+            let resistance = corner.nmos_resistance(level, Length(width))?;
             if resistance > worst.0 {
                 worst = (resistance, format!("{} at {level} V", corner.corner.name));
             }
@@ -812,14 +890,40 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
          The nmos's worst on-resistance with its gate boosted is {:.0} ohm, at {}.",
         design.rounds, design.nmos_resistance.0, design.nmos_resistance.1
     );
-    for (width, reason) in &design.narrower {
-        let _ = write!(
-            text,
-            " At {} the sizing failed on {reason}.",
-            Length(*width)
-        );
+    for run in design
+        .narrower
+        .chunk_by(|a, b| a.1 == b.1 && b.0 - a.0 == NMOS_GRID)
+    {
+        let (first, reason) = &run[0];
+        let _ = match run.last() {
+            Some((last, _)) if last != first => write!(
+                text,
+                " From {} to {} the sizing failed on {reason}.",
+                Length(*first),
+                Length(*last)
+            ),
+            _ => write!(
+                text,
+                " At {} the sizing failed on {reason}.",
+                Length(*first)
+            ),
+        };
     }
     text += "\n\n";
+
+    text += "## Fingers\n\nEach transistor is predicted as one finger of its own width from the \
+             tables' width data, since a finger's current per micrometre changes with its width.\n\n\
+             | Device | Finger W | Fingers | Finger count |\n|---|---|---|---|\n";
+    for (role, device) in [("nmos", &sizes.nmos), ("pmos", &sizes.pmos)] {
+        let _ = writeln!(
+            text,
+            "| {role} | {} | {} | {} |",
+            device.width,
+            device.fingers,
+            finger_reason("the switch layout draws", device.width, None)
+        );
+    }
+    text.push('\n');
 
     text += "## Bounds on the hold capacitor\n\nEach bound is the sampler's share of a specification \
              row, at its worst corner and level.\n\n| Bound | Limit | Worst | Corner | Margin |\n|---|---|---|---|---|\n";
@@ -907,8 +1011,8 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
     }
 
     text += "\n## Models\n\n";
-    text += "The reduced model integrates `in` and `hold` through one pulse. Each device conducts its \
-             tabulated drain current and couples its gate edges into both nodes through its gate-drain \
+    text += "The reduced model integrates `in` and `hold` through one pulse. Each device, a finger of \
+             its own width, conducts its tabulated drain current and couples its gate edges into both nodes through its gate-drain \
              capacitance at VDS = 0, which holds half the channel charge and the overlap. The nmos \
              gate rises from ground to its boosted level above the held value and the pmos gate falls from vdd, each in 30 ps, with 0.47 ns \
              between the edges. The settled held value is the one that a pulse returns unchanged, \
