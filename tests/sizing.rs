@@ -211,6 +211,7 @@ fn transistor(model: Model, width: i64) -> Sized {
         width: Length(width),
         length: Length(130),
         fingers: 1,
+        units: 1,
     }
 }
 
