@@ -594,7 +594,7 @@ pub fn report(design: &Design) -> String {
              (src/sizing/boost.rs).\n\n";
     text += "## Transistors\n\nThe currents per micrometre are those of the chosen finger, and the node \
              capacitances come from the fingers of each role's width.\n\n\
-             | Role | Finger W | Fingers | Set by | Finger count |\n|---|---|---|---|---|\n";
+             | Role | Finger W | Fingers | Set by | Why this finger count |\n|---|---|---|---|---|\n";
     for choice in &design.choices {
         let fingers = design
             .sizes

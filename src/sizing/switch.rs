@@ -914,7 +914,7 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
 
     text += "## Fingers\n\nEach transistor is predicted as one finger of its own width from the \
              tables' width data, since a finger's current per micrometre changes with its width.\n\n\
-             | Device | Finger W | Fingers | Finger count |\n|---|---|---|---|\n";
+             | Device | Finger W | Fingers | Why this finger count |\n|---|---|---|---|\n";
     for (role, device) in [("nmos", &sizes.nmos), ("pmos", &sizes.pmos)] {
         let _ = writeln!(
             text,
