@@ -190,8 +190,8 @@ impl RoleSizes {
         })
     }
 
-    /// Reads `role = model w=.. l=.. [ng=..] [units=..]` lines. Every role must appear once, and a role
-    /// that the block does not have is refused.
+    /// Reads `role = model w=.. l=.. [ng=..] [units=..]` lines. Every role must appear once, and
+    /// a role that the block does not have is refused.
     pub fn parse(text: &str, roles: &[(&str, Model)]) -> Result<RoleSizes, Error> {
         let mut kit_name = None;
         let mut found: Vec<Option<Sized>> = vec![None; roles.len()];

@@ -3,8 +3,9 @@
 //! Two nodes are integrated in time: `in`, fed from the benches' source through its resistance,
 //! and `hold`. Each switch device is one finger of its own width, which conducts its tabulated
 //! drain current between them and couples its gate edges into both through its gate-drain
-//! capacitance at VDS = 0, where the channel charge divides evenly. From one pulse the model finds the settled held value, alpha, the
-//! hold node's excursion, the kickback at `in` and the sampling window's bandwidth.
+//! capacitance at VDS = 0, where the channel charge divides evenly. From one pulse the model
+//! finds the settled held value, alpha, the hold node's excursion, the kickback at `in` and the
+//! sampling window's bandwidth.
 
 use std::f64::consts::PI;
 
