@@ -234,10 +234,21 @@ pub fn lagrange(nodes: &[f64], values: &[f64], x: f64) -> f64 {
 
 /// As lagrange, through the logarithms where all four values are positive.
 pub fn lagrange_positive(nodes: &[f64], values: &[f64], x: f64) -> f64 {
+    through_logs(lagrange, nodes, values, x)
+}
+
+/// An interpolation through the logarithms where all values are positive, and through the
+/// values themselves where not.
+pub fn through_logs(
+    interpolate: fn(&[f64], &[f64], f64) -> f64,
+    nodes: &[f64],
+    values: &[f64],
+    x: f64,
+) -> f64 {
     if values.iter().all(|&value| value > 0.0) {
         let logs: Vec<f64> = values.iter().map(|value| value.ln()).collect();
-        lagrange(nodes, &logs, x).exp()
+        interpolate(nodes, &logs, x).exp()
     } else {
-        lagrange(nodes, values, x)
+        interpolate(nodes, values, x)
     }
 }

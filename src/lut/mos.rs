@@ -743,10 +743,5 @@ pub fn monotone(nodes: &[f64], values: &[f64], x: f64) -> f64 {
 
 /// As monotone, through the logarithms where all four values are positive.
 pub fn monotone_positive(nodes: &[f64], values: &[f64], x: f64) -> f64 {
-    if values.iter().all(|&value| value > 0.0) {
-        let logs: Vec<f64> = values.iter().map(|value| value.ln()).collect();
-        monotone(nodes, &logs, x).exp()
-    } else {
-        monotone(nodes, values, x)
-    }
+    super::through_logs(monotone, nodes, values, x)
 }

@@ -136,6 +136,21 @@ fn header(
 
 // MOS
 
+/// The header lines of a MOS table or its width data, with the corner's temperature.
+fn mos_header(device: Device, corner: &Corner, version: &str) -> Vec<(String, String)> {
+    let mut lines = header(
+        device,
+        corner,
+        format!("cornerMOSlv.lib {}", corner.mos_section()),
+        version,
+    );
+    lines.insert(
+        4,
+        ("temperature".to_string(), format!("{}", corner.temperature)),
+    );
+    lines
+}
+
 fn micrometres(metres: f64) -> String {
     format!("{}u", mos::round_volts(metres * 1e6))
 }
@@ -332,16 +347,7 @@ pub fn mos_from_columns(
             .join(" ")
     };
     let lengths: Vec<String> = mos::LENGTHS.iter().map(|&l| metres(l)).collect();
-    let mut lines = header(
-        device,
-        corner,
-        format!("cornerMOSlv.lib {}", corner.mos_section()),
-        version,
-    );
-    lines.insert(
-        4,
-        ("temperature".to_string(), format!("{}", corner.temperature)),
-    );
+    let mut lines = mos_header(device, corner, version);
     lines.push(("width".to_string(), format!("{:e}", mos::REFERENCE_WIDTH)));
     lines.push((
         "about".to_string(),
@@ -384,16 +390,7 @@ fn width_header(device: Device, corner: &Corner, version: &str) -> Header {
             .collect::<Vec<_>>()
             .join(" ")
     };
-    let mut lines = header(
-        device,
-        corner,
-        format!("cornerMOSlv.lib {}", corner.mos_section()),
-        version,
-    );
-    lines.insert(
-        4,
-        ("temperature".to_string(), format!("{}", corner.temperature)),
-    );
+    let mut lines = mos_header(device, corner, version);
     let line = |key: &str, value: String| (key.to_string(), value);
     lines.extend([
         line("reference", format!("{:e}", mos::REFERENCE_WIDTH)),

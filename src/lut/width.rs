@@ -202,20 +202,13 @@ impl Correction {
             header.numbers("vds")?,
             header.numbers("vgs")?,
         );
-        if vsb.len() != reference.vsb.len()
-            || !vsb
-                .iter()
-                .zip(&reference.vsb)
-                .all(|(a, b)| same_point(*a, *b))
-        {
+        let same_axis = |own: &[f64], theirs: &[f64]| {
+            own.len() == theirs.len() && own.iter().zip(theirs).all(|(a, b)| same_point(*a, *b))
+        };
+        if !same_axis(&vsb, &reference.vsb) {
             return Err("the vsb axis is not the reference table's".to_string());
         }
-        if vds.len() != reference.vds.len()
-            || !vds
-                .iter()
-                .zip(&reference.vds)
-                .all(|(a, b)| same_point(*a, *b))
-        {
+        if !same_axis(&vds, &reference.vds) {
             return Err("the vds axis is not the reference table's".to_string());
         }
         let inside = |axis: &[f64], within: &[f64]| {
