@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use gds21::GdsLibrary;
 use sarprobe::Error;
 use sarprobe::blocks::{self, bootstrap, driver, sampler, switch};
-use sarprobe::circuit::Device;
+use sarprobe::circuit::{Device, Length};
 use sarprobe::kit::{self, Model};
 use sarprobe::layout::{Layout, Rect, encloses, flatten};
 use sarprobe::sizing::{RoleSizes, SwitchSizes};
@@ -388,4 +388,48 @@ fn bootstrap_wells_are_tied_each_to_its_own_net() {
         let expected = if net == "vdd" { vdd } else { boost };
         assert_eq!(reached, expected, "the {net} well's tie is not on {net}");
     }
+}
+
+#[test]
+fn driver_and_bootstrap_draw_each_role_as_its_sizes_say() {
+    // Every MOS role is one device but the release NAND's, whose two inputs each take its size.
+    let sizes = RoleSizes::read(&provisional(), &sampler::roles()).unwrap();
+    let key = |model: Model, width: Length, length: Length, fingers: u32| {
+        format!("{} {width} {length} {fingers}", model.spice_name())
+    };
+    let mut sized: Vec<String> = sizes
+        .devices
+        .iter()
+        .filter(|(_, s)| matches!(s.model, Model::LvNmos | Model::LvPmos))
+        .flat_map(|(role, s)| {
+            assert_eq!(s.units, 1);
+            let count = if role.starts_with("release") { 2 } else { 1 };
+            vec![key(s.model, s.width, s.length, s.fingers); count]
+        })
+        .collect();
+    let driver_layout = driver::layout(&sizes).unwrap();
+    let bootstrap_layout = bootstrap::layout(&sizes).unwrap();
+    let mut drawn: Vec<String> = driver::circuit(&sizes, driver_layout.taps())
+        .unwrap()
+        .devices
+        .into_iter()
+        .chain(
+            bootstrap::circuit(&sizes, bootstrap_layout.taps())
+                .unwrap()
+                .devices,
+        )
+        .filter_map(|device| match device {
+            Device::Mos {
+                model,
+                width,
+                length,
+                fingers,
+                ..
+            } => Some(key(model, width, length, fingers)),
+            _ => None,
+        })
+        .collect();
+    sized.sort();
+    drawn.sort();
+    assert_eq!(drawn, sized);
 }
