@@ -79,11 +79,18 @@ at 256 points a period is 4.9 mV at its steepest, and it should settle to the 0.
 -60 dBc allows within one sample period of 100.4 ns. That takes 5.07 MHz at tt.
 
 The search takes the pair as wide as the hold node's budget allows, then the fewest output units,
-and so the least current, for which some mirror width meets a 68 degree phase margin, 1.5 V/us and
--63 dBc of static THD at every corner. The Miller capacitor is scaled onto the gain-bandwidth
-target, and the nulling resistor is the length that gives the best margin. The aims sit above the
-limits because extraction adds about 100 fF of wiring. The margin is checked with the final
-capacitor, after the last scaling.
+and so the least current, for which some mirror width meets a 68 degree phase margin at every
+corner and level, and 1.5 V/us at 0.45 V and -63 dBc of static THD at every corner. The Miller
+capacitor is scaled onto the gain-bandwidth target, and the nulling resistor is the length that
+gives the best margin. The aims sit above the limits because extraction adds about 100 fF of
+wiring. The margin is checked with the final capacitor, after the last scaling.
+
+Every device is predicted as a finger of its own width (lookup-table document, Finger width). A
+role is ``units`` instances of one finger, since the layout's rows take one finger a device, and
+the sizes file says ``units=`` beside the kit's ``w`` and ``ng``. The pair's finger is the widest
+within the input budget, and the output and the sink repeat the mirror's finger and the sense
+diode's finger. ``sarprobe size buffer`` at this revision chose these sizes, which
+``build/sizing/buffer.md`` prints with the figure that set each.
 
 .. list-table::
    :header-rows: 1
@@ -92,37 +99,44 @@ capacitor, after the last scaling.
      - Size
      - Set by
    * - bias, tail
-     - sg13_lv_nmos 4 um / 4 um
-     - Fixed, one unit each
+     - sg13_lv_nmos 4 um / 4 um, one unit each
+     - Fixed, so that the tail copies the bias
    * - pair
-     - sg13_lv_nmos 6 um / 2 um, two units a side
-     - Widest within the 42 fF that the switch was first sized with, 39.1 fF at the worst corner
+     - sg13_lv_nmos 6.5 um / 2 um, two units a side
+     - Widest within the 42 fF that the switch was first sized with, 39.9 fF at the worst corner
+       and level
    * - mirror
-     - sg13_lv_pmos 2 um / 1 um
-     - Narrowest that leaves the pair 150 mV at 0.65 V (228 mV) and meets the aims
-   * - output, sink
-     - 15 units of the mirror, 15 units of sg13_lv_nmos 0.5 um / 1 um
-     - Fewest units that meet the aims
+     - sg13_lv_pmos 2 um / 1 um, one unit
+     - Narrowest that leaves the pair 150 mV at 0.65 V (193 mV at the worst corner) and with which
+       the fewest output units meet the aims
+   * - output
+     - 15 units of the mirror
+     - Fewest units that meet the aims, with 69.6 degrees, 2.21 V/us and -66.7 dBc at the worst
+   * - sink
+     - 15 units of sg13_lv_nmos 0.5 um / 1 um
+     - As many as the output's, the narrowest that keeps 85 % of its current at 0.25 V, 89.5 % at
+       the worst corner
    * - compensation
-     - cap_cmim 21.63 um square
+     - cap_cmim 22.34 um square
      - Gain-bandwidth of 5.07 MHz at tt and 0.45 V
    * - zero
      - rppd 0.5 um / 50 um
-     - Best phase margin at the worst corner
+     - Best phase margin at the worst corner and level
 
 The offset sigma is predicted from the pair and from the mirror through gm3/gm1, with the
 Pelgrom coefficients that ``sarprobe sweep mismatch`` measures (lookup-table document, Mismatch).
 The copy and the sink add a current error to the output that the first stage's gain divides, and
 it is left out because it is under 0.1 mV.
 
-The switch is sized again with the predicted input capacitance in place of the earlier 42 fF
-estimate. Its sizes did not change (switch document).
+The switch sizing takes the buffer's predicted worst input capacitance, 39.9 fF, in place of the
+42 fF budget (switch document).
 
 Both ends of the range
 ----------------------
 
 The tool reports the tail headroom, the tail current and the loop gain at both ends of the range
-at every corner (design review, R3). These are predictions of the run that wrote the sizes.
+at every corner (design review, R3). These are predictions of ``sarprobe size buffer`` at this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -133,35 +147,36 @@ at every corner (design review, R3). These are predictions of the run that wrote
      - Loop gain at 0.25 / 0.65 V (dB)
      - Gain-bandwidth at 0.25 / 0.65 V (MHz)
    * - tt
-     - 60 / 395
-     - 1.34 / 2.06
-     - 61.3 / 58.8
-     - 3.62 / 5.37
+     - 79 / 420
+     - 1.55 / 2.09
+     - 60.9 / 58.7
+     - 3.99 / 5.40
    * - ss_cold
-     - 7 / 307
-     - 0.25 / 1.94
-     - 64.1 / 59.2
-     - 0.97 / 6.55
+     - 16 / 337
+     - 0.55 / 1.98
+     - 63.7 / 59.1
+     - 2.05 / 6.68
    * - ss_hot
-     - 94 / 422
-     - 1.51 / 2.07
-     - 56.9 / 55.0
-     - 2.83 / 3.77
+     - 118 / 451
+     - 1.68 / 2.10
+     - 56.0 / 54.0
+     - 3.02 / 3.76
    * - ff_cold
-     - 50 / 394
-     - 1.36 / 2.08
-     - 64.5 / 62.7
-     - 4.83 / 7.28
+     - 64 / 413
+     - 1.54 / 2.11
+     - 64.4 / 62.8
+     - 5.29 / 7.35
    * - ff_hot
-     - 168 / 511
-     - 1.93 / 2.17
-     - 58.6 / 58.1
-     - 3.64 / 4.23
+     - 186 / 531
+     - 1.96 / 2.20
+     - 58.1 / 58.0
+     - 3.63 / 4.22
 
-The tail keeps far less than the 100 mV that the plan asks for at ss_cold, and the static curve
-holds anyway. The cost is speed at the bottom of the range at ss_cold, where the loop slows to
-about 1 MHz. Whether that bends the reconstructed waveform is for the undersampling bench at
-ss_cold, which is not built yet, and the pending list holds it.
+At 0.25 V the tail keeps less than the 100 mV that the plan asks for at tt, ss_cold and ff_cold,
+and only 16 mV at ss_cold, and the static curve holds anyway. The cost is speed at the bottom of
+the range at ss_cold, where the loop slows to 2.05 MHz against 5.99 MHz at 0.45 V. Whether that
+bends the reconstructed waveform is for the undersampling bench at ss_cold, which is not built
+yet, and the pending list holds it.
 
 Benches and figures
 -------------------
@@ -184,8 +199,9 @@ Sign-off runs four benches on the extracted buffer at the five corners, each in 
    * - buffer_offset
      - ``out`` minus ``plus`` at 0.45 V, 30 mismatch samples at tt
 
-The figures below are from ``signoff run signoff/monitor.toml`` on the extracted buffer, with the
-sizing's prediction beside each in brackets.
+The figures below are from ``signoff run signoff/monitor.toml`` on the extracted buffer at this
+revision, with the prediction of ``sarprobe size buffer`` at this revision beside each in
+brackets. The predicted slew rate is the one at 0.45 V.
 
 .. list-table::
    :header-rows: 1
@@ -199,61 +215,62 @@ sizing's prediction beside each in brackets.
      - ff_hot
    * - Gain-bandwidth at 0.45 V (MHz)
      - a few MHz
-     - 5.06 (4.91)
-     - 5.99 (5.91)
-     - 3.60 (3.53)
-     - 6.84 (6.55)
-     - 4.16 (3.98)
+     - 5.05 (4.94)
+     - 6.01 (5.99)
+     - 3.58 (3.52)
+     - 6.85 (6.59)
+     - 4.13 (3.97)
    * - Phase margin, least level (deg)
      - 60 or more
-     - 72.5 (73.1)
-     - 74.0 (75.3)
-     - 76.2 (76.7)
-     - 68.2 (68.9)
-     - 69.2 (68.9)
+     - 74.0 (74.1)
+     - 75.1 (75.8)
+     - 77.8 (78.0)
+     - 69.6 (69.6)
+     - 70.8 (70.2)
    * - Gain margin, least level (dB)
      -
-     - 20.9
-     - 20.0
-     - 22.1
-     - 19.6
-     - 21.8
+     - 20.8
+     - 19.8
+     - 21.9
+     - 19.4
+     - 21.7
    * - DC loop gain, least level (dB)
      -
-     - 58.6 (58.8)
-     - 59.0 (59.2)
-     - 54.2 (55.0)
-     - 62.5 (62.7)
-     - 57.9 (58.1)
+     - 58.6 (58.7)
+     - 59.0 (59.1)
+     - 54.1 (54.0)
+     - 62.6 (62.8)
+     - 57.9 (58.0)
    * - Static THD (dBc)
      - -60 or better
-     - -78.7 (-73.7)
-     - -75.3 (-72.2)
-     - -75.0 (-72.0)
-     - -83.4 (-78.4)
-     - -79.7 (-73.8)
+     - -78.7 (-73.4)
+     - -75.5 (-72.3)
+     - -75.0 (-66.7)
+     - -83.5 (-78.8)
+     - -79.6 (-72.6)
    * - Tail VDS at 0.25 V (mV)
      -
-     - 75.1 (60)
-     - 14.6 (7)
-     - 114 (94)
-     - 61.3 (50)
-     - 181 (168)
+     - 78.4 (78.5)
+     - 16.1 (16.1)
+     - 118 (118)
+     - 64.1 (64.2)
+     - 186 (186)
    * - Slew rate (V/us)
      - 1 or more
-     - 2.09 (2.74)
-     - 1.78 (2.31)
-     - 1.93 (2.55)
-     - 2.28 (2.91)
-     - 2.31 (3.17)
+     - 2.02 (2.60)
+     - 1.72 (2.21)
+     - 1.86 (2.41)
+     - 2.21 (2.88)
+     - 2.24 (3.09)
 
-The static THD prediction is 3 to 6 dB pessimistic. The slew prediction is 28 to 37 % high,
+The static THD prediction is 3 to 8 dB pessimistic. The slew prediction is 29 to 38 % high,
 since the model takes the tail current at 0.45 V, and the tail current falls as a step nears
-0.25 V. The predicted supply current of the buffer is 18 to 22 uA.
+0.25 V. The tail's drain-source voltage at 0.25 V agrees within 0.2 mV at every corner. The
+predicted supply current of the buffer is 18.6 to 22.2 uA.
 
-The offset sigma over 30 mismatch samples at tt is 1.83 mV in sign-off's run against 1.66 mV
-predicted. The input capacitance at ``hold`` is predicted as 33.6 to 35.6 fF at 0.45 V and
-39.1 fF at its worst level.
+The offset sigma over 30 mismatch samples at tt is 1.73 mV in sign-off's run against 1.59 mV
+predicted. The input capacitance at ``hold`` is predicted as 35.5 to 36.6 fF at 0.45 V and
+39.9 fF at its worst level, 0.25 V at ss_cold.
 
 Agreement check
 ---------------
@@ -261,7 +278,8 @@ Agreement check
 ``sarprobe agree buffer`` (``make agree``) predicts the gain-bandwidth, the phase margin at 0.45 V
 and the offset sigma again from the sizes in the build, and runs the loop-gain bench and 30
 offset samples (seeds 1 to 30) at tt on the schematic netlist. A pair that differs by more than
-20 % fails it. Its run on this revision printed the following.
+20 % fails it. Its run at this revision (``sarprobe agree buffer -j 6``) printed the following
+and passed.
 
 .. list-table::
    :header-rows: 1
@@ -271,28 +289,34 @@ offset samples (seeds 1 to 30) at tt on the schematic netlist. A pair that diffe
      - Bench
      - Difference
    * - Gain-bandwidth (MHz)
-     - 4.91
-     - 5.09
-     - -3.6 %
+     - 4.94
+     - 5.08
+     - -2.8 %
    * - Phase margin at 0.45 V (deg)
-     - 73.1
-     - 73.5
-     - -0.4 %
+     - 74.1
+     - 75.0
+     - -1.2 %
    * - Offset sigma (mV)
-     - 1.66
-     - 1.98
-     - -16.4 %
+     - 1.59
+     - 1.94
+     - -18.0 %
 
-The offset is the closest of the three. Thirty samples give a sigma with a standard error of
-about 13 %, so a 16 % gap is within sampling error, but it leaves little room.
+The offset is the closest of the three to the bound. Thirty samples give a sigma with a standard
+error of about 13 %, so an 18 % gap is about 1.4 standard errors, which sampling can explain,
+but it leaves little room.
 
 The planted fault ``tables_swapped`` reads the pmos tables as the nmos tables and the other way
-round. Sign-off's run of it printed a gain-bandwidth of 3.41 MHz against 5.09 MHz (-33.0 %), so
-the check failed and the fault was caught. The phase margin (+8.4 %) and the offset sigma
-(+19.6 %) stayed within 20 % under the fault, so the gain-bandwidth alone catches it.
+round. The patch swaps them in ``sizing::shared::mos_tables``, the one point where every block's
+sizing reads its tables, so it no longer reaches the buffer alone (design review, R12). In
+sign-off's run at this revision the patched tool printed ``agree buffer: FAIL`` and exited with 2,
+so the fault was caught. Sign-off's log gives only that verdict. The patched tool's figures are
+those of the run in design review R12, 3.15 MHz against 5.08 MHz (-38.0 %) and an offset sigma
+of 2.37 mV against 1.94 mV (+21.8 %), so the gain-bandwidth and the offset sigma each catch it.
 
 Layout
 ------
+
+``signoff run signoff/monitor.toml`` at this revision gives these figures for the cell.
 
 .. list-table::
    :header-rows: 1
@@ -300,9 +324,9 @@ Layout
    * - Figure
      - Value
    * - Size
-     - 59.52 um by 62.44 um
+     - 60.23 um by 62.44 um, 3760.8 um2
    * - Extracted wiring
-     - 103.4 fF
+     - 104.4 fF
    * - drc, lvs, pex, lef
      - Pass
 

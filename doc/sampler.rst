@@ -67,8 +67,8 @@ gives a = 0.708 and a boost of 0.85 V at 1.2 V and 0.765 V at 1.08 V, less 0.1 t
 value.
 
 This costs drive at the slow corner, where the plan's full boost would be 1.08 V. The switch
-is sized again with this boost, and its nmos grows to 2.7 um to meet the sampler's THD share
-(switch document).
+is sized with this boost, and with each device read as a finger of its own width it meets the
+sampler's THD share at ss_cold with 0.02 dB to spare (switch document).
 
 Bootstrap
 ~~~~~~~~~
@@ -146,10 +146,10 @@ is read from a finger of that width, and the width that this current needs is th
 candidate. The candidates settle in a few rounds. Where two neighbouring widths on the 100 nm
 grid give each other back, we take the wider, which carries the charge. The sizing stops with an
 error when the widths do not settle in 20 rounds. The node capacitances come from the fingers of
-each role's width in the same way. The wiring on ``boost`` and ``gate_n``
-(18 fF together) and on ``gate_p`` (13 fF) is the first extraction of the sampler. The
-capacitors come from the division. ``build/sizing/sampler.md`` prints every size with the figure
-that set it, and the run at this revision chose these.
+each role's width in the same way. The wiring on ``boost`` and ``gate_n`` (18 fF together) and on
+``gate_p`` (13 fF) is the first extraction of the sampler. The capacitors come from the division.
+``build/sizing/sampler.md`` prints every size with the figure that set it, and the run at this
+revision (``sarprobe size sampler``) chose these.
 
 .. list-table::
    :header-rows: 1
@@ -158,32 +158,100 @@ that set it, and the run at this revision chose these.
      - Size
      - Set by
    * - CB
-     - cap_cmim 16.15 um square, 394 fF at tt
-     - a = 0.713 at tt with the parasitic capacitance of 62.9 fF
+     - cap_cmim 15.42 um square, 359.1 fF at tt
+     - a = 0.713 at tt with the parasitic capacitance of 57.6 fF
    * - CF
-     - cap_cmim 8.91 um square, 120 fF at tt
-     - b = 0.89 at tt
+     - cap_cmim 8.53 um square, 110.5 fF at tt
+     - b = 0.891 at tt
    * - MN4
      - 8 um
-     - Held at the 8 um limit, where 13.6 um would lift ``base`` and the boosted node in 50 ps
+     - Held at the 8 um limit, where 12.7 um would lift ``base`` and the boosted node, 48.8 fC,
+       in 50 ps
    * - MP5
-     - 6.8 um
-     - 56.7 fC onto ``gate_n`` in 50 ps
+     - 6.1 um
+     - 51.3 fC onto ``gate_n`` in 50 ps
+   * - MN6, MP6
+     - 1.9 um, 2 um
+     - 16.9 fC on ``control``, in 25 ps to turn MP5 on and in 50 ps to turn it off
    * - MN7, MN8
-     - 6.8 um each
-     - 56.7 fC off ``gate_n`` in 50 ps through both
+     - 6.2 um each
+     - 51.3 fC off ``gate_n`` in 50 ps through both
    * - MN2
-     - 6 um
-     - Holds ``base`` within 0.2 V of ground while CF couples the gate's fall into it
+     - 5.5 um
+     - Holds ``base`` within 0.2 V of ground while CF couples the gate's fall into it, 138.7 fC
+       in 100 ps
    * - MP1
-     - 1.2 um
-     - Recharges CB within 1 ns
+     - 1.1 um
+     - Recharges CB, 125.7 fC, within 1 ns
    * - gate_p inverter
-     - nmos 1.9 um, pmos 4.3 um
-     - 21.1 fC in 30 ps
+     - nmos 1.7 um, pmos 3.6 um
+     - 18.0 fC in 30 ps, an edge of 29.8 ps at tt
+   * - release NAND
+     - nmos 2.4 um, pmos 2.6 um
+     - 13.2 fC onto MN2's gate in 30 ps
+   * - late, phi_b, phi and first inverters
+     - nmos 1.7, 1.9, 2.4 and 1.2 um, pmos 3.5, 3.8, 4.9 and 2.5 um
+     - Fan-out of 2
 
 The boost capacitor is far over the plan's 50 to 100 fF, because b = 0.9 needs CB and CF together
-to be nine times the parasitic capacitance.
+to be nine times the parasitic capacitance. The same run gives the division at each corner with
+the drawn capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CB (fF)
+     - CF (fF)
+     - Parasitic (fF)
+     - a
+     - b
+     - Boost at 0.25 / 0.65 V (V)
+     - Worst oxide (V)
+   * - tt
+     - 359.1
+     - 110.5
+     - 57.6
+     - 0.713
+     - 0.891
+     - 0.828 / 0.784
+     - 1.184
+   * - ss_cold
+     - 394.8
+     - 121.4
+     - 56.9
+     - 0.718
+     - 0.901
+     - 0.751 / 0.711
+     - 1.111
+   * - ss_hot
+     - 394.8
+     - 121.4
+     - 57.2
+     - 0.718
+     - 0.900
+     - 0.751 / 0.711
+     - 1.111
+   * - ff_cold
+     - 323.5
+     - 99.6
+     - 58.5
+     - 0.706
+     - 0.879
+     - 0.902 / 0.854
+     - 1.254
+   * - ff_hot
+     - 323.5
+     - 99.6
+     - 58.5
+     - 0.707
+     - 0.878
+     - 0.903 / 0.854
+     - 1.254
+
+The worst oxide voltage in this table is the switch's gate over ``in`` with the held value at
+0.65 V and ``in`` at 0.25 V, from the division at the corner's supply. It stays under 1.32 V at
+every corner.
 
 Benches
 -------
@@ -229,59 +297,59 @@ levels are the worst of 0.25, 0.45 and 0.65 V, and the oxide runs are at 1.32 V 
      - ff_cold
      - ff_hot
    * - Gate boost over in (V)
-     - 0.801
-     - 0.442
-     - 0.640
+     - 0.803
+     - 0.437
+     - 0.643
      - 0.899
-     - 0.886
+     - 0.885
    * - Boost rise, 10 % to 90 % (ps)
-     - 233
+     - 229
      - 404
      - 368
-     - 132
-     - 135
+     - 134
+     - 138
    * - Held error (mV)
-     - -2.84
-     - 3.01
-     - 2.19
-     - -3.28
-     - -4.23
+     - -2.52
+     - 4.00
+     - 2.34
+     - -2.75
+     - -2.81
    * - Kickback (mV)
-     - 27.8
-     - 17.3
-     - 16.1
-     - 30.6
-     - 25.6
+     - 17.6
+     - 8.76
+     - 9.72
+     - 18.4
+     - 15.5
    * - Feedthrough (dB)
-     - -39.4
-     - -41.7
-     - -40.7
-     - -38.8
-     - -39.3
+     - -39.1
+     - -40.3
+     - -40.6
+     - -38.9
+     - -39.2
    * - Oxide, whole sampler (V)
-     - 1.422
-     - 1.438
-     - 1.442
+     - 1.428
+     - 1.448
+     - 1.444
      - 1.415
-     - 1.401
+     - 1.400
    * - Oxide, switch (V)
-     - 1.125
-     - 1.139
-     - 1.095
-     - 1.151
-     - 1.107
+     - 1.162
+     - 1.193
+     - 1.124
+     - 1.186
+     - 1.148
    * - Oxide, bootstrap (V)
-     - 1.422
-     - 1.438
-     - 1.442
+     - 1.428
+     - 1.448
+     - 1.444
      - 1.415
-     - 1.401
+     - 1.400
    * - Oxide, driver (V)
+     - 1.398
+     - 1.418
+     - 1.405
      - 1.397
-     - 1.416
-     - 1.404
-     - 1.396
-     - 1.374
+     - 1.375
 
 The switch stays within 1.32 V of its channel on the full-range square wave at every corner,
 which is what the fraction was chosen for. The oxide goal of 1.32 V over the whole sampler is not
@@ -292,57 +360,154 @@ the bench's 30 ps edges of ``sample``. The goal stands on the pending list with 
 
 At the slow corners the boost is late and low. The driver and the charge sharing through MP5
 take most of the pulse before the release lets go of ``base``, and MN4's own drive is the
-reduced boost. The switch still samples, through its pmos, with 2 to 3 mV of held error.
+reduced boost. The switch still samples, through its pmos, with 2.3 to 4.0 mV of held error.
 
-The switch of this revision is more than three times as wide as the last one's, which the THD
-share asks for. Its kickback is 16 to 31 mV, and its feedthrough of -38.8 dB at ff_cold,
--39.3 dB at ff_hot and -39.4 dB at tt lies past the -40 dB row, which the monitor's feedthrough
-bench will judge. The switch sizing does not see this, because its model predicts 16 to 23 dB
-less feedthrough (below).
+Against the previous revision's extracted sampler (``signoff run signoff/monitor.toml`` at that
+revision), this revision's sizing grew the switch from an nmos of 0.8 um and a pmos of 1.2 um to
+1.2 um and 1.75 um, the narrowest that meets the switch's bounds once each device is read as a
+finger of its own width. The feedthrough, which lay between -43.7 and -41.8 dB, now lies between
+-40.6 and -38.9 dB, past the -40 dB feedthrough row at tt, ff_cold and ff_hot. The kickback rose
+at tt from 15.6 to 17.6 mV and at the slow corners from 7.4 to 8.8 mV (ss_cold) and 8.4 to 9.7 mV
+(ss_hot), and fell at the fast corners from 20.5 to 18.4 mV (ff_cold) and 16.1 to 15.5 mV
+(ff_hot). The gate boost at the slow corners rose from 0.302 to 0.437 V at ss_cold and from 0.587
+to 0.643 V at ss_hot. The worst oxide voltage over the corners, 1.397 to 1.435 V before, is now
+1.400 to 1.448 V. The switch sizing cannot see the feedthrough, because its model drives both
+gates with ideal 30 ps edges (design review R10), and it predicts -54.1 to -57.6 dB (switch
+document). The feedthrough row itself is judged by the monitor's feedthrough bench, which is not
+built yet.
 
 Prediction against the bench
 ----------------------------
 
-``build/sizing/sampler.figures`` predicts the boost from the division and the kickback,
-feedthrough and held error from the switch model with that division and 30 ps edges. At tt the
-bench gives the following.
+``build/sizing/sampler.figures`` (``sarprobe size sampler`` at this revision) predicts the boost
+from the division, and the kickback, feedthrough and held error from the switch model with that
+division and 30 ps edges. The table sets each prediction beside the sampler_dc figure of
+``signoff run signoff/monitor.toml`` at this revision, at every corner and level. Each cell gives
+the prediction, the bench and the prediction's error against the bench, in percent, or in dB for
+the feedthrough. A pair off by more than 20 %, or by more than 3 dB, is a miss.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, 0.25 / 0.45 / 0.65 V
-     - Predicted
-     - sampler_dc
-     - Within 20 %
-   * - Gate boost (V)
-     - 0.828 / 0.806 / 0.785
-     - 0.820 / 0.811 / 0.801
-     - yes, within 2.1 %
-   * - Kickback (mV)
-     - 6.80 / 6.50 / 2.99
-     - 21.0 / 26.6 / 27.8
-     - no, 3 to 9 times more
-   * - Feedthrough (dB)
-     - -58.8 / -58.0 / -62.1
-     - -42.8 / -42.4 / -39.4
-     - no, 16 to 23 dB more
-   * - Held error (mV)
-     - 0.57 / -0.59 / -0.72
-     - 0.90 / -0.26 / -2.84
-     - no, 0.33 mV to 2.1 mV apart
+   * - Corner
+     - Level (V)
+     - Gate boost (V)
+     - Kickback (mV)
+     - Feedthrough (dB)
+     - Held error (mV)
+   * - tt
+     - 0.25
+     - 0.828 / 0.822, +0.8 %
+     - 3.26 / 12.39, -74 %, miss
+     - -57.8 / -41.8, -16.0 dB, miss
+     - 0.65 / 0.60, +7.4 %
+   * - tt
+     - 0.45
+     - 0.806 / 0.812, -0.8 %
+     - 3.60 / 15.46, -77 %, miss
+     - -57.6 / -41.5, -16.1 dB, miss
+     - -0.74 / -0.86, -14 %
+   * - tt
+     - 0.65
+     - 0.784 / 0.803, -2.3 %
+     - 1.70 / 17.58, -90 %, miss
+     - -60.7 / -39.1, -21.7 dB, miss
+     - -0.96 / -2.52, -62 %, miss
+   * - ss_cold
+     - 0.25
+     - 0.751 / 0.678, +11 %
+     - 3.25 / 8.29, -61 %, miss
+     - -56.4 / -41.0, -15.4 dB, miss
+     - 1.17 / 2.26, -48 %, miss
+   * - ss_cold
+     - 0.45
+     - 0.731 / 0.583, +25 %, miss
+     - 2.24 / 8.54, -74 %, miss
+     - -63.0 / -40.6, -22.4 dB, miss
+     - -0.35 / 0.56, -163 %, miss
+   * - ss_cold
+     - 0.65
+     - 0.711 / 0.437, +63 %, miss
+     - 2.31 / 8.76, -74 %, miss
+     - -57.2 / -40.3, -16.9 dB, miss
+     - -1.39 / 4.00, -135 %, miss
+   * - ss_hot
+     - 0.25
+     - 0.751 / 0.705, +6.5 %
+     - 2.80 / 6.87, -59 %, miss
+     - -57.9 / -41.5, -16.4 dB, miss
+     - 0.80 / 2.34, -66 %, miss
+   * - ss_hot
+     - 0.45
+     - 0.731 / 0.691, +5.8 %
+     - 2.53 / 8.20, -69 %, miss
+     - -60.6 / -41.5, -19.1 dB, miss
+     - -0.66 / 1.54, -143 %, miss
+   * - ss_hot
+     - 0.65
+     - 0.711 / 0.643, +11 %
+     - 2.05 / 9.72, -79 %, miss
+     - -59.7 / -40.6, -19.2 dB, miss
+     - -1.05 / 1.70, -161 %, miss
+   * - ff_cold
+     - 0.25
+     - 0.902 / 0.924, -2.4 %
+     - 3.36 / 14.48, -77 %, miss
+     - -58.6 / -40.8, -17.8 dB, miss
+     - 0.14 / -0.52, -127 %, miss
+   * - ff_cold
+     - 0.45
+     - 0.878 / 0.912, -3.7 %
+     - 4.72 / 17.01, -72 %, miss
+     - -54.9 / -40.5, -14.5 dB, miss
+     - -1.09 / -1.34, -19 %
+   * - ff_cold
+     - 0.65
+     - 0.854 / 0.899, -5.0 %
+     - 2.95 / 18.44, -84 %, miss
+     - -60.6 / -38.9, -21.7 dB, miss
+     - -0.97 / -2.75, -65 %, miss
+   * - ff_hot
+     - 0.25
+     - 0.903 / 0.910, -0.8 %
+     - 3.01 / 12.53, -76 %, miss
+     - -57.7 / -41.5, -16.2 dB, miss
+     - -0.18 / -0.31, -41 %, miss
+   * - ff_hot
+     - 0.45
+     - 0.878 / 0.898, -2.2 %
+     - 4.05 / 14.25, -72 %, miss
+     - -56.2 / -40.9, -15.4 dB, miss
+     - -0.99 / -1.52, -35 %, miss
+   * - ff_hot
+     - 0.65
+     - 0.854 / 0.885, -3.5 %
+     - 1.27 / 15.46, -92 %, miss
+     - -67.3 / -39.2, -28.1 dB, miss
+     - -0.47 / -2.81, -83 %, miss
 
-The boost agrees, so the charge division and the extracted parasitic capacitance are in the
-model. Kickback and feedthrough are misses. The model moves both gates in 30 ps at the same
-time, while the real nmos gate rises in 204 to 233 ps after the pmos gate has fallen in about
-30 ps, and at turn-off the two edges are 30 to 40 ps apart. Each device's charge then reaches
-``in`` and ``hold`` alone instead of cancelling. Both misses stand on the pending list.
+The boost agrees within 5.1 % at tt and the fast corners and within 11 % at ss_hot, so the
+charge division and the extracted parasitic capacitance are in the model. At ss_cold it misses at
+0.45 V and 0.65 V. The division gives the level that the charge sharing settles to, while the
+bench's gate there rises for about 400 ps and stays under that level within the pulse.
+
+Kickback and feedthrough miss at every corner and level. The bench's kickback is 2.5 to 12 times
+the predicted one, and its feedthrough 14.5 to 28.1 dB higher. The model moves both gates in
+30 ps at the same time, while the real nmos gate rises in 126 to 404 ps over the corners and
+levels (209 to 229 ps at tt) after the pmos gate has fallen in about 30 ps, and the turn-off
+edges are not matched either. Each device's charge then reaches ``in`` and ``hold`` alone
+instead of cancelling. The held errors are at most 4.0 mV, but 12 of the 15 pairs miss. The
+pairs are 0.04 to 5.4 mV apart. At ss_cold and ss_hot the bench holds above the input at all
+three levels, while the model holds below it at 0.45 V and 0.65 V. The kickback and feedthrough
+misses stand on the pending list.
 
 Layout and sign-off
 -------------------
 
 The driver, the bootstrap and the switch stand side by side, and one ptap ring surrounds all
-three. Signals between the cells change tracks on Metal3 lanes in the gaps. ``signoff run``
-passes drc, lvs, pex and lef for all four cells at this revision.
+three. Signals between the cells change tracks on Metal3 lanes in the gaps. ``signoff run
+signoff/monitor.toml`` at this revision passes drc, lvs, pex and lef for all four cells and
+gives these sizes and wiring.
 
 .. list-table::
    :header-rows: 1
@@ -351,17 +516,17 @@ passes drc, lvs, pex and lef for all four cells at this revision.
      - Size (um)
      - Extracted wiring (fF)
    * - driver
-     - 15.84 by 19.12
-     - 25.4
+     - 15.84 by 18.42
+     - 24.5
    * - bootstrap
-     - 34.52 by 31.08
-     - 41.0
+     - 33.785 by 29.97
+     - 40.1
    * - switch
-     - 16.93 by 12.26
-     - 6.5
+     - 11.65 by 8.56
+     - 4.2
    * - sampler
-     - 77.27 by 35.22
-     - 93.9
+     - 71.255 by 34.11
+     - 90.1
 
 The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
 KLayout runs at once break each other. Each run of ours gets a temporary folder of its own.

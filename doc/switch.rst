@@ -44,7 +44,7 @@ one pulse, which integrates ``in`` and ``hold`` with the benches' source of 1 ko
 ideal 30 ps gate edges. Each device conducts its tabulated drain current and couples its gate
 edges into both nodes through its gate-drain capacitance at VDS = 0. The hold node is the hold
 capacitor, the open switch's overlap and junction capacitance and the buffer's input capacitance.
-That share is the buffer's worst predicted input capacitance, 39.1 fF, which ``sarprobe size
+That share is the buffer's worst predicted input capacitance, 39.9 fF, which ``sarprobe size
 buffer`` writes (buffer document).
 
 The nmos gate rises to the level that the bootstrap gives, 0.708 vdd plus 0.9 times the held
@@ -53,10 +53,9 @@ as the bootstrap's bottom plate does.
 
 Each transistor is one finger, because the switch layout draws one finger per device. The model
 reads each candidate as a finger of its own width from the tables' width data (lookup-table
-document), since a finger's current per micrometre changes with its width. In moderate
-inversion the change is large. At ss_cold and 0.65 V the 2.7 um finger has an on-resistance of
-2487 ohm, where the 1 um finger scaled to 2.7 um would give 3310 ohm. The sizing builds each
-width's curves once per corner and level.
+document, Finger width), and not as the 1 um finger scaled to that width, since a finger's
+current per micrometre changes with its width, and most in moderate inversion. The sizing builds
+each width's curves once per corner and level.
 
 The sizing chooses in this order.
 
@@ -65,8 +64,8 @@ The sizing chooses in this order.
 #. The hold capacitor is the smallest square cap_cmim that meets the four bounds below at every
    corner and input level (0.25, 0.45 and 0.65 V). The pmos and the capacitor are chosen again
    until neither changes.
-#. The nmos is the narrowest width from 0.5 um, the least that the layout contacts, for which a
-   pmos and a capacitor meet every bound and the bandwidth row holds.
+#. The nmos is the narrowest width on a 100 nm grid from 0.5 um, the least that the layout
+   contacts, for which a pmos and a capacitor meet every bound and the bandwidth row holds.
 
 When no size meets the sampler's THD share, the search runs again against the THD row itself,
 and the report says so.
@@ -93,9 +92,9 @@ and the report says so.
 The sizing reads these rows from ``signoff/monitor.limits.toml`` and holds only the margins under
 them, so a changed row moves its share with it.
 
-With the bootstrap's boost and each device read as its own finger, the search meets the THD
-share and chose the following sizes (``sarprobe size switch`` at this revision). No nmos from
-0.5 um to 2.6 um has a hold capacitor that meets every bound.
+With each device read as a finger of its own width, the search meets the THD share at every
+corner and chose the following sizes (``sarprobe size switch`` at this revision). From 0.5 um to
+1.1 um no nmos has a hold capacitor that meets every bound.
 
 .. list-table::
    :header-rows: 1
@@ -106,24 +105,28 @@ share and chose the following sizes (``sarprobe size switch`` at this revision).
      - Set by
    * - MN
      - sg13_lv_nmos
-     - W 2.7 um, L 0.13 um, one finger
+     - W 1.2 um, L 0.13 um, one finger
      - Narrowest with a pmos and capacitor that meet every bound
    * - MP
      - sg13_lv_pmos
-     - W 3.95 um, L 0.13 um, one finger
-     - Worst offset 1.28 mV, at ff_cold
+     - W 1.75 um, L 0.13 um, one finger
+     - Worst offset 1.40 mV, at ff_cold
    * - CH
      - cap_cmim
-     - 7.58 um square, 87.4 fF at tt
-     - Smallest that meets every bound, where THD binds at ff_cold
+     - 2.3 um square, 8.3 fF at tt
+     - The least side that the layout takes already meets every bound
 
-The hold node is 131.7 fF at tt, of which the buffer's input is 39.1 fF.
+The pmos and the capacitor settled in two turns. THD binds, at -55.0 dBc at ss_cold against the
+-55 dBc share, with 0.02 dB to spare. The offset keeps 0.60 mV of margin, the feedthrough 8.1 dB
+and the kT/C noise 173 uV rms. The hold node is 50.5 fF at tt, of which the buffer's input is
+39.9 fF and the open switch 2.35 fF.
 
 Predicted figures
 -----------------
 
-The same run predicts these figures, which ``build/sizing/switch.figures`` holds one a line as
-``CORNER.NAME = value``.
+The same run (``sarprobe size switch`` at this revision) predicts these figures, which
+``build/sizing/switch.figures`` holds one a line as ``CORNER.NAME = value`` and
+``build/sizing/switch.md`` prints at each corner and level.
 
 .. list-table::
    :header-rows: 1
@@ -134,71 +137,89 @@ The same run predicts these figures, which ``build/sizing/switch.figures`` holds
      - ss_hot
      - ff_cold
      - ff_hot
+   * - Hold capacitor (fF)
+     - 8.30
+     - 9.10
+     - 9.10
+     - 7.51
+     - 7.51
    * - Hold node (fF)
-     - 131.7
-     - 140.5
-     - 140.6
-     - 122.9
-     - 123.0
+     - 50.5
+     - 51.4
+     - 51.5
+     - 49.7
+     - 49.7
+   * - nmos on-resistance, worst level (ohm)
+     - 2168
+     - 7065
+     - 4422
+     - 1257
+     - 1326
    * - Least alpha
-     - 0.89
-     - 0.70
-     - 0.78
-     - 0.95
-     - 0.94
+     - 0.99
+     - 0.80
+     - 0.90
+     - 1.01
+     - 1.01
    * - Bandwidth with the source (MHz)
-     - 1029
-     - 962
-     - 975
-     - 1090
-     - 1079
+     - 1231
+     - 997
+     - 1048
+     - 1465
+     - 1439
    * - Feedthrough, worst level (dB)
-     - -58.1
-     - -57.0
-     - -58.4
+     - -57.6
+     - -55.7
+     - -57.1
      - -54.1
-     - -55.5
+     - -55.3
    * - Offset, worst level (mV)
-     - -0.72
-     - 1.15
-     - 0.85
+     - -0.97
+     - 1.39
+     - 1.03
+     - -1.40
      - -1.28
-     - -1.13
    * - Kickback, worst level (mV)
-     - 6.95
-     - 7.34
-     - 6.34
-     - 8.77
-     - 7.61
+     - 3.57
+     - 3.50
+     - 3.03
+     - 5.05
+     - 4.38
    * - THD at M = 256 (dBc)
-     - -57.4
-     - -55.2
-     - -58.6
+     - -56.5
      - -55.0
-     - -55.8
+     - -57.0
+     - -55.0
+     - -55.5
    * - kT/C at 125 C (uV rms)
-     - 204
-     - 198
-     - 198
-     - 211
-     - 211
+     - 330
+     - 327
+     - 327
+     - 333
+     - 333
 
-THD meets the sampler's share at every corner, with 0.01 dB to spare at ff_cold. The nmos's
-on-resistance reaches 2.49 kohm at ss_cold and 0.65 V, where alpha falls to 0.70. With the larger
-devices the worst kickback rises from 3.28 mV to 8.77 mV against the 0.8 um switch of the
-previous revision.
+The nmos's on-resistance reaches 7065 ohm at ss_cold and 0.65 V, where alpha falls to 0.80. The
+switch alone on an ideal source gives 1765 MHz at tt, and with the source 1231 MHz, which
+``sarprobe aperture`` at this revision prints beside the boxcar apertures.
+
+Against the 0.8 um nmos and 1.2 um pmos of the previous revision, which were sized to the THD row
+from the 1 um finger scaled to width, the worst predicted kickback rises from 3.28 mV to 5.05 mV,
+and THD at ss_cold improves from -51.1 dBc to -55.0 dBc. The model does not see what the larger
+switch costs on the extracted sampler with its real gate edges (sampler document, Figures).
 
 Prediction against simulation
 -----------------------------
 
-Each model was compared once with ngspice runs of the switch sized at the previous revision
-(nmos 0.5 um, pmos 1.1 um) at tt, with the same ideal gate edges, source and 42 fF buffer
-estimate (``study/model_check.sh``, which runs ``study/ideal_switch.sh``). That revision boosted
+Each model was compared once with ngspice runs of the switch sized at an earlier revision
+(nmos 0.5 um, pmos 1.1 um, hold capacitor 2.3 um square) at tt, with the same ideal gate edges,
+source and 42 fF buffer estimate (``study/model_check.sh``, which runs ``study/ideal_switch.sh``).
+The comparison was not run again at this revision, so the model column below is the model of
+that revision, before it read each device as a finger of its own width. That revision boosted
 the gate to the source plus vdd, which the model still does when it is given that reference, so
 the comparison holds for the model's parts. The comparison with the real bootstrap is in the
-sampler document. The feedthrough is the hold node's peak-to-peak excursion over a
-settled period against vdd, as the plan's feedthrough bench measures it. The bandwidth run uses
-single tones that fold onto one bin of a 64-point record, against a reference tone at 1.6 MHz.
+sampler document. The feedthrough is the hold node's peak-to-peak excursion over a settled
+period against vdd, as the plan's feedthrough bench measures it. The bandwidth run uses single
+tones that fold onto one bin of a 64-point record, against a reference tone at 1.6 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +258,9 @@ single tones that fold onto one bin of a 64-point record, against a reference to
      - 1.00
 
 Bandwidth and feedthrough agree within 20%. The offsets at 0.45 V and 0.65 V are 0.08 mV and
-0.01 mV in both, so their ratios say little. The sizing tests hold the model to these ngspice
-figures within 20%, from ``tests/cases/sizing/ideal_switch_tt.txt``.
+0.01 mV in both, so their ratios say little. The sizing tests hold the present model, with its
+fingers, to these ngspice figures, the excursion and kickback within 20% and alpha within 5%,
+from ``tests/cases/sizing/ideal_switch_tt.txt``.
 
 An earlier deck for this comparison started its transient with ``uic``. That starts the inner node
 of cap_cmim and the device charges at zero, so its hold node was still settling in the period that
@@ -248,10 +270,11 @@ it measured. It reported an excursion 2.7 to 3.5 times the turn-off step, where 
 Layout and sign-off
 -------------------
 
-``signoff run signoff/monitor.toml`` passes drc, lvs, pex and lef for the cell. On the layout of
-this revision the cell is 16.93 by 12.26 um, 207.6 um2, with 6.53 fF of extracted wiring
-capacitance. The bottom plate of a short hold capacitor gets fewer ties, so that the tie pads keep
-their spacing. ``hold`` leaves on Metal3 at the top, away from the input's wiring. On the layout of the previous
-revision extraction gave 0.32 fF from ``hold`` to ``in``, which passes about 0.6% of the input to
-the 52 fF hold node while the switch is open. The specification rows need the monitor's top cell and benches and stand
-in ``signoff/pending``.
+``signoff run signoff/monitor.toml`` at this revision passes drc, lvs, pex and lef for the cell.
+The cell is 11.65 by 8.56 um, 99.7 um2, with 4.22 fF of extracted wiring capacitance. The bottom
+plate of a short hold capacitor gets fewer ties, so that the tie pads keep their spacing. ``hold``
+leaves on Metal3 at the top, away from the input's wiring. On the layout of an earlier revision
+extraction gave 0.32 fF from ``hold`` to ``in``, which passes about 0.6% of the input to the 52 fF
+hold node while the switch is open. Sign-off prints only the total wiring, so that coupling has
+not been read again at this revision. The specification rows need the monitor's top cell and
+benches and stand in ``signoff/pending``.
