@@ -42,9 +42,9 @@ and later issues fill in their runs.
      - The input range is defined by linearity. The buffer's static curve must give -60 dBc or
        better at every corner, with tail headroom near 100 mV or loop gain high enough. The
        built buffer keeps its first stage balanced instead, since its second stage carries a
-       fixed multiple of the first stage's current, and the tail keeps only 15 mV at ss_cold.
+       fixed multiple of the first stage's current, and the tail keeps only 16 mV at ss_cold.
      - The static-linearity bench runs in ``signoff run signoff/monitor.toml`` on the extracted
-       buffer at five corners and gives -75.0 to -83.4 dBc (buffer document, Benches and
+       buffer at five corners and gives -75.0 to -83.5 dBc (buffer document, Benches and
        figures). ``sarprobe size buffer`` reports the tail and the loop at both ends of the range.
        The undersampling bench at ss_cold is not built yet.
    * - R4

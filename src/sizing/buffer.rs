@@ -883,9 +883,9 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
     reasons.push((
         "output".to_string(),
         format!(
-            "fewest units for {PHASE_MARGIN_AIM:.0} degrees, {:.1} V/us and {STATIC_THD_AIM:.0} dBc \
-             static THD at every corner and level: {margin:.1} degrees, {:.2} V/us and \
-             {thd:.1} dBc at the worst",
+            "fewest units for {PHASE_MARGIN_AIM:.0} degrees at every corner and level, {:.1} V/us \
+             at 0.45 V and {STATIC_THD_AIM:.0} dBc static THD at every corner: {margin:.1} \
+             degrees, {:.2} V/us and {thd:.1} dBc at the worst",
             SLEW_AIM / 1e6,
             slew / 1e6
         ),
