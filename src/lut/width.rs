@@ -347,25 +347,23 @@ impl Correction {
         length: f64,
         reference_vgs: &[f64],
     ) -> Result<Vec<[f64; 9]>, String> {
-        let log_widths: Vec<f64> = self.widths.iter().map(|w| w.ln()).collect();
-        let log_lengths: Vec<f64> = self.lengths.iter().map(|l| l.ln()).collect();
         if !(width > 0.0 && length > 0.0) {
             return Err(format!("w = {width} and l = {length} must be positive"));
         }
-        let sw = stencil(&log_widths, width.ln(), "ln w").map_err(|_| {
-            format!(
-                "w = {width:e} m lies outside the table's finger widths, {:e} to {:e} m",
-                self.widths[0],
-                self.widths[self.widths.len() - 1]
-            )
-        })?;
-        let sl = stencil(&log_lengths, length.ln(), "ln l").map_err(|_| {
-            format!(
-                "l = {length:e} m lies outside the width data's lengths, {:e} to {:e} m",
-                self.lengths[0],
-                self.lengths[self.lengths.len() - 1]
-            )
-        })?;
+        // The stencil along an axis in logarithms, and its logarithmic nodes
+        let place = |axis: &[f64], value: f64, what: &str, span: &str| {
+            let logs: Vec<f64> = axis.iter().map(|node| node.ln()).collect();
+            let start = stencil(&logs, value.ln(), what).map_err(|_| {
+                format!(
+                    "{what} = {value:e} m lies outside the {span}, {:e} to {:e} m",
+                    axis[0],
+                    axis[axis.len() - 1]
+                )
+            })?;
+            Ok::<_, String>((start, logs))
+        };
+        let (sw, log_widths) = place(&self.widths, width, "w", "table's finger widths")?;
+        let (sl, log_lengths) = place(&self.lengths, length, "l", "width data's lengths")?;
         let weights = |nodes: &[f64], x: f64| -> [f64; 4] {
             std::array::from_fn(|i| {
                 (0..4)
