@@ -12,7 +12,8 @@ all: views
 tool:
 	cargo build --release --locked
 
-# The tables are committed; this remakes them from the kit, one ngspice run a corner.
+# The tables are committed; this remakes them from the kit, one ngspice run a corner and one
+# more a corner for each finger width of the MOS width data.
 tables: tool
 	$(SARPROBE) sweep all -j $(JOBS)
 
