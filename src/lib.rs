@@ -8,6 +8,7 @@ pub mod corner;
 pub mod kit;
 pub mod layout;
 pub mod lut;
+pub mod measure;
 pub mod sizing;
 pub mod spice;
 

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use sarprobe::lut::{self, Device, mismatch, mos, npn, sweep};
-use sarprobe::{Error, agree, aperture, blocks, corner, kit, sizing, spice};
+use sarprobe::{Error, agree, aperture, blocks, corner, kit, measure, sizing, spice};
 
 const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--build DIR]
        sarprobe lookup DEVICE --corner NAME --l UM [--w UM] (--vgs V | --gm-id X) --vds V [--vsb V] [--tables DIR]
@@ -12,6 +12,7 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]
        sarprobe aperture [--build DIR]
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
+       sarprobe fft FILE --periods J [--name NAME]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
 mismatch coefficients of both MOS devices, which all includes.";
 
@@ -198,8 +199,38 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             );
             Ok(())
         }
+        Some("fft") => run_fft(&split(arguments, &["--periods", "--name"])?),
         _ => Err(usage()),
     }
+}
+
+fn run_fft(arguments: &Arguments) -> Result<(), Error> {
+    let [file] = arguments.words.as_slice() else {
+        return Err(usage());
+    };
+    let text = arguments
+        .flags
+        .get("--periods")
+        .ok_or_else(|| Error::Input(format!("fft: --periods is needed\n{USAGE}")))?;
+    let periods = text
+        .parse::<usize>()
+        .ok()
+        .filter(|periods| *periods > 0)
+        .ok_or_else(|| Error::Input(format!("--periods '{text}' is not a positive whole count")))?;
+    let name = arguments.flags.get("--name").map(String::as_str);
+    if let Some(name) = name
+        && (name.is_empty()
+            || !name
+                .chars()
+                .all(|character| character.is_ascii_alphanumeric() || character == '_'))
+    {
+        return Err(Error::Input(format!(
+            "--name '{name}' is not a name of letters, digits and underscores"
+        )));
+    }
+    let spectrum = measure::measure_file(Path::new(file), periods)?;
+    print!("{}", spectrum.lines(name));
+    Ok(())
 }
 
 fn run_sweep(arguments: &Arguments) -> Result<(), Error> {

@@ -35,6 +35,7 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 | `sarprobe size sampler` | Bootstrap and driver sizes for the sized switch in `build/sizing/sampler.sizes`, with `sampler.figures` and `sampler.md` beside it |
 | `sarprobe aperture` | Boxcar-aperture bandwidths of the 2 ns and 0.5 ns pulses and of the sized switch, without and with the observed node's load, beside the reference paper's figure |
 | `sarprobe agree buffer [-j N]` | The buffer's predicted gain-bandwidth, phase margin and offset sigma at tt beside its benches on `build/spice/buffer.spice`, each pair within 20 % or a non-zero exit (`make agree`) |
+| `sarprobe fft FILE --periods J [--name NAME]` | The fundamental's peak amplitude in mV, HD2 to HD9 and THD in dBc and the SFDR in dB of a record of held voltages that spans J whole periods, one value a line as ngspice echoes them, printed as `name = value` lines with `NAME_` before each name. A garbled record, one too short for each harmonic to have a bin of its own, or one that is not coherent stops it |
 | `sarprobe generate BLOCK` | For switch, driver, bootstrap, sampler or buffer: `build/spice/BLOCK.spice`, the KLayout script in `build/klayout`, `build/gds/BLOCK.gds` and `build/lef/BLOCK.lef` |
 
 `size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table or width data stops it. It predicts every device with its own finger width, and the sizes files give each MOS as the kit's `w` and `ng` and, where a role repeats its unit, `units`; `generate` draws exactly that. It reads the corners from `signoff/monitor.limits.toml` in the working folder, and `size switch` also reads the specification's rows there that it divides into shares. A missing or garbled limits file, or one without a row or bound that the sizing needs, stops it with a message that names the file and the missing row. `size switch` needs the buffer's figures first, for the buffer's input on the hold node, and `size sampler` needs the switch's sizes. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`; the driver and the bootstrap read the sampler's file, and the sampler reads the switch's file beside its own. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
