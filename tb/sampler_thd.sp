@@ -1,0 +1,64 @@
+* sampler_thd: THD of the reconstructed 10 MHz sine at hold and at out, with the extracted buffer
+
+* The benches' source of 1 kohm with 10 fF drives in with a sine from 0.25 V to 0.65 V. The
+* buffer follows hold, and its out carries 10 pF and drives follow, as in the monitor. A second
+* buffer follows an ideal copy of hold into its own 10 pF, so that it adds no load to hold, and out
+* minus its output is the error that the bootstrap's charge from follow leaves at the read
+* (design review, R9).
+* Pulses come every 1/f + 1/(256 f). The first 512 settle the slowest alpha, 0.022 at ss_cold
+* and 0.45 V (sampler_step), to 1e-5 of its start, which the FFT's coherence check needs there.
+* The next 256 trace one period, read 1 ns before each following pulse.
+.param period={1/10e6 + 1/(256*10e6)}
+vsupply vdd 0 {vdd}
+vsample sample 0 pulse(0 {vdd} 5n 30p 30p 0.47n {period})
+vsource source 0 sin(0.45 0.2 10meg)
+rsource source in 1k
+cin in 0 10f
+xdut in sample out hold vdd 0 sampler
+xbuffer hold out out bias vdd 0 buffer
+ibias vdd bias 2u
+cload out 0 10p
+ecopy copy 0 hold 0 1
+xreplica copy quiet quiet bias_replica vdd 0 buffer
+ibias_replica vdd bias_replica 2u
+creplica quiet 0 10p
+.ic v(hold)=0.45 v(out)=0.45 v(quiet)=0.45
+
+.control
+set num_threads=1
+let period = 1/10e6 + 1/(256*10e6)
+let first = 5e-9 + 513 * period - 1e-9
+let stop = first + 255 * period + 1e-9
+tran 1n $&stop 0 1n
+
+* one read a pulse into the records
+shell rm -f hold.txt out.txt
+let index = 0
+while index < 256
+  let read = first + index * period
+  meas tran held find v(hold) at=$&read
+  meas tran buffered find v(out) at=$&read
+  echo "$&held" >> hold.txt
+  echo "$&buffered" >> out.txt
+  let index = index + 1
+end
+
+* error left at the read, by level
+* Pulse k samples the sine at phase 0.05 + k/256 of a period, so reads 179, 51 and 243 of the
+* record follow the pulses at the minimum, the maximum and the rising mid-level.
+let read_250 = first + 179 * period
+let read_650 = first + 51 * period
+let read_450 = first + 243 * period
+let left = v(out) - v(quiet)
+meas tran left_250 find left at=$&read_250
+meas tran left_450 find left at=$&read_450
+meas tran left_650 find left at=$&read_650
+meas tran level_250 find v(hold) at=$&read_250
+meas tran level_450 find v(hold) at=$&read_450
+meas tran level_650 find v(hold) at=$&read_650
+let out_error_mv_250mv = 1000 * left_250
+let out_error_mv_450mv = 1000 * left_450
+let out_error_mv_650mv = 1000 * left_650
+print out_error_mv_250mv out_error_mv_450mv out_error_mv_650mv level_250 level_450 level_650
+.endc
+.end
