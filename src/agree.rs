@@ -1,13 +1,15 @@
-//! The agreement check of the buffer: the sizing's predictions against the benches at tt.
+//! The agreement checks: the sizing's predictions beside the benches.
 //!
-//! The predictions are made again from the sizes file and the tables, so a fault in how the
-//! tool reads the tables shows here. The benches run on the transistor netlist with the kit's
-//! tt models, and the offset sigma comes from 30 mismatch samples with fixed seeds.
+//! The buffer's predictions are made again from the sizes file and the tables, so a fault in how
+//! the tool reads the tables shows here. Its benches are run at tt on the transistor netlist, and
+//! the offset sigma comes from 30 mismatch samples with fixed seeds. The sampler's predictions are
+//! read from the figures files that `sarprobe size` wrote and its bench figures from sign-off's
+//! runs at every corner, so no simulation is run for it.
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::Error;
 use crate::blocks::buffer;
@@ -19,6 +21,8 @@ use crate::spice;
 
 /// Largest relative difference between a prediction and its bench.
 pub const TOLERANCE: f64 = 0.2;
+/// Largest difference in dB between a prediction and its bench.
+pub const DECIBEL_TOLERANCE: f64 = 3.0;
 pub const SAMPLES: usize = 30;
 pub const FIRST_SEED: u64 = 1;
 const LEVEL: f64 = 0.45;
@@ -216,4 +220,287 @@ pub fn report(pairs: &[Pair]) -> (String, bool) {
     }
     let _ = writeln!(text, "agree buffer: {}", if all { "PASS" } else { "FAIL" });
     (text, all)
+}
+
+/// How a pair's error is taken and judged.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Scale {
+    /// predicted / bench - 1, within `TOLERANCE`
+    Relative,
+    /// predicted - bench in dB, within `DECIBEL_TOLERANCE`
+    Decibel,
+}
+
+/// One of the sampler's predicted figures beside its bench figure at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerPair {
+    pub corner: String,
+    pub figure: &'static str,
+    /// Input level in V, for the figures that are taken at one.
+    pub level: Option<f64>,
+    pub scale: Scale,
+    pub predicted: f64,
+    pub bench: f64,
+}
+
+impl CornerPair {
+    pub fn error(&self) -> f64 {
+        match self.scale {
+            Scale::Relative => self.predicted / self.bench - 1.0,
+            Scale::Decibel => self.predicted - self.bench,
+        }
+    }
+
+    /// Within the tolerance; a zero or non-finite bench figure never agrees.
+    pub fn agrees(&self) -> bool {
+        let limit = match self.scale {
+            Scale::Relative => TOLERANCE,
+            Scale::Decibel => DECIBEL_TOLERANCE,
+        };
+        self.predicted.is_finite()
+            && self.bench.is_finite()
+            && self.bench != 0.0
+            && self.error().abs() <= limit
+    }
+}
+
+pub const SWITCH_FIGURES: &str = "switch.figures";
+pub const SAMPLER_FIGURES: &str = "sampler.figures";
+pub const LEVELS: [f64; 3] = [0.25, 0.45, 0.65];
+
+/// Logs in sign-off's run folders: ngspice's output, and that of a bench's post command.
+pub const RUN_LOG: &str = "run.log";
+pub const POST_LOG: &str = "post.log";
+
+/// The figure and corner of the acceptance pair.
+pub const ACCEPTANCE: (&str, &str) = ("bandwidth_mhz", "tt");
+
+/// Where one figure is predicted and where its bench prints it.
+struct Source {
+    figure: &'static str,
+    level: Option<f64>,
+    scale: Scale,
+    sizing: &'static str,
+    predicted: String,
+    bench: &'static str,
+    log: &'static str,
+    printed: String,
+}
+
+fn suffix(level: f64) -> String {
+    format!("{:.0}mv", level * 1e3)
+}
+
+fn sources() -> Vec<Source> {
+    let mut sources = Vec::new();
+    let at_levels = |figure: &'static str, scale, sizing, bench, into: &mut Vec<Source>| {
+        for level in LEVELS {
+            let name = format!("{figure}_{}", suffix(level));
+            into.push(Source {
+                figure,
+                level: Some(level),
+                scale,
+                sizing,
+                predicted: name.clone(),
+                bench,
+                log: RUN_LOG,
+                printed: name,
+            });
+        }
+    };
+    at_levels(
+        "alpha",
+        Scale::Relative,
+        SWITCH_FIGURES,
+        "sampler_step",
+        &mut sources,
+    );
+    sources.push(Source {
+        figure: "thd_dbc",
+        level: None,
+        scale: Scale::Decibel,
+        sizing: SWITCH_FIGURES,
+        predicted: "thd_dbc".to_string(),
+        bench: "sampler_thd",
+        log: POST_LOG,
+        printed: "hold_thd_dbc".to_string(),
+    });
+
+    // The bandwidth bench holds its input at 0.45 V, the level of the prediction it is set against
+    sources.push(Source {
+        figure: "bandwidth_mhz",
+        level: Some(0.45),
+        scale: Scale::Relative,
+        sizing: SWITCH_FIGURES,
+        predicted: format!("bandwidth_mhz_{}", suffix(0.45)),
+        bench: "sampler_bandwidth",
+        log: RUN_LOG,
+        printed: "bandwidth_mhz".to_string(),
+    });
+
+    at_levels(
+        "kickback_mv",
+        Scale::Relative,
+        SAMPLER_FIGURES,
+        "sampler_dc",
+        &mut sources,
+    );
+    at_levels(
+        "feedthrough_db",
+        Scale::Decibel,
+        SAMPLER_FIGURES,
+        "sampler_dc",
+        &mut sources,
+    );
+    sources
+}
+
+/// The predictions of one figures file, which `sarprobe size` writes as `CORNER.NAME = value`.
+fn read_figures(sizing: &Path, file: &str) -> Result<BTreeMap<String, f64>, Error> {
+    let path = sizing.join(file);
+    let text = fs::read_to_string(&path).map_err(|error| {
+        let names: Vec<String> = sources()
+            .into_iter()
+            .filter(|source| source.sizing == file)
+            .map(|source| source.predicted)
+            .collect();
+        let block = file.trim_end_matches(".figures");
+        Error::Tool(format!(
+            "cannot read {} for {}: {error}; run sarprobe size {block} first",
+            path.display(),
+            names.join(", ")
+        ))
+    })?;
+    spice::parse_values(&text).map_err(|error| Error::Input(format!("{}: {error}", path.display())))
+}
+
+/// The last line of a log that prints `name`. A line that names it without a number is garbled,
+/// never passed over for an earlier one.
+fn bench_figure(log: &str, name: &str, path: &Path) -> Result<f64, Error> {
+    let line = log
+        .lines()
+        .rev()
+        .find(|line| {
+            line.split_once('=')
+                .is_some_and(|(left, _)| left.trim() == name)
+        })
+        .ok_or_else(|| {
+            Error::Tool(format!(
+                "the bench printed no {name}, see {}",
+                path.display()
+            ))
+        })?;
+    printed(line).get(name).copied().ok_or_else(|| {
+        Error::Input(format!(
+            "{}: {name} is garbled in '{}'",
+            path.display(),
+            line.trim()
+        ))
+    })
+}
+
+/// Every pair of the sampler at every monitor corner, read from the figures files in
+/// `build/sizing` and the bench logs under `runs`.
+pub fn sampler(build: &Path, runs: &Path) -> Result<Vec<CornerPair>, Error> {
+    let corners = corner::read(Path::new(corner::MONITOR_LIMITS))?;
+    corner::find(&corners, ACCEPTANCE.1)?;
+    let sizing = build.join("sizing");
+    let mut predictions = BTreeMap::new();
+    for file in [SWITCH_FIGURES, SAMPLER_FIGURES] {
+        predictions.insert(file, (sizing.join(file), read_figures(&sizing, file)?));
+    }
+
+    let mut pairs = Vec::new();
+    for corner in &corners {
+        let mut logs: BTreeMap<PathBuf, String> = BTreeMap::new();
+        for source in sources() {
+            let (path, values) = &predictions[source.sizing];
+            let name = format!("{}.{}", corner.name, source.predicted);
+            let predicted = values
+                .get(&name)
+                .copied()
+                .ok_or_else(|| Error::Input(format!("{} has no {name}", path.display())))?;
+
+            let log = runs.join(source.bench).join(&corner.name).join(source.log);
+            if !logs.contains_key(&log) {
+                let text = fs::read_to_string(&log).map_err(|error| {
+                    Error::Tool(format!(
+                        "cannot read {} for {}: {error}",
+                        log.display(),
+                        source.printed
+                    ))
+                })?;
+                logs.insert(log.clone(), text);
+            }
+            let bench = bench_figure(&logs[&log], &source.printed, &log)?;
+
+            pairs.push(CornerPair {
+                corner: corner.name.clone(),
+                figure: source.figure,
+                level: source.level,
+                scale: source.scale,
+                predicted,
+                bench,
+            });
+        }
+    }
+    Ok(pairs)
+}
+
+fn pair_line(pair: &CornerPair) -> String {
+    let level = pair
+        .level
+        .map(|level| format!("{level:.2} V"))
+        .unwrap_or_default();
+    let error = match pair.scale {
+        Scale::Relative => format!("{:+7.1} % ", 100.0 * pair.error()),
+        Scale::Decibel => format!("{:+7.2} dB", pair.error()),
+    };
+    format!(
+        "{:<8} {:<15} {:>6}  predicted {:>9.4}  bench {:>9.4}  {error}  {}",
+        pair.corner,
+        pair.figure,
+        level,
+        pair.predicted,
+        pair.bench,
+        if pair.agrees() { "agrees" } else { "miss" }
+    )
+}
+
+/// One line a pair, the acceptance pair, and the count of misses last.
+pub fn sampler_report(pairs: &[CornerPair]) -> Result<String, Error> {
+    let mut text = String::new();
+    for pair in pairs {
+        let _ = writeln!(text, "{}", pair_line(pair));
+    }
+
+    let (figure, corner) = ACCEPTANCE;
+    let acceptance = pairs
+        .iter()
+        .find(|pair| pair.figure == figure && pair.corner == corner)
+        .ok_or_else(|| Error::Input(format!("no pair of {figure} at {corner}")))?;
+    let _ = writeln!(
+        text,
+        "acceptance, {figure} at {corner}: predicted {:.4}, bench {:.4}, {:+.1} %, {}",
+        acceptance.predicted,
+        acceptance.bench,
+        100.0 * acceptance.error(),
+        if acceptance.agrees() {
+            "agrees"
+        } else {
+            "miss"
+        }
+    );
+
+    let misses = pairs.iter().filter(|pair| !pair.agrees()).count();
+    let _ = if misses == 0 {
+        writeln!(text, "agree sampler: all {} pairs agree", pairs.len())
+    } else {
+        writeln!(
+            text,
+            "agree sampler: {misses} of {} pairs miss",
+            pairs.len()
+        )
+    };
+    Ok(text)
 }

@@ -12,6 +12,7 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]
        sarprobe aperture [--build DIR]
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
+       sarprobe agree sampler [--build DIR] [--runs DIR]
        sarprobe fft FILE --periods J [--name NAME]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
 mismatch coefficients of both MOS devices, which all includes.";
@@ -154,6 +155,27 @@ fn run(arguments: &[String]) -> Result<(), Error> {
                 println!("{}", path.display());
             }
             Ok(())
+        }
+        Some("agree") if arguments.get(1).map(String::as_str) == Some("sampler") => {
+            let arguments = split(arguments, &["--build", "--runs"])?;
+            if arguments.words.as_slice() != ["sampler"] {
+                return Err(usage());
+            }
+            let text = agree::sampler(
+                &arguments.path("--build", "build"),
+                &arguments.path("--runs", "build/signoff/monitor/spec"),
+            )
+            .and_then(|pairs| agree::sampler_report(&pairs));
+            match text {
+                Ok(text) => {
+                    print!("{text}");
+                    Ok(())
+                }
+                Err(error) => {
+                    println!("agree sampler: FAIL ({error})");
+                    Err(error)
+                }
+            }
         }
         Some("agree") => {
             let arguments = split(arguments, &["--build", "--tables", "-j"])?;
