@@ -76,7 +76,7 @@ set num_threads=1
 let period = 100e-9
 let first = 5e-9 + 193 * period - 1e-9
 let stop = first + 63 * period + 1e-9
-tran 10p $&stop 0 TMAX
+tran 10p $&stop 0 1n
 
 * bins of the 64 reads
 let cosine_group1_1 = 0
