@@ -3,8 +3,8 @@ Design review findings
 
 The plan had one design review before any design work (Design review of the plan, Findings). This
 table keeps each finding with the test or run that will cover it. The runs of R2, R4 and R7, the
-sampler's runs of R1 and the sign-off time of R5 are done. The other tests need cells that are still on the pending list,
-and later issues fill in their runs.
+sampler's runs of R1, R8 and R9 and the sign-off time of R5 are done. The other tests need cells
+that are still on the pending list, and later issues fill in their runs.
 
 .. list-table::
    :header-rows: 1
@@ -86,6 +86,30 @@ and later issues fill in their runs.
        (``study/model_check.sh``): 1269 MHz against 1238 MHz, 2.5% apart. Without the source the
        model gives 1956 MHz (``sarprobe aperture``), so leaving the source out would have been
        58% high.
+   * - R8
+     - With the high tones near 1 GHz, a sampler whose 3 dB point is 1.5 to 2 GHz stays above
+       -3 dB at every tone, so the bandwidth bench prints no figure.
+     - High
+     - A ladder of tones from about 0.4 GHz to 4 GHz, dense below the 0.5 ns window's 2 GHz
+       null, with the 3 dB point interpolated between the first tone below -3 dB and the one
+       before it.
+     - The sampler_bandwidth bench at five corners on the extracted sampler, fifteen tones from
+       0.2 to 4 GHz (``signoff run signoff/monitor.toml``, figures in the sampler document). It
+       brackets the 3 dB point at every corner, 1234 to 1525 MHz at tt and the fast corners. At
+       ss_cold its gains are not monotonic. The monitor's bandwidth row is not built yet.
+   * - R9
+     - Each pulse takes charge from ``follow``. At ss_cold and 0.25 V the buffer's loop is slow,
+       and the error left at the read is level-dependent enough for about -50 dBc. Benches with
+       an ideal copy on ``follow`` would not see it.
+     - High
+     - The recovery of ``out`` gets a -60 dBc share of the THD budget, and the sampler benches
+       drive ``follow`` from the extracted buffer.
+     - sampler_step, sampler_thd and sampler_bandwidth drive ``follow`` from the extracted buffer
+       at five corners. sampler_thd prints the error left on ``out`` at 0.25, 0.45 and 0.65 V
+       against a buffer that gives no charge, 0.37 to 1.71 mV and within 0.61 mV over the levels
+       at any corner, and THD at ``out`` within 1.4 dB of THD at ``hold``. The buffer also
+       couples the recovery of ``out`` back into ``hold`` and lifts alpha by up to 0.40
+       (``study/ideal_follow.sh``, sampler document).
    * - R11
      - A correction of the tables by finger width alone misses the 2% bound. The per-um current
        of a 5 um nmos finger against a 1 um finger at L = 0.5 um is 1.14 times at VGS = 0.7 V

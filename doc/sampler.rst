@@ -5,7 +5,7 @@ The cell ``sampler`` is the front of the monitor. It holds the switch-and-hold c
 bootstrap that lifts the switch's nmos gate during a pulse, and the pulse driver, laid out side by
 side inside one substrate guard ring. A pulse at ``sample`` closes the switch for about 0.5 ns,
 and ``hold`` moves towards ``in``. ``follow`` is a low-impedance copy of the held value, which the
-buffer will give and which the benches give with an ideal copy.
+buffer gives in the monitor.
 
 Ports
 -----
@@ -256,9 +256,13 @@ every corner.
 Benches
 -------
 
-Both benches run in sign-off on the extracted sampler at the five corners. Sign-off only runs a
+Five benches run in sign-off on the extracted sampler at the five corners. Sign-off only runs a
 bench for a row that uses it, so each figure has a stretch row in ``signoff/monitor.toml``, which
-gates nothing, and a goal that reads the row.
+gates nothing, and a goal that reads the row. Every bench drives ``in`` through the benches'
+source of 1 kohm with 10 fF. The first two give ``follow`` from an ideal copy of ``hold`` or a
+slow follower. The last three measure the sampler as the monitor uses it, with ``hold`` into the
+extracted buffer, whose ``out`` carries 10 pF and drives ``follow``, because each pulse takes
+charge from ``follow`` (design review, R9).
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +280,33 @@ gates nothing, and a goal that reads the row.
        ``follow`` through a 1 V/us follower of ``hold``, gate to source and gate to drain of
        every transistor
      - oxide_max_v, and the worst of the switch, the bootstrap and the driver
+   * - sampler_step
+     - At 0.25, 0.45 and 0.65 V, one sampler whose source steps by 20 mV 50 ns before pulse 200
+       and one whose source stays, pulses every period plus T/256 of a 10 MHz sine, reads 1 ns
+       before pulses 200 and 201
+     - alpha, the step's move in that pulse less the move without the step, over 20 mV, and
+       the settled held error, each at every level and at the worst level
+   * - sampler_thd
+     - 10 MHz sine from 0.25 to 0.65 V, one pulse every period plus T/256, 512 pulses to settle
+       and 256 read, ``sarprobe fft`` on the records of ``hold`` and ``out`` as the bench's post.
+       A second buffer follows an ideal copy of ``hold`` into its own 10 pF
+     - THD and fundamental of ``hold`` and ``out``, and ``out`` less the second buffer's
+       output at the reads after the pulses at 0.25, 0.45 and 0.65 V
+   * - sampler_bandwidth
+     - Fifteen tones of 0.1 Vpp from 0.2 to 4 GHz on five samplers, three tones each, that fold
+       into bins 1, 4 and 10 of 64, and a sixth sampler with tones at those bins' own frequencies
+       as the reference. The tones reach ``in`` only from 3 ns before to 2 ns after each pulse.
+       192 pulses settle and 64 are read
+     - Gain of each tone against the reference, and the 3 dB point interpolated between the
+       first tone below -3 dB and the one before it (design review, R8)
+
+sampler_dc also prints the gate's 10 % to 90 % rise and its boost over ``in`` at each level,
+beside the worst level that the rows read. The settling of sampler_step and sampler_thd is what
+the slowest alpha needs, 0.022 at ss_cold and 0.45 V. 200 pulses leave 1.2 % of the start in the
+step bench, where the difference against the run without the step cancels the rest, and 512
+leave 1e-5 in the THD bench, which the FFT's coherence check needs at ss_cold. The sine's phase
+at pulse k is 0.05 + k/256 of a period, so the reads after pulses 179, 51 and 243 follow the
+minimum, the maximum and the rising mid-level.
 
 A test (``tests/benches.rs``) checks that the square-wave bench measures both channel ends of
 every transistor in the sampler's netlist.
@@ -375,6 +406,154 @@ to 0.643 V at ss_hot. The worst oxide voltage over the corners, 1.397 to 1.435 V
 gates with ideal 30 ps edges (design review R10), and it predicts -54.1 to -57.6 dB (switch
 document). The feedthrough row itself is judged by the monitor's feedthrough bench, which is not
 built yet.
+
+Figures of the sampler in the monitor
+-------------------------------------
+
+These figures come from the same run, ``signoff run signoff/monitor.toml`` at this revision, with
+the extracted buffer on ``follow``. The THD rows and the fundamentals are ``sarprobe fft`` on the
+records that sampler_thd wrote, and its coherence check passed at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - alpha at 0.25 / 0.45 / 0.65 V
+     - 0.936 / 0.963 / 1.107
+     - 0.115 / 0.022 / 0.460
+     - 0.403 / 0.320 / 0.705
+     - 1.183 / 1.282 / 1.351
+     - 1.190 / 1.224 / 1.300
+   * - Settled held error, worst level (mV)
+     - -0.95
+     - 4.09
+     - 2.13
+     - -0.93
+     - -1.12
+   * - THD at ``hold`` (dBc)
+     - -63.48
+     - -16.05
+     - -40.39
+     - -61.19
+     - -63.97
+   * - THD at ``out`` (dBc)
+     - -62.75
+     - -16.05
+     - -40.38
+     - -62.29
+     - -62.58
+   * - Fundamental at ``hold`` / ``out`` (mV)
+     - 199.07 / 197.61
+     - 191.95 / 190.68
+     - 199.60 / 198.06
+     - 199.55 / 198.21
+     - 199.36 / 197.90
+   * - Error left on ``out`` at 0.25 / 0.45 / 0.65 V (mV)
+     - 0.98 / 0.87 / 0.88
+     - 0.98 / 0.44 / 0.37
+     - 1.11 / 1.19 / 1.27
+     - 0.69 / 0.51 / 0.48
+     - 1.45 / 1.61 / 1.71
+   * - 3 dB bandwidth (MHz)
+     - 1525
+     - 2833
+     - 1964
+     - 1262
+     - 1234
+
+The sampler meets the -55 dBc share of the THD row at tt and at the fast corners, and misses it
+by 39 dB at ss_cold and by 15 dB at ss_hot. There one pulse moves only 0.02 to 0.46 of a step at
+ss_cold and 0.32 to 0.71 at ss_hot, far from the plan's 0.9, because the boosted gate rises late
+and low (sampler_dc), and the lag behind the sine changes with level. HD3 dominates at both slow
+corners. The goal stands on the pending list with these figures, and so does alpha.
+
+alpha goes above 1 at the fast corners and at tt at 0.65 V. The held value overshoots a step
+after the switch has opened, because the buffer's input capacitance couples ``out`` into
+``hold`` while ``out`` recovers. A copy of the ff_hot step deck with two more reads showed it.
+2.5 ns after pulse 200 the step had moved 0.955 of 20 mV at 0.65 V, but ``out`` had dipped
+8.4 mV under the old held value by then, through the bootstrap's charge from ``follow``. By the
+next read ``out`` had risen 33 mV and ``hold`` had crept up by another 6.9 mV, to 1.30 of the
+step. The bench's alpha therefore holds the sampler and the buffer together, which is how the
+monitor will see them.
+
+The error left on ``out`` is ``out`` less a second buffer that follows the same held value but
+gives no charge to the bootstrap. It is 0.37 to 1.71 mV and changes by at most 0.61 mV over the
+three levels at any corner (ss_cold), against the 1.8 to 2.8 mV at 0.25 V that the design review
+estimated for ss_cold (R9). THD at ``out`` stays within 1.4 dB of THD at ``hold`` at every
+corner. The fundamental at ``out`` is 1.27 to 1.54 mV, or 0.6 to 0.8 %, below that at ``hold``.
+
+At the slow corners the bandwidth bench is no measure of the sampler. At ss_cold the gains of
+the fifteen tones jump by up to 1.8 dB from one tone to the next and are not monotonic, and the
+first tone below -3 dB is at 3 GHz, so the 2833 MHz is printed but means little. At ss_hot the
+gains fall smoothly, but the bandwidth is higher than at tt. We read this as the trickle regime
+of the plan (Operating point of the sampler), where a pulse that moves only a third of the step
+averages ``in`` over the window instead of settling to its value at the end. The fast corners,
+where alpha with an ideal copy is 0.95, give the lowest bandwidth, 1234 to 1262 MHz, which is
+the settling regime that the 1 kohm source bounds.
+
+Follow from the buffer against an ideal copy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``study/ideal_follow.sh`` reruns sign-off's sampler_step and sampler_thd decks of this revision
+with each buffer on ``follow`` replaced by a unity copy of ``hold`` and 42 fF on ``hold``, as in
+sampler_dc. The run at this revision (``study/ideal_follow.sh 5``) gave these figures beside the
+bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha, ideal copy
+     - alpha, buffer
+     - THD at ``hold``, ideal copy (dBc)
+     - THD at ``hold``, buffer (dBc)
+   * - tt
+     - 0.871 / 0.823 / 0.878
+     - 0.936 / 0.963 / 1.107
+     - -65.47
+     - -63.48
+   * - ss_cold
+     - 0.151 / 0.022 / 0.440
+     - 0.115 / 0.022 / 0.460
+     - not coherent
+     - -16.05
+   * - ss_hot
+     - 0.459 / 0.343 / 0.664
+     - 0.403 / 0.320 / 0.705
+     - -41.34
+     - -40.39
+   * - ff_cold
+     - 0.960 / 0.949 / 0.952
+     - 1.183 / 1.282 / 1.351
+     - -61.21
+     - -61.19
+   * - ff_hot
+     - 0.953 / 0.948 / 0.958
+     - 1.190 / 1.224 / 1.300
+     - -70.79
+     - -63.97
+
+With an ideal copy alpha stays under 1 at every corner, and the buffer adds 0.07 to 0.40 at tt
+and the fast corners. At the slow corners the buffer changes alpha by at most 0.06, since ``out``
+then follows only the small move of ``hold``, and the share coupled back scales with it. The
+buffer costs 2.0 dB of THD at tt, 1.0 dB at ss_hot, 6.8 dB at ff_hot and nothing at ff_cold. At ss_cold the ideal-copy record failed the FFT's
+coherence check, 2.56e-3 bins off against the 9.77e-4 allowed, so 512 pulses do not settle the
+sampler there without the buffer, and no THD was taken from it.
+
+Time step
+~~~~~~~~~
+
+sampler_thd and sampler_bandwidth run with a largest time step of 1 ns, and ngspice steps finely
+at the pulse edges by itself. ``study/time_step.sh`` reruns both tt decks of this revision with
+only that step changed. The run at this revision (``study/time_step.sh 3``) gave a THD at
+``hold`` of -63.38 dBc at 0.1 ns and 0.5 ns and -63.47 dBc at 2 ns, against -63.48 dBc in
+sign-off, and a bandwidth of 1524 MHz at 100 ps and 1507 MHz at 20 ps, against 1525 MHz. The
+bandwidth at 1 ns is 1.2 % above the finest run.
 
 Prediction against the bench
 ----------------------------
@@ -500,6 +679,49 @@ instead of cancelling. The held errors are at most 4.0 mV, but 12 of the 15 pair
 pairs are 0.04 to 5.4 mV apart. At ss_cold and ss_hot the bench holds above the input at all
 three levels, while the model holds below it at 0.45 V and 0.65 V. The kickback and feedthrough
 misses stand on the pending list.
+
+``sarprobe agree sampler`` sets the sizing's alpha, THD, bandwidth, kickback and feedthrough
+beside the benches at every corner, 55 pairs, and lists each pair off by more than 20 %, or by
+more than 3 dB, as a miss. It runs in ``.ci/run`` after sign-off and fails only when a figure
+cannot be read. Its run on this revision's sign-off listed 46 misses. The kickback and
+feedthrough pairs are those of the table above. The others are these, each as prediction against
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha at 0.25 / 0.45 / 0.65 V
+     - THD (dBc)
+     - Bandwidth (MHz)
+   * - tt
+     - 0.998 / 0.985 / 0.988 against 0.936 / 0.963 / 1.107, all agree
+     - -56.49 / -63.48, +6.99 dB, miss
+     - 1231 / 1525, -19.3 %
+   * - ss_cold
+     - 0.898 / 0.809 / 0.795 against 0.115 / 0.022 / 0.460, all miss
+     - -55.02 / -16.05, -38.97 dB, miss
+     - 997 / 2833, -64.8 %, miss
+   * - ss_hot
+     - 0.937 / 0.896 / 0.924 against 0.403 / 0.320 / 0.705, all miss
+     - -57.03 / -40.39, -16.64 dB, miss
+     - 1048 / 1964, -46.6 %, miss
+   * - ff_cold
+     - 1.016 / 1.013 / 1.013 against 1.183 / 1.282 / 1.351, misses at 0.45 and 0.65 V
+     - -55.05 / -61.19, +6.14 dB, miss
+     - 1465 / 1262, +16.1 %
+   * - ff_hot
+     - 1.013 / 1.011 / 1.013 against 1.190 / 1.224 / 1.300, misses at 0.65 V
+     - -55.49 / -63.97, +8.48 dB, miss
+     - 1439 / 1234, +16.6 %
+
+The bandwidth at tt is the acceptance's pair. It lies inside 20 % by 0.7 points, while the same
+model is 7.0 dB off in THD at tt and misses alpha and THD at both slow corners by far, so the
+agreement of this one pair does not show a sound model. It gates nothing in this revision and
+stands on the pending list with both values. The model drives the switch with ideal 30 ps gates
+and the gate at its settled division, and the slow corners' misses come from the late, low
+boost that sampler_dc shows. At the fast corners the model's alpha is already slightly above 1,
+but it does not hold the buffer's coupling that the bench's alpha carries.
 
 Layout and sign-off
 -------------------
