@@ -64,9 +64,10 @@ that are still on the pending list, and later issues fill in their runs.
        agreement check takes offset sigma from an operating-point Monte Carlo, and CI prints the
        sign-off time.
      - Sign-off timed under ``taskset -c 0,1`` at each landing and held to 45 minutes. With the
-       sampler, the buffer and their six benches at five corners and the tables_swapped fault,
-       ``signoff run`` in ``.ci/run`` on a clean clone took 78 s on eight cores and 223 s under
-       ``taskset -c 0,1``, where the whole CI run took 460 s. The monitor is not built yet.
+       sampler, the buffer and their nine benches at five corners and the tables_swapped fault,
+       ``signoff run`` in ``.ci/run`` on a clean clone took 587 s on eight cores and 1549 s under
+       ``taskset -c 0,1``, where the whole CI run took 722 s and 1802 s. The three benches of the
+       sampler with the buffer take most of it. The monitor is not built yet.
    * - R6
      - A plain selector between a bank channel's hold node and the shared buffer has the dead
        zone (119 kohm at 0.54 V, ss_cold), and a switch-over moves the new hold node by about
