@@ -41,7 +41,8 @@ find "$work" -name run.sp -printf '%h\n' | sort | xargs -P "$jobs" -I{} bash -c 
 # Figures
 for step in 0.1n 0.5n 2n; do
     folder=$work/sampler_thd/$step
-    thd=$("$sarprobe" fft "$folder/hold.txt" --periods 1 | awk '$1 == "thd_dbc" { print $3 }')
+    thd=$("$sarprobe" fft "$folder/hold.txt" --periods 1 | awk '$1 == "thd_dbc" { value = $3 } END { if (value == "") exit 1; print value }') \
+        || { echo "time_step: no THD from $folder/hold.txt" >&2; exit 1; }
     echo "sampler_thd tt, largest step $step: hold THD $thd dBc"
 done
 for step in 100p 20p; do
