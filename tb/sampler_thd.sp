@@ -59,6 +59,13 @@ meas tran level_650 find v(hold) at=$&read_650
 let out_error_mv_250mv = 1000 * left_250
 let out_error_mv_450mv = 1000 * left_450
 let out_error_mv_650mv = 1000 * left_650
-print out_error_mv_250mv out_error_mv_450mv out_error_mv_650mv level_250 level_450 level_650
+
+* second-order part of the error left
+* The mid-level's error less the mean of the two ends is -c A^2 for an error c (x - 0.45)^2, whose
+* second harmonic is c A^2 / 2 against the sine's A of 0.2 V. A linear part is a gain error and
+* costs no THD.
+let bow = left_450 - (left_250 + left_650) / 2
+let out_error_hd2_dbc = 20 * log10((abs(bow) + 1e-12) / 2 / 0.2)
+print out_error_mv_250mv out_error_mv_450mv out_error_mv_650mv out_error_hd2_dbc level_250 level_450 level_650
 .endc
 .end
