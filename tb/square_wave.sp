@@ -60,12 +60,12 @@ meas tran pair_5 max across from=$&settle to=$&stop
 if pair_5 > oxide_bootstrap_v
   let oxide_bootstrap_v = pair_5
 end
-let across = abs(v(xdut.release) - v(xdut.xbootstrap.base))
+let across = abs(v(xdut.reset) - v(xdut.xbootstrap.base))
 meas tran pair_6 max across from=$&settle to=$&stop
 if pair_6 > oxide_bootstrap_v
   let oxide_bootstrap_v = pair_6
 end
-let across = abs(v(xdut.release) - 0)
+let across = abs(v(xdut.reset) - 0)
 meas tran pair_7 max across from=$&settle to=$&stop
 if pair_7 > oxide_bootstrap_v
   let oxide_bootstrap_v = pair_7
@@ -115,100 +115,120 @@ meas tran pair_16 max across from=$&settle to=$&stop
 if pair_16 > oxide_bootstrap_v
   let oxide_bootstrap_v = pair_16
 end
-let across = abs(v(xdut.phi_b) - v(xdut.xbootstrap.cascode))
+let across = abs(v(xdut.reset) - v(xdut.xbootstrap.cascode))
 meas tran pair_17 max across from=$&settle to=$&stop
 if pair_17 > oxide_bootstrap_v
   let oxide_bootstrap_v = pair_17
 end
-let across = abs(v(xdut.phi_b) - 0)
-meas tran pair_18 max across from=$&settle to=$&stop
-if pair_18 > oxide_bootstrap_v
-  let oxide_bootstrap_v = pair_18
-end
 let across = abs(v(sample) - v(xdut.xdriver.sample_b))
+meas tran pair_18 max across from=$&settle to=$&stop
+if pair_18 > oxide_driver_v
+  let oxide_driver_v = pair_18
+end
+let across = abs(v(sample) - 0)
 meas tran pair_19 max across from=$&settle to=$&stop
 if pair_19 > oxide_driver_v
   let oxide_driver_v = pair_19
 end
-let across = abs(v(sample) - 0)
+let across = abs(v(sample) - v(vdd))
 meas tran pair_20 max across from=$&settle to=$&stop
 if pair_20 > oxide_driver_v
   let oxide_driver_v = pair_20
 end
-let across = abs(v(sample) - v(vdd))
+let across = abs(v(xdut.xdriver.sample_b) - v(xdut.phi))
 meas tran pair_21 max across from=$&settle to=$&stop
 if pair_21 > oxide_driver_v
   let oxide_driver_v = pair_21
 end
-let across = abs(v(xdut.xdriver.sample_b) - v(xdut.phi))
+let across = abs(v(xdut.xdriver.sample_b) - 0)
 meas tran pair_22 max across from=$&settle to=$&stop
 if pair_22 > oxide_driver_v
   let oxide_driver_v = pair_22
 end
-let across = abs(v(xdut.xdriver.sample_b) - 0)
+let across = abs(v(xdut.xdriver.sample_b) - v(vdd))
 meas tran pair_23 max across from=$&settle to=$&stop
 if pair_23 > oxide_driver_v
   let oxide_driver_v = pair_23
 end
-let across = abs(v(xdut.xdriver.sample_b) - v(vdd))
+let across = abs(v(xdut.phi) - v(xdut.xdriver.phi_b))
 meas tran pair_24 max across from=$&settle to=$&stop
 if pair_24 > oxide_driver_v
   let oxide_driver_v = pair_24
 end
-let across = abs(v(xdut.phi) - v(xdut.phi_b))
+let across = abs(v(xdut.phi) - 0)
 meas tran pair_25 max across from=$&settle to=$&stop
 if pair_25 > oxide_driver_v
   let oxide_driver_v = pair_25
 end
-let across = abs(v(xdut.phi) - 0)
+let across = abs(v(xdut.xdriver.phi_b) - v(xdut.xdriver.late))
 meas tran pair_26 max across from=$&settle to=$&stop
 if pair_26 > oxide_driver_v
   let oxide_driver_v = pair_26
 end
-let across = abs(v(xdut.phi_b) - v(xdut.xdriver.late))
+let across = abs(v(xdut.xdriver.phi_b) - 0)
 meas tran pair_27 max across from=$&settle to=$&stop
 if pair_27 > oxide_driver_v
   let oxide_driver_v = pair_27
 end
-let across = abs(v(xdut.phi_b) - v(vdd))
+let across = abs(v(xdut.xdriver.phi_b) - v(vdd))
 meas tran pair_28 max across from=$&settle to=$&stop
 if pair_28 > oxide_driver_v
   let oxide_driver_v = pair_28
 end
-let across = abs(v(xdut.xdriver.late) - v(xdut.gate_p))
+let across = abs(v(xdut.xdriver.late) - 0)
 meas tran pair_29 max across from=$&settle to=$&stop
 if pair_29 > oxide_driver_v
   let oxide_driver_v = pair_29
 end
-let across = abs(v(xdut.xdriver.late) - 0)
+let across = abs(v(xdut.xdriver.late) - v(vdd))
 meas tran pair_30 max across from=$&settle to=$&stop
 if pair_30 > oxide_driver_v
   let oxide_driver_v = pair_30
 end
-let across = abs(v(xdut.xdriver.late) - v(vdd))
+let across = abs(v(xdut.phi) - v(xdut.reset))
 meas tran pair_31 max across from=$&settle to=$&stop
 if pair_31 > oxide_driver_v
   let oxide_driver_v = pair_31
 end
-let across = abs(v(xdut.phi) - v(xdut.release))
+let across = abs(v(xdut.phi) - v(xdut.xdriver.nor))
 meas tran pair_32 max across from=$&settle to=$&stop
 if pair_32 > oxide_driver_v
   let oxide_driver_v = pair_32
 end
-let across = abs(v(xdut.phi) - v(xdut.xdriver.nand))
+let across = abs(v(xdut.xdriver.late) - v(xdut.reset))
 meas tran pair_33 max across from=$&settle to=$&stop
 if pair_33 > oxide_driver_v
   let oxide_driver_v = pair_33
 end
-let across = abs(v(xdut.xdriver.late) - v(xdut.release))
+let across = abs(v(xdut.xdriver.late) - v(xdut.xdriver.nor))
 meas tran pair_34 max across from=$&settle to=$&stop
 if pair_34 > oxide_driver_v
   let oxide_driver_v = pair_34
 end
-let across = abs(v(xdut.xdriver.late) - v(xdut.xdriver.nand))
+let across = abs(v(xdut.reset) - v(xdut.xdriver.reset_b))
 meas tran pair_35 max across from=$&settle to=$&stop
 if pair_35 > oxide_driver_v
   let oxide_driver_v = pair_35
+end
+let across = abs(v(xdut.reset) - v(vdd))
+meas tran pair_36 max across from=$&settle to=$&stop
+if pair_36 > oxide_driver_v
+  let oxide_driver_v = pair_36
+end
+let across = abs(v(xdut.xdriver.reset_b) - v(xdut.gate_p))
+meas tran pair_37 max across from=$&settle to=$&stop
+if pair_37 > oxide_driver_v
+  let oxide_driver_v = pair_37
+end
+let across = abs(v(xdut.xdriver.reset_b) - 0)
+meas tran pair_38 max across from=$&settle to=$&stop
+if pair_38 > oxide_driver_v
+  let oxide_driver_v = pair_38
+end
+let across = abs(v(xdut.xdriver.reset_b) - v(vdd))
+meas tran pair_39 max across from=$&settle to=$&stop
+if pair_39 > oxide_driver_v
+  let oxide_driver_v = pair_39
 end
 
 * worst of the three cells

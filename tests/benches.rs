@@ -238,10 +238,21 @@ fn a_width_past_the_limit_is_held_at_it() {
     assert_eq!(drive.width, MOST_WIDTH);
     let needed = drive.held().unwrap();
     assert!((needed - 10e-6).abs() < 1e-12, "{needed}");
+    assert_eq!(drive.units(), 2);
 
     let least = width_for(CHARGE, TIME, |_| Ok(1e5)).unwrap();
     assert_eq!(least.width, 500);
     assert_eq!(least.held(), None);
+    assert_eq!(least.units(), 1);
+}
+
+#[test]
+fn units_cover_the_needed_width() {
+    // 50 A/m needs 20 um, two and a half limits; 62.5 A/m needs 16 um, two exactly.
+    let drive = width_for(CHARGE, TIME, |_| Ok(50.0)).unwrap();
+    assert_eq!(drive.units(), 3);
+    let drive = width_for(CHARGE, TIME, |_| Ok(62.5)).unwrap();
+    assert_eq!(drive.units(), 2);
 }
 
 // Sizes files

@@ -143,6 +143,11 @@ fn driver_refuses_bad_sizes() {
             "phi_n = sg13_lv_nmos w=2u l=0.13u ng=2",
             "driver layout: MN2: a row takes one finger",
         ),
+        (
+            "reset_p",
+            "reset_p = sg13_lv_pmos w=2u l=0.13u ng=1 units=2",
+            "driver: reset_p has 2 units, where each role is one device",
+        ),
     ] {
         refused(driver::NAME, &edited(&folder, role, line), &folder, words);
     }
@@ -178,6 +183,16 @@ fn bootstrap_refuses_bad_sizes() {
             "base_boosted",
             "base_boosted = sg13_lv_nmos w=4u l=0.13u ng=2",
             "bootstrap layout: MN4: a row takes one finger",
+        ),
+        (
+            "cascode",
+            "cascode = sg13_lv_nmos w=4u l=0.13u ng=1 units=2",
+            "bootstrap: cascode has 2 units, where only base_boosted and gate_switch repeat",
+        ),
+        (
+            "base_boosted",
+            "base_boosted = sg13_lv_nmos w=1u l=0.13u ng=1 units=27",
+            "MN4: 27 units, where 1 to 26 are drawn",
         ),
         (
             "control_p",
@@ -392,7 +407,7 @@ fn bootstrap_wells_are_tied_each_to_its_own_net() {
 
 #[test]
 fn driver_and_bootstrap_draw_each_role_as_its_sizes_say() {
-    // Every MOS role is one device but the release NAND's, whose two inputs each take its size.
+    // Every MOS role is one device a unit but the reset NOR's, whose two inputs each take its size.
     let sizes = RoleSizes::read(&provisional(), &sampler::roles()).unwrap();
     let key = |model: Model, width: Length, length: Length, fingers: u32| {
         format!("{} {width} {length} {fingers}", model.spice_name())
@@ -402,9 +417,12 @@ fn driver_and_bootstrap_draw_each_role_as_its_sizes_say() {
         .iter()
         .filter(|(_, s)| matches!(s.model, Model::LvNmos | Model::LvPmos))
         .flat_map(|(role, s)| {
-            assert_eq!(s.units, 1);
-            let count = if role.starts_with("release") { 2 } else { 1 };
-            vec![key(s.model, s.width, s.length, s.fingers); count]
+            let inputs = if role == "reset_n" || role == "reset_p" {
+                2
+            } else {
+                1
+            };
+            vec![key(s.model, s.width, s.length, s.fingers); inputs * s.units as usize]
         })
         .collect();
     let driver_layout = driver::layout(&sizes).unwrap();
@@ -432,4 +450,33 @@ fn driver_and_bootstrap_draw_each_role_as_its_sizes_say() {
     sized.sort();
     drawn.sort();
     assert_eq!(drawn, sized);
+}
+
+#[test]
+fn repeated_roles_are_instances_and_never_a_multiplier() {
+    let folder = work("repeated_units");
+    let outputs =
+        blocks::generate(bootstrap::NAME, &sizes_beside_switch(&folder), &folder).unwrap();
+    let netlist = fs::read_to_string(&outputs.spice).unwrap();
+    let names: Vec<&str> = netlist
+        .lines()
+        .filter(|line| line.starts_with("XM"))
+        .filter_map(|line| line.split_whitespace().next())
+        .collect();
+    for name in ["XMN4A", "XMN4B", "XMP5A", "XMP5B"] {
+        assert!(names.contains(&name), "{name} not in {names:?}");
+    }
+    assert!(!names.contains(&"XMN4") && !names.contains(&"XMP5"));
+    assert!(!netlist.contains(" m="), "a multiplier in:\n{netlist}");
+
+    // one unit keeps the plain name
+    let one = edited(
+        &folder,
+        "gate_switch",
+        "gate_switch = sg13_lv_pmos w=2u l=0.13u ng=1",
+    );
+    let sizes = RoleSizes::read(&one, &sampler::roles()).unwrap();
+    let devices = bootstrap::devices(&sizes).unwrap();
+    assert!(devices.iter().any(|device| device.name() == "MP5"));
+    assert!(!devices.iter().any(|device| device.name() == "MP5A"));
 }

@@ -2,15 +2,15 @@
 //!
 //! While the switch is open the boost capacitor holds vdd between `boost` and `base`, and the
 //! divider capacitor between `gate_n` and `base` holds nothing. During phi `boost` is joined to
-//! `gate_n`, and once the release lets go of the base, a device on the boosted gate drives the
-//! base from `follow`, a copy of the held value. The gate then stands a fixed fraction of vdd
+//! `gate_n`, the reset lets go of the base, and a device on the boosted gate drives the base
+//! from `follow`, a copy of the held value. The gate then stands a fixed fraction of vdd
 //! above the held value. The fraction is set by the two capacitors and
 //! keeps the gate within the oxide limit of `in` even just after a full-range falling edge.
 
 use lef21::LefPinDirection;
 
 use crate::Error;
-use crate::blocks::{flat_cell, in_layout, mos};
+use crate::blocks::{flat_cell, in_layout, mos, repeated};
 use crate::circuit::{Cell, Device, Length, Net};
 use crate::kit::{self, Model, rule};
 use crate::layout::rows::{Column, RAIL_OVERLAP, RING, RING_EDGE, RING_GAP, Rows, Well, ring};
@@ -20,7 +20,7 @@ use crate::layout::{
 use crate::sizing::RoleSizes;
 
 pub const NAME: &str = "bootstrap";
-pub const PORTS: [&str; 7] = ["phi", "phi_b", "release", "follow", "gate_n", "vdd", "vss"];
+pub const PORTS: [&str; 6] = ["phi", "reset", "follow", "gate_n", "vdd", "vss"];
 
 pub const ROLES: [(&str, Model); 10] = [
     ("boost", Model::CapCmim),
@@ -35,11 +35,24 @@ pub const ROLES: [(&str, Model); 10] = [
     ("reset", Model::LvNmos),
 ];
 
+/// Roles that may take more than one unit, each unit a device of its own
+pub const REPEATED: [&str; 2] = ["base_boosted", "gate_switch"];
+
 /// The bootstrap's devices. Each capacitor has its top plate on `base`: ngspice stops with a
 /// time step too small when the 55 mohm series resistor of the kit's cap_cmim sits on the
 /// boosted node, whose pmos wells it also carries.
 pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
-    let size = |role: &str| sizes.get(role);
+    let size = |role: &str| {
+        let sized = sizes.get(role)?;
+        if sized.units > 1 && !REPEATED.contains(&role) {
+            return Err(Error::Input(format!(
+                "bootstrap: {role} has {} units, where only {} repeat",
+                sized.units,
+                REPEATED.join(" and ")
+            )));
+        }
+        Ok(sized)
+    };
     let mim = |name: &str, role: &str, other: &str| -> Result<Device, Error> {
         let sized = size(role)?;
         Ok(Device::Mim {
@@ -50,35 +63,39 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
             length: sized.length,
         })
     };
-    Ok(vec![
+    let mut devices = vec![
         mim("CB", "boost", "boost")?,
         mim("CF", "divider", "gate_n")?,
         // precharge and base drive
         mos("MP1", size("precharge")?, "boost", "gate_n", "vdd", "boost"),
-        mos("MN2", size("base_reset")?, "base", "release", "vss", "vss"),
-        mos(
-            "MN4",
-            size("base_boosted")?,
-            "follow",
-            "gate_n",
-            "base",
-            "vss",
-        ),
-        // boosted node onto the gate
-        mos(
-            "MP5",
-            size("gate_switch")?,
-            "gate_n",
-            "control",
-            "boost",
-            "boost",
-        ),
+        mos("MN2", size("base_reset")?, "base", "reset", "vss", "vss"),
+    ];
+    devices.extend(repeated(
+        "MN4",
+        size("base_boosted")?,
+        "follow",
+        "gate_n",
+        "base",
+        "vss",
+    )?);
+
+    // boosted node onto the gate
+    devices.extend(repeated(
+        "MP5",
+        size("gate_switch")?,
+        "gate_n",
+        "control",
+        "boost",
+        "boost",
+    )?);
+    devices.extend([
         mos("MN6", size("control_n")?, "control", "phi", "base", "vss"),
         mos("MP6", size("control_p")?, "control", "phi", "vdd", "vdd"),
         // gate reset through a cascode at vdd
         mos("MN7", size("cascode")?, "gate_n", "vdd", "cascode", "vss"),
-        mos("MN8", size("reset")?, "cascode", "phi_b", "vss", "vss"),
-    ])
+        mos("MN8", size("reset")?, "cascode", "reset", "vss", "vss"),
+    ]);
+    Ok(devices)
 }
 
 pub fn circuit(sizes: &RoleSizes, taps: Vec<Device>) -> Result<Cell, Error> {
@@ -87,19 +104,55 @@ pub fn circuit(sizes: &RoleSizes, taps: Vec<Device>) -> Result<Cell, Error> {
     flat_cell(NAME, &PORTS, devices)
 }
 
-/// Columns from the left, nmos under pmos. The gate_n devices stand next to the capacitors.
-const COLUMNS: [(Option<&str>, Option<&str>); 5] = [
-    (Some("MN2"), None),
-    (Some("MN8"), None),
-    (Some("MN6"), Some("MP6")),
-    (Some("MN7"), Some("MP5")),
-    (Some("MN4"), Some("MP1")),
-];
+/// Columns from the left, nmos under pmos, as names with the units of MN4 and MP5. The gate_n
+/// devices stand next to the capacitors. Further units of MP5 stand alone after the first, and
+/// further units of MN4 alone at the right, since neither can share a column without a track
+/// order that the other columns refuse.
+fn columns(devices: &[Device]) -> Vec<(Option<String>, Option<String>)> {
+    let units = |name: &str| -> Vec<String> {
+        devices
+            .iter()
+            .map(|device| device.name())
+            .filter(|unit| {
+                unit.strip_prefix(name).is_some_and(|letter| {
+                    letter.is_empty()
+                        || (letter.len() == 1 && letter.chars().all(|c| c.is_ascii_uppercase()))
+                })
+            })
+            .map(str::to_string)
+            .collect()
+    };
+    let (gate_switch, base_boosted) = (units("MP5"), units("MN4"));
+    let name = |name: &str| Some(name.to_string());
+    let mut columns = vec![
+        (name("MN2"), None),
+        (name("MN8"), None),
+        (name("MN6"), name("MP6")),
+        (name("MN7"), gate_switch.first().cloned()),
+    ];
+    columns.extend(
+        gate_switch
+            .iter()
+            .skip(1)
+            .map(|unit| (None, Some(unit.clone()))),
+    );
+    columns.push((base_boosted.first().cloned(), name("MP1")));
+    columns.extend(
+        base_boosted
+            .iter()
+            .skip(1)
+            .map(|unit| (Some(unit.clone()), None)),
+    );
+    columns
+}
+
+/// Columns in the vdd well, the rest in the boost well
+const VDD_COLUMNS: usize = 3;
 
 /// Tracks from the nmos up. MN7's gate on vdd shares a lane with MP5's on control, and MN4's
 /// drain on follow one with MP1's source on vdd, so follow lies under vdd and vdd under control.
-const TRACKS: [&str; 9] = [
-    "gate_n", "base", "release", "phi_b", "cascode", "follow", "vdd", "control", "phi",
+const TRACKS: [&str; 8] = [
+    "gate_n", "base", "reset", "cascode", "follow", "vdd", "control", "phi",
 ];
 
 /// Metal5 between the two bottom plates
@@ -110,7 +163,7 @@ const CLEAR: i64 = 700;
 
 pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let devices = devices(sizes)?;
-    let take = |name: Option<&str>| {
+    let take = |name: Option<String>| {
         name.map(|name| {
             devices
                 .iter()
@@ -120,13 +173,16 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         })
         .transpose()
     };
+    let names = columns(&devices);
+    let count = names.len();
     let mut columns = Vec::new();
-    for (nmos, pmos) in COLUMNS {
+    for (nmos, pmos) in names {
+        let flip_pmos = pmos.as_deref() == Some("MP1");
         columns.push(Column {
             nmos: take(nmos)?,
             pmos: take(pmos)?,
             flip_nmos: false,
-            flip_pmos: pmos == Some("MP1"),
+            flip_pmos,
         });
     }
     let rows = Rows {
@@ -136,11 +192,11 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         wells: vec![
             Well {
                 net: "vdd".to_string(),
-                columns: 0..3,
+                columns: 0..VDD_COLUMNS,
             },
             Well {
                 net: "boost".to_string(),
-                columns: 3..COLUMNS.len(),
+                columns: VDD_COLUMNS..count,
             },
         ],
     };
@@ -280,8 +336,7 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     // The rest leave on the left along their tracks
     let pins = [
         ("phi", LefPinDirection::Input, PinUse::Signal),
-        ("phi_b", LefPinDirection::Input, PinUse::Signal),
-        ("release", LefPinDirection::Input, PinUse::Signal),
+        ("reset", LefPinDirection::Input, PinUse::Signal),
         ("follow", LefPinDirection::Input, PinUse::Analog),
         ("vdd", LefPinDirection::Inout, PinUse::Power),
     ];

@@ -1,9 +1,9 @@
-//! The pulse driver: phi, phi_b and the plate release for the bootstrap, and the pmos gate.
+//! The pulse driver: phi and the gate reset for the bootstrap, and the pmos gate.
 //!
-//! Two inverters make phi from `sample`, a third makes phi_b and a fourth a late copy of phi.
-//! A fifth drives the pmos gate from the late copy. The release of the bootstrap's bottom plate
-//! is the NAND of phi and the late copy, so the plate stays at ground while the gate is first
-//! lifted by charge sharing, and returns to ground as soon as phi falls.
+//! Two inverters make phi from `sample`, and two more a late copy of phi. The gate reset is the
+//! NOR of phi and the late copy, so it lets go of the nmos gate one stage after phi rises and
+//! holds it until the late copy falls. Two inverters from the reset drive the pmos gate, so that
+//! both turn-off edges of the switch follow the same reset.
 
 use lef21::LefPinDirection;
 
@@ -16,9 +16,9 @@ use crate::layout::{Layout, PinUse, Rect, via_stack};
 use crate::sizing::RoleSizes;
 
 pub const NAME: &str = "driver";
-pub const PORTS: [&str; 7] = ["sample", "phi", "phi_b", "gate_p", "release", "vdd", "vss"];
+pub const PORTS: [&str; 6] = ["sample", "phi", "reset", "gate_p", "vdd", "vss"];
 
-pub const ROLES: [(&str, Model); 12] = [
+pub const ROLES: [(&str, Model); 14] = [
     ("first_n", Model::LvNmos),
     ("first_p", Model::LvPmos),
     ("phi_n", Model::LvNmos),
@@ -27,15 +27,26 @@ pub const ROLES: [(&str, Model); 12] = [
     ("phi_b_p", Model::LvPmos),
     ("late_n", Model::LvNmos),
     ("late_p", Model::LvPmos),
+    ("reset_n", Model::LvNmos),
+    ("reset_p", Model::LvPmos),
+    ("reset_b_n", Model::LvNmos),
+    ("reset_b_p", Model::LvPmos),
     ("gate_p_n", Model::LvNmos),
     ("gate_p_p", Model::LvPmos),
-    ("release_n", Model::LvNmos),
-    ("release_p", Model::LvPmos),
 ];
 
-/// The driver's transistors. The NAND uses one size for both devices of each kind.
+/// The driver's transistors. The NOR uses one size for both devices of each kind.
 pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
-    let size = |role: &str| sizes.get(role);
+    let size = |role: &str| {
+        let sized = sizes.get(role)?;
+        if sized.units > 1 {
+            return Err(Error::Input(format!(
+                "driver: {role} has {} units, where each role is one device",
+                sized.units
+            )));
+        }
+        Ok(sized)
+    };
     Ok(vec![
         // inverters
         mos("MN1", size("first_n")?, "sample_b", "sample", "vss", "vss"),
@@ -46,13 +57,16 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
         mos("MP3", size("phi_b_p")?, "phi_b", "phi", "vdd", "vdd"),
         mos("MN4", size("late_n")?, "late", "phi_b", "vss", "vss"),
         mos("MP4", size("late_p")?, "late", "phi_b", "vdd", "vdd"),
-        mos("MN5", size("gate_p_n")?, "gate_p", "late", "vss", "vss"),
-        mos("MP5", size("gate_p_p")?, "gate_p", "late", "vdd", "vdd"),
-        // release = NAND(phi, late)
-        mos("MN7", size("release_n")?, "release", "phi", "nand", "vss"),
-        mos("MN8", size("release_n")?, "nand", "late", "vss", "vss"),
-        mos("MP7", size("release_p")?, "release", "phi", "vdd", "vdd"),
-        mos("MP8", size("release_p")?, "release", "late", "vdd", "vdd"),
+        // reset = NOR(phi, late)
+        mos("MN5", size("reset_n")?, "reset", "phi", "vss", "vss"),
+        mos("MN6", size("reset_n")?, "reset", "late", "vss", "vss"),
+        mos("MP5", size("reset_p")?, "nor", "phi", "vdd", "vdd"),
+        mos("MP6", size("reset_p")?, "reset", "late", "nor", "vdd"),
+        // pmos gate from the reset
+        mos("MN7", size("reset_b_n")?, "reset_b", "reset", "vss", "vss"),
+        mos("MP7", size("reset_b_p")?, "reset_b", "reset", "vdd", "vdd"),
+        mos("MN8", size("gate_p_n")?, "gate_p", "reset_b", "vss", "vss"),
+        mos("MP8", size("gate_p_p")?, "gate_p", "reset_b", "vdd", "vdd"),
     ])
 }
 
@@ -63,20 +77,21 @@ pub fn circuit(sizes: &RoleSizes, taps: Vec<Device>) -> Result<Cell, Error> {
 }
 
 /// Columns of the two rows, nmos under pmos
-const COLUMNS: [(&str, &str); 7] = [
+const COLUMNS: [(&str, &str); 8] = [
     ("MN1", "MP1"),
     ("MN2", "MP2"),
     ("MN3", "MP3"),
     ("MN4", "MP4"),
     ("MN5", "MP5"),
+    ("MN6", "MP6"),
     ("MN7", "MP7"),
     ("MN8", "MP8"),
 ];
 
-/// Tracks from the nmos up. In the last column the nmos drain on `nand` and the pmos drain on
-/// `release` share a lane, so `nand` lies under `release`.
-const TRACKS: [&str; 8] = [
-    "nand", "release", "sample", "sample_b", "phi", "phi_b", "late", "gate_p",
+/// Tracks from the nmos up. In the NOR's first column the nmos drain on `reset` and the pmos
+/// drain on `nor` share a lane, so `reset` lies under `nor`.
+const TRACKS: [&str; 9] = [
+    "reset", "nor", "sample", "sample_b", "phi", "phi_b", "late", "reset_b", "gate_p",
 ];
 
 /// Pitch of the vias between the vdd tie and its Metal2 rail
@@ -140,9 +155,8 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let pins = [
         ("sample", false, LefPinDirection::Input),
         ("phi", true, LefPinDirection::Output { tristate: false }),
-        ("phi_b", true, LefPinDirection::Output { tristate: false }),
+        ("reset", true, LefPinDirection::Output { tristate: false }),
         ("gate_p", true, LefPinDirection::Output { tristate: false }),
-        ("release", true, LefPinDirection::Output { tristate: false }),
     ];
     for (net, right, direction) in pins {
         let track = shift(drawn.tracks[net]);

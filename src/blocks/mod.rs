@@ -28,6 +28,34 @@ pub fn mos(name: &str, sized: Sized, drain: &str, gate: &str, source: &str, bulk
     }
 }
 
+/// The units of a sized role as repeated instances of one unit, NAME alone for one unit and
+/// NAMEA, NAMEB and on for more.
+pub fn repeated(
+    name: &str,
+    sized: Sized,
+    drain: &str,
+    gate: &str,
+    source: &str,
+    bulk: &str,
+) -> Result<Vec<Device>, Error> {
+    let unit = Sized { units: 1, ..sized };
+    if sized.units == 1 {
+        return Ok(vec![mos(name, unit, drain, gate, source, bulk)]);
+    }
+    if !(2..=26).contains(&sized.units) {
+        return Err(Error::Input(format!(
+            "{name}: {} units, where 1 to 26 are drawn",
+            sized.units
+        )));
+    }
+    Ok((b'A'..b'A' + sized.units as u8)
+        .map(|letter| {
+            let name = format!("{name}{}", letter as char);
+            mos(&name, unit, drain, gate, source, bulk)
+        })
+        .collect())
+}
+
 /// A cell of devices alone, checked.
 pub fn flat_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Result<Cell, Error> {
     let cell = Cell {

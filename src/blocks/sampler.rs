@@ -40,12 +40,12 @@ pub fn instances() -> Vec<Instance> {
         instance(
             "driver",
             driver::NAME,
-            &["sample", "phi", "phi_b", "gate_p", "release", "vdd", "vss"],
+            &["sample", "phi", "reset", "gate_p", "vdd", "vss"],
         ),
         instance(
             "bootstrap",
             bootstrap::NAME,
-            &["phi", "phi_b", "release", "follow", "gate_n", "vdd", "vss"],
+            &["phi", "reset", "follow", "gate_n", "vdd", "vss"],
         ),
         instance(
             "switch",
@@ -125,7 +125,7 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
     let gap = |count: i64| 2 * LANE_MARGIN + (count - 1) * LANE_PITCH;
     let base_y = RING + RING_GAP;
     let driver_at = (RING + RING_GAP, base_y);
-    let bootstrap_x = driver_at.0 + driver_size.0 + gap(6);
+    let bootstrap_x = driver_at.0 + driver_size.0 + gap(5);
     let switch_x = bootstrap_x + bootstrap_size.0 + gap(4);
     let placed = |layout: &Layout, at: (i64, i64), net: &str| -> Result<i64, Error> {
         Ok(middle(pin(layout, net)?) + at.1)
@@ -418,7 +418,7 @@ fn jogs(
     switch_pin: impl Fn(&str) -> Result<i64, Error>,
 ) -> Result<(Vec<Jog<'static>>, Vec<Jog<'static>>), Error> {
     let mut first = Vec::new();
-    for net in ["phi", "phi_b", "release"] {
+    for net in ["phi", "reset"] {
         first.push(Jog {
             net,
             left: Some(driver_pin(net)?),

@@ -12,6 +12,7 @@ use super::shared::{Mim, significant};
 use super::switch::{self, Conditions, Depth, finger_reason};
 use super::{RoleSizes, Sized, SwitchSizes, sizes_file};
 use crate::Error;
+use crate::blocks::bootstrap::REPEATED;
 use crate::circuit::Length;
 use crate::corner::Corner;
 use crate::kit::Model;
@@ -51,6 +52,8 @@ const HEADING: &str = "sampler sizes (sarprobe size sampler) for the driver and 
 pub struct Choice {
     pub role: &'static str,
     pub width: i64,
+    /// Devices of that width, more than one where the charge needs more than the limit
+    pub units: u32,
     pub reason: String,
     /// The width that its charge needs, in metres, where that is past the limit
     pub held: Option<f64>,
@@ -71,6 +74,14 @@ impl Drive {
     /// The needed width where the limit holds the width under it.
     pub fn held(&self) -> Option<f64> {
         (self.needed * 1e9 > MOST_WIDTH as f64).then_some(self.needed)
+    }
+
+    /// Units of the limit's width that together carry the charge, one where the width alone does.
+    pub fn units(&self) -> u32 {
+        match self.held() {
+            Some(needed) => (needed * 1e9 / MOST_WIDTH as f64).ceil() as u32,
+            None => 1,
+        }
     }
 }
 
@@ -191,21 +202,26 @@ struct Nodes {
     gate_p: f64,
 }
 
-/// Node capacitances to ground at one corner for a set of widths in metres, each from the
-/// finger of its role's width.
+/// Node capacitances to ground at one corner for a set of widths in metres and unit counts,
+/// each from the finger of its role's width.
 fn nodes(
     conditions: &Conditions,
     switch: &SwitchSizes,
-    widths: &dyn Fn(&str) -> f64,
+    widths: &dyn Fn(&str) -> (f64, f64),
     held: f64,
 ) -> Result<Nodes, Error> {
     let (n, p) = (&conditions.nmos, &conditions.pmos);
     let vdd = conditions.corner.vdd;
     let boost_level = conditions.boost(held);
-    let n_on = |role: &str| capacitance(n, widths(role), boost_level, 0.0, held);
-    let n_off = |role: &str| capacitance(n, widths(role), 0.0, 0.0, 0.0);
-    let p_on = |role: &str| capacitance(p, widths(role), vdd, 0.0, 0.0);
-    let p_off = |role: &str| capacitance(p, widths(role), 0.0, 0.0, 0.0);
+    let units = |table: &Table, role: &str, vgs: f64, vsb: f64| -> Result<(f64, f64), Error> {
+        let (width, count) = widths(role);
+        let (gate, drain) = capacitance(table, width, vgs, 0.0, vsb)?;
+        Ok((gate * count, drain * count))
+    };
+    let n_on = |role: &str| units(n, role, boost_level, held);
+    let n_off = |role: &str| units(n, role, 0.0, 0.0);
+    let p_on = |role: &str| units(p, role, vdd, 0.0);
+    let p_off = |role: &str| units(p, role, 0.0, 0.0);
 
     // switch gates
     let switch_gate = capacitance(n, metres(switch.nmos.width.0), boost_level, 0.0, held)?.0;
@@ -225,6 +241,13 @@ fn nodes(
     })
 }
 
+/// Finger width in metres and unit count of a role, the least width for a role not yet sized.
+fn fingers(widths: &BTreeMap<&str, i64>, units: &BTreeMap<&str, u32>, role: &str) -> (f64, f64) {
+    let width = widths.get(role).copied().unwrap_or(LEAST_WIDTH);
+    let count = units.get(role).copied().unwrap_or(1);
+    (metres(width), f64::from(count))
+}
+
 /// Sizes the driver and the bootstrap for a sized switch. Widths come from the charge that each
 /// device must move in its time at tt, and the two capacitors from the boosted node's parasitic
 /// capacitance and the division that the oxide rule allows.
@@ -240,10 +263,11 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     let held = (RANGE.0 + RANGE.1) / 2.0;
 
     let mut widths: BTreeMap<&'static str, i64> = BTreeMap::new();
+    let mut units: BTreeMap<&'static str, u32> = BTreeMap::new();
     let mut choices: Vec<Choice> = Vec::new();
     let (mut boost_side, mut divider_side) = (LEAST_SIDE, LEAST_SIDE);
     for _round in 0..12 {
-        let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
+        let width = |role: &str| fingers(&widths, &units, role);
         let node = nodes(typical, switch, &width, held)?;
         let parasitic = node.gate + node.boost;
         let gate_level = typical.boost(held) + held;
@@ -254,10 +278,17 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                           time: f64,
                           per_metre: &dyn Fn(f64) -> Result<f64, Error>,
                           what: &str|
-         -> Result<i64, Error> {
+         -> Result<(i64, u32), Error> {
             let drive = width_for(charge, time, per_metre)
                 .map_err(|error| Error::Tool(format!("{role}: {error}")))?;
+            let repeats = REPEATED.contains(&role);
+            let count = if repeats { drive.units() } else { 1 };
             let limit = match drive.held() {
+                Some(needed) if repeats => format!(
+                    ", {count} units of {} where {:.1} um is needed",
+                    Length(MOST_WIDTH),
+                    needed * 1e6
+                ),
                 Some(needed) => format!(
                     ", held at the {} limit where {:.1} um is needed",
                     Length(MOST_WIDTH),
@@ -268,21 +299,22 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             driven.push(Choice {
                 role,
                 width: drive.width,
+                units: count,
                 reason: format!(
                     "{what}: {:.1} fC in {:.0} ps at tt, {:.0} uA/um{limit}",
                     charge * 1e15,
                     time * 1e12,
                     drive.per_metre
                 ),
-                held: drive.held(),
+                held: drive.held().filter(|_| !repeats),
             });
-            Ok(drive.width)
+            Ok((drive.width, count))
         };
 
         // boosted path
         let boost_drive = typical.boost(RANGE.1);
         let base_charge = (node.base + parasitic) * RANGE.1;
-        let w = choose(
+        let (w, count) = choose(
             "base_boosted",
             base_charge,
             BOOST_TIME,
@@ -290,7 +322,8 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             "lifts base and the boosted node to follow",
         )?;
         widths.insert("base_boosted", w);
-        let w = choose(
+        units.insert("base_boosted", count);
+        let (w, count) = choose(
             "gate_switch",
             node.gate * gate_level,
             BOOST_TIME,
@@ -298,7 +331,8 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             "joins boost to gate_n",
         )?;
         widths.insert("gate_switch", w);
-        let w = choose(
+        units.insert("gate_switch", count);
+        let (w, _) = choose(
             "control_n",
             node.control * vdd,
             BOOST_TIME / 2.0,
@@ -306,7 +340,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             "turns the gate switch on",
         )?;
         widths.insert("control_n", w);
-        let w = choose(
+        let (w, _) = choose(
             "control_p",
             node.control * vdd,
             BOOST_TIME,
@@ -318,7 +352,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         // gate reset, two devices in series
         let reset_current = |w: f64| Ok(current(n, w, vdd, gate_level / 4.0, 0.0)? / 2.0);
         for role in ["cascode", "reset"] {
-            let w = choose(
+            let (w, _) = choose(
                 role,
                 node.gate * gate_level,
                 BOOST_TIME,
@@ -331,7 +365,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         // base reset and precharge
         let mim = &typical.mim;
         // The divider couples the gate's fall into the base, which the reset holds near ground.
-        let w = choose(
+        let (w, _) = choose(
             "base_reset",
             mim.capacitance(Length(divider_side)) * gate_level,
             2.0 * BOOST_TIME,
@@ -340,7 +374,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         )?;
         widths.insert("base_reset", w);
         let boost_cap = mim.capacitance(Length(boost_side));
-        let w = choose(
+        let (w, _) = choose(
             "precharge",
             boost_cap * (vdd - typical.boost_fraction * vdd),
             SLOW_TIME,
@@ -364,40 +398,62 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         }
         boost_side = side_for(mim, boost);
 
-        // driver: the pmos gate from the edge rate, the rest by fan-out
+        // driver: the pmos gate in the time of the gate's pull-down, since the two turn-off
+        // edges should match
         let edge_charge = node.gate_p * vdd;
-        let w = choose(
+        let (w, _) = choose(
             "gate_p_n",
             edge_charge,
-            EDGE,
+            BOOST_TIME,
             &|w| current(n, w, vdd, vdd / 2.0, 0.0),
             "pulls gate_p down",
         )?;
         widths.insert("gate_p_n", w);
-        let w = choose(
+        let (w, _) = choose(
             "gate_p_p",
             edge_charge,
-            EDGE,
+            BOOST_TIME,
             &|w| current(p, w, vdd, vdd / 2.0, 0.0),
             "pulls gate_p up",
         )?;
         widths.insert("gate_p_p", w);
+
+        // reset = NOR(phi, late) onto the cascode's bottom and the base reset, two pmos in series
+        let reset_gate = capacitance(n, metres(widths["reset"]), vdd, 0.0, 0.0)?.0
+            + capacitance(n, metres(widths["base_reset"]), vdd, 0.0, 0.0)?.0;
+        let what = "drives the gates of the cascode's bottom and the base reset";
+        let (w, _) = choose(
+            "reset_n",
+            reset_gate * vdd,
+            EDGE,
+            &|w| current(n, w, vdd, vdd / 2.0, 0.0),
+            what,
+        )?;
+        widths.insert("reset_n", w);
+        let (w, _) = choose(
+            "reset_p",
+            reset_gate * vdd,
+            EDGE,
+            &|w| Ok(current(p, w, vdd, vdd / 2.0, 0.0)? / 2.0),
+            what,
+        )?;
+        widths.insert("reset_p", w);
+
+        // the rest by fan-out
         let fan =
             |total: i64| ((total as f64 / FAN_OUT) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
-        let late_load = widths["gate_p_n"]
-            + widths["gate_p_p"]
-            + widths.get("release_n").copied().unwrap_or(LEAST_WIDTH)
-            + widths.get("release_p").copied().unwrap_or(2 * LEAST_WIDTH);
-        let phi_b_load = widths.get("late_n").copied().unwrap_or(LEAST_WIDTH)
-            + widths.get("late_p").copied().unwrap_or(2 * LEAST_WIDTH)
-            + widths["reset"];
-        let phi_load = widths.get("phi_b_n").copied().unwrap_or(LEAST_WIDTH)
-            + widths.get("phi_b_p").copied().unwrap_or(2 * LEAST_WIDTH)
-            + widths.get("release_n").copied().unwrap_or(LEAST_WIDTH)
-            + widths.get("release_p").copied().unwrap_or(2 * LEAST_WIDTH)
+        let width_or = |role: &str, least: i64| widths.get(role).copied().unwrap_or(least);
+        let reset_b_load = widths["gate_p_n"] + widths["gate_p_p"];
+        let late_load = widths["reset_n"] + widths["reset_p"];
+        let phi_b_load = width_or("late_n", LEAST_WIDTH) + width_or("late_p", 2 * LEAST_WIDTH);
+        let phi_load = width_or("phi_b_n", LEAST_WIDTH)
+            + width_or("phi_b_p", 2 * LEAST_WIDTH)
+            + widths["reset_n"]
+            + widths["reset_p"]
             + widths["control_n"]
             + widths["control_p"];
         for (stage, load) in [
+            ("reset_b", reset_b_load),
             ("late", late_load),
             ("phi_b", phi_b_load),
             ("phi", phi_load),
@@ -407,6 +463,8 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             let pmos = (total - nmos).max(2 * LEAST_WIDTH);
             for (suffix, width) in [("_n", nmos), ("_p", pmos)] {
                 let role: &'static str = match (stage, suffix) {
+                    ("reset_b", "_n") => "reset_b_n",
+                    ("reset_b", _) => "reset_b_p",
                     ("late", "_n") => "late_n",
                     ("late", _) => "late_p",
                     ("phi_b", "_n") => "phi_b_n",
@@ -418,6 +476,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                 choices.push(Choice {
                     role,
                     width,
+                    units: 1,
                     reason: format!(
                         "fan-out of {FAN_OUT} onto {:.1} um of gates",
                         load as f64 / 1000.0
@@ -434,6 +493,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             choices.push(Choice {
                 role,
                 width,
+                units: 1,
                 reason: format!(
                     "fan-out of {FAN_OUT} onto {:.1} um of gates",
                     first_load as f64 / 1000.0
@@ -441,32 +501,13 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                 held: None,
             });
         }
-        // release = NAND(phi, late), two nmos in series
-        let release_gate = capacitance(n, metres(widths["base_reset"]), vdd, 0.0, 0.0)?.0;
-        let what = "drives the base reset's gate";
-        let w = choose(
-            "release_n",
-            release_gate * vdd,
-            EDGE,
-            &|w| Ok(current(n, w, vdd, vdd / 2.0, 0.0)? / 2.0),
-            what,
-        )?;
-        widths.insert("release_n", w);
-        let w = choose(
-            "release_p",
-            release_gate * vdd,
-            EDGE,
-            &|w| current(p, w, vdd, vdd / 2.0, 0.0),
-            what,
-        )?;
-        widths.insert("release_p", w);
         choices.extend(driven);
     }
 
     // divisions at every corner with the drawn capacitors
     let mut divisions = Vec::new();
     for corner in conditions {
-        let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
+        let width = |role: &str| fingers(&widths, &units, role);
         let node = nodes(corner, switch, &width, held)?;
         let parasitic = node.gate + node.boost;
         let boost = corner.mim.capacitance(Length(boost_side));
@@ -492,7 +533,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         )));
     }
 
-    let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
+    let width = |role: &str| fingers(&widths, &units, role);
     let node = nodes(typical, switch, &width, held)?;
     let pull_up = metres(widths["gate_p_p"]);
     let gate_p_edge = node.gate_p * vdd / (current(p, pull_up, vdd, vdd / 2.0, 0.0)? * pull_up);
@@ -522,7 +563,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
                     })?),
                     length: Length(LENGTH),
                     fingers: 1,
-                    units: 1,
+                    units: units.get(role).copied().unwrap_or(1),
                 },
             };
         devices.push((role.to_string(), sized));
@@ -588,31 +629,45 @@ pub fn report(design: &Design) -> String {
     let mut text = String::from("# Sampler sizing\n\n");
     text += "The driver and the bootstrap are sized at tt from the lookup tables for the switch in \
              build/sizing/switch.sizes. Each transistor is one finger, and the least width that moves \
-             its node's charge in its time at the current of a finger of that width. The inverters \
-             ahead of the last stages follow by fan-out. The boost and divider capacitors give the \
-             division that keeps the gate within the oxide limit after a full-range falling edge \
-             (src/sizing/boost.rs).\n\n";
+             its node's charge in its time at the current of a finger of that width. Where the charge \
+             of the gate switch or the base drive needs more than one finger at the limit, the role \
+             takes as many units of the limit's width as the charge needs, each a device of its own. \
+             The inverters ahead of the last stages follow by fan-out. The boost and divider \
+             capacitors give the division that keeps the gate within the oxide limit after a \
+             full-range falling edge (src/sizing/boost.rs).\n\n";
     text += "## Transistors\n\nThe currents per micrometre are those of the chosen finger, and the node \
-             capacitances come from the fingers of each role's width.\n\n\
-             | Role | Finger W | Fingers | Set by | Why this finger count |\n|---|---|---|---|---|\n";
+             capacitances come from the fingers of each role's width and its units.\n\n\
+             | Role | Finger W | Fingers | Units | Set by | Why this finger and unit count |\n|---|---|---|---|---|---|\n";
     for choice in &design.choices {
         let fingers = design
             .sizes
             .get(choice.role)
             .map_or(1, |sized| sized.fingers);
+        let why = if choice.units > 1 {
+            format!(
+                "{} units of one finger, as the rows draw one finger per device and the charge needs \
+                 more than one finger at the {} um limit",
+                choice.units,
+                Length(MOST_WIDTH).um()
+            )
+        } else {
+            finger_reason("the rows draw", Length(choice.width), choice.held)
+        };
         let _ = writeln!(
             text,
-            "| {} | {} | {fingers} | {} | {} |",
+            "| {} | {} | {fingers} | {} | {} | {why} |",
             choice.role,
             Length(choice.width),
+            choice.units,
             choice.reason,
-            finger_reason("the rows draw", Length(choice.width), choice.held)
         );
     }
     let _ = write!(
         text,
-        "\nThe pmos gate's edge at tt is {:.1} ps against the model's {:.0} ps.\n\n",
+        "\nThe pmos gate's edge at tt is {:.1} ps against the {:.0} ps of the gate's pull-down, \
+         which it is sized to match. The switch model assumes {:.0} ps edges.\n\n",
         design.gate_p_edge * 1e12,
+        BOOST_TIME * 1e12,
         EDGE * 1e12
     );
     text += "## Capacitors\n\n";

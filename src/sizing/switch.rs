@@ -822,7 +822,7 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
     let figures = &design.figures;
     let mut text = String::from("# Switch sizing\n\n");
     text += "The switch-and-hold core is one sg13_lv_nmos whose gate the bootstrap lifts to a \
-             fraction of vdd above the held value during the pulse, one sg13_lv_pmos on phi_b with its body at vdd, and a cap_cmim hold capacitor \
+             fraction of vdd above the held value during the pulse, one sg13_lv_pmos on gate_p with its body at vdd, and a cap_cmim hold capacitor \
              from hold to vss. The sizes come from the lookup tables in tests/cases/lut at the five \
              corners of signoff/monitor.limits.toml. The figures come from the reduced pulse model \
              (src/sizing/sampler.rs) with ideal 30 ps gate edges and the benches' source of 1 kohm \
