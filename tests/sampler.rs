@@ -245,12 +245,21 @@ fn sampler_needs_the_switch_sizes_beside_its_own() {
 
 #[test]
 fn sampler_keeps_via2_space_where_pins_nearly_meet() {
-    // These sizes lift the bootstrap's vdd pin 0.21 um above the driver's, and the vdd lane once
-    // took a cut at each height, 20 nm apart.
+    // These sizes lift the bootstrap's vdd pin 0.17 um above the driver's. The vdd lane once
+    // took a cut at each of two such heights, 20 nm apart.
     let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sampler");
     let sizes = RoleSizes::read(&cases.join("close_vdd.sizes"), &sampler::roles()).unwrap();
     let switch_sizes = SwitchSizes::read(&cases.join("close_vdd_switch.sizes")).unwrap();
     let layout = sampler::layout(&sizes, &switch_sizes).unwrap();
+
+    // the case still brings two pins of a lane closer than a pad and a space
+    let pad = kit::rule::METAL_PAD;
+    assert!(
+        layout.shapes.iter().any(|shape| shape.layer == kit::METAL2
+            && shape.x1 - shape.x0 == pad
+            && (pad + 1..pad + 210 + pad).contains(&(shape.y1 - shape.y0))),
+        "no lane joins two close pins on Metal2, so the case no longer tests it"
+    );
 
     let mut cuts: Vec<Rect> = layout
         .shapes
