@@ -89,19 +89,19 @@ Bootstrap
      - pmos, vdd to ``boost``, gate on ``gate_n``
      - Precharge while the switch is open
    * - MN2
-     - nmos, ``base`` to vss, gate on ``release``
-     - Holds ``base`` at ground until the gate is up, and grounds it when phi falls
+     - nmos, ``base`` to vss, gate on ``reset``
+     - Holds ``base`` at ground while the switch is open, and lets go of it as the pulse starts
    * - MN4
-     - nmos, ``follow`` to ``base``, gate on ``gate_n``
-     - Drives ``base`` from ``follow`` on the boosted gate
+     - nmos units, ``follow`` to ``base``, gates on ``gate_n``
+     - Drive ``base`` from ``follow`` on the boosted gate
    * - MP5
-     - pmos, ``boost`` to ``gate_n``, gate on ``control``
-     - Joins the boost node to the gate
+     - pmos units, ``boost`` to ``gate_n``, gates on ``control``
+     - Join the boost node to the gate
    * - MN6, MP6
      - ``control`` to ``base`` and to vdd, both on phi
      - Turn MP5 on and off
    * - MN7, MN8
-     - cascode with its gate at vdd, then vss on phi_b
+     - cascode with its gate at vdd, then vss on ``reset``
      - Pull the gate down without the boosted level across one device
 
 MP1 and MP5 share one nwell tied to ``boost``, and MP6 has a well of its own on vdd. MP6 pulls
@@ -112,14 +112,63 @@ Both capacitors have their top plate, the
 kit's first terminal, on ``base``. ngspice stops with a time step too small when the 55 mohm
 series resistor of the kit's cap_cmim sits on ``boost``, which also carries the pmos wells.
 
+MN4 and MP5 need more width than one finger of 8 um gives. Each is repeated as units of one
+finger, MN4A, MN4B and on, as many as the sizing asks for (Sizes). The netlist lists every unit
+as an instance of its own, and the layout draws each unit as a device in a column of its own.
+
 Pulse driver
 ~~~~~~~~~~~~
 
-Two inverters make phi from ``sample``, a third makes phi_b and a fourth a late copy of phi. A
-fifth inverter drives the pmos gate ``gate_p`` from the late copy, so that the pmos turns on
-about when the boosted gate has risen. The release of ``base`` is NAND(phi, late). The base
-therefore stays at ground while the gate is first lifted by charge sharing, and it is grounded
-again as soon as phi falls.
+Two inverters make phi from ``sample``, and two more make phi_b and a late copy of phi. The gate
+reset ``reset`` is NOR(phi, late), which drives the bootstrap's MN8 and MN2. It falls one stage after phi
+rises, so the cascode lets go of the gate and MN2 lets go of ``base`` at once, and the boost
+starts. It rises only when the late copy falls, two stages after phi falls. The nmos gate
+therefore stays up two stages longer than the pulse, which stretches the sampling window at
+every corner by about the bootstrap's own turn-on delay.
+
+Two more inverters drive the pmos gate ``gate_p`` from the reset, through ``reset_b``. gate_p
+rises two stages after the reset rises, when the cascode has pulled the nmos gate down, and it
+falls when the boosted gate has risen. Both turn-off edges of the switch thus follow the one
+reset, and the gate_p inverter is sized for the same time as the gate's pull-down (Sizes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Input
+     - Output
+     - Devices
+   * - First inverter
+     - ``sample``
+     - sample_b
+     - MN1, MP1
+   * - phi
+     - sample_b
+     - ``phi``
+     - MN2, MP2
+   * - phi_b
+     - ``phi``
+     - phi_b
+     - MN3, MP3
+   * - Late copy
+     - phi_b
+     - late
+     - MN4, MP4
+   * - Reset NOR
+     - ``phi``, late
+     - ``reset``
+     - MN5 and MN6 in parallel, MP5 on phi and MP6 on late in series from vdd
+   * - reset_b
+     - ``reset``
+     - reset_b
+     - MN7, MP7
+   * - gate_p
+     - reset_b
+     - ``gate_p``
+     - MN8, MP8
+
+The driver's ports are ``sample``, ``phi``, ``reset``, ``gate_p``, vdd and vss. phi_b and the
+late copy stay inside it.
 
 The design review of this change
 --------------------------------
@@ -137,19 +186,26 @@ Sizes
 ``sarprobe size sampler`` sizes the bootstrap and the driver at tt from the lookup tables, for the
 switch that ``sarprobe size switch`` chose. Each transistor is one finger, because the rows draw
 one finger per device, and is the least width that moves its node's charge in its time. The
-boosted path has 50 ps, the gate's pull-down 50 ps through two devices in series, the pmos
-gate's driver 30 ps, which is the edge that the switch model and the R1 check assume, and the
-rest follows by a fan-out of 2.
+boosted path has 50 ps and the gate's pull-down 50 ps through two devices in series. The gate_p
+inverter has the same 50 ps, because the two turn-off edges should match. The reset NOR has
+30 ps, the edge that the switch model and the R1 check assume, with half the current in its two
+pmos in series. The rest follows by a fan-out of 2.
 
 A finger's current per micrometre changes with its width, so the current of a candidate width
 is read from a finger of that width, and the width that this current needs is the next
 candidate. The candidates settle in a few rounds. Where two neighbouring widths on the 100 nm
 grid give each other back, we take the wider, which carries the charge. The sizing stops with an
 error when the widths do not settle in 20 rounds. The node capacitances come from the fingers of
-each role's width in the same way. The wiring on ``boost`` and ``gate_n`` (18 fF together) and on
-``gate_p`` (13 fF) is the first extraction of the sampler. The capacitors come from the division.
-``build/sizing/sampler.md`` prints every size with the figure that set it, and the run at this
-revision (``sarprobe size sampler``) chose these.
+each role's width and its units in the same way. The wiring on ``boost`` and ``gate_n`` (18 fF
+together) and on ``gate_p`` (13 fF) is the first extraction of the sampler. The capacitors come
+from the division.
+
+Where the charge of MP5 or MN4 needs more than one finger of 8 um, the role takes as many units
+of 8 um as the needed width over 8 um, rounded up. Each unit adds its capacitance to the boosted
+node, so the needed width and the units are found together over the sizing's rounds. Other
+devices are held at 8 um where they need more, and the report says so beside them.
+``build/sizing/sampler.md`` prints every size with the figure that set it and the reason for its
+units, and the run at this revision (``sarprobe size sampler``) chose these.
 
 .. list-table::
    :header-rows: 1
@@ -158,44 +214,45 @@ revision (``sarprobe size sampler``) chose these.
      - Size
      - Set by
    * - CB
-     - cap_cmim 15.42 um square, 359.1 fF at tt
-     - a = 0.713 at tt with the parasitic capacitance of 57.6 fF
+     - cap_cmim 23.6 um square, 839.2 fF at tt
+     - a = 0.712 at tt with the parasitic capacitance of 130.5 fF
    * - CF
-     - cap_cmim 8.53 um square, 110.5 fF at tt
-     - b = 0.891 at tt
+     - cap_cmim 12.86 um square, 250.1 fF at tt
+     - b = 0.893 at tt
    * - MN4
-     - 8 um
-     - Held at the 8 um limit, where 12.7 um would lift ``base`` and the boosted node, 48.8 fC,
-       in 50 ps
+     - 4 units of 8 um
+     - 30.7 um lifts ``base`` and the boosted node, 118.5 fC, in 50 ps
    * - MP5
-     - 6.1 um
-     - 51.3 fC onto ``gate_n`` in 50 ps
+     - 2 units of 8 um
+     - 15.1 um moves 127.2 fC onto ``gate_n`` in 50 ps
    * - MN6, MP6
-     - 1.9 um, 2 um
-     - 16.9 fC on ``control``, in 25 ps to turn MP5 on and in 50 ps to turn it off
+     - 4.4 um, 5.3 um
+     - 43.5 fC on ``control``, in 25 ps to turn MP5 on and in 50 ps to turn it off
    * - MN7, MN8
-     - 6.2 um each
-     - 51.3 fC off ``gate_n`` in 50 ps through both
+     - 8 um each
+     - Held at the 8 um limit, where 15.1 um would move 127.2 fC off ``gate_n`` in 50 ps through
+       both
    * - MN2
-     - 5.5 um
-     - Holds ``base`` within 0.2 V of ground while CF couples the gate's fall into it, 138.7 fC
-       in 100 ps
+     - 8 um
+     - Held at the 8 um limit, where 12.1 um would hold ``base`` within 0.2 V of ground while CF
+       couples the gate's fall into it, 313.9 fC in 100 ps
    * - MP1
-     - 1.1 um
-     - Recharges CB, 125.7 fC, within 1 ns
+     - 2.6 um
+     - Recharges CB, 293.7 fC, within 1 ns
    * - gate_p inverter
-     - nmos 1.7 um, pmos 3.6 um
-     - 18.0 fC in 30 ps, an edge of 29.8 ps at tt
-   * - release NAND
-     - nmos 2.4 um, pmos 2.6 um
-     - 13.2 fC onto MN2's gate in 30 ps
-   * - late, phi_b, phi and first inverters
-     - nmos 1.7, 1.9, 2.4 and 1.2 um, pmos 3.5, 3.8, 4.9 and 2.5 um
+     - nmos 1.1 um, pmos 2.2 um
+     - 18.0 fC in 50 ps, an edge of 48.3 ps at tt
+   * - reset NOR
+     - nmos 3.3 um, pmos 8 um
+     - 38.3 fC onto the gates of MN8 and MN2 in 30 ps. The pmos is held at the 8 um limit,
+       where 15.4 um is needed
+   * - reset_b, late, phi_b, phi and first inverters
+     - nmos 0.5, 1.9, 0.9, 4 and 2 um, pmos 1.2, 3.8, 2, 8 and 4 um
      - Fan-out of 2
 
 The boost capacitor is far over the plan's 50 to 100 fF, because b = 0.9 needs CB and CF together
-to be nine times the parasitic capacitance. The same run gives the division at each corner with
-the drawn capacitors.
+to be nine times the parasitic capacitance, and the units of MN4 and MP5 carry much of that
+capacitance. The same run gives the division at each corner with the drawn capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -209,45 +266,45 @@ the drawn capacitors.
      - Boost at 0.25 / 0.65 V (V)
      - Worst oxide (V)
    * - tt
-     - 359.1
-     - 110.5
-     - 57.6
-     - 0.713
-     - 0.891
-     - 0.828 / 0.784
-     - 1.184
+     - 839.2
+     - 250.1
+     - 130.5
+     - 0.712
+     - 0.893
+     - 0.828 / 0.785
+     - 1.185
    * - ss_cold
-     - 394.8
-     - 121.4
-     - 56.9
+     - 922.8
+     - 274.9
+     - 127.8
      - 0.718
-     - 0.901
-     - 0.751 / 0.711
-     - 1.111
+     - 0.904
+     - 0.751 / 0.713
+     - 1.113
    * - ss_hot
-     - 394.8
-     - 121.4
-     - 57.2
-     - 0.718
-     - 0.900
-     - 0.751 / 0.711
-     - 1.111
+     - 922.8
+     - 274.9
+     - 127.6
+     - 0.719
+     - 0.904
+     - 0.752 / 0.714
+     - 1.114
    * - ff_cold
-     - 323.5
-     - 99.6
-     - 58.5
-     - 0.706
-     - 0.879
-     - 0.902 / 0.854
-     - 1.254
+     - 755.7
+     - 225.3
+     - 133.8
+     - 0.704
+     - 0.880
+     - 0.899 / 0.851
+     - 1.251
    * - ff_hot
-     - 323.5
-     - 99.6
-     - 58.5
-     - 0.707
-     - 0.878
-     - 0.903 / 0.854
-     - 1.254
+     - 755.7
+     - 225.3
+     - 133.3
+     - 0.705
+     - 0.880
+     - 0.900 / 0.852
+     - 1.252
 
 The worst oxide voltage in this table is the switch's gate over ``in`` with the held value at
 0.65 V and ``in`` at 0.25 V, from the division at the corner's supply. It stays under 1.32 V at

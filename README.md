@@ -7,7 +7,7 @@ sarprobe is a Rust tool that sizes, generates and signs off on-chip observation 
 | Cell | Contents | State |
 |---|---|---|
 | switch | sg13_lv_nmos and sg13_lv_pmos transmission gate, cap_cmim hold capacitor, ptap ring, ntap for the pmos well | drawn, clean in DRC, LVS and extraction |
-| driver | inverter chain for phi, phi_b and the pmos gate, NAND for the bootstrap's plate release | drawn, clean in DRC, LVS and extraction |
+| driver | inverter chain for phi and a late copy of it, NOR of the two for the bootstrap's gate reset, and two inverters from the reset to the pmos gate | drawn, clean in DRC, LVS and extraction |
 | bootstrap | boost and divider capacitors (cap_cmim) and the devices that lift the nmos gate above `follow` | drawn, clean in DRC, LVS and extraction |
 | sampler | switch, bootstrap and driver inside one substrate guard ring | drawn, clean in DRC, LVS and extraction |
 | buffer | two-stage Miller follower: nmos input pair of two units a side between dummies, pmos mirror, pmos output stage with an nmos sink that copies the first stage's current, cap_cmim Miller capacitor and rppd nulling resistor, ptap ring | drawn, clean in DRC, LVS and extraction |
