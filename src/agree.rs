@@ -3,8 +3,9 @@
 //! The buffer's predictions are made again from the sizes file and the tables, so a fault in how
 //! the tool reads the tables shows here. Its benches are run at tt on the transistor netlist, and
 //! the offset sigma comes from 30 mismatch samples with fixed seeds. The sampler's predictions are
-//! read from the figures files that `sarprobe size` wrote and its bench figures from sign-off's
-//! runs at every corner, so no simulation is run for it.
+//! read from the figures file that `sarprobe size sampler` wrote and its bench figures from
+//! sign-off's runs at every corner, so no simulation is run for it. The committed wiring file is
+//! set beside the wiring of the extracted cell that those runs used.
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -18,6 +19,7 @@ use crate::lut::mismatch::{self, Mismatch};
 use crate::sizing::buffer::{self as sizing, Choice};
 use crate::sizing::{RoleSizes, sizes_file};
 use crate::spice;
+use crate::wiring::Wiring;
 
 /// Largest relative difference between a prediction and its bench.
 pub const TOLERANCE: f64 = 0.2;
@@ -264,7 +266,6 @@ impl CornerPair {
     }
 }
 
-pub const SWITCH_FIGURES: &str = "switch.figures";
 pub const SAMPLER_FIGURES: &str = "sampler.figures";
 pub const LEVELS: [f64; 3] = [0.25, 0.45, 0.65];
 
@@ -274,6 +275,16 @@ pub const POST_LOG: &str = "post.log";
 
 /// The figure and corner of the acceptance pair.
 pub const ACCEPTANCE: (&str, &str) = ("bandwidth_mhz", "tt");
+
+/// The nets whose wiring is set against the extracted cell's, the bench whose extracted cell is
+/// read, and the cell's name in it.
+pub const WIRED: [(&str, &str); 3] = [
+    ("gate_n", "gate_n_wiring_ff"),
+    ("gate_p", "gate_p_wiring_ff"),
+    ("hold", "hold_wiring_ff"),
+];
+pub const WIRING_BENCH: &str = "sampler_dc";
+pub const EXTRACTED: &str = "cells.spice";
 
 /// Where one figure is predicted and where its bench prints it.
 struct Source {
@@ -311,7 +322,7 @@ fn sources() -> Vec<Source> {
     at_levels(
         "alpha",
         Scale::Relative,
-        SWITCH_FIGURES,
+        SAMPLER_FIGURES,
         "sampler_step",
         &mut sources,
     );
@@ -319,7 +330,7 @@ fn sources() -> Vec<Source> {
         figure: "thd_dbc",
         level: None,
         scale: Scale::Decibel,
-        sizing: SWITCH_FIGURES,
+        sizing: SAMPLER_FIGURES,
         predicted: "thd_dbc".to_string(),
         bench: "sampler_thd",
         log: POST_LOG,
@@ -331,13 +342,27 @@ fn sources() -> Vec<Source> {
         figure: "bandwidth_mhz",
         level: Some(0.45),
         scale: Scale::Relative,
-        sizing: SWITCH_FIGURES,
+        sizing: SAMPLER_FIGURES,
         predicted: format!("bandwidth_mhz_{}", suffix(0.45)),
         bench: "sampler_bandwidth",
         log: RUN_LOG,
         printed: "bandwidth_mhz".to_string(),
     });
 
+    at_levels(
+        "gate_boost_v",
+        Scale::Relative,
+        SAMPLER_FIGURES,
+        "sampler_dc",
+        &mut sources,
+    );
+    at_levels(
+        "boost_rise_ps",
+        Scale::Relative,
+        SAMPLER_FIGURES,
+        "sampler_dc",
+        &mut sources,
+    );
     at_levels(
         "kickback_mv",
         Scale::Relative,
@@ -399,15 +424,19 @@ fn bench_figure(log: &str, name: &str, path: &Path) -> Result<f64, Error> {
     })
 }
 
-/// Every pair of the sampler at every monitor corner, read from the figures files in
-/// `build/sizing` and the bench logs under `runs`.
-pub fn sampler(build: &Path, runs: &Path) -> Result<Vec<CornerPair>, Error> {
+/// Every pair of the sampler at every monitor corner, read from the figures file in
+/// `build/sizing` and the bench logs under `runs`, and the committed wiring of a few nets beside
+/// the extracted cell's at the acceptance corner.
+pub fn sampler(build: &Path, runs: &Path, wiring: &Path) -> Result<Vec<CornerPair>, Error> {
     let corners = corner::read(Path::new(corner::MONITOR_LIMITS))?;
     corner::find(&corners, ACCEPTANCE.1)?;
     let sizing = build.join("sizing");
     let mut predictions = BTreeMap::new();
-    for file in [SWITCH_FIGURES, SAMPLER_FIGURES] {
-        predictions.insert(file, (sizing.join(file), read_figures(&sizing, file)?));
+    for source in sources() {
+        if !predictions.contains_key(source.sizing) {
+            let file = source.sizing;
+            predictions.insert(file, (sizing.join(file), read_figures(&sizing, file)?));
+        }
     }
 
     let mut pairs = Vec::new();
@@ -444,6 +473,26 @@ pub fn sampler(build: &Path, runs: &Path) -> Result<Vec<CornerPair>, Error> {
             });
         }
     }
+
+    // Committed wiring against the extracted cell's
+    let committed = Wiring::read(wiring)?;
+    let cells = runs.join(WIRING_BENCH).join(ACCEPTANCE.1).join(EXTRACTED);
+    let extracted = Wiring::from_netlist(&cells, crate::blocks::sampler::NAME)?;
+    for (net, figure) in WIRED {
+        for (wiring, path) in [(&committed, wiring), (&extracted, cells.as_path())] {
+            wiring
+                .require(&[net])
+                .map_err(|error| Error::Input(format!("{}: {error}", path.display())))?;
+        }
+        pairs.push(CornerPair {
+            corner: ACCEPTANCE.1.to_string(),
+            figure,
+            level: None,
+            scale: Scale::Relative,
+            predicted: committed.total(net) * 1e15,
+            bench: extracted.total(net) * 1e15,
+        });
+    }
     Ok(pairs)
 }
 
@@ -467,8 +516,9 @@ fn pair_line(pair: &CornerPair) -> String {
     )
 }
 
-/// One line a pair, the acceptance pair, and the count of misses last.
-pub fn sampler_report(pairs: &[CornerPair]) -> Result<String, Error> {
+/// One line a pair, the acceptance pair, and the count of misses last, and whether the
+/// acceptance pair agrees.
+pub fn sampler_report(pairs: &[CornerPair]) -> Result<(String, bool), Error> {
     let mut text = String::new();
     for pair in pairs {
         let _ = writeln!(text, "{}", pair_line(pair));
@@ -502,5 +552,5 @@ pub fn sampler_report(pairs: &[CornerPair]) -> Result<String, Error> {
             pairs.len()
         )
     };
-    Ok(text)
+    Ok((text, acceptance.agrees()))
 }

@@ -11,6 +11,7 @@ pub mod lut;
 pub mod measure;
 pub mod sizing;
 pub mod spice;
+pub mod wiring;
 
 use std::fmt;
 

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use sarprobe::lut::{self, Device, mismatch, mos, npn, sweep};
+use sarprobe::wiring::{self, Wiring};
 use sarprobe::{Error, agree, aperture, blocks, corner, kit, measure, sizing, spice};
 
 const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--build DIR]
@@ -12,8 +13,9 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]
        sarprobe aperture [--build DIR]
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
-       sarprobe agree sampler [--build DIR] [--runs DIR]
+       sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE]
        sarprobe fft FILE --periods J [--name NAME]
+       sarprobe wiring FILE [--cell NAME] [--output FILE]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
 mismatch coefficients of both MOS devices, which all includes.";
 
@@ -157,25 +159,30 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             Ok(())
         }
         Some("agree") if arguments.get(1).map(String::as_str) == Some("sampler") => {
-            let arguments = split(arguments, &["--build", "--runs"])?;
+            let arguments = split(arguments, &["--build", "--runs", "--wiring"])?;
             if arguments.words.as_slice() != ["sampler"] {
                 return Err(usage());
             }
-            let text = agree::sampler(
+            let report = agree::sampler(
                 &arguments.path("--build", "build"),
                 &arguments.path("--runs", "build/signoff/monitor/spec"),
+                &arguments.path("--wiring", wiring::SAMPLER),
             )
             .and_then(|pairs| agree::sampler_report(&pairs));
-            match text {
-                Ok(text) => {
+            let error = match report {
+                Ok((text, true)) => {
                     print!("{text}");
-                    Ok(())
+                    return Ok(());
                 }
-                Err(error) => {
-                    println!("agree sampler: FAIL ({error})");
-                    Err(error)
+                Ok((text, false)) => {
+                    print!("{text}");
+                    let (figure, corner) = agree::ACCEPTANCE;
+                    Error::Tool(format!("the acceptance pair, {figure} at {corner}, misses"))
                 }
-            }
+                Err(error) => error,
+            };
+            println!("agree sampler: FAIL ({error})");
+            Err(error)
         }
         Some("agree") => {
             let arguments = split(arguments, &["--build", "--tables", "-j"])?;
@@ -222,6 +229,7 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             Ok(())
         }
         Some("fft") => run_fft(&split(arguments, &["--periods", "--name"])?),
+        Some("wiring") => run_wiring(&split(arguments, &["--cell", "--output"])?),
         _ => Err(usage()),
     }
 }
@@ -252,6 +260,22 @@ fn run_fft(arguments: &Arguments) -> Result<(), Error> {
     }
     let spectrum = measure::measure_file(Path::new(file), periods)?;
     print!("{}", spectrum.lines(name));
+    Ok(())
+}
+
+fn run_wiring(arguments: &Arguments) -> Result<(), Error> {
+    let [netlist] = arguments.words.as_slice() else {
+        return Err(usage());
+    };
+    let cell = arguments
+        .flags
+        .get("--cell")
+        .map(String::as_str)
+        .unwrap_or(blocks::sampler::NAME);
+    let output = arguments.path("--output", &format!("src/blocks/{cell}.wiring"));
+    let wiring = Wiring::from_netlist(Path::new(netlist), cell)?;
+    std::fs::write(&output, wiring.format(netlist))?;
+    println!("{}", output.display());
     Ok(())
 }
 

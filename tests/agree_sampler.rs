@@ -6,6 +6,7 @@ use std::process::Command;
 
 use common::work;
 use sarprobe::agree::{self, CornerPair, Scale};
+use sarprobe::wiring::SAMPLER as WIRING;
 
 fn case() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/agree_sampler")
@@ -24,11 +25,27 @@ fn copy(from: &Path, to: &Path) {
     }
 }
 
-/// A copy of the case inputs in a folder of the test's own.
+/// A copy of the case inputs in a folder of the test's own, with the extracted sampler of a
+/// sign-off run beside sampler_dc's tt log and the committed wiring file.
 fn copied(name: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let folder = work(&format!("agree_sampler/{name}"));
     copy(&case(), &folder);
+    fs::copy(
+        root.join("tests/fixtures/sampler_cells.spice"),
+        folder.join("runs/sampler_dc/tt/cells.spice"),
+    )
+    .unwrap();
+    fs::copy(root.join(WIRING), folder.join("sampler.wiring")).unwrap();
     folder
+}
+
+fn pairs_of(folder: &Path) -> Result<Vec<CornerPair>, sarprobe::Error> {
+    agree::sampler(
+        &folder.join("build"),
+        &folder.join("runs"),
+        &folder.join("sampler.wiring"),
+    )
 }
 
 fn edit(path: &Path, from: &str, to: &str) {
@@ -38,7 +55,7 @@ fn edit(path: &Path, from: &str, to: &str) {
 }
 
 fn fails(folder: &Path, words: &[&str]) {
-    match agree::sampler(&folder.join("build"), &folder.join("runs")) {
+    match pairs_of(folder) {
         Ok(pairs) => panic!("read {} pairs", pairs.len()),
         Err(error) => {
             let message = error.to_string();
@@ -63,16 +80,26 @@ fn pair(scale: Scale, predicted: f64, bench: f64) -> CornerPair {
 // Full set
 
 #[test]
-fn a_full_set_gives_eleven_pairs_at_each_corner() {
-    let pairs = agree::sampler(&case().join("build"), &case().join("runs")).unwrap();
-    assert_eq!(pairs.len(), 55);
+fn a_full_set_gives_seventeen_pairs_at_each_corner_and_the_wiring() {
+    let pairs = pairs_of(&copied("full_set")).unwrap();
+    assert_eq!(pairs.len(), 88);
     let corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"];
     for (index, corner) in corners.iter().enumerate() {
         assert!(
-            pairs[11 * index..11 * (index + 1)]
+            pairs[17 * index..17 * (index + 1)]
                 .iter()
                 .all(|pair| pair.corner == *corner)
         );
+    }
+    let wiring: Vec<&str> = pairs[85..].iter().map(|pair| pair.figure).collect();
+    assert_eq!(
+        wiring,
+        ["gate_n_wiring_ff", "gate_p_wiring_ff", "hold_wiring_ff"]
+    );
+    // The committed wiring came from this extraction
+    for pair in &pairs[85..] {
+        assert_eq!(pair.corner, "tt");
+        assert!(pair.error().abs() < 1e-12, "{pair:?}");
     }
 
     let mut misses: Vec<(&str, &str, Option<f64>)> = pairs
@@ -90,11 +117,12 @@ fn a_full_set_gives_eleven_pairs_at_each_corner() {
         ]
     );
 
-    let report = agree::sampler_report(&pairs).unwrap();
-    assert_eq!(report.lines().count(), 57);
+    let (report, accepted) = agree::sampler_report(&pairs).unwrap();
+    assert!(accepted);
+    assert_eq!(report.lines().count(), 90);
     assert_eq!(
         report.lines().last(),
-        Some("agree sampler: 3 of 55 pairs miss")
+        Some("agree sampler: 3 of 88 pairs miss")
     );
     assert!(
         report.contains("acceptance, bandwidth_mhz at tt: predicted 1200.0000, bench 1230.0000")
@@ -103,15 +131,60 @@ fn a_full_set_gives_eleven_pairs_at_each_corner() {
 
 #[test]
 fn a_set_without_misses_says_so() {
-    let mut pairs = agree::sampler(&case().join("build"), &case().join("runs")).unwrap();
+    let mut pairs = pairs_of(&copied("without_misses")).unwrap();
     for pair in &mut pairs {
         pair.bench = pair.predicted;
     }
-    let report = agree::sampler_report(&pairs).unwrap();
+    let (report, accepted) = agree::sampler_report(&pairs).unwrap();
+    assert!(accepted);
     assert_eq!(
         report.lines().last(),
-        Some("agree sampler: all 55 pairs agree")
+        Some("agree sampler: all 88 pairs agree")
     );
+}
+
+#[test]
+fn the_acceptance_pair_misses_just_past_twenty_percent() {
+    let folder = copied("acceptance");
+    let figures = folder.join("build/sizing/sampler.figures");
+    for (predicted, accepted) in [
+        ("1475.9", true),
+        ("1476.1", false),
+        ("984.1", true),
+        ("983.9", false),
+    ] {
+        let text = fs::read_to_string(&figures).unwrap();
+        let line = text
+            .lines()
+            .find(|line| line.starts_with("tt.bandwidth_mhz_450mv"))
+            .unwrap()
+            .to_string();
+        fs::write(
+            &figures,
+            text.replace(&line, &format!("tt.bandwidth_mhz_450mv = {predicted}")),
+        )
+        .unwrap();
+        let (report, agrees) = agree::sampler_report(&pairs_of(&folder).unwrap()).unwrap();
+        assert_eq!(agrees, accepted, "{predicted}: {report}");
+    }
+}
+
+#[test]
+fn stale_wiring_is_a_listed_miss() {
+    let folder = copied("stale_wiring");
+    let wiring = folder.join("sampler.wiring");
+    // gate_p to vdd carries 8.3 of gate_p's 15.6 fF
+    edit(&wiring, "gate_p vdd 8.27438e-15", "gate_p vdd 1.27438e-15");
+    let pairs = pairs_of(&folder).unwrap();
+    let stale: Vec<&str> = pairs
+        .iter()
+        .filter(|pair| !pair.agrees())
+        .map(|pair| pair.figure)
+        .filter(|figure| figure.ends_with("wiring_ff"))
+        .collect();
+    assert_eq!(stale, ["gate_p_wiring_ff"]);
+    let (_, accepted) = agree::sampler_report(&pairs).unwrap();
+    assert!(accepted);
 }
 
 // Limits
@@ -153,6 +226,44 @@ fn a_missing_file_fails() {
     let folder = copied("missing_figures_file");
     fs::remove_file(folder.join("build/sizing/sampler.figures")).unwrap();
     fails(&folder, &["sizing/sampler.figures", "kickback_mv_250mv"]);
+
+    let folder = copied("missing_extraction");
+    fs::remove_file(folder.join("runs/sampler_dc/tt/cells.spice")).unwrap();
+    fails(&folder, &["sampler_dc/tt/cells.spice"]);
+
+    let folder = copied("missing_wiring");
+    fs::remove_file(folder.join("sampler.wiring")).unwrap();
+    fails(&folder, &["sampler.wiring", "sarprobe wiring"]);
+}
+
+#[test]
+fn garbled_or_incomplete_wiring_fails() {
+    let folder = copied("garbled_wiring");
+    edit(
+        &folder.join("sampler.wiring"),
+        "gate_n hold 1.741e-17",
+        "gate_n hold 1.741e-17 F",
+    );
+    fails(&folder, &["sampler.wiring", "gate_n hold"]);
+
+    let folder = copied("wiring_without_hold");
+    let path = folder.join("sampler.wiring");
+    let text = fs::read_to_string(&path).unwrap();
+    let kept: String = text
+        .lines()
+        .filter(|line| !line.split_whitespace().any(|word| word == "hold"))
+        .map(|line| format!("{line}\n"))
+        .collect();
+    fs::write(&path, kept).unwrap();
+    fails(&folder, &["sampler.wiring", "hold"]);
+
+    let folder = copied("extraction_without_cell");
+    edit(
+        &folder.join("runs/sampler_dc/tt/cells.spice"),
+        ".subckt sampler ",
+        ".subckt other ",
+    );
+    fails(&folder, &["cells.spice", "no subcircuit sampler"]);
 }
 
 #[test]
@@ -166,9 +277,9 @@ fn a_missing_figure_fails() {
     );
 
     let folder = copied("missing_prediction");
-    let figures = folder.join("build/sizing/switch.figures");
+    let figures = folder.join("build/sizing/sampler.figures");
     edit(&figures, "ss_cold.thd_dbc = -56\n", "");
-    fails(&folder, &["sizing/switch.figures", "ss_cold.thd_dbc"]);
+    fails(&folder, &["sizing/sampler.figures", "ss_cold.thd_dbc"]);
 }
 
 #[test]
@@ -209,37 +320,56 @@ fn a_missing_corner_fails() {
         .map(|line| format!("{line}\n"))
         .collect();
     fs::write(&figures, kept).unwrap();
-    fails(
-        &folder,
-        &["sizing/sampler.figures", "ss_hot.kickback_mv_250mv"],
-    );
+    fails(&folder, &["sizing/sampler.figures", "ss_hot.alpha_250mv"]);
 }
 
 // Command line
 
+fn command(folder: &Path, runs: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_sarprobe"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["agree", "sampler", "--build"])
+        .arg(folder.join("build"))
+        .arg("--runs")
+        .arg(runs)
+        .arg("--wiring")
+        .arg(folder.join("sampler.wiring"))
+        .output()
+        .unwrap()
+}
+
 #[test]
 fn the_command_lists_the_misses_and_exits_zero() {
-    let run = |runs: &Path| {
-        Command::new(env!("CARGO_BIN_EXE_sarprobe"))
-            .current_dir(env!("CARGO_MANIFEST_DIR"))
-            .args(["agree", "sampler", "--build"])
-            .arg(case().join("build"))
-            .arg("--runs")
-            .arg(runs)
-            .output()
-            .unwrap()
-    };
-    let output = run(&case().join("runs"));
+    let folder = copied("command");
+    let output = command(&folder, &folder.join("runs"));
     let text = String::from_utf8(output.stdout).unwrap();
     assert!(output.status.success(), "{text}");
     assert_eq!(
         text.lines().last(),
-        Some("agree sampler: 3 of 55 pairs miss")
+        Some("agree sampler: 3 of 88 pairs miss")
     );
 
     // An unreadable input fails on stdout as well as in the exit status
-    let output = run(&case().join("no_runs"));
+    let output = command(&folder, &folder.join("no_runs"));
     let text = String::from_utf8(output.stdout).unwrap();
     assert!(!output.status.success(), "{text}");
     assert!(text.starts_with("agree sampler: FAIL ("), "{text}");
+}
+
+#[test]
+fn the_command_fails_when_the_acceptance_pair_misses() {
+    let folder = copied("command_acceptance");
+    edit(
+        &folder.join("build/sizing/sampler.figures"),
+        "tt.bandwidth_mhz_450mv = 1200",
+        "tt.bandwidth_mhz_450mv = 1500",
+    );
+    let output = command(&folder, &folder.join("runs"));
+    let text = String::from_utf8(output.stdout).unwrap();
+    assert!(!output.status.success(), "{text}");
+    assert!(text.contains("agree sampler: 4 of 88 pairs miss"), "{text}");
+    assert_eq!(
+        text.lines().last(),
+        Some("agree sampler: FAIL (the acceptance pair, bandwidth_mhz at tt, misses)")
+    );
 }

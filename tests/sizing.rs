@@ -14,7 +14,7 @@ use sarprobe::corner;
 use sarprobe::kit::Model;
 use sarprobe::lut::{self, Device as Tabulated, mos};
 use sarprobe::sizing::monitor::{LEVELS, Limits};
-use sarprobe::sizing::sampler::{self, Device, LevelFigures, Reference, Switch};
+use sarprobe::sizing::sampler::{self, Device, Edges, LevelFigures, Loads, Reference, Switch};
 use sarprobe::sizing::shared::{Mim, decibels, largest, largest_magnitude, mos_tables, smallest};
 use sarprobe::sizing::switch::{
     self, Bound, Conditions, CornerFigures, Shares, binding, bounds, bounds_with, figures_text,
@@ -50,8 +50,10 @@ fn switch_at(level: f64, nmos: f64, pmos: f64, hold: f64, source: Option<(f64, f
         vdd: 1.2,
         boost: 1.2,
         reference: Reference::Source,
+        edges: Edges::Ideal,
         level,
         hold,
+        loads: Loads::default(),
         source,
     }
 }

@@ -4,26 +4,56 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
 
 use super::boost::{OXIDE_LIMIT, TRACKING, fraction_for, gate_level, highest_supply, worst_oxide};
-use super::monitor::RANGE;
-use super::sampler::EDGE;
+use super::gate::{self, GateFigures, GateModel};
+use super::monitor::{LEVELS, RANGE, THD_LEVELS};
+use super::sampler::{EDGE, Loads, Waves};
 use super::shared::{Mim, significant};
-use super::switch::{self, Conditions, Depth, finger_reason};
+use super::switch::{self, Conditions, CornerFigures, Depth, finger_reason};
 use super::{RoleSizes, Sized, SwitchSizes, sizes_file};
-use crate::Error;
 use crate::circuit::Length;
 use crate::corner::Corner;
 use crate::kit::Model;
 use crate::lut::mos::Table;
+use crate::wiring::{self, Wiring};
+use crate::{Error, spice};
 
 /// The boosted gate must be up within this time of the start of its rise.
 pub const BOOST_TIME: f64 = 50e-12;
 
-/// Wiring on `boost` and `gate_n` together, and on `gate_p`, as the first extraction of the
-/// sampler gave them (18.3 fF and 12.9 fF).
-pub const BOOST_WIRING_ESTIMATE: f64 = 18e-15;
-pub const GATE_P_WIRING_ESTIMATE: f64 = 13e-15;
+/// The layout's wiring on the nodes that the sizing loads, from the wiring file.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NodeWiring {
+    pub gate: f64,
+    pub boost: f64,
+    pub gate_p: f64,
+}
+
+impl NodeWiring {
+    /// The first extraction's wiring, 18 fF on `boost` and `gate_n` together and 13 fF on
+    /// `gate_p`, which set the drawn sizes. The wiring file's figures take its place when the
+    /// sampler is next resized, because they move the driver's widths and both capacitors.
+    pub const ESTIMATE: NodeWiring = NodeWiring {
+        gate: 9e-15,
+        boost: 9e-15,
+        gate_p: 13e-15,
+    };
+
+    /// Each net's wiring to every other net. The wiring between `gate_n` and `boost`, which are
+    /// joined during the pulse, is shared between them.
+    pub fn of(wiring: &Wiring) -> Result<NodeWiring, Error> {
+        wiring.require(&gate::WIRED)?;
+        let boost = "xbootstrap_boost";
+        let joined = wiring.between("gate_n", boost);
+        Ok(NodeWiring {
+            gate: wiring.total("gate_n") - joined / 2.0,
+            boost: wiring.total(boost) - joined / 2.0,
+            gate_p: wiring.total("gate_p"),
+        })
+    }
+}
 
 /// Time to precharge the boost capacitor and to release or reset the base, both far inside the
 /// 19.5 ns that the switch is open at the fastest sampling rate.
@@ -196,6 +226,7 @@ struct Nodes {
 fn nodes(
     conditions: &Conditions,
     switch: &SwitchSizes,
+    wiring: &NodeWiring,
     widths: &dyn Fn(&str) -> f64,
     held: f64,
 ) -> Result<Nodes, Error> {
@@ -217,18 +248,22 @@ fn nodes(
             + p_off("precharge")?.0
             + n_off("cascode")?.1
             + p_on("gate_switch")?.1
-            + BOOST_WIRING_ESTIMATE / 2.0,
-        boost: p_off("precharge")?.1 + p_on("gate_switch")?.1 + BOOST_WIRING_ESTIMATE / 2.0,
+            + wiring.gate,
+        boost: p_off("precharge")?.1 + p_on("gate_switch")?.1 + wiring.boost,
         base: n_on("base_boosted")?.1 + n_on("control_n")?.1 + n_off("base_reset")?.1,
         control: p_on("gate_switch")?.0 + n_on("control_n")?.1 + p_off("control_p")?.1,
-        gate_p: switch_pmos + GATE_P_WIRING_ESTIMATE,
+        gate_p: switch_pmos + wiring.gate_p,
     })
 }
 
 /// Sizes the driver and the bootstrap for a sized switch. Widths come from the charge that each
 /// device must move in its time at tt, and the two capacitors from the boosted node's parasitic
 /// capacitance and the division that the oxide rule allows.
-pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design, Error> {
+pub fn design(
+    conditions: &[Conditions],
+    switch: &SwitchSizes,
+    wiring: &NodeWiring,
+) -> Result<Design, Error> {
     let typical = conditions
         .iter()
         .find(|corner| corner.corner.name == "tt")
@@ -244,7 +279,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     let (mut boost_side, mut divider_side) = (LEAST_SIDE, LEAST_SIDE);
     for _round in 0..12 {
         let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
-        let node = nodes(typical, switch, &width, held)?;
+        let node = nodes(typical, switch, wiring, &width, held)?;
         let parasitic = node.gate + node.boost;
         let gate_level = typical.boost(held) + held;
         choices.clear();
@@ -467,7 +502,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     let mut divisions = Vec::new();
     for corner in conditions {
         let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
-        let node = nodes(corner, switch, &width, held)?;
+        let node = nodes(corner, switch, wiring, &width, held)?;
         let parasitic = node.gate + node.boost;
         let boost = corner.mim.capacitance(Length(boost_side));
         let divider = corner.mim.capacitance(Length(divider_side));
@@ -493,7 +528,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     }
 
     let width = |role: &str| *widths.get(role).unwrap_or(&LEAST_WIDTH) as f64 * 1e-9;
-    let node = nodes(typical, switch, &width, held)?;
+    let node = nodes(typical, switch, wiring, &width, held)?;
     let pull_up = metres(widths["gate_p_p"]);
     let gate_p_edge = node.gate_p * vdd / (current(p, pull_up, vdd, vdd / 2.0, 0.0)? * pull_up);
 
@@ -542,20 +577,125 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     })
 }
 
-/// Predicted figures of the sampler's DC bench at each corner: the gate boost from the drawn
-/// division, and kickback and feedthrough from the switch model with that division.
-pub fn figures_text(
+/// The sampler's predictions at one corner: the gates from the gate model at every level, and
+/// the switch on those gates, with the switch on ideal edges beside it for comparison.
+pub struct Prediction {
+    pub division: Division,
+    pub gates: Vec<GateFigures>,
+    pub modelled: CornerFigures,
+    pub ideal: CornerFigures,
+}
+
+impl Prediction {
+    pub fn gate(&self, level: f64) -> Result<&GateFigures, Error> {
+        self.gates
+            .iter()
+            .find(|gates| (gates.level - level).abs() < 1e-9)
+            .ok_or_else(|| {
+                Error::Tool(format!(
+                    "the gate model did not run at {} and {level} V",
+                    self.division.corner
+                ))
+            })
+    }
+}
+
+/// The wiring on the switch's nodes, for the switch model.
+pub fn switch_loads(wiring: &Wiring) -> Result<Loads, Error> {
+    wiring.require(&gate::WIRED)?;
+    let between = wiring.between("in", "hold");
+    let rest = |net: &str| {
+        wiring.total(net) - between - wiring.between(net, "gate_n") - wiring.between(net, "gate_p")
+    };
+    Ok(Loads {
+        hold: rest("hold"),
+        input: rest("in"),
+        between,
+        hold_gate_n: wiring.between("hold", "gate_n"),
+        hold_gate_p: wiring.between("hold", "gate_p"),
+        input_gate_n: wiring.between("in", "gate_n"),
+        input_gate_p: wiring.between("in", "gate_p"),
+    })
+}
+
+/// Runs the gate model at every corner and level with `follow` at the level, then the switch
+/// model on its gates, and again on ideal edges.
+pub fn predict(
     design: &Design,
     conditions: &mut [Conditions],
     switch: &SwitchSizes,
-) -> Result<String, Error> {
-    let mut text = String::from(
-        "# Generated by sarprobe size sampler: predicted figures, CORNER.NAME = value\n",
-    );
+    wiring: &Wiring,
+) -> Result<Vec<Prediction>, Error> {
+    let loads = switch_loads(wiring)?;
     for (corner, division) in conditions.iter_mut().zip(&design.divisions) {
         corner.boost_fraction = division.fraction;
         corner.tracking = division.tracking;
-        let figures = switch::corner_figures(corner, switch, Depth::Levels)?;
+        corner.loads = loads;
+        corner.modelled = None;
+    }
+    let parallel = std::thread::available_parallelism().map_or(1, |count| count.get());
+    let shared: &[Conditions] = conditions;
+    let models = spice::in_parallel(shared.len(), parallel, |index| {
+        GateModel::new(&shared[index], &design.sizes, switch, wiring)
+    })?;
+    let tasks: Vec<(usize, f64)> = (0..models.len())
+        .flat_map(|index| THD_LEVELS.iter().map(move |&level| (index, level)))
+        .collect();
+    let runs = spice::in_parallel(tasks.len(), parallel, |slot| {
+        let (index, level) = tasks[slot];
+        let waveforms = models[index].run(level, level)?;
+        let figures = waveforms.figures()?;
+        let waves = waveforms.waves(design.divisions[index].tracking)?;
+        Ok((figures, waves))
+    })?;
+
+    let mut gates: Vec<Vec<GateFigures>> = models.iter().map(|_| Vec::new()).collect();
+    let mut waves: Vec<BTreeMap<i64, Arc<Waves>>> =
+        models.iter().map(|_| BTreeMap::new()).collect();
+    for ((index, level), (figures, wave)) in tasks.iter().zip(runs) {
+        gates[*index].push(figures);
+        waves[*index].insert(switch::microvolts(*level), Arc::new(wave));
+    }
+    for (corner, waves) in conditions.iter_mut().zip(waves) {
+        corner.modelled = Some(waves);
+    }
+    let modelled = switch::all_figures(conditions, switch, Depth::Full)?;
+    let mut kept = Vec::new();
+    for corner in conditions.iter_mut() {
+        kept.push(corner.modelled.take());
+    }
+    let ideal = switch::all_figures(conditions, switch, Depth::Full)?;
+    for (corner, waves) in conditions.iter_mut().zip(kept) {
+        corner.modelled = waves;
+    }
+    Ok(design
+        .divisions
+        .iter()
+        .cloned()
+        .zip(gates)
+        .zip(modelled.into_iter().zip(ideal))
+        .map(|((division, gates), (modelled, ideal))| Prediction {
+            division,
+            gates,
+            modelled,
+            ideal,
+        })
+        .collect())
+}
+
+fn millivolts(level: f64) -> i64 {
+    (level * 1000.0).round() as i64
+}
+
+/// Predicted figures of the sampler's benches at each corner, from the switch model on the
+/// modelled gates, with the division's settled level beside the gate model's boost.
+pub fn figures_text(predictions: &[Prediction]) -> Result<String, Error> {
+    let mut text = String::from(
+        "# Generated by sarprobe size sampler: predicted figures, CORNER.NAME = value\n",
+    );
+    for prediction in predictions {
+        let division = &prediction.division;
+        let figures = &prediction.modelled;
         let mut line = |name: &str, value: f64| {
             let _ = writeln!(text, "{}.{name} = {}", division.corner, significant(value));
         };
@@ -565,12 +705,18 @@ pub fn figures_text(
         line("divider_cap_ff", division.divider * 1e15);
         line("parasitic_ff", division.parasitic * 1e15);
         line("worst_oxide_v", division.worst_oxide());
-        for level in &figures.levels {
-            let mv = (level.level * 1000.0).round() as i64;
+        for level in figures.main_levels() {
+            let mv = millivolts(level.level);
+            let gates = prediction.gate(level.level)?;
+            line(&format!("gate_boost_v_{mv}mv"), gates.boost);
+            line(&format!("boost_rise_ps_{mv}mv"), gates.rise * 1e12);
             line(
-                &format!("gate_boost_v_{mv}mv"),
+                &format!("division_boost_v_{mv}mv"),
                 division.gate_boost(level.level),
             );
+            line(&format!("turn_off_skew_ps_{mv}mv"), gates.skew() * 1e12);
+            line(&format!("alpha_{mv}mv"), level.alpha);
+            line(&format!("bandwidth_mhz_{mv}mv"), level.bandwidth / 1e6);
             line(&format!("kickback_mv_{mv}mv"), level.kickback * 1e3);
             line(
                 &format!("feedthrough_db_{mv}mv"),
@@ -578,13 +724,17 @@ pub fn figures_text(
             );
             line(&format!("hold_error_mv_{mv}mv"), level.offset() * 1e3);
         }
+        line("alpha", figures.least_alpha());
+        line("bandwidth_mhz", figures.least_bandwidth() / 1e6);
+        line("switch_alone_bandwidth_mhz", figures.alone_bandwidth / 1e6);
+        line("thd_dbc", figures.thd);
         line("kickback_mv", figures.largest_kickback() * 1e3);
         line("feedthrough_db", figures.worst_feedthrough_db());
     }
     Ok(text)
 }
 
-pub fn report(design: &Design) -> String {
+pub fn report(design: &Design, predictions: &[Prediction]) -> Result<String, Error> {
     let mut text = String::from("# Sampler sizing\n\n");
     text += "The driver and the bootstrap are sized at tt from the lookup tables for the switch in \
              build/sizing/switch.sizes. Each transistor is one finger, and the least width that moves \
@@ -639,7 +789,70 @@ pub fn report(design: &Design) -> String {
             division.worst_oxide()
         );
     }
-    text
+    text += &gates_report(predictions)?;
+    Ok(text)
+}
+
+fn gates_report(predictions: &[Prediction]) -> Result<String, Error> {
+    let mut text = String::from("\n## Gates\n\n");
+    text += "The gate model integrates the driver and the bootstrap through one pulse of `sample`, \
+             0.5 ns wide with 30 ps edges, at each corner's supply, with `in`, `hold` and \
+             `follow` at the level (src/sizing/gate.rs). The boost is the highest gate_n over \
+             `in` and the rise runs from 10 % to 90 % of gate_n's highest level, both within \
+             1 ns of the pulse's start, as sampler_dc measures them. The division's boost is \
+             the level that the charge sharing settles to. The turn-off skew is the time from \
+             gate_p's rising 50 % crossing to gate_n's falling one.\n\n\
+             | Corner | Level (V) | Boost (V) | Division's boost (V) | Rise (ps) | gate_n fall, 90 % to 10 % (ps) | gate_p rise, 10 % to 90 % (ps) | Turn-off skew (ps) |\n\
+             |---|---|---|---|---|---|---|---|\n";
+    for prediction in predictions {
+        for level in LEVELS {
+            let gates = prediction.gate(level)?;
+            let _ = writeln!(
+                text,
+                "| {} | {level} | {:.3} | {:.3} | {:.0} | {:.0} | {:.0} | {:.0} |",
+                prediction.division.corner,
+                gates.boost,
+                prediction.division.gate_boost(level),
+                gates.rise * 1e12,
+                gates.nmos_fall * 1e12,
+                gates.pmos_rise * 1e12,
+                gates.skew() * 1e12
+            );
+        }
+    }
+
+    text += "\n## Switch on the modelled gates\n\nThe switch model runs on the modelled gates \
+             and, for comparison only, on ideal 30 ps edges to the division's level. Both carry \
+             the layout's wiring on `in`, `hold` and the gates from src/blocks/sampler.wiring. \
+             Every figure in build/sizing/sampler.figures is the modelled one.\n\n\
+             | Corner | Gates | alpha at 0.25 / 0.45 / 0.65 V | THD (dBc) | Bandwidth at 0.45 V (MHz) | Kickback, worst (mV) | Feedthrough, worst (dB) |\n\
+             |---|---|---|---|---|---|---|\n";
+    for prediction in predictions {
+        for (name, figures) in [
+            ("modelled", &prediction.modelled),
+            ("ideal", &prediction.ideal),
+        ] {
+            let alphas: Vec<String> = figures
+                .main_levels()
+                .map(|level| format!("{:.3}", level.alpha))
+                .collect();
+            let middle = figures
+                .main_levels()
+                .find(|level| (level.level - 0.45).abs() < 1e-9)
+                .map_or(f64::NAN, |level| level.bandwidth);
+            let _ = writeln!(
+                text,
+                "| {} | {name} | {} | {:.2} | {:.0} | {:.2} | {:.1} |",
+                prediction.division.corner,
+                alphas.join(" / "),
+                figures.thd,
+                middle / 1e6,
+                figures.largest_kickback() * 1e3,
+                figures.worst_feedthrough_db()
+            );
+        }
+    }
+    Ok(text)
 }
 
 /// Writes the sampler's sizes, figures and report, and returns the report's path.
@@ -647,12 +860,13 @@ pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
     let folder = build.join("sizing");
     fs::create_dir_all(&folder)?;
     let switch = SwitchSizes::read(&sizes_file(build, "switch"))?;
+    let wiring = Wiring::read(Path::new(wiring::SAMPLER))?;
     let mut conditions = switch::load(build, tables)?;
-    let design = design(&conditions, &switch)?;
+    let design = design(&conditions, &switch, &NodeWiring::ESTIMATE)?;
     fs::write(sizes_file(build, "sampler"), design.sizes.format(HEADING))?;
-    let figures = figures_text(&design, &mut conditions, &switch)?;
-    fs::write(folder.join("sampler.figures"), figures)?;
+    let predictions = predict(&design, &mut conditions, &switch, &wiring)?;
+    fs::write(folder.join("sampler.figures"), figures_text(&predictions)?)?;
     let path = folder.join("sampler.md");
-    fs::write(&path, report(&design))?;
+    fs::write(&path, report(&design, &predictions)?)?;
     Ok(path)
 }

@@ -9,6 +9,7 @@ use crate::kit::{self, Model};
 pub mod boost;
 pub mod bootstrap;
 pub mod buffer;
+pub mod gate;
 pub mod monitor;
 pub mod sampler;
 pub mod shared;

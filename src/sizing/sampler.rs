@@ -3,11 +3,13 @@
 //! Two nodes are integrated in time: `in`, fed from the benches' source through its resistance,
 //! and `hold`. Each switch device is one finger of its own width, which conducts its tabulated
 //! drain current between them and couples its gate edges into both through its gate-drain
-//! capacitance at VDS = 0, where the channel charge divides evenly. From one pulse the model
-//! finds the settled held value, alpha, the hold node's excursion, the kickback at `in` and the
-//! sampling window's bandwidth.
+//! capacitance at VDS = 0, where the channel charge divides evenly. The gates are either ideal
+//! 30 ps edges or the waveforms of the gate model. From one pulse the model finds the settled
+//! held value, alpha, the hold node's excursion, the kickback at `in` and the sampling window's
+//! bandwidth.
 
 use std::f64::consts::PI;
+use std::sync::Arc;
 
 use crate::Error;
 use crate::lut::mos::Table;
@@ -170,18 +172,78 @@ pub enum Reference {
     Held,
 }
 
+/// The gates' waveforms over a pulse from the gate model, on an even time grid from `start`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Waves {
+    pub start: f64,
+    pub step: f64,
+    pub gate_n: Vec<f64>,
+    pub gate_p: Vec<f64>,
+    /// The held value that the nmos gate stood on, and the share of a change in it that the
+    /// boosted gate takes
+    pub held: f64,
+    pub tracking: f64,
+    /// The nmos gate before the pulse and at its highest
+    pub low: f64,
+    pub top: f64,
+    /// The first 50 % crossing of the two turn-off edges
+    pub turn_off: f64,
+}
+
+impl Waves {
+    pub fn end(&self) -> f64 {
+        self.start + (self.gate_n.len() - 1) as f64 * self.step
+    }
+
+    /// A record's value and slope at a time, linear between the samples.
+    fn sample(&self, record: &[f64], t: f64) -> (f64, f64) {
+        let position = ((t - self.start) / self.step).clamp(0.0, (record.len() - 1) as f64);
+        let low = (position as usize).min(record.len() - 2);
+        let fraction = position - low as f64;
+        let slope = (record[low + 1] - record[low]) / self.step;
+        (
+            record[low] + fraction * (record[low + 1] - record[low]),
+            slope,
+        )
+    }
+}
+
+/// How the switch's gates move during the pulse.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Edges {
+    /// Both gates in 30 ps at the same time, the nmos gate to the division's level
+    Ideal,
+    /// The gate model's waveforms at the corner and level
+    Modelled(Arc<Waves>),
+}
+
+/// The layout's wiring on the switch's nodes. Wiring to a gate couples its edges in, wiring
+/// between `in` and `hold` couples the two, and the rest goes to nets that stand still.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Loads {
+    pub hold: f64,
+    pub input: f64,
+    pub between: f64,
+    pub hold_gate_n: f64,
+    pub hold_gate_p: f64,
+    pub input_gate_n: f64,
+    pub input_gate_p: f64,
+}
+
 /// The switch at one corner and input level.
 #[derive(Clone, Debug)]
 pub struct Switch {
     pub nmos: Device,
     pub pmos: Device,
     pub vdd: f64,
-    /// Height of the nmos gate above its reference during the pulse
+    /// Height of the nmos gate above its reference during the pulse, for ideal edges
     pub boost: f64,
     pub reference: Reference,
+    pub edges: Edges,
     pub level: f64,
     /// Hold capacitor and buffer input, without the switch's own capacitance
     pub hold: f64,
+    pub loads: Loads,
     /// Source resistance and node capacitance at `in`; none drives `in` from an ideal source
     pub source: Option<(f64, f64)>,
 }
@@ -216,8 +278,30 @@ fn ramp(t: f64) -> (f64, f64) {
 }
 
 impl Switch {
-    /// Gate voltages and slopes: the nmos to the input plus the boost, the pmos from vdd to ground.
+    /// Gate voltages and slopes. Ideal edges take the nmos to its reference plus the boost and
+    /// the pmos from vdd to ground.
     fn gates(&self, t: f64, source: (f64, f64), held: f64) -> [(f64, f64); 2] {
+        if let Edges::Modelled(waves) = &self.edges {
+            // The boosted gate stands on the held value through `follow`, so the part of it that
+            // has risen is shifted by the tracking times the change of the held value, rather
+            // than the gate model being run again for each held value.
+            let (gate_n, slope_n) = waves.sample(&waves.gate_n, t);
+            let span = waves.top - waves.low;
+            let progress = (gate_n - waves.low) / span;
+            let progress_slope = if (0.0..=1.0).contains(&progress) {
+                slope_n / span
+            } else {
+                0.0
+            };
+            let shift = waves.tracking * (held - waves.held);
+            return [
+                (
+                    gate_n + shift * progress.clamp(0.0, 1.0),
+                    slope_n + shift * progress_slope,
+                ),
+                waves.sample(&waves.gate_p, t),
+            ];
+        }
         let (fraction, slope) = ramp(t);
         let (value, value_slope) = match self.reference {
             Reference::Source => source,
@@ -242,24 +326,51 @@ impl Switch {
         let through = direction * (n.current + p.current);
         let coupled = n.coupling * slope_n + p.coupling * slope_p;
         let own = n.drain + p.drain;
+        let loads = &self.loads;
+        let hold_coupled =
+            coupled + loads.hold_gate_n * slope_n + loads.hold_gate_p * slope_p + through;
+        let hold_node = self.hold + own + loads.hold + loads.between;
 
-        let hold_slope = (through + coupled) / (self.hold + own);
-        let in_slope = match self.source {
+        match self.source {
             Some((resistance, capacitance)) => {
-                ((source.0 - node_in) / resistance - through + coupled) / (capacitance + own)
+                // The wiring between the nodes makes a pair of equations
+                let in_coupled = (source.0 - node_in) / resistance - through
+                    + coupled
+                    + loads.input_gate_n * slope_n
+                    + loads.input_gate_p * slope_p;
+                let in_node = capacitance + own + loads.input + loads.between;
+                if loads.between == 0.0 {
+                    return (in_coupled / in_node, hold_coupled / hold_node);
+                }
+                let determinant = in_node * hold_node - loads.between * loads.between;
+                (
+                    (hold_node * in_coupled + loads.between * hold_coupled) / determinant,
+                    (in_node * hold_coupled + loads.between * in_coupled) / determinant,
+                )
             }
-            None => source.1,
-        };
-        (in_slope, hold_slope)
+            None => (
+                source.1,
+                (hold_coupled + loads.between * source.1) / hold_node,
+            ),
+        }
+    }
+
+    /// Start and end of the integrated pulse, and the time at which the switch turns off.
+    fn span(&self) -> (f64, f64, f64) {
+        match &self.edges {
+            Edges::Ideal => (-BEFORE, 2.0 * EDGE + FLAT + AFTER, EDGE + FLAT),
+            Edges::Modelled(waves) => (waves.start, waves.end(), waves.turn_off),
+        }
     }
 
     /// Integrates one pulse from a held value, with fourth-order Runge-Kutta steps that land on
-    /// every corner of the gate ramps.
+    /// every corner of the ideal gate ramps and on every sample of the modelled gates.
     pub fn pulse(&self, input: Input, held: f64) -> Pulse {
-        let steps_before = (BEFORE / STEP).round() as i64;
-        let steps = ((2.0 * EDGE + FLAT + AFTER) / STEP).round() as i64;
-        let turn_off = ((EDGE + FLAT) / STEP).round() as i64;
-        let mut node_in = input(-BEFORE).0;
+        let (from, to, turn_off) = self.span();
+        let steps_before = (-from / STEP).round() as i64;
+        let steps = (to / STEP).round() as i64;
+        let turn_off = (turn_off / STEP).round() as i64;
+        let mut node_in = input(from).0;
         let mut hold = held;
         let (mut highest, mut lowest, mut kickback) = (held, held, 0.0f64);
         let mut before_turn_off = held;

@@ -74,6 +74,11 @@ impl Mim {
         let side = side.um();
         self.area * side * side + self.perimeter * 4.0 * side
     }
+
+    pub fn rectangle(&self, width: Length, length: Length) -> f64 {
+        let (width, length) = (width.um(), length.um());
+        self.area * width * length + self.perimeter * 2.0 * (width + length)
+    }
 }
 
 /// The title names the switch sizing for every block, so that each sizing leaves the same deck

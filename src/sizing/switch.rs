@@ -6,7 +6,7 @@
 //! feedthrough, THD and offset bounds. The nmos is the narrowest from the layout's least width
 //! for which such a pmos and capacitor exist and the bandwidth row holds.
 
-use std::collections::HashMap;
+use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -17,7 +17,7 @@ use super::monitor::{
     self, LEVELS, Limits, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE, SINE_FREQUENCY, SOURCE_CAPACITANCE,
     SOURCE_RESISTANCE, THD_LEVELS,
 };
-use super::sampler::{self, Device, LevelFigures, Reference, Switch};
+use super::sampler::{self, Device, Edges, LevelFigures, Loads, Reference, Switch, Waves};
 use super::shared::{
     Mim, decibels, largest, largest_magnitude, mim, mos_tables, significant, smallest,
 };
@@ -103,6 +103,10 @@ pub struct Conditions {
     pub tracking: f64,
     /// The buffer's input on the hold node, from the buffer's sizing
     pub buffer_input: f64,
+    /// The layout's wiring on the switch, none in the switch's own sizing
+    pub loads: Loads,
+    /// The gate model's waveforms by level in microvolts, or none for ideal edges
+    pub modelled: Option<BTreeMap<i64, Arc<Waves>>>,
     /// Each width is built once at each level, since the searches come back to it. The model's
     /// tasks run in threads, hence the locks.
     nmos_devices: Built,
@@ -121,6 +125,8 @@ impl Conditions {
         Ok(Conditions {
             boost_fraction,
             buffer_input,
+            loads: Loads::default(),
+            modelled: None,
             tracking: TRACKING,
             corner,
             nmos,
@@ -143,7 +149,7 @@ impl Conditions {
                 )));
             }
         };
-        let key = (sized.width.0, (level * 1e6).round() as i64);
+        let key = (sized.width.0, microvolts(level));
         if let Some(device) = lock(built)?.get(&key) {
             return Ok(device.clone());
         }
@@ -163,10 +169,28 @@ impl Conditions {
             vdd: self.corner.vdd,
             boost: self.boost(level),
             reference: Reference::Held,
+            edges: self.edges(level)?,
             level,
             hold: self.mim.capacitance(sizes.hold.width) + self.buffer_input,
+            loads: self.loads,
             source,
         })
+    }
+
+    /// The gates at a level: the gate model's, when it has run, or ideal edges.
+    pub fn edges(&self, level: f64) -> Result<Edges, Error> {
+        let Some(modelled) = &self.modelled else {
+            return Ok(Edges::Ideal);
+        };
+        modelled
+            .get(&microvolts(level))
+            .map(|waves| Edges::Modelled(waves.clone()))
+            .ok_or_else(|| {
+                Error::Tool(format!(
+                    "the gate model has no waveforms at {} and {level} V",
+                    self.corner.name
+                ))
+            })
     }
 
     /// Height of the boosted gate above a held level.
@@ -208,6 +232,10 @@ pub fn finger_reason(drawn: &str, width: Length, needed: Option<f64>) -> String 
     )
 }
 
+pub fn microvolts(level: f64) -> i64 {
+    (level * 1e6).round() as i64
+}
+
 fn metres(length: Length) -> f64 {
     length.0 as f64 * 1e-9
 }
@@ -243,7 +271,7 @@ pub struct CornerFigures {
 }
 
 impl CornerFigures {
-    fn main_levels(&self) -> impl Iterator<Item = &LevelFigures> {
+    pub fn main_levels(&self) -> impl Iterator<Item = &LevelFigures> {
         self.levels.iter().filter(|figures| {
             LEVELS
                 .iter()
@@ -826,7 +854,8 @@ pub fn report(design: &Design, conditions: &[Conditions]) -> String {
              from hold to vss. The sizes come from the lookup tables in tests/cases/lut at the five \
              corners of signoff/monitor.limits.toml. The figures come from the reduced pulse model \
              (src/sizing/sampler.rs) with ideal 30 ps gate edges and the benches' source of 1 kohm \
-             with 10 fF at in.\n\n";
+             with 10 fF at in, without the layout's wiring. The sampler's own predictions come \
+             from the same model on the gate model's waveforms (build/sizing/sampler.md).\n\n";
     let _ = write!(
         text,
         "The hold node also carries the buffer's input capacitance, {:.1} fF at its worst corner \
