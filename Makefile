@@ -23,9 +23,13 @@ sizes: tool
 views: sizes
 	$(foreach block,$(BLOCKS),$(SARPROBE) generate $(block) &&) true
 
-# The buffer's predictions against its benches at tt, on the sizes and netlist in build
+# The buffer's predictions against its benches at tt, on the sizes and netlist in build, and the
+# sampler's against sign-off's runs. Both run, and either failing fails the target.
 agree: tool
-	$(SARPROBE) agree buffer -j $(JOBS)
+	status=0; \
+	$(SARPROBE) agree buffer -j $(JOBS) || status=1; \
+	$(SARPROBE) agree sampler || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
