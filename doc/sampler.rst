@@ -147,7 +147,10 @@ candidate. The candidates settle in a few rounds. Where two neighbouring widths 
 grid give each other back, we take the wider, which carries the charge. The sizing stops with an
 error when the widths do not settle in 20 rounds. The node capacitances come from the fingers of
 each role's width in the same way. The wiring on ``boost`` and ``gate_n`` (18 fF together) and on
-``gate_p`` (13 fF) is the first extraction of the sampler. The capacitors come from the division.
+``gate_p`` (13 fF) is the first extraction of the sampler. The wiring file of this revision's
+extraction (Model of the gate) gives 18.3 fF and 15.6 fF. The sizes keep the first extraction's
+figures until the sampler is next resized, because the file's figures move the driver's widths
+and both capacitors. The capacitors come from the division.
 ``build/sizing/sampler.md`` prints every size with the figure that set it, and the run at this
 revision (``sarprobe size sampler``) chose these.
 
@@ -555,15 +558,115 @@ only that step changed. The run at this revision (``study/time_step.sh 3``) gave
 sign-off, and a bandwidth of 1524 MHz at 100 ps and 1507 MHz at 20 ps, against 1525 MHz. The
 bandwidth at 1 ns is 1.2 % above the finest run.
 
-Prediction against the bench
-----------------------------
+Model of the gate
+-----------------
 
-``build/sizing/sampler.figures`` (``sarprobe size sampler`` at this revision) predicts the boost
-from the division, and the kickback, feedthrough and held error from the switch model with that
-division and 30 ps edges. The table sets each prediction beside the sampler_dc figure of
-``signoff run signoff/monitor.toml`` at this revision, at every corner and level. Each cell gives
-the prediction, the bench and the prediction's error against the bench, in percent, or in dB for
-the feedthrough. A pair off by more than 20 %, or by more than 3 dB, is a miss.
+The sizing predicts the sampler's figures from the gates that its driver and bootstrap make, not
+from ideal edges. The gate model (``src/sizing/gate.rs``) flattens the driver, the bootstrap and
+the switch from their block circuits at their sizes, so that it follows a change of topology in
+the blocks. Each inner net takes Magic's name, such as ``xbootstrap_base``, and the layout's
+wiring enters as capacitors from the wiring file. Every transistor conducts the tabulated drain
+current of one finger of its own width at its own body bias, with source and drain taken by the
+sign of VDS. Its gate, drain and source capacitances from the tables join the MIM and wiring
+capacitors in one capacitance matrix, so the charge sharing through CB is what the circuit does.
+
+``sample`` is the benches' pulse, 0.5 ns wide with 30 ps edges, at the corner's supply. ``in``,
+``hold`` and ``follow`` stand at the input level. The nodes first settle with ``sample`` low, and
+the pulse is then integrated by second-order backward differences in 0.5 ps steps, with Newton's
+method at each step. A step that does not converge is halved, and a run that still fails, or
+gives a number that is not finite, is an error. The device curves are tabulated once for each
+finger width on grids of 10 mV in VGS, 10 mV and then 40 mV in VDS and 0.1 V in VSB. The boost
+and the 10 % to 90 % rise of ``gate_n`` are read as sampler_dc reads them, within 1 ns of the
+start of the pulse.
+
+The switch model then runs on these waveforms at each corner and level. The nmos gate stands on
+the held value through ``follow``, so for a held value other than the level, the risen part of
+the gate is shifted by the division's tracking times the difference. The model's ``in`` and
+``hold`` carry the wiring of the file, the wiring to the gates coupling their edges in. The ideal
+30 ps edges are kept only as a comparison in ``build/sizing/sampler.md``. ``sarprobe size
+sampler`` takes 23 s on four cores.
+
+The report also gives the turn-off edges at each corner and level. The nmos gate falls through
+its half level 34 to 103 ps before the pmos gate rises through half of vdd, the least at the fast
+corners and the most at the slow ones. The pmos gate rises from 10 % to 90 % in 35 to 79 ps, and
+the nmos gate falls from 90 % to 10 % of its top in 70 to 178 ps.
+
+Wiring file
+~~~~~~~~~~~
+
+``sarprobe wiring`` reads the ``Cw`` lines of the sampler in an extracted netlist and writes
+them as ``src/blocks/sampler.wiring``, one net pair and its capacitance in farads a line. The
+committed file comes from the extraction of this revision's sampler, ``sarprobe wiring
+build/signoff/monitor/spec/sampler_dc/tt/cells.spice`` after ``signoff run
+signoff/monitor.toml``, and names it on its first line. It holds 86 pairs, 90.1 fF in all, with
+11.4 fF on ``gate_n``, 15.6 fF on ``gate_p`` and 3.3 fF on ``hold``. A missing or garbled file,
+or one without ``gate_n``, ``gate_p``, ``hold``, ``in`` or ``xbootstrap_boost``, stops the sizing
+with an error, and so does a net that the flattened sampler does not have. ``sarprobe agree
+sampler`` sets the file's totals on ``gate_n``, ``gate_p`` and ``hold`` beside those of the run's
+extracted cell, so that a stale file shows as a miss.
+
+Cross-check in ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``study/gate_model.sh`` flattens the schematic sampler of ``make views``
+(``build/spice/sampler.spice``) with the same net names, adds the wiring file as capacitors and
+runs two decks at every corner in ngspice. The gate deck holds ``in`` and ``follow`` at 0.45 V
+and reads one pulse from a settled state, as the model does. The DC deck is sampler_dc itself.
+A second copy of the netlist sets ``pre_layout=0`` on every transistor, as Magic's extraction
+does. The kit's transistors default to ``pre_layout=1``, whose longer overlap stands in for the
+wiring of a cell that is not laid out yet, and the lookup tables were swept with that default.
+The run at this revision (``study/gate_model.sh 4``) gave these figures at 0.45 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Boost, model / schematic (V)
+     - Rise, model / schematic (ps)
+     - Turn-off skew, model / schematic (ps)
+     - Boost and rise with pre_layout=0 (V, ps)
+   * - tt
+     - 0.829 / 0.831
+     - 245 / 246
+     - -58 / -58
+     - 0.845, 218
+   * - ss_cold
+     - 0.602 / 0.607
+     - 433 / 432
+     - -99 / -98
+     - 0.704, 427
+   * - ss_hot
+     - 0.704 / 0.705
+     - 394 / 395
+     - -98 / -97
+     - 0.734, 374
+   * - ff_cold
+     - 0.900 / 0.902
+     - 146 / 147
+     - -37 / -37
+     - 0.919, 128
+   * - ff_hot
+     - 0.887 / 0.889
+     - 149 / 150
+     - -39 / -39
+     - 0.908, 132
+
+The model follows the schematic within 0.9 % in boost and 0.7 % in rise at every corner, so the
+tables, the capacitance matrix and the integration hold the circuit. The copy with
+``pre_layout=0`` gives every sampler_dc figure of sign-off's extracted sampler at every corner
+and level to the printed digits, so the wiring file carries all of the extraction's wiring. The
+difference between the two copies is the tables' pre-layout overlap, which the model counts on
+top of the extracted wiring. At 0.45 V it makes the gate 5 to 28 ps slower and 0.014 to 0.097 V
+lower.
+
+Agreement with sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sets the model (``build/sizing/sampler.figures`` of ``sarprobe size sampler`` at this
+revision) beside the schematic's sampler_dc (DC deck of ``study/gate_model.sh 4``) and beside
+sign-off's sampler_dc on the extracted sampler (``signoff run signoff/monitor.toml`` at this
+revision), in that order. The error is the model's against sign-off, and a pair off by more than
+20 %, or by more than 3 dB, is a miss.
 
 .. list-table::
    :header-rows: 1
@@ -571,121 +674,115 @@ the feedthrough. A pair off by more than 20 %, or by more than 3 dB, is a miss.
    * - Corner
      - Level (V)
      - Gate boost (V)
+     - Boost rise (ps)
      - Kickback (mV)
      - Feedthrough (dB)
-     - Held error (mV)
    * - tt
      - 0.25
-     - 0.828 / 0.822, +0.8 %
-     - 3.26 / 12.39, -74 %, miss
-     - -57.8 / -41.8, -16.0 dB, miss
-     - 0.65 / 0.60, +7.4 %
+     - 0.840 / 0.827 / 0.822, +2.2 %
+     - 246 / 241 / 209, +18 %
+     - 14.67 / 13.39 / 12.39, +18 %
+     - -36.2 / -38.0 / -41.8, +5.6 dB, miss
    * - tt
      - 0.45
-     - 0.806 / 0.812, -0.8 %
-     - 3.60 / 15.46, -77 %, miss
-     - -57.6 / -41.5, -16.1 dB, miss
-     - -0.74 / -0.86, -14 %
+     - 0.829 / 0.816 / 0.812, +2.1 %
+     - 245 / 242 / 211, +16 %
+     - 17.78 / 15.51 / 15.46, +15 %
+     - -36.0 / -37.8 / -41.5, +5.6 dB, miss
    * - tt
      - 0.65
-     - 0.784 / 0.803, -2.3 %
-     - 1.70 / 17.58, -90 %, miss
-     - -60.7 / -39.1, -21.7 dB, miss
-     - -0.96 / -2.52, -62 %, miss
+     - 0.818 / 0.805 / 0.803, +1.9 %
+     - 254 / 263 / 229, +11 %
+     - 20.60 / 17.50 / 17.58, +17 %
+     - -35.1 / -37.1 / -39.0, +4.0 dB, miss
    * - ss_cold
      - 0.25
-     - 0.751 / 0.678, +11 %
-     - 3.25 / 8.29, -61 %, miss
-     - -56.4 / -41.0, -15.4 dB, miss
-     - 1.17 / 2.26, -48 %, miss
+     - 0.693 / 0.616 / 0.678, +2.2 %
+     - 427 / 410 / 397, +7.6 %
+     - 10.35 / 9.31 / 8.29, +25 %, miss
+     - -35.4 / -37.8 / -41.0, +5.6 dB, miss
    * - ss_cold
      - 0.45
-     - 0.731 / 0.583, +25 %, miss
-     - 2.24 / 8.54, -74 %, miss
-     - -63.0 / -40.6, -22.4 dB, miss
-     - -0.35 / 0.56, -163 %, miss
+     - 0.602 / 0.471 / 0.583, +3.3 %
+     - 433 / 410 / 404, +7.2 %
+     - 11.62 / 9.69 / 8.54, +36 %, miss
+     - -35.2 / -37.3 / -40.6, +5.4 dB, miss
    * - ss_cold
      - 0.65
-     - 0.711 / 0.437, +63 %, miss
-     - 2.31 / 8.76, -74 %, miss
-     - -57.2 / -40.3, -16.9 dB, miss
-     - -1.39 / 4.00, -135 %, miss
+     - 0.450 / 0.306 / 0.437, +3.0 %
+     - 433 / 409 / 404, +7.2 %
+     - 11.86 / 9.85 / 8.76, +35 %, miss
+     - -34.5 / -36.9 / -40.3, +5.8 dB, miss
    * - ss_hot
      - 0.25
-     - 0.751 / 0.705, +6.5 %
-     - 2.80 / 6.87, -59 %, miss
-     - -57.9 / -41.5, -16.4 dB, miss
-     - 0.80 / 2.34, -66 %, miss
+     - 0.721 / 0.705 / 0.705, +2.3 %
+     - 386 / 376 / 328, +18 %
+     - 8.75 / 7.40 / 6.87, +27 %, miss
+     - -36.5 / -37.8 / -41.5, +5.0 dB, miss
    * - ss_hot
      - 0.45
-     - 0.731 / 0.691, +5.8 %
-     - 2.53 / 8.20, -69 %, miss
-     - -60.6 / -41.5, -19.1 dB, miss
-     - -0.66 / 1.54, -143 %, miss
+     - 0.704 / 0.669 / 0.691, +1.9 %
+     - 394 / 387 / 354, +11 %
+     - 11.49 / 9.30 / 8.20, +40 %, miss
+     - -36.2 / -37.6 / -41.5, +5.3 dB, miss
    * - ss_hot
      - 0.65
-     - 0.711 / 0.643, +11 %
-     - 2.05 / 9.72, -79 %, miss
-     - -59.7 / -40.6, -19.2 dB, miss
-     - -1.05 / 1.70, -161 %, miss
+     - 0.661 / 0.592 / 0.643, +2.8 %
+     - 403 / 391 / 368, +9.5 %
+     - 12.73 / 8.90 / 9.72, +31 %, miss
+     - -35.2 / -36.7 / -40.6, +5.4 dB, miss
    * - ff_cold
      - 0.25
-     - 0.902 / 0.924, -2.4 %
-     - 3.36 / 14.48, -77 %, miss
-     - -58.6 / -40.8, -17.8 dB, miss
-     - 0.14 / -0.52, -127 %, miss
+     - 0.912 / 0.902 / 0.924, -1.3 %
+     - 148 / 147 / 128, +16 %
+     - 21.26 / 18.22 / 14.48, +47 %, miss
+     - -35.9 / -37.8 / -40.8, +4.9 dB, miss
    * - ff_cold
      - 0.45
-     - 0.878 / 0.912, -3.7 %
-     - 4.72 / 17.01, -72 %, miss
-     - -54.9 / -40.5, -14.5 dB, miss
-     - -1.09 / -1.34, -19 %
+     - 0.900 / 0.884 / 0.912, -1.3 %
+     - 146 / 146 / 126, +16 %
+     - 25.23 / 23.03 / 17.01, +48 %, miss
+     - -35.6 / -37.4 / -40.5, +4.9 dB, miss
    * - ff_cold
      - 0.65
-     - 0.854 / 0.899, -5.0 %
-     - 2.95 / 18.44, -84 %, miss
-     - -60.6 / -38.9, -21.7 dB, miss
-     - -0.97 / -2.75, -65 %, miss
+     - 0.888 / 0.865 / 0.899, -1.2 %
+     - 149 / 150 / 134, +11 %
+     - 28.53 / 25.60 / 18.44, +55 %, miss
+     - -34.8 / -37.1 / -38.9, +4.1 dB, miss
    * - ff_hot
      - 0.25
-     - 0.903 / 0.910, -0.8 %
-     - 3.01 / 12.53, -76 %, miss
-     - -57.7 / -41.5, -16.2 dB, miss
-     - -0.18 / -0.31, -41 %, miss
+     - 0.901 / 0.882 / 0.910, -1.0 %
+     - 155 / 152 / 138, +12 %
+     - 17.05 / 15.13 / 12.53, +36 %, miss
+     - -36.8 / -38.8 / -41.5, +4.7 dB, miss
    * - ff_hot
      - 0.45
-     - 0.878 / 0.898, -2.2 %
-     - 4.05 / 14.25, -72 %, miss
-     - -56.2 / -40.9, -15.4 dB, miss
-     - -0.99 / -1.52, -35 %, miss
+     - 0.887 / 0.860 / 0.898, -1.2 %
+     - 149 / 147 / 134, +11 %
+     - 20.96 / 19.45 / 14.25, +47 %, miss
+     - -36.4 / -38.6 / -40.9, +4.4 dB, miss
    * - ff_hot
      - 0.65
-     - 0.854 / 0.885, -3.5 %
-     - 1.27 / 15.46, -92 %, miss
-     - -67.3 / -39.2, -28.1 dB, miss
-     - -0.47 / -2.81, -83 %, miss
+     - 0.873 / 0.844 / 0.885, -1.4 %
+     - 149 / 149 / 134, +11 %
+     - 23.56 / 21.86 / 15.46, +52 %, miss
+     - -35.4 / -38.2 / -39.2, +3.8 dB, miss
 
-The boost agrees within 5.1 % at tt and the fast corners and within 11 % at ss_hot, so the
-charge division and the extracted parasitic capacitance are in the model. At ss_cold it misses at
-0.45 V and 0.65 V. The division gives the level that the charge sharing settles to, while the
-bench's gate there rises for about 400 ps and stays under that level within the pulse.
+Boost and rise agree at every corner and level, the boost within 3.3 % and the rise within 18 %.
+The rise is longer than sign-off's at every corner, by the pre-layout overlap of the tables. At
+the slow corners the agreement of the boost is partly a cancellation. The model's gate is lower
+than the extracted one's by the same overlap, while sampler_dc's sixth pulse stands lower than
+a first pulse from a settled state, by 0.12 to 0.14 V at ss_cold and 0.45 V in both copies of the
+schematic, and the model holds no memory of earlier pulses.
 
-Kickback and feedthrough miss at every corner and level. The bench's kickback is 2.5 to 12 times
-the predicted one, and its feedthrough 14.5 to 28.1 dB higher. The model moves both gates in
-30 ps at the same time, while the real nmos gate rises in 126 to 404 ps over the corners and
-levels (209 to 229 ps at tt) after the pmos gate has fallen in about 30 ps, and the turn-off
-edges are not matched either. Each device's charge then reaches ``in`` and ``hold`` alone
-instead of cancelling. The held errors are at most 4.0 mV, but 12 of the 15 pairs miss. The
-pairs are 0.04 to 5.4 mV apart. At ss_cold and ss_hot the bench holds above the input at all
-three levels, while the model holds below it at 0.45 V and 0.65 V. The kickback and feedthrough
-misses stand on the pending list.
+Kickback and feedthrough now lie above the bench, where the ideal edges put them far below it,
+but 27 of the 30 pairs still miss, and only the kickback at tt agrees. The kickback is 15 to 55 %
+high, and the feedthrough 3.8 to 5.8 dB high. The schematic with the tables' ``pre_layout=1`` is
+itself 0.9 to 3.9 dB above the extracted sampler in feedthrough, and the model is another 1.3 to
+2.9 dB above the schematic.
 
-``sarprobe agree sampler`` sets the sizing's alpha, THD, bandwidth, kickback and feedthrough
-beside the benches at every corner, 55 pairs, and lists each pair off by more than 20 %, or by
-more than 3 dB, as a miss. It runs in ``.ci/run`` after sign-off and fails only when a figure
-cannot be read. Its run on this revision's sign-off listed 46 misses. The kickback and
-feedthrough pairs are those of the table above. The others are these, each as prediction against
-bench.
+The switch figures on the modelled gates, each as prediction against sign-off's benches
+(sampler_step, sampler_thd's ``hold_thd_dbc`` and sampler_bandwidth at this revision), are these.
 
 .. list-table::
    :header-rows: 1
@@ -695,33 +792,66 @@ bench.
      - THD (dBc)
      - Bandwidth (MHz)
    * - tt
-     - 0.998 / 0.985 / 0.988 against 0.936 / 0.963 / 1.107, all agree
-     - -56.49 / -63.48, +6.99 dB, miss
-     - 1231 / 1525, -19.3 %
+     - 0.886 / 0.823 / 0.887 against 0.936 / 0.963 / 1.107, all agree
+     - -56.35 / -63.48, +7.1 dB, miss
+     - 1703 / 1525, +12 %
    * - ss_cold
-     - 0.898 / 0.809 / 0.795 against 0.115 / 0.022 / 0.460, all miss
-     - -55.02 / -16.05, -38.97 dB, miss
-     - 997 / 2833, -64.8 %, miss
+     - 0.164 / 0.028 / 0.407 against 0.115 / 0.022 / 0.460, misses at 0.25 and 0.45 V
+     - -16.40 / -16.05, -0.3 dB
+     - 919 / 2833, -68 %, miss
    * - ss_hot
-     - 0.937 / 0.896 / 0.924 against 0.403 / 0.320 / 0.705, all miss
-     - -57.03 / -40.39, -16.64 dB, miss
-     - 1048 / 1964, -46.6 %, miss
+     - 0.445 / 0.324 / 0.657 against 0.403 / 0.320 / 0.705, all agree
+     - -38.90 / -40.39, +1.5 dB
+     - 2420 / 1964, +23 %, miss
    * - ff_cold
-     - 1.016 / 1.013 / 1.013 against 1.183 / 1.282 / 1.351, misses at 0.45 and 0.65 V
-     - -55.05 / -61.19, +6.14 dB, miss
-     - 1465 / 1262, +16.1 %
+     - 0.990 / 0.974 / 0.984 against 1.183 / 1.282 / 1.351, misses at 0.45 and 0.65 V
+     - -72.35 / -61.19, -11.2 dB, miss
+     - 1511 / 1262, +20 %
    * - ff_hot
-     - 1.013 / 1.011 / 1.013 against 1.190 / 1.224 / 1.300, misses at 0.65 V
-     - -55.49 / -63.97, +8.48 dB, miss
-     - 1439 / 1234, +16.6 %
+     - 0.985 / 0.976 / 0.989 against 1.190 / 1.224 / 1.300, misses at 0.45 and 0.65 V
+     - -60.51 / -63.97, +3.5 dB, miss
+     - 1460 / 1234, +18 %
 
-The bandwidth at tt is the acceptance's pair. It lies inside 20 % by 0.7 points, while the same
-model is 7.0 dB off in THD at tt and misses alpha and THD at both slow corners by far, so the
-agreement of this one pair does not show a sound model. It gates nothing in this revision and
-stands on the pending list with both values. The model drives the switch with ideal 30 ps gates
-and the gate at its settled division, and the slow corners' misses come from the late, low
-boost that sampler_dc shows. At the fast corners the model's alpha is already slightly above 1,
-but it does not hold the buffer's coupling that the bench's alpha carries.
+The modelled gates bring alpha at the slow corners close to the bench, where the ideal edges put
+it at 0.8 to 0.9, and the THD at both slow corners within 1.5 dB. At ss_cold the small alphas at
+0.25 V and 0.45 V still miss by 43 % and 31 %. The bandwidth at tt, the acceptance
+pair, is 11.7 % high. At the fast corners and at tt at 0.65 V the bench's alpha is above 1 by the
+buffer's coupling (Figures of the sampler in the monitor), which the model does not hold, and the
+model's alpha agrees instead with the ideal-copy study's 0.871 / 0.823 / 0.878 at tt. The THD at
+tt, ff_cold and ff_hot misses by 7.1, 11.2 and 3.5 dB. At ss_cold the bandwidth bench measures
+nothing sound, and at ss_hot, in the bench's trickle regime, the model is 23 % above it.
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The tables' transistors are pre-layout devices, whose overlap capacitance includes an
+  allowance for wiring. The extracted cell has ``pre_layout=0`` and the wiring itself, so the
+  model counts that wiring twice. This is the largest part of the slow rise and of the high
+  kickback and feedthrough.
+* Each pulse starts from a settled state, with ``in``, ``hold`` and ``follow`` fixed during the
+  gate model's run. The benches' pulses every 100 ns leave the bootstrap in a state that lowers
+  the boost at ss_cold, and the model has no kickback from ``in`` into the gates.
+* The device capacitances enter as a capacitance matrix at the last step's bias, with the source
+  junction taken from the drain's at VDS = 0. Charge is conserved in the MIM and wiring
+  capacitors but only approximately in the transistors.
+* Past the top of the tables' VGS and VDS the current goes on along its slope at the edge. A
+  forward-biased body, as on MP1 while ``boost`` is below vdd, is read at VSB = 0, and its diode
+  current is left out.
+* The buffer is not in the model. The hold node carries its predicted input capacitance, but not
+  the coupling from ``out`` back into ``hold`` that lifts the bench's alpha above 1.
+* The wiring has no resistance, since Magic's extraction gives none here.
+
+Prediction against the bench
+----------------------------
+
+``sarprobe agree sampler`` sets the sampler's predictions beside sign-off's benches at every
+corner, 17 pairs a corner, alpha, THD, bandwidth, and boost, rise, kickback and feedthrough at
+the three levels, and the three wiring pairs at tt. It lists each pair off by more than 20 %, or
+by more than 3 dB, as a miss, and fails only when a figure cannot be read or when its acceptance
+pair, the bandwidth at tt, misses. ``make agree`` runs it after ``agree buffer``, and ``.ci/run``
+runs ``make agree`` after sign-off. Its run on this revision's sign-off listed 38 misses of 88,
+the ones in the tables above, and all three wiring pairs agreed exactly. Before the gate model 46
+of 55 pairs missed.
 
 Layout and sign-off
 -------------------
