@@ -241,3 +241,20 @@ fn the_measures_take_the_first_crossings_after_the_start() {
     assert_eq!(again.rise, figures.rise);
     assert_eq!(again.nmos_off, figures.nmos_off);
 }
+
+#[test]
+fn the_top_is_read_within_the_first_nanosecond_only() {
+    let figures = tt_run().figures().unwrap();
+    let index = tt_run()
+        .nets
+        .iter()
+        .position(|net| net == "gate_n")
+        .unwrap();
+    let at = |t: f64| ((t - tt_run().start) / tt_run().step).round() as usize;
+
+    // Just past 1 ns a higher gate does not count, just inside it does
+    let past = edited(|waveforms| waveforms.values[index][at(1.0e-9) + 1] = figures.top + 0.1);
+    assert_eq!(past.figures().unwrap().top, figures.top);
+    let inside = edited(|waveforms| waveforms.values[index][at(1.0e-9) - 1] = figures.top + 0.1);
+    assert!((inside.figures().unwrap().top - figures.top - 0.1).abs() < 1e-12);
+}
