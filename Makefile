@@ -5,7 +5,7 @@ BLOCKS = switch driver bootstrap sampler buffer
 SIZED = buffer switch sampler
 JOBS ?= $(shell nproc)
 
-.PHONY: all tool tables sizes views agree lock signoff test clean
+.PHONY: all tool tables sizes views agree agree-buffer agree-sampler lock signoff test clean
 
 all: views
 
@@ -23,9 +23,20 @@ sizes: tool
 views: sizes
 	$(foreach block,$(BLOCKS),$(SARPROBE) generate $(block) &&) true
 
-# The buffer's predictions against its benches at tt, on the sizes and netlist in build
-agree: tool
+# The buffer's predictions against its own benches at tt, on the sizes and netlist in build
+agree-buffer: tool
 	$(SARPROBE) agree buffer -j $(JOBS)
+
+# The sampler's predictions against sign-off's runs, so only after signoff run
+agree-sampler: tool
+	$(SARPROBE) agree sampler
+
+# Both run, and either failing fails the target
+agree: tool
+	status=0; \
+	$(SARPROBE) agree buffer -j $(JOBS) || status=1; \
+	$(SARPROBE) agree sampler || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

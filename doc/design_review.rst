@@ -130,7 +130,7 @@ that are still on the pending list, and later issues fill in their runs.
      - Every block's sizing reads its tables through one function, ``sizing::shared::mos_tables``,
        and the patch swaps the tables there, for every block.
      - The tables_swapped [[fault]] in ``signoff run signoff/monitor.toml``, which runs
-       ``make agree`` on the patched copy and must see ``agree buffer: FAIL``. With the patch
+       ``make agree-buffer`` on the patched copy and must see ``agree buffer: FAIL``. With the patch
        applied to the working tree, ``sarprobe agree buffer`` predicted 3.15 MHz against the bench's
        5.08 MHz (-38.0%) and an offset sigma 21.8% high, and failed.
 

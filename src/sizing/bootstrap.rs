@@ -4,27 +4,78 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
 
 use super::boost::{OXIDE_LIMIT, TRACKING, fraction_for, gate_level, highest_supply, worst_oxide};
-use super::monitor::RANGE;
-use super::sampler::EDGE;
+use super::gate::{self, GateFigures, GateModel};
+use super::monitor::{LEVELS, RANGE, THD_LEVELS};
+use super::sampler::{EDGE, Loads, Waves};
 use super::shared::{Mim, significant};
-use super::switch::{self, Conditions, Depth, finger_reason};
+use super::switch::{self, Conditions, CornerFigures, Depth, finger_reason};
 use super::{RoleSizes, Sized, SwitchSizes, sizes_file};
-use crate::Error;
 use crate::blocks::bootstrap::REPEATED;
 use crate::circuit::Length;
 use crate::corner::Corner;
 use crate::kit::Model;
 use crate::lut::mos::Table;
+use crate::wiring::{self, Wiring};
+use crate::{Error, spice};
 
 /// The boosted gate must be up within this time of the start of its rise.
 pub const BOOST_TIME: f64 = 50e-12;
 
-/// Wiring on `boost` and `gate_n` together, and on `gate_p`, as the first extraction of the
-/// sampler gave them (18.3 fF and 12.9 fF).
-pub const BOOST_WIRING_ESTIMATE: f64 = 18e-15;
-pub const GATE_P_WIRING_ESTIMATE: f64 = 13e-15;
+/// The base follows once the gate switch has joined the boost capacitor to the gate, so its
+/// drive gets twice the gate's time. At the gate's 50 ps the base drive's own capacitance ran
+/// away to six units of 8 um and a boost capacitor of 1.2 pF, all of whose charge comes from
+/// `follow`.
+pub const BASE_TIME: f64 = 2.0 * BOOST_TIME;
+
+/// The sampler is widened until one pulse closes at least this share of a step at every
+/// corner and level, on the modelled gates.
+pub const ALPHA_MIN: f64 = 0.9;
+
+/// The pmos gate's path is widened until the pmos turns off no later than the nmos at tt and
+/// 0.45 V on the modelled gates. The first try is this ratio squared, and a secant follows.
+const MATCH_RATIO: f64 = 1.5;
+const MATCH_ROUNDS: usize = 6;
+/// A pmos that turns off up to this much before the nmos counts as matched.
+const MATCH_TOLERANCE: f64 = 5e-12;
+
+/// Each widening adds this much to the switch's nmos, and the pmos keeps its ratio to it.
+const WIDEN_STEP: i64 = 200;
+const WIDEST_NMOS: i64 = 4000;
+
+/// The layout's wiring on the nodes that the sizing loads, from the wiring file.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NodeWiring {
+    pub gate: f64,
+    pub boost: f64,
+    pub gate_p: f64,
+}
+
+impl NodeWiring {
+    /// The first extraction's wiring, 18 fF on `boost` and `gate_n` together and 13 fF on
+    /// `gate_p`, which set the drawn sizes. The wiring file's figures take its place when the
+    /// sampler is next resized, because they move the driver's widths and both capacitors.
+    pub const ESTIMATE: NodeWiring = NodeWiring {
+        gate: 9e-15,
+        boost: 9e-15,
+        gate_p: 13e-15,
+    };
+
+    /// Each net's wiring to every other net. The wiring between `gate_n` and `boost`, which are
+    /// joined during the pulse, is shared between them.
+    pub fn of(wiring: &Wiring) -> Result<NodeWiring, Error> {
+        wiring.require(&gate::WIRED)?;
+        let boost = "xbootstrap_boost";
+        let joined = wiring.between("gate_n", boost);
+        Ok(NodeWiring {
+            gate: wiring.total("gate_n") - joined / 2.0,
+            boost: wiring.total(boost) - joined / 2.0,
+            gate_p: wiring.total("gate_p"),
+        })
+    }
+}
 
 /// Time to precharge the boost capacitor and to release or reset the base, both far inside the
 /// 19.5 ns that the switch is open at the fastest sampling rate.
@@ -108,6 +159,7 @@ impl Division {
     }
 }
 
+#[derive(Clone)]
 pub struct Design {
     pub choices: Vec<Choice>,
     pub boost_side: i64,
@@ -207,6 +259,7 @@ struct Nodes {
 fn nodes(
     conditions: &Conditions,
     switch: &SwitchSizes,
+    wiring: &NodeWiring,
     widths: &dyn Fn(&str) -> (f64, f64),
     held: f64,
 ) -> Result<Nodes, Error> {
@@ -233,11 +286,11 @@ fn nodes(
             + p_off("precharge")?.0
             + n_off("cascode")?.1
             + p_on("gate_switch")?.1
-            + BOOST_WIRING_ESTIMATE / 2.0,
-        boost: p_off("precharge")?.1 + p_on("gate_switch")?.1 + BOOST_WIRING_ESTIMATE / 2.0,
+            + wiring.gate,
+        boost: p_off("precharge")?.1 + p_on("gate_switch")?.1 + wiring.boost,
         base: n_on("base_boosted")?.1 + n_on("control_n")?.1 + n_off("base_reset")?.1,
         control: p_on("gate_switch")?.0 + n_on("control_n")?.1 + p_off("control_p")?.1,
-        gate_p: switch_pmos + GATE_P_WIRING_ESTIMATE,
+        gate_p: switch_pmos + wiring.gate_p,
     })
 }
 
@@ -251,7 +304,11 @@ fn fingers(widths: &BTreeMap<&str, i64>, units: &BTreeMap<&str, u32>, role: &str
 /// Sizes the driver and the bootstrap for a sized switch. Widths come from the charge that each
 /// device must move in its time at tt, and the two capacitors from the boosted node's parasitic
 /// capacitance and the division that the oxide rule allows.
-pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design, Error> {
+pub fn design(
+    conditions: &[Conditions],
+    switch: &SwitchSizes,
+    wiring: &NodeWiring,
+) -> Result<Design, Error> {
     let typical = conditions
         .iter()
         .find(|corner| corner.corner.name == "tt")
@@ -268,7 +325,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     let (mut boost_side, mut divider_side) = (LEAST_SIDE, LEAST_SIDE);
     for _round in 0..12 {
         let width = |role: &str| fingers(&widths, &units, role);
-        let node = nodes(typical, switch, &width, held)?;
+        let node = nodes(typical, switch, wiring, &width, held)?;
         let parasitic = node.gate + node.boost;
         let gate_level = typical.boost(held) + held;
         choices.clear();
@@ -317,7 +374,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         let (w, count) = choose(
             "base_boosted",
             base_charge,
-            BOOST_TIME,
+            BASE_TIME,
             &|w| current(n, w, boost_drive, RANGE.1 / 2.0, RANGE.1 / 2.0),
             "lifts base and the boosted node to follow",
         )?;
@@ -439,11 +496,31 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
         )?;
         widths.insert("reset_p", w);
 
+        // reset_b in the reset's own time, so that gate_p rises with the gate's pull-down
+        let gate_p_gates = capacitance(n, metres(widths["gate_p_n"]), vdd, 0.0, 0.0)?.0
+            + capacitance(p, metres(widths["gate_p_p"]), vdd, 0.0, 0.0)?.0;
+        let what = "drives the pmos gate's inverter";
+        let (w, _) = choose(
+            "reset_b_n",
+            gate_p_gates * vdd,
+            EDGE,
+            &|w| current(n, w, vdd, vdd / 2.0, 0.0),
+            what,
+        )?;
+        widths.insert("reset_b_n", w);
+        let (w, _) = choose(
+            "reset_b_p",
+            gate_p_gates * vdd,
+            EDGE,
+            &|w| current(p, w, vdd, vdd / 2.0, 0.0),
+            what,
+        )?;
+        widths.insert("reset_b_p", w);
+
         // the rest by fan-out
         let fan =
             |total: i64| ((total as f64 / FAN_OUT) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
         let width_or = |role: &str, least: i64| widths.get(role).copied().unwrap_or(least);
-        let reset_b_load = widths["gate_p_n"] + widths["gate_p_p"];
         let late_load = widths["reset_n"] + widths["reset_p"];
         let phi_b_load = width_or("late_n", LEAST_WIDTH) + width_or("late_p", 2 * LEAST_WIDTH);
         let phi_load = width_or("phi_b_n", LEAST_WIDTH)
@@ -453,7 +530,6 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             + widths["control_n"]
             + widths["control_p"];
         for (stage, load) in [
-            ("reset_b", reset_b_load),
             ("late", late_load),
             ("phi_b", phi_b_load),
             ("phi", phi_load),
@@ -463,8 +539,6 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
             let pmos = (total - nmos).max(2 * LEAST_WIDTH);
             for (suffix, width) in [("_n", nmos), ("_p", pmos)] {
                 let role: &'static str = match (stage, suffix) {
-                    ("reset_b", "_n") => "reset_b_n",
-                    ("reset_b", _) => "reset_b_p",
                     ("late", "_n") => "late_n",
                     ("late", _) => "late_p",
                     ("phi_b", "_n") => "phi_b_n",
@@ -508,7 +582,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     let mut divisions = Vec::new();
     for corner in conditions {
         let width = |role: &str| fingers(&widths, &units, role);
-        let node = nodes(corner, switch, &width, held)?;
+        let node = nodes(corner, switch, wiring, &width, held)?;
         let parasitic = node.gate + node.boost;
         let boost = corner.mim.capacitance(Length(boost_side));
         let divider = corner.mim.capacitance(Length(divider_side));
@@ -534,7 +608,7 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     }
 
     let width = |role: &str| fingers(&widths, &units, role);
-    let node = nodes(typical, switch, &width, held)?;
+    let node = nodes(typical, switch, wiring, &width, held)?;
     let pull_up = metres(widths["gate_p_p"]);
     let gate_p_edge = node.gate_p * vdd / (current(p, pull_up, vdd, vdd / 2.0, 0.0)? * pull_up);
 
@@ -583,20 +657,125 @@ pub fn design(conditions: &[Conditions], switch: &SwitchSizes) -> Result<Design,
     })
 }
 
-/// Predicted figures of the sampler's DC bench at each corner: the gate boost from the drawn
-/// division, and kickback and feedthrough from the switch model with that division.
-pub fn figures_text(
+/// The sampler's predictions at one corner: the gates from the gate model at every level, and
+/// the switch on those gates, with the switch on ideal edges beside it for comparison.
+pub struct Prediction {
+    pub division: Division,
+    pub gates: Vec<GateFigures>,
+    pub modelled: CornerFigures,
+    pub ideal: CornerFigures,
+}
+
+impl Prediction {
+    pub fn gate(&self, level: f64) -> Result<&GateFigures, Error> {
+        self.gates
+            .iter()
+            .find(|gates| (gates.level - level).abs() < 1e-9)
+            .ok_or_else(|| {
+                Error::Tool(format!(
+                    "the gate model did not run at {} and {level} V",
+                    self.division.corner
+                ))
+            })
+    }
+}
+
+/// The wiring on the switch's nodes, for the switch model.
+pub fn switch_loads(wiring: &Wiring) -> Result<Loads, Error> {
+    wiring.require(&gate::WIRED)?;
+    let between = wiring.between("in", "hold");
+    let rest = |net: &str| {
+        wiring.total(net) - between - wiring.between(net, "gate_n") - wiring.between(net, "gate_p")
+    };
+    Ok(Loads {
+        hold: rest("hold"),
+        input: rest("in"),
+        between,
+        hold_gate_n: wiring.between("hold", "gate_n"),
+        hold_gate_p: wiring.between("hold", "gate_p"),
+        input_gate_n: wiring.between("in", "gate_n"),
+        input_gate_p: wiring.between("in", "gate_p"),
+    })
+}
+
+/// Runs the gate model at every corner and level with `follow` at the level, then the switch
+/// model on its gates, and again on ideal edges.
+pub fn predict(
     design: &Design,
     conditions: &mut [Conditions],
     switch: &SwitchSizes,
-) -> Result<String, Error> {
-    let mut text = String::from(
-        "# Generated by sarprobe size sampler: predicted figures, CORNER.NAME = value\n",
-    );
+    wiring: &Wiring,
+) -> Result<Vec<Prediction>, Error> {
+    let loads = switch_loads(wiring)?;
     for (corner, division) in conditions.iter_mut().zip(&design.divisions) {
         corner.boost_fraction = division.fraction;
         corner.tracking = division.tracking;
-        let figures = switch::corner_figures(corner, switch, Depth::Levels)?;
+        corner.loads = loads;
+        corner.modelled = None;
+    }
+    let parallel = std::thread::available_parallelism().map_or(1, |count| count.get());
+    let shared: &[Conditions] = conditions;
+    let models = spice::in_parallel(shared.len(), parallel, |index| {
+        GateModel::new(&shared[index], &design.sizes, switch, wiring)
+    })?;
+    let tasks: Vec<(usize, f64)> = (0..models.len())
+        .flat_map(|index| THD_LEVELS.iter().map(move |&level| (index, level)))
+        .collect();
+    let runs = spice::in_parallel(tasks.len(), parallel, |slot| {
+        let (index, level) = tasks[slot];
+        let waveforms = models[index].run(level, level)?;
+        let figures = waveforms.figures()?;
+        let waves = waveforms.waves(design.divisions[index].tracking)?;
+        Ok((figures, waves))
+    })?;
+
+    let mut gates: Vec<Vec<GateFigures>> = models.iter().map(|_| Vec::new()).collect();
+    let mut waves: Vec<BTreeMap<i64, Arc<Waves>>> =
+        models.iter().map(|_| BTreeMap::new()).collect();
+    for ((index, level), (figures, wave)) in tasks.iter().zip(runs) {
+        gates[*index].push(figures);
+        waves[*index].insert(switch::microvolts(*level), Arc::new(wave));
+    }
+    for (corner, waves) in conditions.iter_mut().zip(waves) {
+        corner.modelled = Some(waves);
+    }
+    let modelled = switch::all_figures(conditions, switch, Depth::Full)?;
+    let mut kept = Vec::new();
+    for corner in conditions.iter_mut() {
+        kept.push(corner.modelled.take());
+    }
+    let ideal = switch::all_figures(conditions, switch, Depth::Full)?;
+    for (corner, waves) in conditions.iter_mut().zip(kept) {
+        corner.modelled = waves;
+    }
+    Ok(design
+        .divisions
+        .iter()
+        .cloned()
+        .zip(gates)
+        .zip(modelled.into_iter().zip(ideal))
+        .map(|((division, gates), (modelled, ideal))| Prediction {
+            division,
+            gates,
+            modelled,
+            ideal,
+        })
+        .collect())
+}
+
+fn millivolts(level: f64) -> i64 {
+    (level * 1000.0).round() as i64
+}
+
+/// Predicted figures of the sampler's benches at each corner, from the switch model on the
+/// modelled gates, with the division's settled level beside the gate model's boost.
+pub fn figures_text(predictions: &[Prediction]) -> Result<String, Error> {
+    let mut text = String::from(
+        "# Generated by sarprobe size sampler: predicted figures, CORNER.NAME = value\n",
+    );
+    for prediction in predictions {
+        let division = &prediction.division;
+        let figures = &prediction.modelled;
         let mut line = |name: &str, value: f64| {
             let _ = writeln!(text, "{}.{name} = {}", division.corner, significant(value));
         };
@@ -606,12 +785,18 @@ pub fn figures_text(
         line("divider_cap_ff", division.divider * 1e15);
         line("parasitic_ff", division.parasitic * 1e15);
         line("worst_oxide_v", division.worst_oxide());
-        for level in &figures.levels {
-            let mv = (level.level * 1000.0).round() as i64;
+        for level in figures.main_levels() {
+            let mv = millivolts(level.level);
+            let gates = prediction.gate(level.level)?;
+            line(&format!("gate_boost_v_{mv}mv"), gates.boost);
+            line(&format!("boost_rise_ps_{mv}mv"), gates.rise * 1e12);
             line(
-                &format!("gate_boost_v_{mv}mv"),
+                &format!("division_boost_v_{mv}mv"),
                 division.gate_boost(level.level),
             );
+            line(&format!("turn_off_skew_ps_{mv}mv"), gates.skew() * 1e12);
+            line(&format!("alpha_{mv}mv"), level.alpha);
+            line(&format!("bandwidth_mhz_{mv}mv"), level.bandwidth / 1e6);
             line(&format!("kickback_mv_{mv}mv"), level.kickback * 1e3);
             line(
                 &format!("feedthrough_db_{mv}mv"),
@@ -619,13 +804,17 @@ pub fn figures_text(
             );
             line(&format!("hold_error_mv_{mv}mv"), level.offset() * 1e3);
         }
+        line("alpha", figures.least_alpha());
+        line("bandwidth_mhz", figures.least_bandwidth() / 1e6);
+        line("switch_alone_bandwidth_mhz", figures.alone_bandwidth / 1e6);
+        line("thd_dbc", figures.thd);
         line("kickback_mv", figures.largest_kickback() * 1e3);
         line("feedthrough_db", figures.worst_feedthrough_db());
     }
     Ok(text)
 }
 
-pub fn report(design: &Design) -> String {
+pub fn report(design: &Design, predictions: &[Prediction]) -> Result<String, Error> {
     let mut text = String::from("# Sampler sizing\n\n");
     text += "The driver and the bootstrap are sized at tt from the lookup tables for the switch in \
              build/sizing/switch.sizes. Each transistor is one finger, and the least width that moves \
@@ -694,20 +883,401 @@ pub fn report(design: &Design) -> String {
             division.worst_oxide()
         );
     }
+    text += &gates_report(predictions)?;
+    Ok(text)
+}
+
+fn gates_report(predictions: &[Prediction]) -> Result<String, Error> {
+    let mut text = String::from("\n## Gates\n\n");
+    text += "The gate model integrates the driver and the bootstrap through one pulse of `sample`, \
+             0.5 ns wide with 30 ps edges, at each corner's supply, with `in`, `hold` and \
+             `follow` at the level (src/sizing/gate.rs). The boost is the highest gate_n over \
+             `in` and the rise runs from 10 % to 90 % of gate_n's highest level, both within \
+             1 ns of the pulse's start, as sampler_dc measures them. The division's boost is \
+             the level that the charge sharing settles to. The turn-off skew is the time from \
+             gate_p's rising 50 % crossing to gate_n's falling one.\n\n\
+             | Corner | Level (V) | Boost (V) | Division's boost (V) | Rise (ps) | gate_n fall, 90 % to 10 % (ps) | gate_p rise, 10 % to 90 % (ps) | Turn-off skew (ps) |\n\
+             |---|---|---|---|---|---|---|---|\n";
+    for prediction in predictions {
+        for level in LEVELS {
+            let gates = prediction.gate(level)?;
+            let _ = writeln!(
+                text,
+                "| {} | {level} | {:.3} | {:.3} | {:.0} | {:.0} | {:.0} | {:.0} |",
+                prediction.division.corner,
+                gates.boost,
+                prediction.division.gate_boost(level),
+                gates.rise * 1e12,
+                gates.nmos_fall * 1e12,
+                gates.pmos_rise * 1e12,
+                gates.skew() * 1e12
+            );
+        }
+    }
+
+    text += "\n## Switch on the modelled gates\n\nThe switch model runs on the modelled gates \
+             and, for comparison only, on ideal 30 ps edges to the division's level. Both carry \
+             the layout's wiring on `in`, `hold` and the gates from src/blocks/sampler.wiring. \
+             Every figure in build/sizing/sampler.figures is the modelled one.\n\n\
+             | Corner | Gates | alpha at 0.25 / 0.45 / 0.65 V | THD (dBc) | Bandwidth at 0.45 V (MHz) | Kickback, worst (mV) | Feedthrough, worst (dB) |\n\
+             |---|---|---|---|---|---|---|\n";
+    for prediction in predictions {
+        for (name, figures) in [
+            ("modelled", &prediction.modelled),
+            ("ideal", &prediction.ideal),
+        ] {
+            let alphas: Vec<String> = figures
+                .main_levels()
+                .map(|level| format!("{:.3}", level.alpha))
+                .collect();
+            let middle = figures
+                .main_levels()
+                .find(|level| (level.level - 0.45).abs() < 1e-9)
+                .map_or(f64::NAN, |level| level.bandwidth);
+            let _ = writeln!(
+                text,
+                "| {} | {name} | {} | {:.2} | {:.0} | {:.2} | {:.1} |",
+                prediction.division.corner,
+                alphas.join(" / "),
+                figures.thd,
+                middle / 1e6,
+                figures.largest_kickback() * 1e3,
+                figures.worst_feedthrough_db()
+            );
+        }
+    }
+    Ok(text)
+}
+
+/// The least alpha over every corner and level on the modelled gates, and where it occurs.
+pub fn least_alpha(
+    design: &Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<(f64, String), Error> {
+    let loads = switch_loads(wiring)?;
+    for (corner, division) in conditions.iter_mut().zip(&design.divisions) {
+        corner.boost_fraction = division.fraction;
+        corner.tracking = division.tracking;
+        corner.loads = loads;
+        corner.modelled = None;
+    }
+    let parallel = std::thread::available_parallelism().map_or(1, |count| count.get());
+    let shared: &[Conditions] = conditions;
+    let models = spice::in_parallel(shared.len(), parallel, |index| {
+        GateModel::new(&shared[index], &design.sizes, switch, wiring)
+    })?;
+    let tasks: Vec<(usize, f64)> = (0..models.len())
+        .flat_map(|index| LEVELS.iter().map(move |&level| (index, level)))
+        .collect();
+    let runs = spice::in_parallel(tasks.len(), parallel, |slot| {
+        let (index, level) = tasks[slot];
+        models[index]
+            .run(level, level)?
+            .waves(design.divisions[index].tracking)
+    })?;
+    let mut waves: Vec<BTreeMap<i64, Arc<Waves>>> =
+        models.iter().map(|_| BTreeMap::new()).collect();
+    for ((index, level), wave) in tasks.iter().zip(runs) {
+        waves[*index].insert(switch::microvolts(*level), Arc::new(wave));
+    }
+    for (corner, waves) in conditions.iter_mut().zip(waves) {
+        corner.modelled = Some(waves);
+    }
+    let figures = switch::all_figures(conditions, switch, Depth::Levels)?;
+    for corner in conditions.iter_mut() {
+        corner.modelled = None;
+    }
+    let mut least = (f64::INFINITY, String::new());
+    for corner in &figures {
+        for level in corner.main_levels() {
+            if level.alpha < least.0 {
+                least = (
+                    level.alpha,
+                    format!("{} at {} V", corner.corner, level.level),
+                );
+            }
+        }
+    }
+    if !least.0.is_finite() {
+        return Err(Error::Tool("the sampler model gave no alpha".to_string()));
+    }
+    Ok(least)
+}
+
+/// The turn-off skew at tt and 0.45 V on the modelled gates: the pmos gate's 50 % crossing less
+/// the nmos gate's, positive when the pmos turns off later.
+fn typical_skew(
+    design: &Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<f64, Error> {
+    let loads = switch_loads(wiring)?;
+    let index = conditions
+        .iter()
+        .position(|corner| corner.corner.name == "tt")
+        .ok_or_else(|| Error::Tool("the sizing needs the tt corner".to_string()))?;
+    let corner = &mut conditions[index];
+    corner.boost_fraction = design.divisions[index].fraction;
+    corner.tracking = design.divisions[index].tracking;
+    corner.loads = loads;
+    let level = (RANGE.0 + RANGE.1) / 2.0;
+    let figures = GateModel::new(corner, &design.sizes, switch, wiring)?
+        .run(level, level)?
+        .figures()?;
+    Ok(figures.pmos_off - figures.nmos_off)
+}
+
+/// reset_b at a scale of its rule-of-thumb widths, on the grid and inside the limit.
+fn with_reset_b(design: &Design, rule: (i64, i64), scale: f64) -> Design {
+    let grow = |width: i64| {
+        let grown = ((width as f64 * scale) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
+        grown.clamp(LEAST_WIDTH, MOST_WIDTH)
+    };
+    let mut sizes = design.sizes.clone();
+    for (role, sized) in sizes.devices.iter_mut() {
+        match role.as_str() {
+            "reset_b_n" => sized.width = Length(grow(rule.0)),
+            "reset_b_p" => sized.width = Length(grow(rule.1)),
+            _ => {}
+        }
+    }
+    Design {
+        sizes,
+        ..design.clone()
+    }
+}
+
+/// Widens reset_b, which drives the pmos gate's inverter, until the pmos gate rises no later
+/// than the nmos gate falls at tt. Its rule-of-thumb size leaves the pmos tens of ps late. The
+/// scale is found by a secant on the modelled skew, since each try is a run of the gate model.
+pub fn match_edges(
+    design: Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<(Design, f64, f64), Error> {
+    let rule = (
+        design.sizes.get("reset_b_n")?.width.0,
+        design.sizes.get("reset_b_p")?.width.0,
+    );
+    let mut low = (1.0, typical_skew(&design, conditions, switch, wiring)?);
+    if low.1 <= 0.0 {
+        return Ok((design, low.1, 1.0));
+    }
+    let most = MOST_WIDTH as f64 / rule.0.min(rule.1) as f64;
+    let mut high = (MATCH_RATIO * MATCH_RATIO, 0.0);
+    let candidate = with_reset_b(&design, rule, high.0);
+    high.1 = typical_skew(&candidate, conditions, switch, wiring)?;
+    let mut best = if high.1 <= 0.0 {
+        (high, candidate)
+    } else {
+        (low, design.clone())
+    };
+    for _ in 0..MATCH_ROUNDS {
+        if best.0.1 <= 0.0 && best.0.1 > -MATCH_TOLERANCE {
+            break;
+        }
+        let slope = (high.1 - low.1) / (high.0 - low.0);
+        if slope >= 0.0 || !slope.is_finite() {
+            break;
+        }
+        // Aim a little under zero, so that the grid's rounding keeps the pmos no later
+        let scale = (high.0 - (high.1 + MATCH_TOLERANCE / 2.0) / slope).clamp(1.0, most);
+        let candidate = with_reset_b(&design, rule, scale);
+        let skew = typical_skew(&candidate, conditions, switch, wiring)?;
+        (low, high) = (high, (scale, skew));
+        let better = (skew <= 0.0 && (best.0.1 > 0.0 || skew > best.0.1))
+            || (best.0.1 > 0.0 && skew < best.0.1);
+        if better {
+            best = ((scale, skew), candidate);
+        }
+        if (scale - low.0).abs() < 1e-3 {
+            break;
+        }
+    }
+    let ((scale, skew), mut matched) = best;
+    for choice in matched.choices.iter_mut() {
+        if choice.role == "reset_b_n" || choice.role == "reset_b_p" {
+            let width = matched.sizes.get(choice.role)?.width.0;
+            if width != choice.width {
+                choice.reason = format!(
+                    "{}, then widened from {} until the pmos gate rises no later than the nmos gate \
+                     falls at tt, {:.1} ps on the modelled gates",
+                    choice.reason,
+                    Length(choice.width),
+                    skew * 1e12
+                );
+                choice.width = width;
+            }
+        }
+    }
+    Ok((matched, skew, scale))
+}
+
+/// The switch with its nmos a step wider and its pmos in the same ratio, on the grid.
+fn wider(switch: &SwitchSizes, ratio: f64) -> SwitchSizes {
+    let nmos = switch.nmos.width.0 + WIDEN_STEP;
+    let pmos = ((nmos as f64 * ratio) / WIDTH_GRID as f64).round() as i64 * WIDTH_GRID;
+    SwitchSizes {
+        nmos: Sized {
+            width: Length(nmos),
+            ..switch.nmos
+        },
+        pmos: Sized {
+            width: Length(pmos),
+            ..switch.pmos
+        },
+        ..*switch
+    }
+}
+
+/// How the pmos gate's path was sized at a width that the widening tried.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum EdgeMatch {
+    /// reset_b at the scale that matched the edges at the switch sizing's width
+    Carried,
+    /// reset_b matched again at this width
+    Matched,
+}
+
+/// One switch width that the widening tried, with its least alpha.
+pub struct Widening {
+    pub nmos: Length,
+    pub pmos: Length,
+    pub edges: EdgeMatch,
+    pub alpha: f64,
+    pub at: String,
+}
+
+/// Sizes the driver and the bootstrap for the switch, and widens the switch until alpha on the
+/// modelled gates reaches ALPHA_MIN everywhere. The switch sizing cannot see the real gates,
+/// so its width is where this starts.
+pub fn widen(
+    conditions: &mut [Conditions],
+    start: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<(Design, SwitchSizes, Vec<Widening>), Error> {
+    let node_wiring = NodeWiring::of(wiring)?;
+    let ratio = start.pmos.width.0 as f64 / start.nmos.width.0 as f64;
+    let mut switch = *start;
+    let mut tried = Vec::new();
+    let mut scale = None;
+    loop {
+        let ruled = design(conditions, &switch, &node_wiring)?;
+        let candidate = match scale {
+            Some(scale) => {
+                let rule = (
+                    ruled.sizes.get("reset_b_n")?.width.0,
+                    ruled.sizes.get("reset_b_p")?.width.0,
+                );
+                with_reset_b(&ruled, rule, scale)
+            }
+            None => {
+                let (matched, _, found) = match_edges(ruled, conditions, &switch, wiring)?;
+                scale = Some(found);
+                matched
+            }
+        };
+        let (alpha, at) = least_alpha(&candidate, conditions, &switch, wiring)?;
+        tried.push(Widening {
+            nmos: switch.nmos.width,
+            pmos: switch.pmos.width,
+            edges: EdgeMatch::Carried,
+            alpha,
+            at,
+        });
+        if alpha >= ALPHA_MIN {
+            // The edges are matched again at this width, and alpha is judged on them
+            let ruled = design(conditions, &switch, &node_wiring)?;
+            let (matched, _, _) = match_edges(ruled, conditions, &switch, wiring)?;
+            let (alpha, at) = least_alpha(&matched, conditions, &switch, wiring)?;
+            tried.push(Widening {
+                nmos: switch.nmos.width,
+                pmos: switch.pmos.width,
+                edges: EdgeMatch::Matched,
+                alpha,
+                at,
+            });
+            if alpha >= ALPHA_MIN {
+                return Ok((matched, switch, tried));
+            }
+        }
+        if switch.nmos.width.0 + WIDEN_STEP > WIDEST_NMOS {
+            return Err(Error::Tool(format!(
+                "no switch up to an nmos of {} reaches alpha {ALPHA_MIN} on the modelled gates: {}",
+                Length(WIDEST_NMOS),
+                widening_list(&tried)
+            )));
+        }
+        switch = wider(&switch, ratio);
+    }
+}
+
+fn widening_list(tried: &[Widening]) -> String {
+    tried
+        .iter()
+        .map(|step| {
+            format!(
+                "{}/{} alpha {:.3} ({})",
+                step.nmos, step.pmos, step.alpha, step.at
+            )
+        })
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn widening_report(tried: &[Widening]) -> String {
+    let mut text = format!(
+        "\n## Switch width\n\nThe switch sizing's width is widened in steps of {} on the nmos, \
+         with the pmos in the same ratio, until one pulse closes at least {ALPHA_MIN} of a step at \
+         every corner and level on the modelled gates. Each width gets its own driver and \
+         bootstrap. The pmos gate's path is matched to the nmos gate's turn-off at the first \
+         width, and its scale is carried to the wider ones. At the first width that reaches the \
+         bound the edges are matched again, and alpha is judged again on them.\n\n\
+         | nmos | pmos | Edges | Least alpha | Where |\n|---|---|---|---|---|\n",
+        Length(WIDEN_STEP)
+    );
+    for step in tried {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {:.3} | {} |",
+            step.nmos,
+            step.pmos,
+            match step.edges {
+                EdgeMatch::Carried => "carried",
+                EdgeMatch::Matched => "matched",
+            },
+            step.alpha,
+            step.at
+        );
+    }
     text
 }
 
-/// Writes the sampler's sizes, figures and report, and returns the report's path.
+const WIDENED_HEADING: &str = "switch sizes (sarprobe size switch, widened by sarprobe size sampler for alpha on the modelled gates)";
+
+/// Writes the sampler's sizes, figures and report, and returns the report's path. A widened
+/// switch replaces the switch sizing's sizes file.
 pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
     let folder = build.join("sizing");
     fs::create_dir_all(&folder)?;
-    let switch = SwitchSizes::read(&sizes_file(build, "switch"))?;
+    let start = SwitchSizes::read(&sizes_file(build, "switch"))?;
+    let wiring = Wiring::read(Path::new(wiring::SAMPLER))?;
     let mut conditions = switch::load(build, tables)?;
-    let design = design(&conditions, &switch)?;
+    let (design, switch, tried) = widen(&mut conditions, &start, &wiring)?;
+    if switch != start {
+        fs::write(sizes_file(build, "switch"), switch.format(WIDENED_HEADING))?;
+    }
     fs::write(sizes_file(build, "sampler"), design.sizes.format(HEADING))?;
-    let figures = figures_text(&design, &mut conditions, &switch)?;
-    fs::write(folder.join("sampler.figures"), figures)?;
+    let predictions = predict(&design, &mut conditions, &switch, &wiring)?;
+    fs::write(folder.join("sampler.figures"), figures_text(&predictions)?)?;
     let path = folder.join("sampler.md");
-    fs::write(&path, report(&design))?;
+    fs::write(
+        &path,
+        report(&design, &predictions)? + &widening_report(&tried),
+    )?;
     Ok(path)
 }
