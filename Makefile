@@ -27,15 +27,16 @@ views: sizes
 agree-buffer: tool
 	$(SARPROBE) agree buffer -j $(JOBS)
 
-# The sampler's predictions against sign-off's runs, so only after signoff run
+# The sampler's predictions against sign-off's runs, so only after signoff run. A missed
+# acceptance pair passes only while its row stands in the pending list.
 agree-sampler: tool
-	$(SARPROBE) agree sampler
+	$(SARPROBE) agree sampler --pending signoff/pending
 
 # Both run, and either failing fails the target
 agree: tool
 	status=0; \
 	$(SARPROBE) agree buffer -j $(JOBS) || status=1; \
-	$(SARPROBE) agree sampler || status=1; \
+	$(SARPROBE) agree sampler --pending signoff/pending || status=1; \
 	exit $$status
 
 lock:

@@ -3,7 +3,7 @@ Design review findings
 
 The plan had one design review before any design work (Design review of the plan, Findings). This
 table keeps each finding with the test or run that will cover it. The runs of R2, R4 and R7, the
-sampler's runs of R1, R8 and R9 and the sign-off time of R5 are done. The other tests need cells
+sampler's runs of R1, R8, R9 and R10 and the sign-off time of R5 are done. The other tests need cells
 that are still on the pending list, and later issues fill in their runs.
 
 .. list-table::
@@ -111,6 +111,20 @@ that are still on the pending list, and later issues fill in their runs.
        at any corner, and THD at ``out`` within 1.4 dB of THD at ``hold``. The buffer also
        couples the recovery of ``out`` back into ``hold`` and lifts alpha by up to 0.40
        (``study/ideal_follow.sh``, sampler document).
+   * - R10
+     - With the oxide-limited boost and ideal gates, alpha of 0.9 at ss_cold needs a switch of
+       about 1.6/2.4 um, and with unmatched gate edges such a switch puts about 60 mV of
+       kickback on ``in`` and -32 dB of feedthrough on ``hold``.
+     - High
+     - Match the nmos and pmos gate edges first, then widen the switch with the pmos for charge
+       balance, then size the bootstrap and driver for the larger gate and for ``follow``.
+     - The gate reset moved to NOR(phi, late) and the pmos gate follows it through reset_b, and
+       ``sarprobe size sampler`` matches both pmos edges to the nmos gate on the gate model and
+       widens the switch to 2.8/4.1 um for alpha of 0.9 (sampler document, Resize). sampler_dc
+       prints the turn-off skew, -16.7 to +14.7 ps over the corners, with kickback of 9.6 to
+       15.6 mV. sampler_step gives a least alpha of 0.916 (ss_cold). Feedthrough stays at -34.8
+       to -39.4 dB and the goal of -41.8 dB is open. All from ``signoff run
+       signoff/monitor.toml`` at this revision, the fourth run of the resize.
    * - R11
      - A correction of the tables by finger width alone misses the 2% bound. The per-um current
        of a 5 um nmos finger against a 1 um finger at L = 0.5 um is 1.14 times at VGS = 0.7 V
@@ -311,3 +325,75 @@ own with assumed sizes. The table keeps each finding and what became of it.
      - Open. The starting devices are gone, but the release now falls with the late copy, after
        the gate has begun to rise, so the base reset and the device on the boosted gate overlap
        for about one inverter delay.
+
+Review of the resize
+--------------------
+
+The resize of the sampler changes the circuit as well as its sizes. The gate reset is
+NOR(phi, late), so the nmos gate stays up two stages after phi falls, the pmos gate follows the
+reset through reset_b, MN4 and MP5 repeat as units, and the switch is widened to about
+2.4/3.5 um. The change was read by one reviewer who had only the plan, the specification and a
+description of the change, before the new sampler was laid out. The reviewer ran decks of their
+own with ideal 30 ps gates and assumed sizes. The table keeps each finding and what became of it
+in the fourth sign-off run of the resize (``signoff run signoff/monitor.toml`` at this revision).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 8 30
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - Switch oxide while the gate is held
+     - When phi falls, MP5's charge kicks ``gate_n`` up by 103 to 165 mV with three units, and the
+       gate now stays up three stages, so the switch could see 1.37 to 1.44 V.
+     - High
+     - Not seen. The square_wave bench gives 1.11 to 1.14 V on the switch at 1.32 V at every
+       corner. The sampler's worst, 1.44 to 1.50 V, is in the bootstrap and the driver as before,
+       and the oxide goal stays open.
+   * - Feedthrough
+     - The change's own figures, -37 to -41 dB, miss the -40 dB row, and skew dominates.
+     - High
+     - Open. With both edges matched, sampler_dc gives -34.8 to -39.4 dB against the -41.8 dB
+       goal, and the monitor's feedthrough bench is not built yet.
+   * - Charge from ``follow``
+     - The larger MN4 and switch take more charge from the buffer, and the benches of the change
+       used an ideal copy on ``follow``.
+     - High
+     - Confirmed. The sampler benches drive ``follow`` from the extracted buffer. THD at ``out``
+       is -48.83 dBc at ss_cold against -50, and the error left on ``out`` has a second
+       harmonic of -55.28 dBc against its -60 dBc share. Both stand on the pending list.
+   * - Pedestal and offset
+     - The pedestal grows with the switch, and its bow costs THD at ss_cold.
+     - Medium
+     - Confirmed in part. The held error is -6.5 to -8.0 mV over the corners (sampler_dc), which
+       the offset bench must judge. THD at ``hold`` at ss_cold is -59.69 dBc, and the worst is
+       -51.93 dBc at ff_hot.
+   * - Alpha without margin
+     - The change's 0.90 at ss_cold has no margin, with an ideal ``follow`` and no mismatch.
+     - Medium
+     - The sizing widens the switch until the gate model gives 0.9 at every corner and level, and
+       sampler_step with the extracted buffer gives 0.916 at ss_cold and 0.25 V, the least. No
+       mismatch run is made yet.
+   * - Base dip and turn-on overlap
+     - MN6 turns MP5 on while MN8 and MN2 let go one NOR delay later, and ``base`` can dip when
+       the reset rises slowly.
+     - Medium
+     - Open. No bench prints the base's dip or the overlap current, and the bootstrap's oxide
+       figure includes the dip (pending list, bootstrap_turn_off).
+   * - Precharge break-before-make
+     - MP1 may recharge the boost capacitor while ``base`` is still at ``follow``.
+     - Low
+     - Open, not measured.
+   * - Bandwidth and aperture
+     - The window is no longer 0.5 ns and differs by corner, so the plan's 0.443/T relation no
+       longer describes the sampler.
+     - Low
+     - sampler_bandwidth gives 1201 to 1334 MHz over the corners, against the 400 MHz goal.
+   * - Input capacitance and supply
+     - The wider switch doubles its share of the input capacitance, and the bootstrap's charge
+       comes from vdd at every pulse.
+     - Low
+     - Open, for the monitor's input and supply benches.
+

@@ -276,6 +276,33 @@ pub const POST_LOG: &str = "post.log";
 /// The figure and corner of the acceptance pair.
 pub const ACCEPTANCE: (&str, &str) = ("bandwidth_mhz", "tt");
 
+/// The pending row under which a missed acceptance pair stands open.
+pub const ACCEPTANCE_ROW: &str = "plan:tool:agree_sampler_acceptance";
+
+/// Whether the pending list holds the acceptance pair's row. The list must be readable, and
+/// its row's reason must not be empty.
+pub fn acceptance_open(pending: &Path) -> Result<bool, Error> {
+    let text = fs::read_to_string(pending).map_err(|error| {
+        Error::Tool(format!(
+            "cannot read the pending list {}: {error}",
+            pending.display()
+        ))
+    })?;
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        if words.next() == Some(ACCEPTANCE_ROW) {
+            if words.next().is_none() {
+                return Err(Error::Input(format!(
+                    "{}: the row {ACCEPTANCE_ROW} gives no reason",
+                    pending.display()
+                )));
+            }
+            return Ok(true);
+        }
+    }
+    Ok(false)
+}
+
 /// The nets whose wiring is set against the extracted cell's, the bench whose extracted cell is
 /// read, and the cell's name in it.
 pub const WIRED: [(&str, &str); 3] = [

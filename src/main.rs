@@ -13,7 +13,7 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe generate BLOCK [--kit NAME] [--build DIR] [--sizes FILE]
        sarprobe aperture [--build DIR]
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
-       sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE]
+       sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]
        sarprobe fft FILE --periods J [--name NAME]
        sarprobe wiring FILE [--cell NAME] [--output FILE]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
@@ -159,27 +159,46 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             Ok(())
         }
         Some("agree") if arguments.get(1).map(String::as_str) == Some("sampler") => {
-            let arguments = split(arguments, &["--build", "--runs", "--wiring"])?;
+            let arguments = split(arguments, &["--build", "--runs", "--wiring", "--pending"])?;
             if arguments.words.as_slice() != ["sampler"] {
                 return Err(usage());
             }
+            let open = match arguments.flags.get("--pending") {
+                Some(path) => Some(agree::acceptance_open(Path::new(path))?),
+                None => None,
+            };
             let report = agree::sampler(
                 &arguments.path("--build", "build"),
                 &arguments.path("--runs", "build/signoff/monitor/spec"),
                 &arguments.path("--wiring", wiring::SAMPLER),
             )
             .and_then(|pairs| agree::sampler_report(&pairs));
-            let error = match report {
-                Ok((text, true)) => {
+            let (figure, corner) = agree::ACCEPTANCE;
+            let error = match (report, open) {
+                (Ok((text, true)), Some(true)) => {
+                    print!("{text}");
+                    Error::Tool(format!(
+                        "the acceptance pair agrees while {} stands in the pending list: remove the row",
+                        agree::ACCEPTANCE_ROW
+                    ))
+                }
+                (Ok((text, true)), _) => {
                     print!("{text}");
                     return Ok(());
                 }
-                Ok((text, false)) => {
+                (Ok((text, false)), Some(true)) => {
                     print!("{text}");
-                    let (figure, corner) = agree::ACCEPTANCE;
+                    println!(
+                        "agree sampler: the acceptance pair is open in the pending list ({})",
+                        agree::ACCEPTANCE_ROW
+                    );
+                    return Ok(());
+                }
+                (Ok((text, false)), _) => {
+                    print!("{text}");
                     Error::Tool(format!("the acceptance pair, {figure} at {corner}, misses"))
                 }
-                Err(error) => error,
+                (Err(error), _) => error,
             };
             println!("agree sampler: FAIL ({error})");
             Err(error)

@@ -6,7 +6,6 @@ use std::process::Command;
 
 use common::work;
 use sarprobe::agree::{self, CornerPair, Scale};
-use sarprobe::wiring::SAMPLER as WIRING;
 
 fn case() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/agree_sampler")
@@ -36,7 +35,13 @@ fn copied(name: &str) -> PathBuf {
         folder.join("runs/sampler_dc/tt/cells.spice"),
     )
     .unwrap();
-    fs::copy(root.join(WIRING), folder.join("sampler.wiring")).unwrap();
+    // The wiring of the extraction that the case's runs hold (the release NAND's sampler), not
+    // the committed file
+    fs::copy(
+        root.join("tests/fixtures/sampler.wiring"),
+        folder.join("sampler.wiring"),
+    )
+    .unwrap();
     folder
 }
 
@@ -372,4 +377,85 @@ fn the_command_fails_when_the_acceptance_pair_misses() {
         text.lines().last(),
         Some("agree sampler: FAIL (the acceptance pair, bandwidth_mhz at tt, misses)")
     );
+}
+
+// Acceptance pair open in the pending list
+
+fn command_with_pending(folder: &Path, pending: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_sarprobe"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["agree", "sampler", "--build"])
+        .arg(folder.join("build"))
+        .arg("--runs")
+        .arg(folder.join("runs"))
+        .arg("--wiring")
+        .arg(folder.join("sampler.wiring"))
+        .arg("--pending")
+        .arg(pending)
+        .output()
+        .unwrap()
+}
+
+fn missed_acceptance(name: &str) -> PathBuf {
+    let folder = copied(name);
+    edit(
+        &folder.join("build/sizing/sampler.figures"),
+        "tt.bandwidth_mhz_450mv = 1200",
+        "tt.bandwidth_mhz_450mv = 1500",
+    );
+    folder
+}
+
+const OPEN_ROW: &str = "plan:tool:agree_sampler_acceptance  1500 MHz predicted against 1200 MHz\n";
+
+#[test]
+fn a_missed_acceptance_pair_with_its_pending_row_passes() {
+    let folder = missed_acceptance("pending_open");
+    let pending = folder.join("pending");
+    fs::write(
+        &pending,
+        format!("plan:cell:other  not built yet\n{OPEN_ROW}"),
+    )
+    .unwrap();
+    let output = command_with_pending(&folder, &pending);
+    let text = String::from_utf8(output.stdout).unwrap();
+    assert!(output.status.success(), "{text}");
+    assert_eq!(
+        text.lines().last(),
+        Some(
+            "agree sampler: the acceptance pair is open in the pending list (plan:tool:agree_sampler_acceptance)"
+        )
+    );
+}
+
+#[test]
+fn a_missed_acceptance_pair_without_its_row_fails() {
+    let folder = missed_acceptance("pending_without_row");
+    let pending = folder.join("pending");
+    fs::write(&pending, "plan:cell:other  not built yet\n").unwrap();
+    let output = command_with_pending(&folder, &pending);
+    assert!(!output.status.success());
+}
+
+#[test]
+fn an_agreeing_acceptance_pair_under_a_row_fails() {
+    let folder = copied("pending_stale");
+    let pending = folder.join("pending");
+    fs::write(&pending, OPEN_ROW).unwrap();
+    let output = command_with_pending(&folder, &pending);
+    let text = String::from_utf8(output.stdout).unwrap();
+    assert!(!output.status.success(), "{text}");
+    assert!(text.contains("remove the row"), "{text}");
+}
+
+#[test]
+fn a_missing_or_garbled_pending_list_fails() {
+    let folder = missed_acceptance("pending_missing");
+    let output = command_with_pending(&folder, &folder.join("no_pending"));
+    assert!(!output.status.success());
+
+    let pending = folder.join("pending");
+    fs::write(&pending, "plan:tool:agree_sampler_acceptance\n").unwrap();
+    let output = command_with_pending(&folder, &pending);
+    assert!(!output.status.success());
 }

@@ -65,7 +65,8 @@ fn the_flat_circuit_has_the_nets_of_the_extracted_cell() {
         .iter()
         .filter(|device| matches!(device, Device::Mos { .. }))
         .count();
-    assert_eq!(transistors, 14 + 8 + 2);
+    // driver, bootstrap with two units each of MN4 and MP5, switch
+    assert_eq!(transistors, 16 + 10 + 2);
     assert!(
         devices
             .iter()
@@ -76,7 +77,7 @@ fn the_flat_circuit_has_the_nets_of_the_extracted_cell() {
     let mut nets: Vec<&str> = model.nets().iter().map(String::as_str).collect();
     nets.sort_unstable();
     let extracted = Wiring::from_netlist(
-        &root().join("tests/fixtures/sampler_cells.spice"),
+        &root().join("tests/fixtures/sampler_cells_reset.spice"),
         "sampler",
     )
     .unwrap();
@@ -155,8 +156,12 @@ fn the_gate_rises_to_the_division_and_both_gates_turn_off() {
         figures.rise > 150e-12 && figures.rise < 350e-12,
         "{figures:?}"
     );
-    // Both turn off after `sample` falls at 0.5 ns, the nmos first
-    assert!(figures.nmos_off > 0.5e-9 && figures.pmos_off > figures.nmos_off);
+    // Both turn off after `sample` falls at 0.5 ns, within the matching of the sizing
+    assert!(figures.nmos_off > 0.5e-9 && figures.pmos_off > 0.5e-9);
+    assert!(
+        (figures.pmos_off - figures.nmos_off).abs() < 20e-12,
+        "{figures:?}"
+    );
     assert!(figures.pmos_rise > 0.0 && figures.nmos_fall > 0.0);
 
     let gate_p = tt_run().net("gate_p").unwrap();

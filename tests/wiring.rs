@@ -129,9 +129,15 @@ fn a_missing_net_or_file_fails() {
 
 #[test]
 fn the_committed_wiring_is_the_extraction_of_the_fixture() {
+    // The first extraction of the reset NOR's sampler, which the committed sizes were made with
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let committed = Wiring::read(&root.join(sarprobe::wiring::SAMPLER)).unwrap();
-    assert_eq!(committed, extracted());
+    let source = Wiring::from_netlist(
+        &root.join("tests/fixtures/sampler_cells_nor.spice"),
+        "sampler",
+    )
+    .unwrap();
+    assert_eq!(committed, source);
 }
 
 // Command line

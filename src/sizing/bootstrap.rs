@@ -1006,14 +1006,13 @@ pub fn least_alpha(
     Ok(least)
 }
 
-/// The turn-off skew at tt and 0.45 V on the modelled gates: the pmos gate's 50 % crossing less
-/// the nmos gate's, positive when the pmos turns off later.
-fn typical_skew(
+/// The modelled gates at tt and 0.45 V.
+fn typical_gates(
     design: &Design,
     conditions: &mut [Conditions],
     switch: &SwitchSizes,
     wiring: &Wiring,
-) -> Result<f64, Error> {
+) -> Result<GateFigures, Error> {
     let loads = switch_loads(wiring)?;
     let index = conditions
         .iter()
@@ -1024,23 +1023,36 @@ fn typical_skew(
     corner.tracking = design.divisions[index].tracking;
     corner.loads = loads;
     let level = (RANGE.0 + RANGE.1) / 2.0;
-    let figures = GateModel::new(corner, &design.sizes, switch, wiring)?
+    GateModel::new(corner, &design.sizes, switch, wiring)?
         .run(level, level)?
-        .figures()?;
+        .figures()
+}
+
+/// The turn-off skew at tt and 0.45 V on the modelled gates: the pmos gate's 50 % crossing less
+/// the nmos gate's, positive when the pmos turns off later.
+fn typical_skew(
+    design: &Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<f64, Error> {
+    let figures = typical_gates(design, conditions, switch, wiring)?;
     Ok(figures.pmos_off - figures.nmos_off)
 }
 
-/// reset_b at a scale of its rule-of-thumb widths, on the grid and inside the limit.
+/// A width at a scale, on the grid and inside the limits.
+fn scaled(width: i64, scale: f64) -> i64 {
+    let grown = ((width as f64 * scale) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
+    grown.clamp(LEAST_WIDTH, MOST_WIDTH)
+}
+
+/// reset_b at a scale of its rule-of-thumb widths.
 fn with_reset_b(design: &Design, rule: (i64, i64), scale: f64) -> Design {
-    let grow = |width: i64| {
-        let grown = ((width as f64 * scale) / WIDTH_GRID as f64).ceil() as i64 * WIDTH_GRID;
-        grown.clamp(LEAST_WIDTH, MOST_WIDTH)
-    };
     let mut sizes = design.sizes.clone();
     for (role, sized) in sizes.devices.iter_mut() {
         match role.as_str() {
-            "reset_b_n" => sized.width = Length(grow(rule.0)),
-            "reset_b_p" => sized.width = Length(grow(rule.1)),
+            "reset_b_n" => sized.width = Length(scaled(rule.0, scale)),
+            "reset_b_p" => sized.width = Length(scaled(rule.1, scale)),
             _ => {}
         }
     }
@@ -1048,6 +1060,57 @@ fn with_reset_b(design: &Design, rule: (i64, i64), scale: f64) -> Design {
         sizes,
         ..design.clone()
     }
+}
+
+/// The scales that match the pmos gate's edges to the nmos gate's, against the rule of thumb.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Matching {
+    /// Of the gate_p inverter's nmos, which makes the turn-on edge
+    pub turn_on: f64,
+    /// Of reset_b, which times the turn-off edge
+    pub turn_off: f64,
+}
+
+/// A rule-of-thumb design with the scales of a matching.
+fn with_matching(design: &Design, matching: Matching) -> Result<Design, Error> {
+    let rule = (
+        design.sizes.get("reset_b_n")?.width.0,
+        design.sizes.get("reset_b_p")?.width.0,
+    );
+    let mut matched = with_reset_b(design, rule, matching.turn_off);
+    let gate_p_n = design.sizes.get("gate_p_n")?.width.0;
+    for (role, sized) in matched.sizes.devices.iter_mut() {
+        if role == "gate_p_n" {
+            sized.width = Length(scaled(gate_p_n, matching.turn_on));
+        }
+    }
+    Ok(matched)
+}
+
+/// Narrows the gate_p inverter's nmos so that the pmos gate falls in the time that the boosted
+/// gate rises at tt. A pmos that turns on in the gate's 50 ps while the nmos gate is still
+/// rising put 10 mV on `hold` at every pulse. Its current is taken as in proportion to width.
+fn slow_turn_on(
+    design: Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<(Design, f64), Error> {
+    let rise = typical_gates(&design, conditions, switch, wiring)?.rise;
+    if !(rise.is_finite() && rise > 0.0) {
+        return Err(Error::Tool(format!(
+            "the gate model gave a rise of {rise} s at tt"
+        )));
+    }
+    let scale = (BOOST_TIME / rise).min(1.0);
+    let slowed = with_matching(
+        &design,
+        Matching {
+            turn_on: scale,
+            turn_off: 1.0,
+        },
+    )?;
+    Ok((slowed, scale))
 }
 
 /// Widens reset_b, which drives the pmos gate's inverter, until the pmos gate rises no later
@@ -1058,14 +1121,19 @@ pub fn match_edges(
     conditions: &mut [Conditions],
     switch: &SwitchSizes,
     wiring: &Wiring,
-) -> Result<(Design, f64, f64), Error> {
+) -> Result<(Design, f64, Matching), Error> {
+    let (design, turn_on) = slow_turn_on(design, conditions, switch, wiring)?;
     let rule = (
         design.sizes.get("reset_b_n")?.width.0,
         design.sizes.get("reset_b_p")?.width.0,
     );
     let mut low = (1.0, typical_skew(&design, conditions, switch, wiring)?);
     if low.1 <= 0.0 {
-        return Ok((design, low.1, 1.0));
+        let matching = Matching {
+            turn_on,
+            turn_off: 1.0,
+        };
+        return Ok((note_matching(design, matching, low.1)?, low.1, matching));
     }
     let most = MOST_WIDTH as f64 / rule.0.min(rule.1) as f64;
     let mut high = (MATCH_RATIO * MATCH_RATIO, 0.0);
@@ -1098,23 +1166,43 @@ pub fn match_edges(
             break;
         }
     }
-    let ((scale, skew), mut matched) = best;
-    for choice in matched.choices.iter_mut() {
-        if choice.role == "reset_b_n" || choice.role == "reset_b_p" {
-            let width = matched.sizes.get(choice.role)?.width.0;
-            if width != choice.width {
-                choice.reason = format!(
-                    "{}, then widened from {} until the pmos gate rises no later than the nmos gate \
-                     falls at tt, {:.1} ps on the modelled gates",
-                    choice.reason,
-                    Length(choice.width),
-                    skew * 1e12
-                );
-                choice.width = width;
-            }
+    let ((scale, skew), matched) = best;
+    let matching = Matching {
+        turn_on,
+        turn_off: scale,
+    };
+    Ok((note_matching(matched, matching, skew)?, skew, matching))
+}
+
+/// The reasons of the matched roles in the report.
+fn note_matching(mut design: Design, matching: Matching, skew: f64) -> Result<Design, Error> {
+    for choice in design.choices.iter_mut() {
+        let width = design.sizes.get(choice.role)?.width.0;
+        if width == choice.width {
+            continue;
         }
+        let why = match choice.role {
+            "reset_b_n" | "reset_b_p" => format!(
+                "widened {:.2} times until the pmos gate rises no later than the nmos gate falls \
+                 at tt, {:.1} ps on the modelled gates",
+                matching.turn_off,
+                skew * 1e12
+            ),
+            "gate_p_n" => format!(
+                "narrowed {:.2} times so that the pmos gate falls in the time that the boosted \
+                 gate rises at tt on the modelled gates",
+                matching.turn_on
+            ),
+            _ => continue,
+        };
+        choice.reason = format!(
+            "{}, then {why} from {}",
+            choice.reason,
+            Length(choice.width)
+        );
+        choice.width = width;
     }
-    Ok((matched, skew, scale))
+    Ok(design)
 }
 
 /// The switch with its nmos a step wider and its pmos in the same ratio, on the grid.
@@ -1168,13 +1256,7 @@ pub fn widen(
     loop {
         let ruled = design(conditions, &switch, &node_wiring)?;
         let candidate = match scale {
-            Some(scale) => {
-                let rule = (
-                    ruled.sizes.get("reset_b_n")?.width.0,
-                    ruled.sizes.get("reset_b_p")?.width.0,
-                );
-                with_reset_b(&ruled, rule, scale)
-            }
+            Some(matching) => with_matching(&ruled, matching)?,
             None => {
                 let (matched, _, found) = match_edges(ruled, conditions, &switch, wiring)?;
                 scale = Some(found);

@@ -32,10 +32,10 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 | `sarprobe lookup DEVICE --corner NAME --l UM [--w UM] ...` | Interpolated values of one finger as `name = value` lines in SI units, of width `--w` or of the tables' 1 um reference finger |
 | `sarprobe size buffer` | Buffer sizes in `build/sizing/buffer.sizes`, predicted figures in `build/sizing/buffer.figures` (the hold node's share among them) and a report in `build/sizing/buffer.md` |
 | `sarprobe size switch` | Sizes in `build/sizing/switch.sizes`, predicted figures in `build/sizing/switch.figures` and a report in `build/sizing/switch.md` |
-| `sarprobe size sampler` | Bootstrap and driver sizes for the sized switch in `build/sizing/sampler.sizes`, with `sampler.figures` and `sampler.md` beside it. The figures come from the gate model of the driver and the bootstrap with the layout's wiring, and the switch model on its gates |
+| `sarprobe size sampler` | Bootstrap and driver sizes in `build/sizing/sampler.sizes`, with `sampler.figures` and `sampler.md` beside it. It matches the pmos gate's edges to the nmos gate's and widens the switch of `sarprobe size switch` until alpha reaches 0.9 at every corner and level, and then rewrites `build/sizing/switch.sizes`. The figures come from the gate model of the driver and the bootstrap with the layout's wiring, and the switch model on its gates |
 | `sarprobe aperture` | Boxcar-aperture bandwidths of the 2 ns and 0.5 ns pulses and of the sized switch, without and with the observed node's load, beside the reference paper's figure |
 | `sarprobe agree buffer [-j N]` | The buffer's predicted gain-bandwidth, phase margin and offset sigma at tt beside its benches on `build/spice/buffer.spice`, each pair within 20 % or a non-zero exit (`make agree-buffer`, and `make agree` with the sampler) |
-| `sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE]` | The sampler's predicted alpha, THD, bandwidth, gate boost, boost rise, kickback and feedthrough at every corner, read from `build/sizing/sampler.figures`, beside sign-off's runs in `build/signoff/monitor/spec`, one line a pair with its error, and the committed wiring of `gate_n`, `gate_p` and `hold` beside the run's extracted sampler. Each pair off by more than 20 % (3 dB for THD and feedthrough) is listed as a miss. The bandwidth at tt is the acceptance pair, and its miss, or a missing or garbled input, stops it with a non-zero exit (`make agree`) |
+| `sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]` | The sampler's predicted alpha, THD, bandwidth, gate boost, boost rise, kickback and feedthrough at every corner, read from `build/sizing/sampler.figures`, beside sign-off's runs in `build/signoff/monitor/spec`, one line a pair with its error, and the committed wiring of `gate_n`, `gate_p` and `hold` beside the run's extracted sampler. Each pair off by more than 20 % (3 dB for THD and feedthrough) is listed as a miss. The bandwidth at tt is the acceptance pair, and its miss, or a missing or garbled input, stops it with a non-zero exit. With `--pending`, a missed acceptance pair passes only while its row `plan:tool:agree_sampler_acceptance` stands in that list, and an agreeing pair under the row fails (`make agree-sampler`, `make agree`) |
 | `sarprobe wiring FILE [--cell NAME] [--output FILE]` | The `Cw` wiring capacitors of one cell (the sampler by default) in an extracted netlist, written as a wiring file, one net pair and its capacitance in farads a line, to `src/blocks/CELL.wiring` by default. The gate model and the switch model of `sarprobe size sampler` read `src/blocks/sampler.wiring` |
 | `sarprobe fft FILE --periods J [--name NAME]` | The fundamental's peak amplitude in mV, HD2 to HD9 and THD in dBc and the SFDR in dB of a record of held voltages that spans J whole periods, one value a line as ngspice echoes them, printed as `name = value` lines with `NAME_` before each name. A garbled record, one too short for each harmonic to have a bin of its own, or one that is not coherent stops it |
 | `sarprobe generate BLOCK` | For switch, driver, bootstrap, sampler or buffer: `build/spice/BLOCK.spice`, the KLayout script in `build/klayout`, `build/gds/BLOCK.gds` and `build/lef/BLOCK.lef` |
