@@ -67,7 +67,11 @@ that are still on the pending list, and later issues fill in their runs.
        sampler, the buffer and their nine benches at five corners and the tables_swapped fault,
        ``signoff run`` in ``.ci/run`` on a clean clone took 587 s on eight cores and 1549 s under
        ``taskset -c 0,1``, where the whole CI run took 722 s and 1802 s. The three benches of the
-       sampler with the buffer take most of it. The monitor is not built yet.
+       sampler with the buffer take most of it. After the resize, with ``sarprobe size sampler``
+       widening the switch on the gate model, a clean clone took 859 s of sign-off and 21.3 min
+       in all on six cores, and 2154 s of sign-off and 48.4 min in all under ``taskset -c 0,1``,
+       the two runs side by side on separate cores. The monitor is not built yet, and its
+       benches will not fit in the 60 minutes of CI on two cores without shortening.
    * - R6
      - A plain selector between a bank channel's hold node and the shared buffer has the dead
        zone (119 kohm at 0.54 V, ss_cold), and a switch-over moves the new hold node by about

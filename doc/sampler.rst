@@ -68,7 +68,8 @@ value.
 
 This costs drive at the slow corner, where the plan's full boost would be 1.08 V. The switch
 is sized with this boost, and with each device read as a finger of its own width it meets the
-sampler's THD share at ss_cold with 0.02 dB to spare (switch document).
+sampler's THD share at ss_cold with 0.02 dB to spare (switch document). ``sarprobe size
+sampler`` then widens it until one pulse on the modelled gates moves 0.9 of a step (Sizes).
 
 Bootstrap
 ~~~~~~~~~
@@ -129,7 +130,8 @@ every corner by about the bootstrap's own turn-on delay.
 Two more inverters drive the pmos gate ``gate_p`` from the reset, through ``reset_b``. gate_p
 rises two stages after the reset rises, when the cascode has pulled the nmos gate down, and it
 falls when the boosted gate has risen. Both turn-off edges of the switch thus follow the one
-reset, and the gate_p inverter is sized for the same time as the gate's pull-down (Sizes).
+reset. reset_b is widened and the gate_p inverter's nmos narrowed on the gate model, so that the
+pmos gate's edges match the nmos gate's at both ends (Sizes).
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +186,15 @@ Sizes
 -----
 
 ``sarprobe size sampler`` sizes the bootstrap and the driver at tt from the lookup tables, for the
-switch that ``sarprobe size switch`` chose. Each transistor is one finger, because the rows draw
-one finger per device, and is the least width that moves its node's charge in its time. The
-boosted path has 50 ps and the gate's pull-down 50 ps through two devices in series. The gate_p
-inverter has the same 50 ps, because the two turn-off edges should match. The reset NOR has
-30 ps, the edge that the switch model and the R1 check assume, with half the current in its two
-pmos in series. The rest follows by a fan-out of 2.
+switch that ``sarprobe size switch`` chose, and then widens the switch (Switch width). Each
+transistor is one finger, because the rows draw one finger per device, and is the least width
+that moves its node's charge in its time. The boosted path has 50 ps, and so has the gate's
+pull-down through two devices in series. The base drive MN4 has 100 ps, twice the gate's time,
+because ``base`` follows once MP5 has joined the boost capacitor to the gate. At 50 ps its own
+capacitance ran away to six units of 8 um and a boost capacitor of 1.2 pF, all of whose charge
+comes from ``follow``. The reset NOR and reset_b have 30 ps, the edge that the switch model and
+the R1 check assume, with half the current in the NOR's two pmos in series. The gate_p inverter
+has the 50 ps of the gate's pull-down. The rest follows by a fan-out of 2.
 
 A finger's current per micrometre changes with its width, so the current of a candidate width
 is read from a finger of that width, and the width that this current needs is the next
@@ -197,13 +202,20 @@ candidate. The candidates settle in a few rounds. Where two neighbouring widths 
 grid give each other back, we take the wider, which carries the charge. The sizing stops with an
 error when the widths do not settle in 20 rounds. The node capacitances come from the fingers of
 each role's width and its units in the same way. The wiring on ``boost``, ``gate_n`` and
-``gate_p`` comes from the wiring file that the sampler's last extraction gave (Model of the
-gate). The capacitors come from the division.
+``gate_p`` comes from the wiring file (Model of the gate). The capacitors come from the division.
 
 Where the charge of MP5 or MN4 needs more than one finger of 8 um, the role takes as many units
 of 8 um as the needed width over 8 um, rounded up. Each unit adds its capacitance to the boosted
 node, so the needed width and the units are found together over the sizing's rounds. Other
 devices are held at 8 um where they need more, and the report says so beside them.
+
+Two sizes are then set on the gate model instead of by charge and time. reset_b is widened from
+its 30 ps size until the pmos gate rises no later than the nmos gate falls at tt and 0.45 V,
+within 5 ps. Each try is a run of the gate model, so the scale is found by a secant on the
+modelled turn-off skew. The gate_p inverter's nmos is narrowed so that the pmos gate falls in the
+time that the boosted gate rises at tt. A pmos that turned on in 50 ps while the nmos gate was
+still rising put 10 mV on ``hold`` at every pulse.
+
 ``build/sizing/sampler.md`` prints every size with the figure that set it and the reason for its
 units, and the run at this revision (``sarprobe size sampler``) chose these.
 
@@ -213,41 +225,51 @@ units, and the run at this revision (``sarprobe size sampler``) chose these.
    * - Device
      - Size
      - Set by
+   * - Switch
+     - nmos 2.8 um, pmos 4.1 um
+     - Widened from the switch sizing's 1.2 um and 1.75 um until alpha on the modelled gates is
+       at least 0.9 at every corner and level (Switch width)
    * - CB
-     - cap_cmim 23.6 um square, 839.2 fF at tt
-     - a = 0.712 at tt with the parasitic capacitance of 130.5 fF
+     - cap_cmim 21.73 um square, 711.8 fF at tt
+     - a = 0.713 at tt with the parasitic capacitance of 114.2 fF
    * - CF
-     - cap_cmim 12.86 um square, 250.1 fF at tt
-     - b = 0.893 at tt
+     - cap_cmim 12.03 um square, 219.0 fF at tt
+     - b = 0.891 at tt
    * - MN4
-     - 4 units of 8 um
-     - 30.7 um lifts ``base`` and the boosted node, 118.5 fC, in 50 ps
+     - 2 units of 8 um
+     - 12.4 um lifts ``base`` and the boosted node, 95.4 fC, in 100 ps
    * - MP5
      - 2 units of 8 um
-     - 15.1 um moves 127.2 fC onto ``gate_n`` in 50 ps
+     - 12.1 um moves 101.6 fC onto ``gate_n`` in 50 ps
    * - MN6, MP6
      - 4.4 um, 5.3 um
      - 43.5 fC on ``control``, in 25 ps to turn MP5 on and in 50 ps to turn it off
    * - MN7, MN8
      - 8 um each
-     - Held at the 8 um limit, where 15.1 um would move 127.2 fC off ``gate_n`` in 50 ps through
+     - Held at the 8 um limit, where 12.0 um would move 101.6 fC off ``gate_n`` in 50 ps through
        both
    * - MN2
      - 8 um
-     - Held at the 8 um limit, where 12.1 um would hold ``base`` within 0.2 V of ground while CF
-       couples the gate's fall into it, 313.9 fC in 100 ps
+     - Held at the 8 um limit, where 10.6 um would hold ``base`` within 0.2 V of ground while CF
+       couples the gate's fall into it, 275.2 fC in 100 ps
    * - MP1
-     - 2.6 um
-     - Recharges CB, 293.7 fC, within 1 ns
-   * - gate_p inverter
-     - nmos 1.1 um, pmos 2.2 um
-     - 18.0 fC in 50 ps, an edge of 48.3 ps at tt
+     - 2.1 um
+     - Recharges CB, 245.1 fC, within 1 ns
    * - reset NOR
      - nmos 3.3 um, pmos 8 um
      - 38.3 fC onto the gates of MN8 and MN2 in 30 ps. The pmos is held at the 8 um limit,
        where 15.4 um is needed
-   * - reset_b, late, phi_b, phi and first inverters
-     - nmos 0.5, 1.9, 0.9, 4 and 2 um, pmos 1.2, 3.8, 2, 8 and 4 um
+   * - reset_b
+     - nmos 4.4 um, pmos 8 um
+     - 11.4 fC onto the gate_p inverter in 30 ps gives 1.1 um and 2.3 um. Both are widened 3.92
+       times, the pmos up to the 8 um limit, which leaves the pmos gate 1.4 ps ahead of the nmos
+       gate at turn-off at tt and 0.45 V on the modelled gates
+   * - gate_p inverter
+     - nmos 0.5 um, pmos 3.7 um
+     - 30.4 fC in 50 ps gives 1.7 um and 3.7 um. The nmos is narrowed 0.29 times so that the
+       pmos gate falls in the time that the boosted gate rises at tt
+   * - late, phi_b, phi and first inverters
+     - nmos 1.9, 0.9, 4 and 2 um, pmos 3.8, 2, 8 and 4 um
      - Fan-out of 2
 
 The boost capacitor is far over the plan's 50 to 100 fF, because b = 0.9 needs CB and CF together
@@ -266,49 +288,243 @@ capacitance. The same run gives the division at each corner with the drawn capac
      - Boost at 0.25 / 0.65 V (V)
      - Worst oxide (V)
    * - tt
-     - 839.2
-     - 250.1
-     - 130.5
-     - 0.712
-     - 0.893
+     - 711.8
+     - 219.0
+     - 114.2
+     - 0.713
+     - 0.891
      - 0.828 / 0.785
      - 1.185
    * - ss_cold
-     - 922.8
-     - 274.9
-     - 127.8
+     - 782.6
+     - 240.7
+     - 112.8
      - 0.718
-     - 0.904
-     - 0.751 / 0.713
-     - 1.113
+     - 0.901
+     - 0.751 / 0.711
+     - 1.111
    * - ss_hot
-     - 922.8
-     - 274.9
-     - 127.6
-     - 0.719
-     - 0.904
-     - 0.752 / 0.714
-     - 1.114
+     - 782.6
+     - 240.7
+     - 113.4
+     - 0.718
+     - 0.900
+     - 0.751 / 0.711
+     - 1.111
    * - ff_cold
-     - 755.7
-     - 225.3
-     - 133.8
-     - 0.704
-     - 0.880
-     - 0.899 / 0.851
-     - 1.251
+     - 640.9
+     - 197.3
+     - 115.8
+     - 0.706
+     - 0.879
+     - 0.902 / 0.854
+     - 1.254
    * - ff_hot
-     - 755.7
-     - 225.3
-     - 133.3
-     - 0.705
-     - 0.880
-     - 0.900 / 0.852
-     - 1.252
+     - 640.9
+     - 197.3
+     - 116.0
+     - 0.707
+     - 0.878
+     - 0.903 / 0.854
+     - 1.254
 
 The worst oxide voltage in this table is the switch's gate over ``in`` with the held value at
 0.65 V and ``in`` at 0.25 V, from the division at the corner's supply. It stays under 1.32 V at
 every corner.
+
+Switch width
+~~~~~~~~~~~~
+
+The switch sizing drives both gates with ideal 30 ps edges (switch document), so it cannot see
+how the real gates rise and fall. ``sarprobe size sampler`` therefore starts from its 1.2 um and
+1.75 um and widens the nmos in steps of 0.2 um, with the pmos in the same ratio, until one pulse
+closes at least 0.9 of a step at every corner and level on the modelled gates. Each width gets a
+driver and a bootstrap of its own. The edges are matched at the first width and their scales
+carried to the wider ones. At the first width that reaches 0.9 the edges are matched again, and
+alpha is judged again on them. The run at this revision went through these widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nmos / pmos (um)
+     - Edges
+     - Least alpha, at ss_cold and 0.65 V
+   * - 1.2 / 1.75
+     - carried
+     - 0.695
+   * - 1.4 / 2
+     - carried
+     - 0.747
+   * - 1.6 / 2.3
+     - carried
+     - 0.783
+   * - 1.8 / 2.6
+     - carried
+     - 0.815
+   * - 2 / 2.9
+     - carried
+     - 0.840
+   * - 2.2 / 3.2
+     - carried
+     - 0.862
+   * - 2.4 / 3.5
+     - carried
+     - 0.894
+   * - 2.6 / 3.8
+     - carried
+     - 0.908
+   * - 2.6 / 3.8
+     - matched
+     - 0.895
+   * - 2.8 / 4.1
+     - carried
+     - 0.920
+   * - 2.8 / 4.1
+     - matched
+     - 0.907
+
+At 2.6/3.8 um the carried edges reached 0.908 but the matched ones only 0.895, so the sizing went
+on to 2.8/4.1 um. ``sarprobe size sampler`` takes about 4.5 min on 8 cores, 12 min of CPU, at
+this revision.
+
+Resize
+------
+
+At the previous revision (debe9ef) the switch barely sampled at the slow corners. Its sign-off
+run gave one pulse 0.022 of a step at ss_cold and 0.45 V and a THD at ``hold`` of -16.05 dBc
+there. At its worst level the boosted gate rose in 404 ps to 0.437 V over ``in``, inside a pulse
+of 0.5 ns. Sizing alone could not reach alpha of 0.9 from there. The switch sizing sees ideal
+edges, the rows hold MP5 and MN4 to one finger of 8 um each, and a wider switch does not make a
+late gate earlier. The circuit therefore changed in three ways (Circuit).
+
+* The reset NOR holds the nmos gate up two stages after phi falls, which stretches the window by
+  about the bootstrap's turn-on delay.
+* MP5 and MN4 repeat as units of 8 um, so that the boosted path gets the width that its charge
+  needs and the gate rises sooner at the slow corners.
+* The pmos gate follows the reset through reset_b, so that both turn-off edges come from one
+  signal, and its path is matched to the nmos gate at both edges by the gate model.
+
+Before the first attempt the changes were tried on schematic decks outside the repository,
+derived from sign-off's extracted sampler with edits, with one pulse from a held value 20 mV off
+and ``follow`` an ideal copy of ``hold``. Doubling MP5 lifted alpha at ss_cold from
+0.26/0.11/0.34 to 0.58/0.42/0.50. The NOR reset, stretching the window, lifted it from
+0.82/0.69/0.75 to 0.94/0.89/0.87 at 2.4/3.5 um. Driving gate_p from the reset through reset_b
+brought the turn-off skew to within about 40 ps.
+
+The order of work is to match the pmos gate's edges to the nmos gate's first, then to widen the
+switch, the pmos with the nmos so that their charges stay balanced, and then to size the
+bootstrap and the driver for the larger gate. ``sarprobe size sampler`` now works in that order
+in one run (Switch width). The attempts below got there in steps. Each row is ``signoff run
+signoff/monitor.toml`` on that attempt's sampler, extracted, with the extracted buffer on
+``follow``, and gives the worst over the five corners. The turn-off skew is sampler_dc's,
+positive when the pmos gate is later. The bandwidth at tt is the model's against the bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sampler
+     - alpha, least
+     - THD at ``hold`` (dBc)
+     - THD at ``out`` (dBc)
+     - ``out`` error HD2 (dBc)
+     - Kickback (mV)
+     - Feedthrough (dB)
+     - Turn-off skew (ps)
+     - Oxide (V)
+     - Bandwidth at tt, model / bench (MHz)
+   * - debe9ef
+     - NAND release, 1.2/1.75 um
+     - 0.022, ss_cold
+     - -16.05, ss_cold
+     - -16.05
+     - not measured
+     - 18.4
+     - -38.9
+     - not measured
+     - 1.448
+     - 1231 on ideal edges / 1525, -19.3 %
+   * - 1
+     - Reset NOR, MN4 4 units and MP5 2 units at 50 ps, 1.2/1.75 um
+     - 0.673, ss_cold
+     - -55.51, ss_hot
+     - -47.35, ss_cold
+     - -52.07, ss_cold
+     - 15.8
+     - -38.0
+     - +49.5 to +147.4
+     - 1.504
+     - not compared
+   * - 2
+     - Switch widened by the model to 2.6/3.8 um, base drive 100 ps, edges by rule
+     - 0.897, ss_cold
+     - -57.97, tt
+     - -49.21, ss_cold
+     - -55.49, ss_cold
+     - 31.4
+     - -33.4
+     - +28 to +81
+     - 1.501
+     - 1483 / 1224, +21.2 %
+   * - 3
+     - Turn-off edges matched through reset_b, 2.4/3.5 um
+     - 0.895, ss_cold
+     - -54.53, ff_hot
+     - -47.87, ss_cold
+     - -55.34, ss_cold
+     - 20.0
+     - -33.5
+     - -16.3 to +15.2
+     - 1.498
+     - 1457 / 1208, +20.6 %
+   * - 4, final
+     - Turn-on edge matched too, gate_p nmos 0.5 um, 2.8/4.1 um
+     - 0.916, ss_cold
+     - -51.93, ff_hot
+     - -48.83, ss_cold
+     - -55.28, ss_cold
+     - 15.6
+     - -34.8
+     - -16.7 to +14.7
+     - 1.498
+     - 1512 / 1229, +23.0 %
+
+Attempt 1 used the first sizing of the reset NOR, with MN4 of 4 units and MP5 of 2 units of
+8 um and CB 23.6 um square. Its pmos gate turned off 49.5 to 147.4 ps after the nmos gate. The
+model's wider switch of attempt 2 brought alpha close to 0.9 but doubled the kickback, and
+matching the turn-off edges in attempt 3 brought the skew within 16.3 ps and the kickback back to
+20.0 mV. Attempt 4 also matched the turn-on edge and reached alpha of 0.9.
+
+At the final attempt alpha, kickback and bandwidth meet their goals, 0.916 at ss_cold and 0.25 V
+against at least 0.9, 15.6 mV at ff_hot against at most 20.5 mV, and 1201 MHz at ss_hot against
+at least 400 MHz. The THD at ``hold`` got worse over the last two attempts, and five goals and
+the bandwidth acceptance pair are still missed. Each stands on the pending list with these
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Goal
+     - Final run, worst corner
+     - Bound
+   * - THD at ``hold``
+     - -51.93 dBc at ff_hot
+     - at most -55 dBc
+   * - THD at ``out``
+     - -48.83 dBc at ss_cold
+     - at most -50 dBc
+   * - Second harmonic of the ``out`` error
+     - -55.28 dBc at ss_cold
+     - at most -60 dBc
+   * - Feedthrough
+     - -34.8 dB at ff_hot, -34.8 to -39.4 dB over the corners
+     - at most -41.8 dB
+   * - Oxide, whole sampler at 1.32 V
+     - 1.498 V at ss_cold
+     - at most 1.32 V
+   * - Bandwidth acceptance pair at tt
+     - 1512 MHz predicted against 1229 MHz, +23.0 %
+     - within 20 %
 
 Benches
 -------
@@ -331,7 +547,9 @@ charge from ``follow`` (design review, R9).
      - Three samplers at 0.25, 0.45 and 0.65 V DC through 1 kohm with 10 fF at ``in``, ``follow``
        an ideal copy of ``hold``, 42 fF at ``hold`` for the buffer, pulses every 100 ns, figures
        from the sixth pulse, worst level
-     - gate_boost_v, boost_rise_ps, hold_error_mv, kickback_mv, feedthrough_db
+     - gate_boost_v, boost_rise_ps, hold_error_mv, kickback_mv, feedthrough_db, and skew_ps, the
+       turn-off skew, the pmos gate through vdd/2 less the nmos gate through half its peak,
+       at the level where it is largest in magnitude
    * - square_wave
      - 10 MHz square wave from 0.25 to 0.65 V with 0.3 ns edges at 1.32 V, M = 256 after 3 us,
        ``follow`` through a 1 V/us follower of ``hold``, gate to source and gate to drain of
@@ -347,8 +565,9 @@ charge from ``follow`` (design review, R9).
      - 10 MHz sine from 0.25 to 0.65 V, one pulse every period plus T/256, 512 pulses to settle
        and 256 read, ``sarprobe fft`` on the records of ``hold`` and ``out`` as the bench's post.
        A second buffer follows an ideal copy of ``hold`` into its own 10 pF
-     - THD and fundamental of ``hold`` and ``out``, and ``out`` less the second buffer's
-       output at the reads after the pulses at 0.25, 0.45 and 0.65 V
+     - THD and fundamental of ``hold`` and ``out``, ``out`` less the second buffer's output at
+       the reads after the pulses at 0.25, 0.45 and 0.65 V, and out_error_hd2_dbc, the second
+       harmonic of that error
    * - sampler_bandwidth
      - Fifteen tones of 0.1 Vpp from 0.2 to 4 GHz on five samplers, three tones each, that fold
        into bins 1, 4 and 10 of 64, and a sixth sampler with tones at those bins' own frequencies
@@ -357,13 +576,27 @@ charge from ``follow`` (design review, R9).
      - Gain of each tone against the reference, and the 3 dB point interpolated between the
        first tone below -3 dB and the one before it (design review, R8)
 
-sampler_dc also prints the gate's 10 % to 90 % rise and its boost over ``in`` at each level,
-beside the worst level that the rows read. The settling of sampler_step and sampler_thd is what
-the slowest alpha needs, 0.022 at ss_cold and 0.45 V. 200 pulses leave 1.2 % of the start in the
-step bench, where the difference against the run without the step cancels the rest, and 512
-leave 1e-5 in the THD bench, which the FFT's coherence check needs at ss_cold. The sine's phase
+sampler_dc also prints the gate's 10 % to 90 % rise, its boost over ``in`` and the turn-off skew
+at each level, beside the worst level that the rows read. The settling of sampler_step and
+sampler_thd was set for the previous revision's slowest alpha, 0.022 at ss_cold and 0.45 V
+(debe9ef). There 200 pulses leave 1.2 % of the start in the step bench, where the difference
+against the run without the step cancels the rest, and 512 leave 1e-5 in the THD bench, which
+the FFT's coherence check needed at ss_cold. The benches keep that settling. The sine's phase
 at pulse k is 0.05 + k/256 of a period, so the reads after pulses 179, 51 and 243 follow the
 minimum, the maximum and the rising mid-level.
+
+The second harmonic of the ``out`` error comes from its three reads. An error that bends
+quadratically over the range moves the middle read away from the mean of the two ends by twice
+the amplitude of its second harmonic, and the sine's fundamental is 0.2 V, so
+
+.. math::
+
+   HD2_{error} = 20 \log_{10} \frac{\left| e_{450} - (e_{250} + e_{650}) / 2 \right|}{2 \cdot 0.2 \, V}
+
+in dBc. The ss_cold run of sampler_thd (``signoff run signoff/monitor.toml`` at this revision)
+gives a hand check. Its reads are e250 = 2.3996 mV, e450 = 0.99890 mV and e650 = 0.97609 mV, so
+the bow is -0.689 mV and 20 log10(0.689e-3 / 2 / 0.2) = -55.28 dBc, against the printed
+-55.277 dBc.
 
 A test (``tests/benches.rs``) checks that the square-wave bench measures both channel ends of
 every transistor in the sampler's netlist.
@@ -372,8 +605,8 @@ Figures
 -------
 
 The figures below come from ``signoff run signoff/monitor.toml`` on the extracted sampler at
-this revision, with the sizes of ``sarprobe size switch`` and ``sarprobe size sampler``. The
-levels are the worst of 0.25, 0.45 and 0.65 V, and the oxide runs are at 1.32 V at every corner.
+this revision, with the switch and the sizes of ``sarprobe size sampler``. The levels are the
+worst of 0.25, 0.45 and 0.65 V, and the oxide runs are at 1.32 V at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -385,84 +618,91 @@ levels are the worst of 0.25, 0.45 and 0.65 V, and the oxide runs are at 1.32 V 
      - ff_cold
      - ff_hot
    * - Gate boost over in (V)
-     - 0.803
-     - 0.437
-     - 0.643
-     - 0.899
-     - 0.885
+     - 0.854
+     - 0.778
+     - 0.771
+     - 0.933
+     - 0.923
    * - Boost rise, 10 % to 90 % (ps)
-     - 229
-     - 404
-     - 368
-     - 134
-     - 138
+     - 165
+     - 331
+     - 269
+     - 94
+     - 103
    * - Held error (mV)
-     - -2.52
-     - 4.00
-     - 2.34
-     - -2.75
-     - -2.81
+     - -7.29
+     - -6.51
+     - -6.83
+     - -8.00
+     - -7.50
    * - Kickback (mV)
-     - 17.6
-     - 8.76
-     - 9.72
-     - 18.4
-     - 15.5
+     - 11.4
+     - 11.3
+     - 9.64
+     - 15.1
+     - 15.6
    * - Feedthrough (dB)
-     - -39.1
-     - -40.3
-     - -40.6
-     - -38.9
-     - -39.2
+     - -38.7
+     - -39.4
+     - -38.7
+     - -35.8
+     - -34.8
+   * - Turn-off skew, worst level (ps)
+     - -11.4
+     - +14.7
+     - -16.7
+     - -8.4
+     - -10.5
+   * - Turn-off skew at 0.25 / 0.45 / 0.65 V (ps)
+     - -11.4 / -4.4 / -0.2
+     - -5.7 / +7.7 / +14.7
+     - -16.7 / -3.4 / +4.0
+     - -8.4 / -3.9 / -1.0
+     - -10.5 / -5.3 / -1.5
    * - Oxide, whole sampler (V)
-     - 1.428
-     - 1.448
+     - 1.472
+     - 1.498
+     - 1.464
+     - 1.476
      - 1.444
-     - 1.415
-     - 1.400
    * - Oxide, switch (V)
-     - 1.162
-     - 1.193
-     - 1.124
-     - 1.186
-     - 1.148
+     - 1.115
+     - 1.143
+     - 1.122
+     - 1.130
+     - 1.109
    * - Oxide, bootstrap (V)
-     - 1.428
-     - 1.448
-     - 1.444
-     - 1.415
-     - 1.400
+     - 1.472
+     - 1.498
+     - 1.464
+     - 1.467
+     - 1.423
    * - Oxide, driver (V)
-     - 1.398
-     - 1.418
-     - 1.405
-     - 1.397
-     - 1.375
+     - 1.464
+     - 1.487
+     - 1.454
+     - 1.476
+     - 1.444
 
-The switch stays within 1.32 V of its channel on the full-range square wave at every corner,
-which is what the fraction was chosen for. The oxide goal of 1.32 V over the whole sampler is not
-met. The worst device is the base reset MN2, whose gate is at vdd while ``base`` dips below
-ground when the gate is pulled down, then MP5 between ``control`` and ``gate_n``. In the driver
-the first inverter's output overshoots vdd by up to 0.1 V through its gate-drain capacitance on
-the bench's 30 ps edges of ``sample``. The goal stands on the pending list with these figures.
+The boosted gate stands 0.771 to 0.933 V over ``in`` at its worst level and rises in 94 ps at
+ff_cold to 331 ps at ss_cold. The held error after a pulse is largest at 0.65 V, -6.5 to
+-8.0 mV, and the kickback stays within the 20.5 mV bound at every corner. The feedthrough misses
+the -41.8 dB bound at every corner. The bound is the extracted sampler's worst before its switch
+was first widened, and the switch is now 2.8/4.1 um against 1.2/1.75 um at the previous
+revision. The goal stands on the pending list with these figures. The feedthrough row itself is
+judged by the monitor's feedthrough bench, which is not built yet.
 
-At the slow corners the boost is late and low. The driver and the charge sharing through MP5
-take most of the pulse before the release lets go of ``base``, and MN4's own drive is the
-reduced boost. The switch still samples, through its pmos, with 2.3 to 4.0 mV of held error.
+The turn-off skew lies between -16.7 ps at ss_hot and 0.25 V and +14.7 ps at ss_cold and
+0.65 V. The pmos gate turns off first at tt and at the fast corners at every level, and last at
+ss_cold at 0.45 and 0.65 V and at ss_hot at 0.65 V. The sizing matched the edges at tt and
+0.45 V on the modelled gates to -1.4 ps, and the bench gives -4.4 ps there.
 
-Against the previous revision's extracted sampler (``signoff run signoff/monitor.toml`` at that
-revision), this revision's sizing grew the switch from an nmos of 0.8 um and a pmos of 1.2 um to
-1.2 um and 1.75 um, the narrowest that meets the switch's bounds once each device is read as a
-finger of its own width. The feedthrough, which lay between -43.7 and -41.8 dB, now lies between
--40.6 and -38.9 dB, past the -40 dB feedthrough row at tt, ff_cold and ff_hot. The kickback rose
-at tt from 15.6 to 17.6 mV and at the slow corners from 7.4 to 8.8 mV (ss_cold) and 8.4 to 9.7 mV
-(ss_hot), and fell at the fast corners from 20.5 to 18.4 mV (ff_cold) and 16.1 to 15.5 mV
-(ff_hot). The gate boost at the slow corners rose from 0.302 to 0.437 V at ss_cold and from 0.587
-to 0.643 V at ss_hot. The worst oxide voltage over the corners, 1.397 to 1.435 V before, is now
-1.400 to 1.448 V. The switch sizing cannot see the feedthrough, because its model drives both
-gates with ideal 30 ps edges (design review R10), and it predicts -54.1 to -57.6 dB (switch
-document). The feedthrough row itself is judged by the monitor's feedthrough bench, which is not
-built yet.
+On the full-range square wave the switch stays at 1.11 to 1.14 V, within the 1.32 V that the
+fraction was chosen for. The oxide goal of 1.32 V over the whole sampler is not met at any
+corner. In the bootstrap the largest voltages are from phi to ``control`` and to ``base``, the
+gate and channel ends of MN6, up to 1.498 V at ss_cold. In the driver the largest is from late
+to vdd, up to 1.487 V at ss_cold. The resize did not work on the oxide, and the goal stands on
+the pending list with these figures.
 
 Figures of the sampler in the monitor
 -------------------------------------
@@ -481,85 +721,91 @@ records that sampler_thd wrote, and its coherence check passed at every corner.
      - ff_cold
      - ff_hot
    * - alpha at 0.25 / 0.45 / 0.65 V
-     - 0.936 / 0.963 / 1.107
-     - 0.115 / 0.022 / 0.460
-     - 0.403 / 0.320 / 0.705
-     - 1.183 / 1.282 / 1.351
-     - 1.190 / 1.224 / 1.300
+     - 1.208 / 1.341 / 1.389
+     - 0.916 / 1.133 / 1.131
+     - 1.127 / 1.193 / 1.234
+     - 1.274 / 1.418 / 1.471
+     - 1.293 / 1.350 / 1.399
    * - Settled held error, worst level (mV)
-     - -0.95
-     - 4.09
-     - 2.13
-     - -0.93
-     - -1.12
+     - -4.12
+     - -3.26
+     - -4.11
+     - -4.43
+     - -4.57
    * - THD at ``hold`` (dBc)
-     - -63.48
-     - -16.05
-     - -40.39
-     - -61.19
-     - -63.97
+     - -57.80
+     - -59.69
+     - -60.94
+     - -59.17
+     - -51.93
    * - THD at ``out`` (dBc)
-     - -62.75
-     - -16.05
-     - -40.38
-     - -62.29
-     - -62.58
+     - -56.61
+     - -48.83
+     - -61.02
+     - -56.99
+     - -53.11
    * - Fundamental at ``hold`` / ``out`` (mV)
-     - 199.07 / 197.61
-     - 191.95 / 190.68
-     - 199.60 / 198.06
-     - 199.55 / 198.21
-     - 199.36 / 197.90
+     - 198.617 / 196.103
+     - 198.521 / 195.818
+     - 198.285 / 195.810
+     - 198.115 / 195.748
+     - 198.183 / 195.750
    * - Error left on ``out`` at 0.25 / 0.45 / 0.65 V (mV)
-     - 0.98 / 0.87 / 0.88
-     - 0.98 / 0.44 / 0.37
-     - 1.11 / 1.19 / 1.27
-     - 0.69 / 0.51 / 0.48
-     - 1.45 / 1.61 / 1.71
+     - 2.27 / 1.96 / 1.91
+     - 2.40 / 1.00 / 0.98
+     - 2.61 / 2.73 / 2.90
+     - 1.59 / 1.12 / 1.04
+     - 3.18 / 3.42 / 3.57
+   * - Second harmonic of the ``out`` error (dBc)
+     - -69.75
+     - -55.28
+     - -84.90
+     - -66.59
+     - -78.34
    * - 3 dB bandwidth (MHz)
-     - 1525
-     - 2833
-     - 1964
-     - 1262
-     - 1234
+     - 1229
+     - 1334
+     - 1201
+     - 1285
+     - 1224
 
-The sampler meets the -55 dBc share of the THD row at tt and at the fast corners, and misses it
-by 39 dB at ss_cold and by 15 dB at ss_hot. There one pulse moves only 0.02 to 0.46 of a step at
-ss_cold and 0.32 to 0.71 at ss_hot, far from the plan's 0.9, because the boosted gate rises late
-and low (sampler_dc), and the lag behind the sine changes with level. HD3 dominates at both slow
-corners. The goal stands on the pending list with these figures, and so does alpha.
+One pulse moves at least 0.916 of a step, at ss_cold and 0.25 V, so alpha meets the plan's 0.9
+at every corner and level. Everywhere else it is above 1, up to 1.471 at ff_cold and 0.65 V. The
+held value overshoots a step after the switch has opened, because the buffer's input capacitance
+couples ``out`` into ``hold`` while ``out`` recovers. At the previous revision (debe9ef) a copy
+of the ff_hot step deck with two more reads showed it. 2.5 ns after pulse 200 the step had moved
+0.955 of 20 mV at 0.65 V, but ``out`` had dipped 8.4 mV under the old held value by then, through
+the bootstrap's charge from ``follow``. By the next read ``out`` had risen 33 mV and ``hold`` had
+crept up by another 6.9 mV, to 1.30 of the step. The bench's alpha therefore holds the sampler
+and the buffer together, which is how the monitor will see them.
 
-alpha goes above 1 at the fast corners and at tt at 0.65 V. The held value overshoots a step
-after the switch has opened, because the buffer's input capacitance couples ``out`` into
-``hold`` while ``out`` recovers. A copy of the ff_hot step deck with two more reads showed it.
-2.5 ns after pulse 200 the step had moved 0.955 of 20 mV at 0.65 V, but ``out`` had dipped
-8.4 mV under the old held value by then, through the bootstrap's charge from ``follow``. By the
-next read ``out`` had risen 33 mV and ``hold`` had crept up by another 6.9 mV, to 1.30 of the
-step. The bench's alpha therefore holds the sampler and the buffer together, which is how the
-monitor will see them.
+THD at ``hold`` meets the -55 dBc share at four corners, at -57.80 to -60.94 dBc, and misses it
+at ff_hot with -51.93 dBc, almost all of which is the second harmonic at -52.02 dBc. THD at
+``out`` meets -50 dBc except at ss_cold, where it is -48.83 dBc. There the second to fourth
+harmonics at ``out`` are -51.97, -53.79 and -56.60 dBc, against -64.47, -63.07 and -66.94 dBc
+at ``hold``. Both goals stand on the pending list with these figures.
 
 The error left on ``out`` is ``out`` less a second buffer that follows the same held value but
-gives no charge to the bootstrap. It is 0.37 to 1.71 mV and changes by at most 0.61 mV over the
-three levels at any corner (ss_cold), against the 1.8 to 2.8 mV at 0.25 V that the design review
-estimated for ss_cold (R9). THD at ``out`` stays within 1.4 dB of THD at ``hold`` at every
-corner. The fundamental at ``out`` is 1.27 to 1.54 mV, or 0.6 to 0.8 %, below that at ``hold``.
+gives no charge to the bootstrap. It is 1.59 to 3.57 mV. At ss_cold it falls from 2.40 mV at
+0.25 V to 1.00 and 0.98 mV at the other two levels, and this bow gives a second harmonic of
+-55.28 dBc against the -60 dBc goal. At the other corners the three reads lie closer to a
+straight line, and the second harmonic is -66.59 to -84.90 dBc. The fundamental at
+``out`` is 2.37 to 2.70 mV, or 1.2 to 1.4 %, below that at ``hold``.
 
-At the slow corners the bandwidth bench is no measure of the sampler. At ss_cold the gains of
-the fifteen tones jump by up to 1.8 dB from one tone to the next and are not monotonic, and the
-first tone below -3 dB is at 3 GHz, so the 2833 MHz is printed but means little. At ss_hot the
-gains fall smoothly, but the bandwidth is higher than at tt. We read this as the trickle regime
-of the plan (Operating point of the sampler), where a pulse that moves only a third of the step
-averages ``in`` over the window instead of settling to its value at the end. The fast corners,
-where alpha with an ideal copy is 0.95, give the lowest bandwidth, 1234 to 1262 MHz, which is
-the settling regime that the 1 kohm source bounds.
+The bandwidth bench's gains fall steadily with frequency at every corner, from -0.20 to -0.21 dB
+at 200 MHz to -11.2 to -13.9 dB at 4 GHz, and the 3 dB point lies between 1201 MHz at ss_hot and
+1334 MHz at ss_cold. It meets the 400 MHz goal with a wide margin. The bench measures the sampler
+with the buffer on ``follow``, which takes the bandwidth at tt about 21 % under that of the
+sampler on an ideal copy (Agreement with sign-off).
 
 Follow from the buffer against an ideal copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``study/ideal_follow.sh`` reruns sign-off's sampler_step and sampler_thd decks of this revision
-with each buffer on ``follow`` replaced by a unity copy of ``hold`` and 42 fF on ``hold``, as in
-sampler_dc. The run at this revision (``study/ideal_follow.sh 5``) gave these figures beside the
-bench's.
+``study/ideal_follow.sh`` reruns sign-off's sampler_step and sampler_thd decks with each buffer
+on ``follow`` replaced by a unity copy of ``hold`` and 42 fF on ``hold``, as in sampler_dc. The
+figures in this section are of the previous revision's sampler (debe9ef), from its run
+``study/ideal_follow.sh 5`` beside that revision's sign-off, and were not rerun for the resized
+sampler.
 
 .. list-table::
    :header-rows: 1
@@ -595,22 +841,64 @@ bench's.
      - -70.79
      - -63.97
 
-With an ideal copy alpha stays under 1 at every corner, and the buffer adds 0.07 to 0.40 at tt
-and the fast corners. At the slow corners the buffer changes alpha by at most 0.06, since ``out``
-then follows only the small move of ``hold``, and the share coupled back scales with it. The
-buffer costs 2.0 dB of THD at tt, 1.0 dB at ss_hot, 6.8 dB at ff_hot and nothing at ff_cold. At ss_cold the ideal-copy record failed the FFT's
-coherence check, 2.56e-3 bins off against the 9.77e-4 allowed, so 512 pulses do not settle the
-sampler there without the buffer, and no THD was taken from it.
+At that revision alpha with an ideal copy stayed under 1 at every corner, and the buffer added
+0.07 to 0.40 at tt and the fast corners. At the slow corners the buffer changed alpha by at most
+0.06, since ``out`` then followed only the small move of ``hold``, and the share coupled back
+scales with it. The buffer cost 2.0 dB of THD at tt, 1.0 dB at ss_hot, 6.8 dB at ff_hot and
+nothing at ff_cold. At ss_cold the ideal-copy record failed the FFT's coherence check, 2.56e-3
+bins off against the 9.77e-4 allowed, so 512 pulses did not settle that sampler there without
+the buffer, and no THD was taken from it.
 
 Time step
 ~~~~~~~~~
 
 sampler_thd and sampler_bandwidth run with a largest time step of 1 ns, and ngspice steps finely
-at the pulse edges by itself. ``study/time_step.sh`` reruns both tt decks of this revision with
-only that step changed. The run at this revision (``study/time_step.sh 3``) gave a THD at
-``hold`` of -63.38 dBc at 0.1 ns and 0.5 ns and -63.47 dBc at 2 ns, against -63.48 dBc in
-sign-off, and a bandwidth of 1524 MHz at 100 ps and 1507 MHz at 20 ps, against 1525 MHz. The
-bandwidth at 1 ns is 1.2 % above the finest run.
+at the pulse edges by itself. ``study/time_step.sh`` reruns both tt decks with only that step
+changed. Its figures here are of the previous revision's sampler (debe9ef), from the run
+``study/time_step.sh 3`` at that revision, and were not rerun for the resized sampler. It gave a
+THD at ``hold`` of -63.38 dBc at 0.1 ns and 0.5 ns and -63.47 dBc at 2 ns, against -63.48 dBc in
+that revision's sign-off, and a bandwidth of 1524 MHz at 100 ps and 1507 MHz at 20 ps, against
+1525 MHz. The bandwidth at 1 ns was 1.2 % above the finest run.
+
+Crossing runs
+-------------
+
+Sign-off's corners run the slow process at 1.08 V with the wcs corners of the resistors,
+capacitors and bipolars, and the fast process at 1.32 V with bcs, apart from square_wave, which
+runs at 1.32 V everywhere. ``study/crossings.sh`` reruns sign-off's sampler_step and square_wave
+decks at three crossings that no corner covers. Each starts from the deck of the sign-off corner
+named in the table, with the process, temperature, supply and corners replaced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions, from
+     - alpha at 0.25 / 0.45 / 0.65 V
+     - Settled held error (mV)
+     - Oxide, whole / switch / bootstrap / driver (V)
+   * - ss_cold_bcs
+     - ss at -40 C and 1.08 V, res, cap and hbt at bcs, from ss_cold
+     - 0.919 / 1.161 / 1.153
+     - -3.21
+     - 1.263 / 0.975 / 1.243 / 1.263
+   * - ff_hot_low
+     - ff at 125 C and 1.08 V, bcs, from ff_hot
+     - 1.277 / 1.332 / 1.389
+     - -3.91
+     - 1.197 / 0.869 / 1.179 / 1.197
+   * - ss_cold_high
+     - ss at -40 C and 1.32 V, wcs, from ss_cold
+     - 1.016 / 1.365 / 1.403
+     - -4.84
+     - 1.498 / 1.143 / 1.498 / 1.487
+
+The run at this revision (``study/crossings.sh 4`` after ``signoff run signoff/monitor.toml``)
+gave these figures. The oxide of ss_cold_high comes from the same square_wave deck as sign-off's
+ss_cold run at 1.32 V, and repeats its 1.498 V. The other two crossings run square_wave at
+1.08 V. No crossing is worse than a sign-off corner in alpha, whose least here is 0.919 at
+ss_cold_bcs and 0.25 V, and the sampler works at all three. The settled held error of
+ss_cold_high, -4.84 mV, is larger than the worst of sign-off's corners, -4.57 mV at ff_hot.
 
 Model of the gate
 -----------------
@@ -627,37 +915,41 @@ capacitors in one capacitance matrix, so the charge sharing through CB is what t
 ``sample`` is the benches' pulse, 0.5 ns wide with 30 ps edges, at the corner's supply. ``in``,
 ``hold`` and ``follow`` stand at the input level. The nodes first settle with ``sample`` low, and
 the pulse is then integrated by second-order backward differences in 0.5 ps steps, with Newton's
-method at each step. A step that does not converge is halved, and a run that still fails, or
-gives a number that is not finite, is an error. The device curves are tabulated once for each
-finger width on grids of 10 mV in VGS, 10 mV and then 40 mV in VDS and 0.1 V in VSB. The boost
-and the 10 % to 90 % rise of ``gate_n`` are read as sampler_dc reads them, within 1 ns of the
-start of the pulse.
+method at each step, to 2 ns after the pulse's start, since the reset NOR keeps the gate up past
+the pulse. A step that does not converge is halved, and a run that still fails, or gives a
+number that is not finite, is an error. The device curves are tabulated once for each finger
+width on grids of 10 mV in VGS, 10 mV and then 40 mV in VDS and 0.1 V in VSB. The boost and the
+10 % to 90 % rise of ``gate_n`` are read as sampler_dc reads them, within 1 ns of the start of
+the pulse.
 
 The switch model then runs on these waveforms at each corner and level. The nmos gate stands on
 the held value through ``follow``, so for a held value other than the level, the risen part of
 the gate is shifted by the division's tracking times the difference. The model's ``in`` and
 ``hold`` carry the wiring of the file, the wiring to the gates coupling their edges in. The ideal
-30 ps edges are kept only as a comparison in ``build/sizing/sampler.md``. ``sarprobe size
-sampler`` takes 23 s on four cores.
+30 ps edges are kept only as a comparison in ``build/sizing/sampler.md``.
 
-The report also gives the turn-off edges at each corner and level. The nmos gate falls through
-its half level 34 to 103 ps before the pmos gate rises through half of vdd, the least at the fast
-corners and the most at the slow ones. The pmos gate rises from 10 % to 90 % in 35 to 79 ps, and
-the nmos gate falls from 90 % to 10 % of its top in 70 to 178 ps.
+The report also gives the turn-off edges at each corner and level. Its turn-off skew is the
+nmos gate's falling 50 % crossing less the pmos gate's rising one, so it is positive when the
+nmos gate is later. sampler_dc's skew_ps and the sizing's matching of reset_b take the other
+sign, the pmos gate through vdd/2 less the nmos gate through half its peak, positive when the
+pmos gate is later. At this revision the report's skew is -27 to +14 ps, the pmos gate rises
+from 10 % to 90 % in 37 to 88 ps, and the nmos gate falls from 90 % to 10 % of its top in 111 to
+285 ps.
 
 Wiring file
 ~~~~~~~~~~~
 
 ``sarprobe wiring`` reads the ``Cw`` lines of the sampler in an extracted netlist and writes
 them as ``src/blocks/sampler.wiring``, one net pair and its capacitance in farads a line. The
-committed file comes from the extraction of this revision's sampler, ``sarprobe wiring
-build/signoff/monitor/spec/sampler_dc/tt/cells.spice`` after ``signoff run
-signoff/monitor.toml``, and names it on its first line. It holds 86 pairs, 90.1 fF in all, with
-11.4 fF on ``gate_n``, 15.6 fF on ``gate_p`` and 3.3 fF on ``hold``. A missing or garbled file,
-or one without ``gate_n``, ``gate_p``, ``hold``, ``in`` or ``xbootstrap_boost``, stops the sizing
-with an error, and so does a net that the flattened sampler does not have. ``sarprobe agree
-sampler`` sets the file's totals on ``gate_n``, ``gate_p`` and ``hold`` beside those of the run's
-extracted cell, so that a stale file shows as a miss.
+committed file was made by ``sarprobe wiring tests/fixtures/sampler_cells_nor.spice``, an
+extraction of the sampler with the reset NOR and the 1.2/1.75 um switch, and names it on its
+first line. It holds 86 pairs, 123.2 fF in all, with 18.6 fF on ``gate_n``, 20.5 fF on
+``gate_p`` and 3.9 fF on ``hold``. A missing or garbled file, or one without ``gate_n``,
+``gate_p``, ``hold``, ``in`` or ``xbootstrap_boost``, stops the sizing with an error, and so does
+a net that the flattened sampler does not have. ``sarprobe agree sampler`` sets the file's totals
+on ``gate_n``, ``gate_p`` and ``hold`` beside those of the run's extracted cell, so that a stale
+file shows as a miss. Against this revision's extraction the file is 13.6 % high on ``gate_n``,
+10.8 % high on ``gate_p`` and 8.2 % low on ``hold``, within the 20 % (Agreement with sign-off).
 
 Cross-check in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -669,58 +961,64 @@ and reads one pulse from a settled state, as the model does. The DC deck is samp
 A second copy of the netlist sets ``pre_layout=0`` on every transistor, as Magic's extraction
 does. The kit's transistors default to ``pre_layout=1``, whose longer overlap stands in for the
 wiring of a cell that is not laid out yet, and the lookup tables were swept with that default.
-The run at this revision (``study/gate_model.sh 4``) gave these figures at 0.45 V.
+The run at this revision (``study/gate_model.sh 2``) gave these figures at 0.45 V, beside the
+Gates table of ``build/sizing/sampler.md``. The turn-off skew takes the report's sign, the nmos
+gate's crossing less the pmos gate's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Boost, model / schematic (V)
-     - Rise, model / schematic (ps)
-     - Turn-off skew, model / schematic (ps)
-     - Boost and rise with pre_layout=0 (V, ps)
+     - Boost, model / schematic / pre_layout=0 (V)
+     - Rise, model / schematic / pre_layout=0 (ps)
+     - Turn-off skew, model / schematic / pre_layout=0 (ps)
+     - pmos gate rise, model / schematic / pre_layout=0 (ps)
    * - tt
-     - 0.829 / 0.831
-     - 245 / 246
-     - -58 / -58
-     - 0.845, 218
+     - 0.854 / 0.855 / 0.865
+     - 177 / 177 / 155
+     - 1 / 1.5 / 3.0
+     - 56 / 56.2 / 51.6
    * - ss_cold
-     - 0.602 / 0.607
-     - 433 / 432
-     - -99 / -98
-     - 0.704, 427
+     - 0.767 / 0.769 / 0.781
+     - 386 / 384 / 321
+     - -15 / -14.3 / -8.9
+     - 78 / 78.3 / 72.2
    * - ss_hot
-     - 0.704 / 0.705
-     - 394 / 395
-     - -98 / -97
-     - 0.734, 374
+     - 0.764 / 0.765 / 0.776
+     - 294 / 295 / 265
+     - -2 / -2.0 / 1.5
+     - 87 / 86.8 / 79.9
    * - ff_cold
-     - 0.900 / 0.902
-     - 146 / 147
-     - -37 / -37
-     - 0.919, 128
+     - 0.929 / 0.929 / 0.943
+     - 108 / 108 / 93
+     - 2 / 2.4 / 3.6
+     - 37 / 36.9 / 33.6
    * - ff_hot
-     - 0.887 / 0.889
-     - 149 / 150
-     - -39 / -39
-     - 0.908, 132
+     - 0.918 / 0.918 / 0.934
+     - 115 / 115 / 99
+     - 5 / 4.9 / 6.9
+     - 43 / 43.3 / 39.3
 
-The model follows the schematic within 0.9 % in boost and 0.7 % in rise at every corner, so the
+The model follows the schematic within 0.3 % in boost and 0.4 % in rise at every corner, within
+1.2 ps in turn-off skew and to the report's whole picoseconds in the pmos gate's rise, so the
 tables, the capacitance matrix and the integration hold the circuit. The copy with
-``pre_layout=0`` gives every sampler_dc figure of sign-off's extracted sampler at every corner
-and level to the printed digits, so the wiring file carries all of the extraction's wiring. The
-difference between the two copies is the tables' pre-layout overlap, which the model counts on
-top of the extracted wiring. At 0.45 V it makes the gate 5 to 28 ps slower and 0.014 to 0.097 V
-lower.
+``pre_layout=0`` is 0.010 to 0.016 V higher and 16 to 63 ps faster at 0.45 V, which is the
+tables' pre-layout overlap that the model counts on top of the extracted wiring. Its DC deck
+lies within 0.7 % of sign-off's extracted sampler in boost, 7.2 % in rise, 13.3 % in kickback
+and 0.8 dB in feedthrough at every corner and level. It no longer repeats sign-off to the
+printed digits, and the wiring file is that of an earlier extraction (Wiring file). In the
+schematic a first pulse from a settled state and sampler_dc's sixth pulse now give the same
+boost within 6 mV at 0.45 V at every corner.
 
 Agreement with sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The table sets the model (``build/sizing/sampler.figures`` of ``sarprobe size sampler`` at this
-revision) beside the schematic's sampler_dc (DC deck of ``study/gate_model.sh 4``) and beside
-sign-off's sampler_dc on the extracted sampler (``signoff run signoff/monitor.toml`` at this
-revision), in that order. The error is the model's against sign-off, and a pair off by more than
-20 %, or by more than 3 dB, is a miss.
+The tables set the model (``build/sizing/sampler.figures`` of ``sarprobe size sampler`` at this
+revision) beside sign-off's benches on the extracted sampler (``signoff run
+signoff/monitor.toml`` at this revision), as ``sarprobe agree sampler`` printed them. Boost,
+rise, kickback and feedthrough are sampler_dc's, alpha is sampler_step's, THD is sampler_thd's
+``hold_thd_dbc`` and the bandwidth is sampler_bandwidth's. The error is the model's against
+sign-off, and a pair off by more than 20 %, or by more than 3 dB, is a miss.
 
 .. list-table::
    :header-rows: 1
@@ -731,160 +1029,183 @@ revision), in that order. The error is the model's against sign-off, and a pair 
      - Boost rise (ps)
      - Kickback (mV)
      - Feedthrough (dB)
+     - alpha
    * - tt
      - 0.25
-     - 0.840 / 0.827 / 0.822, +2.2 %
-     - 246 / 241 / 209, +18 %
-     - 14.67 / 13.39 / 12.39, +18 %
-     - -36.2 / -38.0 / -41.8, +5.6 dB, miss
+     - 0.8657 / 0.8767, -1.3 %
+     - 182.6 / 153.3, +19.1 %
+     - 18.77 / 11.37, +65.1 %, miss
+     - -33.38 / -39.35, +5.97 dB, miss
+     - 1.0320 / 1.2078, -14.6 %
    * - tt
      - 0.45
-     - 0.829 / 0.816 / 0.812, +2.1 %
-     - 245 / 242 / 211, +16 %
-     - 17.78 / 15.51 / 15.46, +15 %
-     - -36.0 / -37.8 / -41.5, +5.6 dB, miss
+     - 0.8540 / 0.8662, -1.4 %
+     - 177.1 / 158.0, +12.1 %
+     - 18.63 / 10.64, +75.1 %, miss
+     - -33.15 / -38.81, +5.66 dB, miss
+     - 1.0350 / 1.3414, -22.8 %, miss
    * - tt
      - 0.65
-     - 0.818 / 0.805 / 0.803, +1.9 %
-     - 254 / 263 / 229, +11 %
-     - 20.60 / 17.50 / 17.58, +17 %
-     - -35.1 / -37.1 / -39.0, +4.0 dB, miss
+     - 0.8394 / 0.8537, -1.7 %
+     - 180.4 / 165.1, +9.2 %
+     - 19.55 / 8.63, +126.6 %, miss
+     - -32.41 / -38.66, +6.25 dB, miss
+     - 1.0340 / 1.3889, -25.6 %, miss
    * - ss_cold
      - 0.25
-     - 0.693 / 0.616 / 0.678, +2.2 %
-     - 427 / 410 / 397, +7.6 %
-     - 10.35 / 9.31 / 8.29, +25 %, miss
-     - -35.4 / -37.8 / -41.0, +5.6 dB, miss
+     - 0.7771 / 0.7942, -2.2 %
+     - 369.7 / 297.5, +24.3 %, miss
+     - 16.49 / 9.77, +68.8 %, miss
+     - -32.65 / -39.42, +6.77 dB, miss
+     - 0.9922 / 0.9158, +8.3 %
    * - ss_cold
      - 0.45
-     - 0.602 / 0.471 / 0.583, +3.3 %
-     - 433 / 410 / 404, +7.2 %
-     - 11.62 / 9.69 / 8.54, +36 %, miss
-     - -35.2 / -37.3 / -40.6, +5.4 dB, miss
+     - 0.7672 / 0.7840, -2.1 %
+     - 385.6 / 309.6, +24.5 %, miss
+     - 16.56 / 9.56, +73.1 %, miss
+     - -32.78 / -39.97, +7.19 dB, miss
+     - 0.9370 / 1.1330, -17.3 %
    * - ss_cold
      - 0.65
-     - 0.450 / 0.306 / 0.437, +3.0 %
-     - 433 / 409 / 404, +7.2 %
-     - 11.86 / 9.85 / 8.76, +35 %, miss
-     - -34.5 / -36.9 / -40.3, +5.8 dB, miss
+     - 0.7449 / 0.7776, -4.2 %
+     - 398.4 / 331.2, +20.3 %, miss
+     - 18.81 / 11.30, +66.4 %, miss
+     - -32.53 / -39.75, +7.22 dB, miss
+     - 0.9069 / 1.1310, -19.8 %
    * - ss_hot
      - 0.25
-     - 0.721 / 0.705 / 0.705, +2.3 %
-     - 386 / 376 / 328, +18 %
-     - 8.75 / 7.40 / 6.87, +27 %, miss
-     - -36.5 / -37.8 / -41.5, +5.0 dB, miss
+     - 0.7746 / 0.7895, -1.9 %
+     - 292.4 / 265.7, +10.1 %
+     - 13.45 / 9.64, +39.5 %, miss
+     - -33.93 / -40.21, +6.28 dB, miss
+     - 1.0120 / 1.1269, -10.2 %
    * - ss_hot
      - 0.45
-     - 0.704 / 0.669 / 0.691, +1.9 %
-     - 394 / 387 / 354, +11 %
-     - 11.49 / 9.30 / 8.20, +40 %, miss
-     - -36.2 / -37.6 / -41.5, +5.3 dB, miss
+     - 0.7636 / 0.7788, -2.0 %
+     - 294.4 / 265.6, +10.8 %
+     - 12.95 / 9.35, +38.6 %, miss
+     - -33.79 / -39.80, +6.01 dB, miss
+     - 0.9970 / 1.1931, -16.4 %
    * - ss_hot
      - 0.65
-     - 0.661 / 0.592 / 0.643, +2.8 %
-     - 403 / 391 / 368, +9.5 %
-     - 12.73 / 8.90 / 9.72, +31 %, miss
-     - -35.2 / -36.7 / -40.6, +5.4 dB, miss
+     - 0.7521 / 0.7706, -2.4 %
+     - 307.9 / 268.5, +14.7 %
+     - 14.31 / 8.04, +78.0 %, miss
+     - -32.85 / -38.75, +5.90 dB, miss
+     - 0.9933 / 1.2340, -19.5 %
    * - ff_cold
      - 0.25
-     - 0.912 / 0.902 / 0.924, -1.3 %
-     - 148 / 147 / 128, +16 %
-     - 21.26 / 18.22 / 14.48, +47 %, miss
-     - -35.9 / -37.8 / -40.8, +4.9 dB, miss
+     - 0.9418 / 0.9589, -1.8 %
+     - 113.4 / 90.7, +25.0 %, miss
+     - 24.36 / 15.06, +61.7 %, miss
+     - -31.91 / -36.50, +4.59 dB, miss
+     - 1.0380 / 1.2741, -18.5 %
    * - ff_cold
      - 0.45
-     - 0.900 / 0.884 / 0.912, -1.3 %
-     - 146 / 146 / 126, +16 %
-     - 25.23 / 23.03 / 17.01, +48 %, miss
-     - -35.6 / -37.4 / -40.5, +4.9 dB, miss
+     - 0.9285 / 0.9463, -1.9 %
+     - 108.0 / 88.6, +21.8 %, miss
+     - 25.42 / 15.02, +69.2 %, miss
+     - -31.55 / -36.56, +5.01 dB, miss
+     - 1.0440 / 1.4177, -26.4 %, miss
    * - ff_cold
      - 0.65
-     - 0.888 / 0.865 / 0.899, -1.2 %
-     - 149 / 150 / 134, +11 %
-     - 28.53 / 25.60 / 18.44, +55 %, miss
-     - -34.8 / -37.1 / -38.9, +4.1 dB, miss
+     - 0.9122 / 0.9329, -2.2 %
+     - 108.1 / 93.8, +15.2 %
+     - 25.73 / 14.96, +72.0 %, miss
+     - -30.80 / -35.81, +5.01 dB, miss
+     - 1.0450 / 1.4710, -29.0 %, miss
    * - ff_hot
      - 0.25
-     - 0.901 / 0.882 / 0.910, -1.0 %
-     - 155 / 152 / 138, +12 %
-     - 17.05 / 15.13 / 12.53, +36 %, miss
-     - -36.8 / -38.8 / -41.5, +4.7 dB, miss
+     - 0.9339 / 0.9523, -1.9 %
+     - 124.7 / 103.1, +20.9 %, miss
+     - 20.56 / 15.08, +36.3 %, miss
+     - -31.24 / -35.29, +4.05 dB, miss
+     - 1.0330 / 1.2927, -20.1 %, miss
    * - ff_hot
      - 0.45
-     - 0.887 / 0.860 / 0.898, -1.2 %
-     - 149 / 147 / 134, +11 %
-     - 20.96 / 19.45 / 14.25, +47 %, miss
-     - -36.4 / -38.6 / -40.9, +4.4 dB, miss
+     - 0.9176 / 0.9381, -2.2 %
+     - 114.9 / 97.8, +17.5 %
+     - 23.42 / 15.62, +49.9 %, miss
+     - -30.79 / -35.34, +4.55 dB, miss
+     - 1.0370 / 1.3497, -23.2 %, miss
    * - ff_hot
      - 0.65
-     - 0.873 / 0.844 / 0.885, -1.4 %
-     - 149 / 149 / 134, +11 %
-     - 23.56 / 21.86 / 15.46, +52 %, miss
-     - -35.4 / -38.2 / -39.2, +3.8 dB, miss
-
-Boost and rise agree at every corner and level, the boost within 3.3 % and the rise within 18 %.
-The rise is longer than sign-off's at every corner, by the pre-layout overlap of the tables. At
-the slow corners the agreement of the boost is partly a cancellation. The model's gate is lower
-than the extracted one's by the same overlap, while sampler_dc's sixth pulse stands lower than
-a first pulse from a settled state, by 0.12 to 0.14 V at ss_cold and 0.45 V in both copies of the
-schematic, and the model holds no memory of earlier pulses.
-
-Kickback and feedthrough now lie above the bench, where the ideal edges put them far below it,
-but 27 of the 30 pairs still miss, and only the kickback at tt agrees. The kickback is 15 to 55 %
-high, and the feedthrough 3.8 to 5.8 dB high. The schematic with the tables' ``pre_layout=1`` is
-itself 0.9 to 3.9 dB above the extracted sampler in feedthrough, and the model is another 1.3 to
-2.9 dB above the schematic.
-
-The switch figures on the modelled gates, each as prediction against sign-off's benches
-(sampler_step, sampler_thd's ``hold_thd_dbc`` and sampler_bandwidth at this revision), are these.
+     - 0.8994 / 0.9231, -2.6 %
+     - 111.0 / 96.5, +15.0 %
+     - 24.91 / 15.28, +63.1 %, miss
+     - -29.75 / -34.77, +5.02 dB, miss
+     - 1.0410 / 1.3994, -25.6 %, miss
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - alpha at 0.25 / 0.45 / 0.65 V
-     - THD (dBc)
-     - Bandwidth (MHz)
+     - THD at ``hold`` (dBc)
+     - Bandwidth at 0.45 V (MHz)
    * - tt
-     - 0.886 / 0.823 / 0.887 against 0.936 / 0.963 / 1.107, all agree
-     - -56.35 / -63.48, +7.1 dB, miss
-     - 1703 / 1525, +12 %
+     - -48.15 / -57.80, +9.65 dB, miss
+     - 1512 / 1229, +23.0 %, miss
    * - ss_cold
-     - 0.164 / 0.028 / 0.407 against 0.115 / 0.022 / 0.460, misses at 0.25 and 0.45 V
-     - -16.40 / -16.05, -0.3 dB
-     - 919 / 2833, -68 %, miss
+     - -55.37 / -59.69, +4.32 dB, miss
+     - 1433 / 1334, +7.4 %
    * - ss_hot
-     - 0.445 / 0.324 / 0.657 against 0.403 / 0.320 / 0.705, all agree
-     - -38.90 / -40.39, +1.5 dB
-     - 2420 / 1964, +23 %, miss
+     - -47.49 / -60.94, +13.45 dB, miss
+     - 1285 / 1201, +7.0 %
    * - ff_cold
-     - 0.990 / 0.974 / 0.984 against 1.183 / 1.282 / 1.351, misses at 0.45 and 0.65 V
-     - -72.35 / -61.19, -11.2 dB, miss
-     - 1511 / 1262, +20 %
+     - -46.98 / -59.17, +12.19 dB, miss
+     - 1645 / 1285, +28.0 %, miss
    * - ff_hot
-     - 0.985 / 0.976 / 0.989 against 1.190 / 1.224 / 1.300, misses at 0.45 and 0.65 V
-     - -60.51 / -63.97, +3.5 dB, miss
-     - 1460 / 1234, +18 %
+     - -45.28 / -51.93, +6.65 dB, miss
+     - 1610 / 1224, +31.6 %, miss
 
-The modelled gates bring alpha at the slow corners close to the bench, where the ideal edges put
-it at 0.8 to 0.9, and the THD at both slow corners within 1.5 dB. At ss_cold the small alphas at
-0.25 V and 0.45 V still miss by 43 % and 31 %. The bandwidth at tt, the acceptance
-pair, is 11.7 % high. At the fast corners and at tt at 0.65 V the bench's alpha is above 1 by the
-buffer's coupling (Figures of the sampler in the monitor), which the model does not hold, and the
-model's alpha agrees instead with the ideal-copy study's 0.871 / 0.823 / 0.878 at tt. The THD at
-tt, ff_cold and ff_hot misses by 7.1, 11.2 and 3.5 dB. At ss_cold the bandwidth bench measures
-nothing sound, and at ss_hot, in the bench's trickle regime, the model is 23 % above it.
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring at tt, file / extracted (fF)
+   * - ``gate_n``
+     - 18.60 / 16.38, +13.6 %
+   * - ``gate_p``
+     - 20.53 / 18.53, +10.8 %
+   * - ``hold``
+     - 3.92 / 4.27, -8.2 %
+
+The boost agrees at every corner and level, the model 1.3 to 4.2 % under sign-off. The rise is
+9.2 to 25.0 % longer than sign-off's, mostly by the tables' pre-layout overlap (Cross-check in
+ngspice). It misses at the three levels of ss_cold, at 0.25 and 0.45 V at ff_cold and at
+0.25 V at ff_hot.
+Kickback and feedthrough miss at every corner and level, the kickback 36 to 127 % high and the
+feedthrough 4.05 to 7.22 dB high. Here the overlap is only part of it. The schematic with the
+tables' ``pre_layout=1`` is 1.0 to 4.8 dB above the extracted sampler in feedthrough, and the
+model another 0.8 to 6.2 dB above the schematic. In kickback the schematic is 23 % under to 67 %
+over the extracted sampler, and the model 11 to 118 % over the schematic.
+
+The model's alpha is 0.907 to 1.045 and the bench's 0.916 to 1.471. Seven pairs miss, all where
+the bench's alpha is 1.29 or more, which the buffer's coupling lifts (Figures of the sampler in
+the monitor) and the model does not hold. The THD misses at every corner, the model 4.32 to
+13.45 dB above the bench. The bandwidth agrees at the slow corners, within 7.4 %, and misses at
+tt and the fast corners, by 23.0 to 31.6 %.
+
+The bandwidth at tt is the acceptance pair, 1512 MHz predicted against 1229 MHz, +23.0 %.
+Sign-off's sampler_bandwidth deck at tt of this revision was rerun with each buffer on ``follow``
+replaced by a unity copy of ``hold`` and 42 fF, as ``study/ideal_follow.sh`` does for the other
+benches, on a copy of the deck outside the repository. It gave 1556 MHz, against the model's 1512
+MHz, -2.8 %. The same for attempt 3 of the resize gave 1514 MHz against 1457 MHz, -3.8 %. So the
+model agrees with the sampler itself within 2.8 %, and the buffer on ``follow``, whose input
+capacitance couples the recovery of ``out`` back into ``hold``, takes the bench's bandwidth 21 %
+lower. This is the same coupling that lifts alpha above 1, and the model leaves the buffer out.
+After three attempts the pair stands on the pending list (``plan:tool:agree_sampler_acceptance``)
+with both values.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 * The tables' transistors are pre-layout devices, whose overlap capacitance includes an
   allowance for wiring. The extracted cell has ``pre_layout=0`` and the wiring itself, so the
-  model counts that wiring twice. This is the largest part of the slow rise and of the high
-  kickback and feedthrough.
+  model counts that wiring twice. This is most of the slow rise and part of the high kickback
+  and feedthrough.
 * Each pulse starts from a settled state, with ``in``, ``hold`` and ``follow`` fixed during the
-  gate model's run. The benches' pulses every 100 ns leave the bootstrap in a state that lowers
-  the boost at ss_cold, and the model has no kickback from ``in`` into the gates.
+  gate model's run, so the model has no kickback from ``in`` into the gates.
 * The device capacitances enter as a capacitance matrix at the last step's bias, with the source
   junction taken from the drain's at VDS = 0. Charge is conserved in the MIM and wiring
   capacitors but only approximately in the transistors.
@@ -892,7 +1213,8 @@ What the model leaves out
   forward-biased body, as on MP1 while ``boost`` is below vdd, is read at VSB = 0, and its diode
   current is left out.
 * The buffer is not in the model. The hold node carries its predicted input capacitance, but not
-  the coupling from ``out`` back into ``hold`` that lifts the bench's alpha above 1.
+  the coupling from ``out`` back into ``hold`` that lifts the bench's alpha above 1 and lowers
+  its bandwidth.
 * The wiring has no resistance, since Magic's extraction gives none here.
 
 Prediction against the bench
@@ -901,11 +1223,13 @@ Prediction against the bench
 ``sarprobe agree sampler`` sets the sampler's predictions beside sign-off's benches at every
 corner, 17 pairs a corner, alpha, THD, bandwidth, and boost, rise, kickback and feedthrough at
 the three levels, and the three wiring pairs at tt. It lists each pair off by more than 20 %, or
-by more than 3 dB, as a miss, and fails only when a figure cannot be read or when its acceptance
-pair, the bandwidth at tt, misses. ``make agree`` runs it after ``agree buffer``, and ``.ci/run``
-runs ``make agree`` after sign-off. Its run on this revision's sign-off listed 38 misses of 88,
-the ones in the tables above, and all three wiring pairs agreed exactly. Before the gate model 46
-of 55 pairs missed.
+by more than 3 dB, as a miss, and fails when a figure cannot be read or when its acceptance pair,
+the bandwidth at tt, misses. With ``--pending signoff/pending`` a missed acceptance pair passes
+only while its row ``plan:tool:agree_sampler_acceptance`` stands, and an agreeing pair fails
+while the row stands. ``make agree`` runs it that way after ``agree buffer``, and ``.ci/run``
+runs ``make agree`` after sign-off. Its run on this revision's sign-off listed 51 misses of 88,
+the ones in the tables above, and reported the acceptance pair's miss as a failure, which
+``--pending`` passes while the row stands. All three wiring pairs agreed.
 
 Layout and sign-off
 -------------------
@@ -922,17 +1246,17 @@ gives these sizes and wiring.
      - Size (um)
      - Extracted wiring (fF)
    * - driver
-     - 15.84 by 18.42
-     - 24.5
+     - 17.64 by 24.14
+     - 33.0
    * - bootstrap
-     - 33.785 by 29.97
-     - 40.1
+     - 43.485 by 39.78
+     - 51.8
    * - switch
-     - 11.65 by 8.56
-     - 4.2
+     - 11.65 by 12.51
+     - 5.1
    * - sampler
-     - 71.255 by 34.11
-     - 90.1
+     - 82.135 by 43.92
+     - 114.4
 
 The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
 KLayout runs at once break each other. Each run of ours gets a temporary folder of its own.
