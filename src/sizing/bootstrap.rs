@@ -698,28 +698,33 @@ pub fn switch_loads(wiring: &Wiring) -> Result<Loads, Error> {
     })
 }
 
-/// Runs the gate model at every corner and level with `follow` at the level, then the switch
-/// model on its gates, and again on ideal edges.
-pub fn predict(
-    design: &Design,
-    conditions: &mut [Conditions],
-    switch: &SwitchSizes,
-    wiring: &Wiring,
-) -> Result<Vec<Prediction>, Error> {
-    let loads = switch_loads(wiring)?;
+/// Sets each corner's division and the switch's wiring loads for the models.
+fn prepare(design: &Design, conditions: &mut [Conditions], loads: Loads) {
     for (corner, division) in conditions.iter_mut().zip(&design.divisions) {
         corner.boost_fraction = division.fraction;
         corner.tracking = division.tracking;
         corner.loads = loads;
         corner.modelled = None;
     }
+}
+
+/// Runs the gate model at every corner and level with `follow` at the level, and leaves each
+/// corner's gate waveforms in its conditions for the switch model. Returns the gates' figures.
+fn model_gates(
+    design: &Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+    levels: &[f64],
+) -> Result<Vec<Vec<GateFigures>>, Error> {
+    prepare(design, conditions, switch_loads(wiring)?);
     let parallel = std::thread::available_parallelism().map_or(1, |count| count.get());
     let shared: &[Conditions] = conditions;
     let models = spice::in_parallel(shared.len(), parallel, |index| {
         GateModel::new(&shared[index], &design.sizes, switch, wiring)
     })?;
     let tasks: Vec<(usize, f64)> = (0..models.len())
-        .flat_map(|index| THD_LEVELS.iter().map(move |&level| (index, level)))
+        .flat_map(|index| levels.iter().map(move |&level| (index, level)))
         .collect();
     let runs = spice::in_parallel(tasks.len(), parallel, |slot| {
         let (index, level) = tasks[slot];
@@ -739,6 +744,18 @@ pub fn predict(
     for (corner, waves) in conditions.iter_mut().zip(waves) {
         corner.modelled = Some(waves);
     }
+    Ok(gates)
+}
+
+/// Runs the gate model at every corner and level with `follow` at the level, then the switch
+/// model on its gates, and again on ideal edges.
+pub fn predict(
+    design: &Design,
+    conditions: &mut [Conditions],
+    switch: &SwitchSizes,
+    wiring: &Wiring,
+) -> Result<Vec<Prediction>, Error> {
+    let gates = model_gates(design, conditions, switch, wiring, &THD_LEVELS)?;
     let modelled = switch::all_figures(conditions, switch, Depth::Full)?;
     let mut kept = Vec::new();
     for corner in conditions.iter_mut() {
@@ -956,35 +973,7 @@ pub fn least_alpha(
     switch: &SwitchSizes,
     wiring: &Wiring,
 ) -> Result<(f64, String), Error> {
-    let loads = switch_loads(wiring)?;
-    for (corner, division) in conditions.iter_mut().zip(&design.divisions) {
-        corner.boost_fraction = division.fraction;
-        corner.tracking = division.tracking;
-        corner.loads = loads;
-        corner.modelled = None;
-    }
-    let parallel = std::thread::available_parallelism().map_or(1, |count| count.get());
-    let shared: &[Conditions] = conditions;
-    let models = spice::in_parallel(shared.len(), parallel, |index| {
-        GateModel::new(&shared[index], &design.sizes, switch, wiring)
-    })?;
-    let tasks: Vec<(usize, f64)> = (0..models.len())
-        .flat_map(|index| LEVELS.iter().map(move |&level| (index, level)))
-        .collect();
-    let runs = spice::in_parallel(tasks.len(), parallel, |slot| {
-        let (index, level) = tasks[slot];
-        models[index]
-            .run(level, level)?
-            .waves(design.divisions[index].tracking)
-    })?;
-    let mut waves: Vec<BTreeMap<i64, Arc<Waves>>> =
-        models.iter().map(|_| BTreeMap::new()).collect();
-    for ((index, level), wave) in tasks.iter().zip(runs) {
-        waves[*index].insert(switch::microvolts(*level), Arc::new(wave));
-    }
-    for (corner, waves) in conditions.iter_mut().zip(waves) {
-        corner.modelled = Some(waves);
-    }
+    model_gates(design, conditions, switch, wiring, &LEVELS)?;
     let figures = switch::all_figures(conditions, switch, Depth::Levels)?;
     for corner in conditions.iter_mut() {
         corner.modelled = None;
@@ -1013,15 +1002,11 @@ fn typical_gates(
     switch: &SwitchSizes,
     wiring: &Wiring,
 ) -> Result<GateFigures, Error> {
-    let loads = switch_loads(wiring)?;
-    let index = conditions
+    prepare(design, conditions, switch_loads(wiring)?);
+    let corner = conditions
         .iter()
-        .position(|corner| corner.corner.name == "tt")
+        .find(|corner| corner.corner.name == "tt")
         .ok_or_else(|| Error::Tool("the sizing needs the tt corner".to_string()))?;
-    let corner = &mut conditions[index];
-    corner.boost_fraction = design.divisions[index].fraction;
-    corner.tracking = design.divisions[index].tracking;
-    corner.loads = loads;
     let level = (RANGE.0 + RANGE.1) / 2.0;
     GateModel::new(corner, &design.sizes, switch, wiring)?
         .run(level, level)?
