@@ -1,11 +1,11 @@
 # sarprobe: build, generate and sign off
 
 SARPROBE = target/release/sarprobe
-BLOCKS = switch driver bootstrap sampler buffer
-SIZED = buffer switch sampler
+BLOCKS = switch driver bootstrap sampler buffer monitor
+
 JOBS ?= $(shell nproc)
 
-.PHONY: all tool tables sizes views agree agree-buffer agree-sampler lock signoff test clean
+.PHONY: all tool tables sizes views generate guard-ring agree agree-buffer agree-sampler lock signoff test clean
 
 all: views
 
@@ -18,9 +18,13 @@ tables: tool
 	$(SARPROBE) sweep all -j $(JOBS)
 
 sizes: tool
-	$(foreach block,$(SIZED),$(SARPROBE) size $(block) &&) true
+	$(SARPROBE) size monitor
 
 views: sizes
+	$(MAKE) generate
+
+# Netlists, layouts and LEF from the sizes in build/sizing, without sizing again
+generate: tool
 	$(foreach block,$(BLOCKS),$(SARPROBE) generate $(block) &&) true
 
 # The buffer's predictions against its own benches at tt, on the sizes and netlist in build
@@ -38,6 +42,11 @@ agree: tool
 	$(SARPROBE) agree buffer -j $(JOBS) || status=1; \
 	$(SARPROBE) agree sampler --pending signoff/pending || status=1; \
 	exit $$status
+
+# The project's guard-ring check on the monitor, generated again from the sizes in build/sizing
+guard-ring: tool
+	$(SARPROBE) generate monitor
+	klayout -b -r checks/guard_ring.py -rd gds=build/gds/monitor.gds -rd blocks=build/gds/monitor.blocks
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

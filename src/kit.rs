@@ -114,6 +114,7 @@ pub mod rule {
     pub const TOPMETAL1_WIDTH: i64 = 1640;
     pub const METAL5_ENCLOSE_MIM: i64 = 600;
     pub const NWELL_ENCLOSE_PACTIV: i64 = 310;
+    pub const ACTIV_SPACE: i64 = 210;
 }
 
 /// The kit's devices that a cell may hold.

@@ -129,17 +129,24 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             };
             let build = arguments.path("--build", "build");
             let tables = arguments.path("--tables", lut::FOLDER);
-            let report = match block.as_str() {
-                "switch" => sizing::switch::size(&build, &tables)?,
-                "sampler" => sizing::bootstrap::size(&build, &tables)?,
-                "buffer" => sizing::buffer::size(&build, &tables)?,
+            let reports = match block.as_str() {
+                "switch" => vec![sizing::switch::size(&build, &tables)?],
+                "sampler" => vec![sizing::bootstrap::size(&build, &tables)?],
+                "buffer" => vec![sizing::buffer::size(&build, &tables)?],
+                "monitor" => vec![
+                    sizing::buffer::size(&build, &tables)?,
+                    sizing::switch::size(&build, &tables)?,
+                    sizing::bootstrap::size(&build, &tables)?,
+                ],
                 other => {
                     return Err(Error::Input(format!(
-                        "sarprobe size knows switch, sampler and buffer, not '{other}'"
+                        "sarprobe size knows switch, sampler, buffer and monitor, not '{other}'"
                     )));
                 }
             };
-            println!("{}", report.display());
+            for report in reports {
+                println!("{}", report.display());
+            }
             Ok(())
         }
         Some("generate") => {

@@ -8,8 +8,8 @@
 * The tones reach in only from 3 ns before to 2 ns after each pulse. The switch is open between
 * pulses, so the held values are the same, and the time step needs to follow the 4 GHz tone only
 * inside these windows (design review, R8).
-* The first 192 pulses settle the slowest alpha, 0.03 at ss_cold, to 0.3 % of its start, and the
-* next 64 are read 1 ns before each following pulse. Each tone's gain is its bin's amplitude
+* Each hold starts at 0.45 V, the first 16 pulses settle it, since one pulse moves 0.9 of a step
+* or more, and the next 64 are read 1 ns before each following pulse. Each tone's gain is its bin's amplitude
 * against the reference's in the same bin.
 .param period=100n
 vsupply vdd 0 {vdd}
@@ -69,12 +69,12 @@ xdut_reference in_reference sample out_reference hold_reference vdd 0 sampler
 xbuffer_reference hold_reference out_reference out_reference bias_reference vdd 0 buffer
 ibias_reference vdd bias_reference 2u
 cload_reference out_reference 0 10p
-.ic v(hold_group1)=0.45 v(out_group1)=0.45 v(hold_group2)=0.45 v(out_group2)=0.45 v(hold_group3)=0.45 v(out_group3)=0.45 v(hold_group4)=0.45 v(out_group4)=0.45 v(hold_group5)=0.45 v(out_group5)=0.45 v(hold_reference)=0.45 v(out_reference)=0.45
+.ic v(hold_group1)=0.45 v(hold_group2)=0.45 v(hold_group3)=0.45 v(hold_group4)=0.45 v(hold_group5)=0.45 v(hold_reference)=0.45
 
 .control
 set num_threads=1
 let period = 100e-9
-let first = 5e-9 + 193 * period - 1e-9
+let first = 5e-9 + 17 * period - 1e-9
 let stop = first + 63 * period + 1e-9
 tran 10p $&stop 0 1n
 

@@ -2,12 +2,12 @@
 
 * Each level has two samplers, each with its own buffer whose out carries 10 pF and drives follow,
 * fed through the benches' source of 1 kohm with 10 fF. One source steps by 20 mV, 50 ns before
-* pulse 200, and the other stays at the level. Alpha is the step's move of the held value in that
+* pulse 20, and the other stays at the level. Alpha is the step's move of the held value in that
 * pulse less the move without the step, over 20 mV, so the pedestal and any settling left cancel.
-* The first 200 pulses settle the slowest alpha, 0.022 at ss_cold and 0.45 V, to 1.2 % of its
-* start. Reads are 1 ns before the next pulse.
+* Each hold starts at its level, and 20 pulses settle the pedestal and out, since one pulse
+* moves 0.9 of a step or more. Reads are 1 ns before the next pulse.
 .param period={1/10e6 + 1/(256*10e6)}
-.param step_at={5n + 200 * period - 50n}
+.param step_at={5n + 20 * period - 50n}
 vsupply vdd 0 {vdd}
 vsample sample 0 pulse(0 {vdd} 5n 30p 30p 0.47n {period})
 vstep_250 source_step_250 0 pwl(0 0.25 {step_at} 0.25 {step_at + 1n} 0.27)
@@ -52,12 +52,13 @@ xdut_650 in_650 sample out_650 hold_650 vdd 0 sampler
 xbuffer_650 hold_650 out_650 out_650 bias_650 vdd 0 buffer
 ibias_650 vdd bias_650 2u
 cload_650 out_650 0 10p
-.ic v(hold_step_250)=0.25 v(out_step_250)=0.25 v(hold_250)=0.25 v(out_250)=0.25 v(hold_step_450)=0.45 v(out_step_450)=0.45 v(hold_450)=0.45 v(out_450)=0.45 v(hold_step_650)=0.65 v(out_step_650)=0.65 v(hold_650)=0.65 v(out_650)=0.65
+
+.ic v(hold_step_250)=0.25 v(hold_250)=0.25 v(hold_step_450)=0.45 v(hold_450)=0.45 v(hold_step_650)=0.65 v(hold_650)=0.65
 
 .control
 set num_threads=1
 let period = 1/10e6 + 1/(256*10e6)
-let before = 5e-9 + 200 * period - 1e-9
+let before = 5e-9 + 20 * period - 1e-9
 let after = before + period
 let stop = after + 2e-9
 tran 2n $&stop 0 2n

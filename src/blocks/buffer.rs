@@ -241,16 +241,19 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     layout.place(&resistor, resistor_x, resistor_y);
     let vss = ring(&mut layout, "vss", width, height).map_err(|error| in_layout(NAME, error))?;
 
-    // vss: the input rows' strip from the ring's left side, and the dummies' gates to the ring
+    // vss: the input rows' strip, joined to the ring on Metal1, and the dummies' gates to the
+    // ring. The strip's active stops short of the ring, so that the ring stays one clean loop
+    // for the guard-ring check.
+    let strip_x = RING + rule::ACTIV_SPACE;
     let strip = Device::Tap {
         name: "TS".to_string(),
         model: Model::Ptap1,
         net: Net::new("vss"),
-        width: Length(input_right - RING),
+        width: Length(input_right - strip_x),
         length: Length(RING),
     };
     strip.check()?;
-    layout.place(&strip, RING, strip_y);
+    layout.place(&strip, strip_x, strip_y);
     layout.add(Rect::new(
         kit::METAL1,
         90,
@@ -403,6 +406,15 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     }
     layout.pin("vdd", rail, LefPinDirection::Inout, PinUse::Power);
     layout.pin("vss", vss, LefPinDirection::Inout, PinUse::Ground);
+
+    // The output rows' rail lies on the ring, so the contents start at the ring's inner edge.
+    layout.block(Rect::new(
+        kit::ACTIV,
+        left,
+        RING,
+        width - RING - RING_GAP,
+        height - RING - RING_GAP,
+    ));
     layout.translate(RING_EDGE, RING_EDGE);
     Ok(layout)
 }

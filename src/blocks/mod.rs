@@ -3,6 +3,7 @@
 pub mod bootstrap;
 pub mod buffer;
 pub mod driver;
+pub mod monitor;
 pub mod sampler;
 pub mod switch;
 
@@ -87,19 +88,20 @@ impl Outputs {
     }
 }
 
-pub const BLOCKS: [&str; 5] = [
+pub const BLOCKS: [&str; 6] = [
     switch::NAME,
     driver::NAME,
     bootstrap::NAME,
     sampler::NAME,
     buffer::NAME,
+    monitor::NAME,
 ];
 
-/// The sizes file that a block reads by default. The driver and the bootstrap share the
-/// sampler's.
+/// The sizes file that a block reads by default. The driver, the bootstrap and the monitor share
+/// the sampler's, and the monitor reads the switch's and the buffer's beside it.
 pub fn sizes_file(build: &Path, block: &str) -> PathBuf {
     match block {
-        driver::NAME | bootstrap::NAME => sizing::sizes_file(build, sampler::NAME),
+        driver::NAME | bootstrap::NAME | monitor::NAME => sizing::sizes_file(build, sampler::NAME),
         _ => sizing::sizes_file(build, block),
     }
 }
@@ -132,6 +134,14 @@ pub fn generate(block: &str, sizes_file: &Path, build: &Path) -> Result<Outputs,
             let sizes = RoleSizes::read(sizes_file, &buffer::roles())?;
             let layout = buffer::layout(&sizes)?;
             (buffer::circuit(&sizes, layout.taps())?.spice()?, layout)
+        }
+        monitor::NAME => {
+            let sizes = RoleSizes::read(sizes_file, &sampler::roles())?;
+            let switch_sizes = SwitchSizes::read(&sizes_file.with_file_name("switch.sizes"))?;
+            let buffer_sizes =
+                RoleSizes::read(&sizes_file.with_file_name("buffer.sizes"), &buffer::roles())?;
+            let monitor = monitor::build(&sizes, &switch_sizes, &buffer_sizes)?;
+            (monitor.netlist, monitor.layout)
         }
         _ => return Err(unknown_block(block)),
     };

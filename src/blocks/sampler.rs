@@ -10,9 +10,10 @@ use lef21::LefPinDirection;
 use crate::Error;
 use crate::blocks::{bootstrap, driver, in_layout, switch};
 use crate::circuit::{Cell, Device, Instance, Net};
-use crate::kit::{self, Model, rule};
+use crate::kit::{self, Model};
+use crate::layout::lanes::{Jog, LANE_MARGIN, LANE_PITCH, order, outline, route_gap};
 use crate::layout::rows::{RING, RING_EDGE, RING_GAP, ring};
-use crate::layout::{Layout, PinUse, Rect, via_stack};
+use crate::layout::{Layout, PinUse, Rect};
 use crate::sizing::{RoleSizes, SwitchSizes};
 
 pub const NAME: &str = "sampler";
@@ -76,28 +77,8 @@ pub struct Sampler {
 const LIFT_STEP: i64 = 310;
 const LIFT_STEPS: i64 = 16;
 
-/// Metal3 lanes in a gap, their first one this far from the left cell
-const LANE_PITCH: i64 = 620;
-const LANE_MARGIN: i64 = 500;
-
-/// Least distance between a Metal2 wire and a pad of another net at a different height
-const WIRE_CLEAR: i64 = 620;
-
-/// Least Metal2 and Metal3 space (M2.b, M3.b)
-const METAL_SPACE: i64 = 210;
-
 /// Width of the Metal1 ties from each cell's ring down to the outer ring
 const TIE_WIDTH: i64 = 1000;
-
-/// One net across a gap: from the left cell's pin, to the right cell's pin, up to one of the
-/// crossings above the cells, or down to the bottom edge.
-struct Jog<'a> {
-    net: &'a str,
-    left: Option<i64>,
-    right: Option<i64>,
-    up: Option<usize>,
-    down: bool,
-}
 
 pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, Error> {
     let driver_layout = driver::layout(sizes)?;
@@ -108,9 +89,9 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
     let switch_cell = switch::circuit(switch_sizes)?;
 
     // Cells side by side, the switch lifted to meet the bootstrap's gate_n
-    let driver_size = outline(&driver_layout)?;
-    let bootstrap_size = outline(&bootstrap_layout)?;
-    let switch_size = outline(&switch_layout)?;
+    let driver_size = outline(&driver_layout).map_err(|error| in_layout(NAME, error))?;
+    let bootstrap_size = outline(&bootstrap_layout).map_err(|error| in_layout(NAME, error))?;
+    let switch_size = outline(&switch_layout).map_err(|error| in_layout(NAME, error))?;
     let pin = |layout: &Layout, net: &str| {
         layout
             .pins
@@ -185,7 +166,8 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
         &first,
         true,
         &crossings,
-    )?;
+    )
+    .map_err(|error| in_layout(NAME, error))?;
 
     let second_x = route_gap(
         &mut layout,
@@ -194,7 +176,8 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
         &second,
         false,
         &crossings,
-    )?;
+    )
+    .map_err(|error| in_layout(NAME, error))?;
 
     // Crossings above the bootstrap
     for (net, y) in [("gate_p", crossings[0]), ("vdd", crossings[1])] {
@@ -263,6 +246,13 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
         PinUse::Analog,
     );
     layout.pin("vss", vss, LefPinDirection::Inout, PinUse::Ground);
+    layout.block(Rect::new(
+        kit::ACTIV,
+        driver_at.0,
+        base_y,
+        switch_at.0 + switch_size.0,
+        crossings[1] + 100,
+    ));
     layout.translate(RING_EDGE, RING_EDGE);
 
     // Netlist
@@ -281,136 +271,6 @@ pub fn layout(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Layout, E
     Ok(build(sizes, switch_sizes)?.layout)
 }
 
-/// Size of a generated cell from the origin. Its ring's pSD reaches past the ring's Metal1.
-fn outline(layout: &Layout) -> Result<(i64, i64), Error> {
-    let extent = |metal1: bool| {
-        layout
-            .shapes
-            .iter()
-            .chain(layout.pins.iter().map(|pin| &pin.shape))
-            .filter(|shape| !metal1 || shape.layer == kit::METAL1)
-            .copied()
-            .reduce(|a, b| a.union(&b))
-            .ok_or_else(|| Error::Input(format!("sampler layout: {} is empty", layout.name)))
-    };
-    let (all, metal1) = (extent(false)?, extent(true)?);
-    let edge = 90 + RING_EDGE;
-    Ok((all.x1.max(metal1.x1 + edge), all.y1.max(metal1.y1 + edge)))
-}
-
-/// Lays out the nets of a gap on Metal3 lanes and returns each net's lane.
-fn route_gap(
-    layout: &mut Layout,
-    left_edge: i64,
-    right_edge: i64,
-    jogs: &[Jog],
-    leaving_right: bool,
-    crossings: &[i64],
-) -> Result<std::collections::BTreeMap<String, i64>, Error> {
-    let order = order(jogs, leaving_right)?;
-    let count = jogs.len();
-    if left_edge + 2 * LANE_MARGIN + (count as i64 - 1) * LANE_PITCH > right_edge {
-        return Err(Error::Input(
-            "sampler layout: a gap is too narrow".to_string(),
-        ));
-    }
-
-    let mut lanes = std::collections::BTreeMap::new();
-    for (slot, &index) in order.iter().enumerate() {
-        let jog = &jogs[index];
-        let x = left_edge + LANE_MARGIN + slot as i64 * LANE_PITCH;
-        let mut ys = Vec::new();
-        if let Some(y) = jog.left {
-            layout.add(Rect::new(kit::METAL2, left_edge - 100, y - 100, x, y + 100));
-            ys.push(y);
-        }
-        if let Some(y) = jog.right {
-            layout.add(Rect::new(
-                kit::METAL2,
-                x,
-                y - 100,
-                right_edge + 100,
-                y + 100,
-            ));
-            ys.push(y);
-        }
-        // A lane whose two pins lie closer than a pad and a space takes one via. Two cuts there
-        // would break V2.b or leave a Metal2 gap under M2.b, so the pads are joined on Metal2.
-        match ys[..] {
-            [left, right] if (left - right).abs() < rule::METAL_PAD + METAL_SPACE => {
-                let pad = rule::METAL_PAD / 2;
-                layout.add(Rect::new(
-                    kit::METAL2,
-                    x - pad,
-                    left.min(right) - pad,
-                    x + pad,
-                    left.max(right) + pad,
-                ));
-                layout.add_all(via_stack(kit::METAL2, kit::METAL3, x, left)?);
-            }
-            _ => {
-                for &y in &ys {
-                    layout.add_all(via_stack(kit::METAL2, kit::METAL3, x, y)?);
-                }
-            }
-        }
-        ys.extend(jog.up.map(|level| crossings[level]));
-        if jog.down {
-            ys.push(-RING_EDGE + 100);
-        }
-        let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-        layout.add(Rect::new(
-            kit::METAL3,
-            x - 100,
-            low - 100,
-            x + 100,
-            high + 100,
-        ));
-        lanes.insert(jog.net.to_string(), x);
-    }
-    Ok(lanes)
-}
-
-/// Lanes from the left. A lane lies left of another when its wire from the left cell passes the
-/// other's pad from the right cell, and crossings above the cells keep the higher one outside.
-fn order(jogs: &[Jog], leaving_right: bool) -> Result<Vec<usize>, Error> {
-    let count = jogs.len();
-    let mut before = vec![vec![false; count]; count];
-    for (i, a) in jogs.iter().enumerate() {
-        for (k, b) in jogs.iter().enumerate() {
-            if i == k {
-                continue;
-            }
-            if let (Some(from), Some(to)) = (a.left, b.right)
-                && (from - to).abs() < WIRE_CLEAR
-            {
-                before[i][k] = true;
-            }
-            if let (Some(low), Some(high)) = (a.up, b.up)
-                && low < high
-            {
-                if leaving_right {
-                    before[k][i] = true;
-                } else {
-                    before[i][k] = true;
-                }
-            }
-        }
-    }
-    let mut order = Vec::new();
-    let mut left: Vec<usize> = (0..count).collect();
-    while !left.is_empty() {
-        let free = left
-            .iter()
-            .position(|&i| left.iter().all(|&k| !before[k][i]))
-            .ok_or_else(|| {
-                Error::Input("sampler layout: the nets of a gap cannot be ordered".to_string())
-            })?;
-        order.push(left.remove(free));
-    }
-    Ok(order)
-}
-
 /// The nets of the two gaps, from the pin heights of the driver, the bootstrap and the switch.
 fn jogs(
     driver_pin: impl Fn(&str) -> Result<i64, Error>,
@@ -424,7 +284,7 @@ fn jogs(
             left: Some(driver_pin(net)?),
             right: Some(bootstrap_pin(net)?),
             up: None,
-            down: false,
+            down: None,
         });
     }
     first.push(Jog {
@@ -432,21 +292,21 @@ fn jogs(
         left: Some(driver_pin("gate_p")?),
         right: None,
         up: Some(0),
-        down: false,
+        down: None,
     });
     first.push(Jog {
         net: "vdd",
         left: Some(driver_pin("vdd")?),
         right: Some(bootstrap_pin("vdd")?),
         up: Some(1),
-        down: false,
+        down: None,
     });
     first.push(Jog {
         net: "follow",
         left: None,
         right: Some(bootstrap_pin("follow")?),
         up: None,
-        down: true,
+        down: Some(-RING_EDGE + 100),
     });
     let second = vec![
         Jog {
@@ -454,28 +314,28 @@ fn jogs(
             left: Some(bootstrap_pin("gate_n")?),
             right: Some(switch_pin("gate_n")?),
             up: None,
-            down: false,
+            down: None,
         },
         Jog {
             net: "gate_p",
             left: None,
             right: Some(switch_pin("gate_p")?),
             up: Some(0),
-            down: false,
+            down: None,
         },
         Jog {
             net: "vdd",
             left: None,
             right: Some(switch_pin("vdd")?),
             up: Some(1),
-            down: false,
+            down: None,
         },
         Jog {
             net: "in",
             left: None,
             right: Some(switch_pin("in")?),
             up: None,
-            down: true,
+            down: Some(-RING_EDGE + 100),
         },
     ];
     Ok((first, second))
