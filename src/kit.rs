@@ -114,7 +114,9 @@ pub mod rule {
     pub const TOPMETAL1_WIDTH: i64 = 1640;
     pub const METAL5_ENCLOSE_MIM: i64 = 600;
     pub const NWELL_ENCLOSE_PACTIV: i64 = 310;
-    pub const ACTIV_SPACE: i64 = 210;
+    pub const PSD_SPACE: i64 = 310;
+    /// pSD margin that the ptap1 PCell draws around its active
+    pub const TAP_PSD_MARGIN: i64 = 30;
 }
 
 /// The kit's devices that a cell may hold.

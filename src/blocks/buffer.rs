@@ -242,9 +242,9 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let vss = ring(&mut layout, "vss", width, height).map_err(|error| in_layout(NAME, error))?;
 
     // vss: the input rows' strip, joined to the ring on Metal1, and the dummies' gates to the
-    // ring. The strip's active stops short of the ring, so that the ring stays one clean loop
+    // ring. The strip stops a pSD space short of the ring, so that the ring stays one clean loop
     // for the guard-ring check.
-    let strip_x = RING + rule::ACTIV_SPACE;
+    let strip_x = RING + rule::PSD_SPACE + 2 * rule::TAP_PSD_MARGIN;
     let strip = Device::Tap {
         name: "TS".to_string(),
         model: Model::Ptap1,
