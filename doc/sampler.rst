@@ -556,9 +556,9 @@ charge from ``follow`` (design review, R9).
        every transistor
      - oxide_max_v, and the worst of the switch, the bootstrap and the driver
    * - sampler_step
-     - At 0.25, 0.45 and 0.65 V, one sampler whose source steps by 20 mV 50 ns before pulse 200
+     - At 0.25, 0.45 and 0.65 V, one sampler whose source steps by 20 mV 50 ns before pulse 20
        and one whose source stays, pulses every period plus T/256 of a 10 MHz sine, reads 1 ns
-       before pulses 200 and 201
+       before pulses 20 and 21
      - alpha, the step's move in that pulse less the move without the step, over 20 mV, and
        the settled held error, each at every level and at the worst level
    * - sampler_thd
@@ -572,7 +572,7 @@ charge from ``follow`` (design review, R9).
      - Fifteen tones of 0.1 Vpp from 0.2 to 4 GHz on five samplers, three tones each, that fold
        into bins 1, 4 and 10 of 64, and a sixth sampler with tones at those bins' own frequencies
        as the reference. The tones reach ``in`` only from 3 ns before to 2 ns after each pulse.
-       192 pulses settle and 64 are read
+       16 pulses settle and 64 are read
      - Gain of each tone against the reference, and the 3 dB point interpolated between the
        first tone below -3 dB and the one before it (design review, R8)
 
@@ -581,7 +581,14 @@ at each level, beside the worst level that the rows read. The settling of sample
 sampler_thd was set for the previous revision's slowest alpha, 0.022 at ss_cold and 0.45 V
 (debe9ef). There 200 pulses leave 1.2 % of the start in the step bench, where the difference
 against the run without the step cancels the rest, and 512 leave 1e-5 in the THD bench, which
-the FFT's coherence check needed at ss_cold. The benches keep that settling. The sine's phase
+the FFT's coherence check needed at ss_cold. With alpha of 0.9 or more, the step and bandwidth
+benches now start each ``hold`` at its level and settle in 20 and 16 pulses. On the netlists of
+the sign-off run of 4db8511, the short step bench gives the same alpha at every level to 1e-4
+and the same held error to 0.001 mV as 200 pulses at tt, ss_cold and ff_hot (study runs outside
+CI). The bandwidth reads 1234 MHz at tt and 1201 to 1336 MHz over the corners, against 1229 MHz
+and 1201 to 1335 MHz with 192 pulses (4201e2e).
+A run takes 45 s and 132 s at tt against 193 s and about 700 s. The THD bench keeps its
+settling for now. The sine's phase
 at pulse k is 0.05 + k/256 of a period, so the reads after pulses 179, 51 and 243 follow the
 minimum, the maximum and the rising mid-level.
 
