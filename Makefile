@@ -5,7 +5,7 @@ BLOCKS = switch driver bootstrap sampler buffer monitor
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all tool tables sizes views generate guard-ring agree agree-buffer agree-sampler lock signoff test clean
+.PHONY: all tool tables sizes views generate guard-ring agree agree-buffer agree-sampler agree-monitor lock signoff test clean
 
 all: views
 
@@ -36,11 +36,17 @@ agree-buffer: tool
 agree-sampler: tool
 	$(SARPROBE) agree sampler --pending signoff/pending
 
-# Both run, and either failing fails the target
+# The monitor's bandwidth and offset sigma at tt against sign-off's runs, so only after signoff
+# run. A missed pair passes only while its row stands in the pending list.
+agree-monitor: tool
+	$(SARPROBE) agree monitor --pending signoff/pending
+
+# All three run, and any failing fails the target
 agree: tool
 	status=0; \
 	$(SARPROBE) agree buffer -j $(JOBS) || status=1; \
 	$(SARPROBE) agree sampler --pending signoff/pending || status=1; \
+	$(SARPROBE) agree monitor --pending signoff/pending || status=1; \
 	exit $$status
 
 # The project's guard-ring check on the monitor, generated again from the sizes in build/sizing

@@ -5,7 +5,9 @@
 //! the offset sigma comes from 30 mismatch samples with fixed seeds. The sampler's predictions are
 //! read from the figures file that `sarprobe size sampler` wrote and its bench figures from
 //! sign-off's runs at every corner, so no simulation is run for it. The committed wiring file is
-//! set beside the wiring of the extracted cell that those runs used.
+//! set beside the wiring of the extracted cell that those runs used. The monitor's bandwidth and
+//! offset sigma at tt are set beside sign-off's runs in the same way, with the buffer's offset
+//! made again from the tables.
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -16,8 +18,9 @@ use crate::Error;
 use crate::blocks::buffer;
 use crate::corner;
 use crate::lut::mismatch::{self, Mismatch};
-use crate::sizing::buffer::{self as sizing, Choice};
-use crate::sizing::{RoleSizes, sizes_file};
+use crate::sizing::buffer::{self as sizing, Choice, Conditions};
+use crate::sizing::shared::{Mim, mos_tables};
+use crate::sizing::{RoleSizes, monitor, sizes_file};
 use crate::spice;
 use crate::wiring::Wiring;
 
@@ -48,6 +51,17 @@ impl Pair {
             && self.measured.is_finite()
             && self.measured != 0.0
             && self.difference().abs() <= TOLERANCE
+    }
+
+    fn line(&self) -> String {
+        format!(
+            "{:<18} predicted {:>9.4}  bench {:>9.4}  {:+6.1} %  {}",
+            self.name,
+            self.predicted,
+            self.measured,
+            100.0 * self.difference(),
+            if self.agrees() { "agrees" } else { "DISAGREES" }
+        )
     }
 }
 
@@ -130,10 +144,22 @@ fn read_bench(root: &Path, name: &str) -> Result<String, Error> {
     fs::read_to_string(&path).map_err(|error| Error::Input(format!("{}: {error}", path.display())))
 }
 
+fn buffer_choice(build: &Path) -> Result<Choice, Error> {
+    let sizes = RoleSizes::read(&sizes_file(build, buffer::NAME), &buffer::roles())?;
+    sizing::choice_of(&sizes)
+}
+
+/// The buffer's offset sigma at tt from the mismatch table.
+fn offset_prediction(typical: &Conditions, choice: &Choice, tables: &Path) -> Result<f64, Error> {
+    let table = Mismatch::read(&mismatch::path(tables))?;
+    sizing::offset_sigma(typical, choice, &|device, width, length, gm_id| {
+        Ok(table.device(device)?.offset_sigma(width, length, gm_id))
+    })
+}
+
 /// The sizing's figures at tt for the sizes in the build.
 pub fn predictions(build: &Path, tables: &Path) -> Result<(Choice, f64, f64, f64), Error> {
-    let sizes = RoleSizes::read(&sizes_file(build, buffer::NAME), &buffer::roles())?;
-    let choice = sizing::choice_of(&sizes)?;
+    let choice = buffer_choice(build)?;
     let conditions = sizing::load(build, tables)?;
     let typical = conditions
         .iter()
@@ -145,11 +171,31 @@ pub fn predictions(build: &Path, tables: &Path) -> Result<(Choice, f64, f64, f64
         typical.compensation_capacitance(choice.compensation),
         typical.zero_resistance(choice.zero),
     );
-    let table = Mismatch::read(&mismatch::path(tables))?;
-    let offset = sizing::offset_sigma(typical, &choice, &|device, width, length, gm_id| {
-        Ok(table.device(device)?.offset_sigma(width, length, gm_id))
-    })?;
+    let offset = offset_prediction(typical, &choice, tables)?;
     Ok((choice, figures.gbw, figures.phase_margin, offset))
+}
+
+/// The buffer's offset sigma at tt, as `predictions` gives it, without writing into the build.
+pub fn buffer_offset(build: &Path, tables: &Path) -> Result<f64, Error> {
+    let choice = buffer_choice(build)?;
+    let corners = monitor::corners()?;
+    let corner = corner::find(&corners, "tt")?.clone();
+    let (nmos, pmos) = mos_tables(tables, &corner)?;
+
+    // The offset reads the device tables alone. The MIM terms come from an ngspice run in the
+    // build, which this check must leave as it is, so they are NaN here and would turn the
+    // offset to NaN, which never agrees, if it ever read them.
+    let typical = Conditions {
+        sheet: sizing::sheet_resistance(&corner)?,
+        corner,
+        nmos,
+        pmos,
+        mim: Mim {
+            area: f64::NAN,
+            perimeter: f64::NAN,
+        },
+    };
+    offset_prediction(&typical, &choice, tables)
 }
 
 /// Runs the benches at tt and returns every pair, `parallel` ngspice runs at a time.
@@ -208,17 +254,8 @@ pub fn report(pairs: &[Pair]) -> (String, bool) {
     let mut text = String::new();
     let mut all = true;
     for pair in pairs {
-        let agrees = pair.agrees();
-        all &= agrees;
-        let _ = writeln!(
-            text,
-            "{:<18} predicted {:>9.4}  bench {:>9.4}  {:+6.1} %  {}",
-            pair.name,
-            pair.predicted,
-            pair.measured,
-            100.0 * pair.difference(),
-            if agrees { "agrees" } else { "DISAGREES" }
-        );
+        all &= pair.agrees();
+        let _ = writeln!(text, "{}", pair.line());
     }
     let _ = writeln!(text, "agree buffer: {}", if all { "PASS" } else { "FAIL" });
     (text, all)
@@ -279,9 +316,9 @@ pub const ACCEPTANCE: (&str, &str) = ("bandwidth_mhz", "tt");
 /// The pending row under which a missed acceptance pair stands open.
 pub const ACCEPTANCE_ROW: &str = "plan:tool:agree_sampler_acceptance";
 
-/// Whether the pending list holds the acceptance pair's row. The list must be readable, and
-/// its row's reason must not be empty.
-pub fn acceptance_open(pending: &Path) -> Result<bool, Error> {
+/// Whether the pending list holds `row`. The list must be readable, and the row's reason must
+/// not be empty.
+pub fn row_open(pending: &Path, row: &str) -> Result<bool, Error> {
     let text = fs::read_to_string(pending).map_err(|error| {
         Error::Tool(format!(
             "cannot read the pending list {}: {error}",
@@ -290,10 +327,10 @@ pub fn acceptance_open(pending: &Path) -> Result<bool, Error> {
     })?;
     for line in text.lines() {
         let mut words = line.split_whitespace();
-        if words.next() == Some(ACCEPTANCE_ROW) {
+        if words.next() == Some(row) {
             if words.next().is_none() {
                 return Err(Error::Input(format!(
-                    "{}: the row {ACCEPTANCE_ROW} gives no reason",
+                    "{}: the row {row} gives no reason",
                     pending.display()
                 )));
             }
@@ -408,14 +445,14 @@ fn sources() -> Vec<Source> {
 }
 
 /// The predictions of one figures file, which `sarprobe size` writes as `CORNER.NAME = value`.
-fn read_figures(sizing: &Path, file: &str) -> Result<BTreeMap<String, f64>, Error> {
+/// `names` are the figures wanted from it, for the message when it cannot be read.
+fn read_figures(
+    sizing: &Path,
+    file: &str,
+    names: &[String],
+) -> Result<BTreeMap<String, f64>, Error> {
     let path = sizing.join(file);
     let text = fs::read_to_string(&path).map_err(|error| {
-        let names: Vec<String> = sources()
-            .into_iter()
-            .filter(|source| source.sizing == file)
-            .map(|source| source.predicted)
-            .collect();
         let block = file.trim_end_matches(".figures");
         Error::Tool(format!(
             "cannot read {} for {}: {error}; run sarprobe size {block} first",
@@ -426,8 +463,17 @@ fn read_figures(sizing: &Path, file: &str) -> Result<BTreeMap<String, f64>, Erro
     spice::parse_values(&text).map_err(|error| Error::Input(format!("{}: {error}", path.display())))
 }
 
-/// The last line of a log that prints `name`. A line that names it without a number is garbled,
-/// never passed over for an earlier one.
+fn read_log(path: &Path, name: &str) -> Result<String, Error> {
+    fs::read_to_string(path).map_err(|error| {
+        Error::Tool(format!(
+            "cannot read {} for {name}: {error}",
+            path.display()
+        ))
+    })
+}
+
+/// The last line of a log that prints `name`. A line that names it without a finite number is
+/// garbled, never passed over for an earlier one.
 fn bench_figure(log: &str, name: &str, path: &Path) -> Result<f64, Error> {
     let line = log
         .lines()
@@ -442,13 +488,17 @@ fn bench_figure(log: &str, name: &str, path: &Path) -> Result<f64, Error> {
                 path.display()
             ))
         })?;
-    printed(line).get(name).copied().ok_or_else(|| {
-        Error::Input(format!(
-            "{}: {name} is garbled in '{}'",
-            path.display(),
-            line.trim()
-        ))
-    })
+    printed(line)
+        .get(name)
+        .copied()
+        .filter(|value| value.is_finite())
+        .ok_or_else(|| {
+            Error::Input(format!(
+                "{}: {name} is garbled in '{}'",
+                path.display(),
+                line.trim()
+            ))
+        })
 }
 
 /// Every pair of the sampler at every monitor corner, read from the figures file in
@@ -462,7 +512,15 @@ pub fn sampler(build: &Path, runs: &Path, wiring: &Path) -> Result<Vec<CornerPai
     for source in sources() {
         if !predictions.contains_key(source.sizing) {
             let file = source.sizing;
-            predictions.insert(file, (sizing.join(file), read_figures(&sizing, file)?));
+            let names: Vec<String> = sources()
+                .into_iter()
+                .filter(|source| source.sizing == file)
+                .map(|source| source.predicted)
+                .collect();
+            predictions.insert(
+                file,
+                (sizing.join(file), read_figures(&sizing, file, &names)?),
+            );
         }
     }
 
@@ -479,13 +537,7 @@ pub fn sampler(build: &Path, runs: &Path, wiring: &Path) -> Result<Vec<CornerPai
 
             let log = runs.join(source.bench).join(&corner.name).join(source.log);
             if !logs.contains_key(&log) {
-                let text = fs::read_to_string(&log).map_err(|error| {
-                    Error::Tool(format!(
-                        "cannot read {} for {}: {error}",
-                        log.display(),
-                        source.printed
-                    ))
-                })?;
+                let text = read_log(&log, &source.printed)?;
                 logs.insert(log.clone(), text);
             }
             let bench = bench_figure(&logs[&log], &source.printed, &log)?;
@@ -580,4 +632,156 @@ pub fn sampler_report(pairs: &[CornerPair]) -> Result<(String, bool), Error> {
         )
     };
     Ok((text, acceptance.agrees()))
+}
+
+// Monitor
+
+/// The rows of the pending list under which a missed monitor pair stands open.
+pub const BANDWIDTH_ROW: &str = "plan:tool:agree_monitor_bandwidth";
+pub const OFFSET_ROW: &str = "plan:tool:agree_monitor_offset_sigma";
+
+/// What sign-off's monitor benches print, and the sampler's prediction of the bandwidth.
+const BANDWIDTH_PRINTED: &str = "bw3db_mhz";
+const OFFSET_PRINTED: &str = "offset_mv";
+const BANDWIDTH_PREDICTED: &str = "tt.bandwidth_mhz";
+
+/// One of the monitor's pairs, or why it could not be read, and its row in the pending list.
+#[derive(Debug)]
+pub struct MonitorPair {
+    pub name: &'static str,
+    pub row: &'static str,
+    pub pair: Result<Pair, Error>,
+}
+
+/// The sampler's bandwidth at tt beside the monitor's bandwidth bench. The buffer only follows
+/// the slow held value, so the prediction is the sampler's.
+fn bandwidth_pair(build: &Path, runs: &Path) -> Result<Pair, Error> {
+    let sizing = build.join("sizing");
+    let name = BANDWIDTH_PREDICTED.to_string();
+    let predicted = read_figures(&sizing, SAMPLER_FIGURES, std::slice::from_ref(&name))?
+        .get(&name)
+        .copied()
+        .ok_or_else(|| {
+            Error::Input(format!(
+                "{} has no {name}",
+                sizing.join(SAMPLER_FIGURES).display()
+            ))
+        })?;
+    let log = runs.join("bandwidth").join("tt").join(RUN_LOG);
+    let measured = bench_figure(&read_log(&log, BANDWIDTH_PRINTED)?, BANDWIDTH_PRINTED, &log)?;
+    Ok(Pair {
+        name: "bandwidth_mhz".to_string(),
+        predicted,
+        measured,
+    })
+}
+
+/// The sample sigma in mV of the offset bench's fixed-seed samples at tt, every one of which
+/// must be there.
+pub fn offset_samples_sigma(runs: &Path) -> Result<f64, Error> {
+    let mut samples = Vec::new();
+    for sample in 1..=SAMPLES {
+        let log = runs
+            .join("offset")
+            .join(format!("tt_sample_{sample}"))
+            .join(RUN_LOG);
+        samples.push(bench_figure(
+            &read_log(&log, OFFSET_PRINTED)?,
+            OFFSET_PRINTED,
+            &log,
+        )?);
+    }
+    sigma(&samples)
+}
+
+/// The monitor's pairs at tt, with `offset` the buffer's predicted offset sigma in V. Each pair
+/// is read on its own, so that an unreadable input of one does not hide the other.
+pub fn monitor(build: &Path, runs: &Path, offset: Result<f64, Error>) -> Vec<MonitorPair> {
+    let offset_pair = offset.and_then(|predicted| {
+        Ok(Pair {
+            name: "offset_sigma_mv".to_string(),
+            predicted: predicted * 1e3,
+            measured: offset_samples_sigma(runs)?,
+        })
+    });
+    vec![
+        MonitorPair {
+            name: "bandwidth_mhz",
+            row: BANDWIDTH_ROW,
+            pair: bandwidth_pair(build, runs),
+        },
+        MonitorPair {
+            name: "offset_sigma_mv",
+            row: OFFSET_ROW,
+            pair: offset_pair,
+        },
+    ]
+}
+
+/// One line a pair, a note on the offset prediction, and the verdict last, with the reasons for
+/// a failure. A missed pair passes only while its row stands in `pending`, and an agreeing pair
+/// under its row fails.
+pub fn monitor_report(
+    pairs: &[MonitorPair],
+    pending: Option<&Path>,
+) -> (String, Result<(), Error>) {
+    let mut text = String::new();
+    let mut reasons = Vec::new();
+
+    // Rows in the pending list
+    let rows: Result<Vec<bool>, Error> = match pending {
+        Some(path) => pairs.iter().map(|pair| row_open(path, pair.row)).collect(),
+        None => Ok(vec![false; pairs.len()]),
+    };
+    let rows = rows.unwrap_or_else(|error| {
+        reasons.push(error.to_string());
+        vec![false; pairs.len()]
+    });
+
+    // Pairs
+    for (MonitorPair { name, row, pair }, open) in pairs.iter().zip(rows) {
+        let pair = match pair {
+            Ok(pair) => pair,
+            Err(error) => {
+                let _ = writeln!(text, "{name:<18} not judged, an input cannot be read");
+                reasons.push(error.to_string());
+                continue;
+            }
+        };
+        match (pair.agrees(), open) {
+            (true, true) => {
+                let _ = writeln!(text, "{}", pair.line());
+                reasons.push(format!(
+                    "{name} agrees while {row} stands in the pending list: remove the row"
+                ));
+            }
+            (false, true) => {
+                let _ = writeln!(text, "{}, open under {row}", pair.line());
+            }
+            (false, false) => {
+                let _ = writeln!(text, "{}", pair.line());
+                reasons.push(format!(
+                    "{name} misses by {:+.1} %",
+                    100.0 * pair.difference()
+                ));
+            }
+            (true, false) => {
+                let _ = writeln!(text, "{}", pair.line());
+            }
+        }
+    }
+    let _ = writeln!(
+        text,
+        "the offset sigma predicted is the buffer's alone, since the tool has no model of the \
+         switch pedestal's spread from threshold mismatch"
+    );
+
+    if reasons.is_empty() {
+        let _ = writeln!(text, "agree monitor: PASS");
+        (text, Ok(()))
+    } else {
+        let reasons = reasons.join("; ");
+        let _ = writeln!(text, "agree monitor: FAIL ({reasons})");
+        (text, Err(Error::Tool(reasons)))
+    }
 }

@@ -14,10 +14,14 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe aperture [--build DIR]
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
        sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]
+       sarprobe agree monitor [--build DIR] [--tables DIR] [--runs DIR] [--pending FILE]
        sarprobe fft FILE --periods J [--name NAME]
        sarprobe wiring FILE [--cell NAME] [--output FILE]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
 mismatch coefficients of both MOS devices, which all includes.";
+
+/// Sign-off's runs of the monitor's benches, which the agreement checks read.
+const RUNS: &str = "build/signoff/monitor/spec";
 
 /// Words of the command line: the command, its positional words and its flags.
 struct Arguments {
@@ -171,12 +175,12 @@ fn run(arguments: &[String]) -> Result<(), Error> {
                 return Err(usage());
             }
             let open = match arguments.flags.get("--pending") {
-                Some(path) => Some(agree::acceptance_open(Path::new(path))?),
+                Some(path) => Some(agree::row_open(Path::new(path), agree::ACCEPTANCE_ROW)?),
                 None => None,
             };
             let report = agree::sampler(
                 &arguments.path("--build", "build"),
-                &arguments.path("--runs", "build/signoff/monitor/spec"),
+                &arguments.path("--runs", RUNS),
                 &arguments.path("--wiring", wiring::SAMPLER),
             )
             .and_then(|pairs| agree::sampler_report(&pairs));
@@ -209,6 +213,19 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             };
             println!("agree sampler: FAIL ({error})");
             Err(error)
+        }
+        Some("agree") if arguments.get(1).map(String::as_str) == Some("monitor") => {
+            let arguments = split(arguments, &["--build", "--tables", "--runs", "--pending"])?;
+            if arguments.words.as_slice() != ["monitor"] {
+                return Err(usage());
+            }
+            let build = arguments.path("--build", "build");
+            let offset = agree::buffer_offset(&build, &arguments.path("--tables", lut::FOLDER));
+            let pairs = agree::monitor(&build, &arguments.path("--runs", RUNS), offset);
+            let pending = arguments.flags.get("--pending").map(Path::new);
+            let (text, verdict) = agree::monitor_report(&pairs, pending);
+            print!("{text}");
+            verdict
         }
         Some("agree") => {
             let arguments = split(arguments, &["--build", "--tables", "-j"])?;
