@@ -396,7 +396,7 @@ fn sources() -> Vec<Source> {
         scale: Scale::Decibel,
         sizing: SAMPLER_FIGURES,
         predicted: "thd_dbc".to_string(),
-        bench: "sampler_thd",
+        bench: "undersampling",
         log: POST_LOG,
         printed: "hold_thd_dbc".to_string(),
     });
@@ -408,9 +408,9 @@ fn sources() -> Vec<Source> {
         scale: Scale::Relative,
         sizing: SAMPLER_FIGURES,
         predicted: format!("bandwidth_mhz_{}", suffix(0.45)),
-        bench: "sampler_bandwidth",
+        bench: "bandwidth",
         log: RUN_LOG,
-        printed: "bandwidth_mhz".to_string(),
+        printed: "bw3db_mhz".to_string(),
     });
 
     at_levels(

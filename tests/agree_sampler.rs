@@ -211,9 +211,9 @@ fn a_zero_or_non_finite_bench_never_agrees() {
 #[test]
 fn a_missing_file_fails() {
     let folder = copied("missing_file");
-    let log = folder.join("runs/sampler_thd/ss_hot/post.log");
+    let log = folder.join("runs/undersampling/ss_hot/post.log");
     fs::remove_file(&log).unwrap();
-    fails(&folder, &["sampler_thd/ss_hot/post.log", "hold_thd_dbc"]);
+    fails(&folder, &["undersampling/ss_hot/post.log", "hold_thd_dbc"]);
 
     let folder = copied("missing_figures_file");
     fs::remove_file(folder.join("build/sizing/sampler.figures")).unwrap();
@@ -277,11 +277,11 @@ fn a_missing_figure_fails() {
 #[test]
 fn a_garbled_figure_fails() {
     let folder = copied("garbled_figure");
-    let log = folder.join("runs/sampler_thd/tt/post.log");
+    let log = folder.join("runs/undersampling/tt/post.log");
     edit(&log, "hold_thd_dbc = -56.00", "hold_thd_dbc = abc");
     fails(
         &folder,
-        &["sampler_thd/tt/post.log", "hold_thd_dbc", "garbled"],
+        &["undersampling/tt/post.log", "hold_thd_dbc", "garbled"],
     );
 
     let folder = copied("garbled_prediction");
@@ -297,10 +297,10 @@ fn a_garbled_figure_fails() {
 #[test]
 fn a_missing_corner_fails() {
     let folder = copied("missing_corner_folder");
-    fs::remove_dir_all(folder.join("runs/sampler_bandwidth/ff_hot")).unwrap();
+    fs::remove_dir_all(folder.join("runs/bandwidth/ff_hot")).unwrap();
     fails(
         &folder,
-        &["sampler_bandwidth/ff_hot/run.log", "bandwidth_mhz"],
+        &["bandwidth/ff_hot/run.log", "bw3db_mhz"],
     );
 
     let folder = copied("missing_corner_prediction");
