@@ -14,7 +14,7 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe aperture [--build DIR]
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
        sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]
-       sarprobe fft FILE --periods J [--name NAME]
+       sarprobe fft FILE --periods J [--name NAME] [--amplitude V]
        sarprobe wiring FILE [--cell NAME] [--output FILE]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
 mismatch coefficients of both MOS devices, which all includes.";
@@ -254,7 +254,7 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             );
             Ok(())
         }
-        Some("fft") => run_fft(&split(arguments, &["--periods", "--name"])?),
+        Some("fft") => run_fft(&split(arguments, &["--periods", "--name", "--amplitude"])?),
         Some("wiring") => run_wiring(&split(arguments, &["--cell", "--output"])?),
         _ => Err(usage()),
     }
@@ -284,8 +284,13 @@ fn run_fft(arguments: &Arguments) -> Result<(), Error> {
             "--name '{name}' is not a name of letters, digits and underscores"
         )));
     }
+    let amplitude = arguments
+        .flags
+        .get("--amplitude")
+        .map(|text| measure::amplitude(text))
+        .transpose()?;
     let spectrum = measure::measure_file(Path::new(file), periods)?;
-    print!("{}", spectrum.lines(name));
+    print!("{}", spectrum.lines(name, amplitude));
     Ok(())
 }
 

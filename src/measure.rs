@@ -31,8 +31,14 @@ pub struct Spectrum {
 }
 
 impl Spectrum {
-    /// The figures as `name = value` lines, each name after `prefix_` when a prefix is given.
-    pub fn lines(&self, prefix: Option<&str>) -> String {
+    /// The fundamental over a reference amplitude in volts, a ratio.
+    pub fn gain(&self, amplitude: f64) -> f64 {
+        self.fundamental / amplitude
+    }
+
+    /// The figures as `name = value` lines, each name after `prefix_` when a prefix is given, and
+    /// the gain last when a reference amplitude is given.
+    pub fn lines(&self, prefix: Option<&str>, amplitude: Option<f64>) -> String {
         let name = |base: &str| match prefix {
             Some(prefix) => format!("{prefix}_{base}"),
             None => base.to_string(),
@@ -49,8 +55,19 @@ impl Spectrum {
         }
         let _ = writeln!(text, "{} = {:.2}", name("thd_dbc"), self.thd_dbc);
         let _ = writeln!(text, "{} = {:.2}", name("sfdr_db"), self.sfdr_db);
+        if let Some(amplitude) = amplitude {
+            let _ = writeln!(text, "{} = {:.6}", name("gain"), self.gain(amplitude));
+        }
         text
     }
+}
+
+/// Reads a reference amplitude in volts, which must be a positive number.
+pub fn amplitude(text: &str) -> Result<f64, Error> {
+    text.parse::<f64>()
+        .ok()
+        .filter(|amplitude| amplitude.is_finite() && *amplitude > 0.0)
+        .ok_or_else(|| Error::Input(format!("--amplitude '{text}' is not a positive voltage")))
 }
 
 /// Reads a record, one voltage a line in time order.

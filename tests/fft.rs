@@ -236,6 +236,79 @@ fn the_command_prints_the_figures_with_and_without_a_name() {
     }
 }
 
+/// The name and value of the command's last line, which is the gain with --amplitude.
+fn last_figure(arguments: &[&str]) -> (String, f64) {
+    let output = sarprobe(arguments);
+    assert!(output.status.success(), "{arguments:?}");
+    let stdout = String::from_utf8(output.stdout).unwrap();
+    let (name, value) = stdout.lines().last().unwrap().split_once(" = ").unwrap();
+    (name.to_string(), value.parse().unwrap())
+}
+
+#[test]
+fn a_known_sine_gives_its_gain() {
+    let samples = record(256, 1.0, &[(2, -60.0)]);
+    let spectrum = measure::measure(&samples, 1).unwrap();
+    assert!(
+        (spectrum.gain(0.2004) - 0.2 / 0.2004).abs() < 1e-6,
+        "{spectrum:?}"
+    );
+    assert!(
+        (spectrum.gain(AMPLITUDE_VOLTS) - 1.0).abs() < 1e-6,
+        "{spectrum:?}"
+    );
+
+    let folder = work("fft_gain");
+    let path = write(&folder, "out.txt", &samples);
+    let file = path.to_str().unwrap();
+    let (name, gain) = last_figure(&["fft", file, "--periods", "1", "--amplitude", "0.2004"]);
+    assert_eq!(name, "gain");
+    assert!((gain - 0.2 / 0.2004).abs() < 1e-6, "{gain}");
+    let (name, gain) = last_figure(&[
+        "fft",
+        file,
+        "--periods",
+        "1",
+        "--amplitude",
+        "0.2004",
+        "--name",
+        "out",
+    ]);
+    assert_eq!(name, "out_gain");
+    assert!((gain - 0.2 / 0.2004).abs() < 1e-6, "{gain}");
+
+    // A tiny amplitude is still one
+    let (_, gain) = last_figure(&["fft", file, "--periods", "1", "--amplitude", "1e-9"]);
+    close(gain, 2e8, 1e-6);
+}
+
+#[test]
+fn the_amplitude_is_refused_unless_a_positive_voltage() {
+    let folder = work("fft_amplitude_refusals");
+    let path = write(&folder, "out.txt", &record(256, 1.0, &[]));
+    let file = path.to_str().unwrap();
+    for (value, words) in [
+        (None, "--amplitude needs a value"),
+        (Some("0.2V"), "--amplitude '0.2V'"),
+        (Some("point2"), "--amplitude 'point2'"),
+        (Some("0"), "--amplitude '0'"),
+        (Some("-0.2"), "--amplitude '-0.2'"),
+        (Some("inf"), "--amplitude 'inf'"),
+        (Some("NaN"), "--amplitude 'NaN'"),
+    ] {
+        let mut arguments = vec!["fft", file, "--periods", "1", "--amplitude"];
+        arguments.extend(value);
+        let output = sarprobe(&arguments);
+        assert_eq!(output.status.code(), Some(2), "{arguments:?}");
+        assert!(output.stdout.is_empty(), "{arguments:?}");
+        let stderr = String::from_utf8(output.stderr).unwrap();
+        assert!(stderr.contains(words), "{stderr}");
+    }
+    assert!(measure::amplitude("0").is_err());
+    assert!(measure::amplitude("-1e-9").is_err());
+    assert_eq!(measure::amplitude("0.2").unwrap(), 0.2);
+}
+
 #[test]
 fn the_command_refuses_bad_input_with_nothing_on_stdout() {
     let folder = work("fft_command_refusals");
