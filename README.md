@@ -36,11 +36,11 @@ Both need `PDK_ROOT` with ihp-sg13g2 under it, Rust, KLayout, ngspice, Magic and
 | `sarprobe size monitor` | The buffer's, the switch's and the sampler's sizings in that order, each as below |
 | `sarprobe size sampler` | Bootstrap and driver sizes in `build/sizing/sampler.sizes`, with `sampler.figures` and `sampler.md` beside it. It matches the pmos gate's edges to the nmos gate's and widens the switch of `sarprobe size switch` until alpha reaches 0.9 at every corner and level, and then rewrites `build/sizing/switch.sizes`. The figures come from the gate model of the driver and the bootstrap with the layout's wiring, and the switch model on its gates |
 | `sarprobe aperture` | Boxcar-aperture bandwidths of the 2 ns and 0.5 ns pulses and of the sized switch, without and with the observed node's load, beside the reference paper's figure |
-| `sarprobe agree buffer [-j N]` | The buffer's predicted gain-bandwidth, phase margin and offset sigma at tt beside its benches on `build/spice/buffer.spice`, each pair within 20 % or a non-zero exit (`make agree-buffer`, and `make agree` with the sampler) |
-| `sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]` | The sampler's predicted alpha, THD, bandwidth, gate boost, boost rise, kickback and feedthrough at every corner, read from `build/sizing/sampler.figures`, beside sign-off's runs in `build/signoff/monitor/spec`, one line a pair with its error, and the committed wiring of `gate_n`, `gate_p` and `hold` beside the run's extracted sampler. Each pair off by more than 20 % (3 dB for THD and feedthrough) is listed as a miss. The bandwidth at tt is the acceptance pair, and its miss, or a missing or garbled input, stops it with a non-zero exit. With `--pending`, a missed acceptance pair passes only while its row `plan:tool:agree_sampler_acceptance` stands in that list, and an agreeing pair under the row fails (`make agree-sampler`, `make agree`) |
+| `sarprobe agree buffer [-j N]` | The buffer's predicted gain-bandwidth, phase margin and offset sigma at tt beside its benches on `build/spice/buffer.spice`, each pair within 20 % or a non-zero exit (`make agree-buffer`, and `make agree` with the sampler and the monitor) |
+| `sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]` | The sampler's predicted alpha, THD, bandwidth, gate boost, boost rise, kickback and feedthrough at every corner, read from `build/sizing/sampler.figures`, beside sign-off's runs in `build/signoff/monitor/spec`, one line a pair with its error (alpha and the edges from the sampler's benches, THD at `hold` and the bandwidth from the monitor's undersampling and bandwidth benches), and the committed wiring of `gate_n`, `gate_p` and `hold` beside the run's extracted sampler. Each pair off by more than 20 % (3 dB for THD and feedthrough) is listed as a miss. The bandwidth at tt is the acceptance pair, and its miss, or a missing or garbled input, stops it with a non-zero exit. With `--pending`, a missed acceptance pair passes only while its row `plan:tool:agree_sampler_acceptance` stands in that list, and an agreeing pair under the row fails (`make agree-sampler`, `make agree`) |
 | `sarprobe agree monitor [--build DIR] [--tables DIR] [--runs DIR] [--pending FILE]` | The monitor's bandwidth and offset sigma at tt beside sign-off's runs in `build/signoff/monitor/spec`, one line a pair with both values and the error, and `agree monitor: PASS` or `agree monitor: FAIL` with the reasons last. The bandwidth predicted is the sampler's `tt.bandwidth_mhz` in `build/sizing/sampler.figures`, against `bw3db_mhz` of the bandwidth bench. The offset sigma predicted is the buffer's, made again from the tables as `agree buffer` makes it, against the sample sigma of `offset_mv` over the offset bench's 30 samples, and the output says that it leaves out the switch pedestal's spread, which the tool does not model. Each pair must lie within 20 %, and a missing or garbled input fails with a non-zero exit. With `--pending`, a missed pair passes only while its row `plan:tool:agree_monitor_bandwidth` or `plan:tool:agree_monitor_offset_sigma` stands in that list, and an agreeing pair under its row fails (`make agree-monitor`, `make agree`) |
 | `sarprobe wiring FILE [--cell NAME] [--output FILE]` | The `Cw` wiring capacitors of one cell (the sampler by default) in an extracted netlist, written as a wiring file, one net pair and its capacitance in farads a line, to `src/blocks/CELL.wiring` by default. The gate model and the switch model of `sarprobe size sampler` read `src/blocks/sampler.wiring` |
-| `sarprobe fft FILE --periods J [--name NAME]` | The fundamental's peak amplitude in mV, HD2 to HD9 and THD in dBc and the SFDR in dB of a record of held voltages that spans J whole periods, one value a line as ngspice echoes them, printed as `name = value` lines with `NAME_` before each name. A garbled record, one too short for each harmonic to have a bin of its own, or one that is not coherent stops it |
+| `sarprobe fft FILE --periods J [--name NAME] [--amplitude V]` | The fundamental's peak amplitude in mV, HD2 to HD9 and THD in dBc and the SFDR in dB of a record of held voltages that spans J whole periods, one value a line as ngspice echoes them, printed as `name = value` lines with `NAME_` before each name. With `--amplitude`, it also prints `gain`, the fundamental over V. A garbled record, one too short for each harmonic to have a bin of its own, or one that is not coherent stops it |
 | `sarprobe generate BLOCK` | For switch, driver, bootstrap, sampler, buffer or monitor: `build/spice/BLOCK.spice`, the KLayout script in `build/klayout`, `build/gds/BLOCK.gds` and `build/lef/BLOCK.lef`. For the sampler, the buffer and the monitor also `build/gds/BLOCK.blocks`, the box of each block that a guard ring must enclose, in um |
 
 `size` reads the tables from `tests/cases/lut`, or from the folder given with `--tables`, and a missing or garbled table or width data stops it. It predicts every device with its own finger width, and the sizes files give each MOS as the kit's `w` and `ng` and, where a role repeats its unit, `units`; `generate` draws exactly that. It reads the corners from `signoff/monitor.limits.toml` in the working folder, and `size switch` also reads the specification's rows there that it divides into shares. A missing or garbled limits file, or one without a row or bound that the sizing needs, stops it with a message that names the file and the missing row. `size switch` needs the buffer's figures first, for the buffer's input on the hold node, and `size sampler` needs the switch's sizes. `generate` reads the sizes that `size` wrote, or the file given with `--sizes`; the driver, the bootstrap and the monitor read the sampler's file, the sampler reads the switch's file beside its own, and the monitor reads the switch's and the buffer's beside it. A size under the kit's minimum, an unknown device, a kit other than ihp-sg13g2, or a KLayout run that fails or writes no GDS stops it with a message and a non-zero exit. `SARPROBE_KLAYOUT` names another KLayout binary than the one on the path.
