@@ -37,9 +37,11 @@ agree-sampler: tool
 	$(SARPROBE) agree sampler --pending signoff/pending
 
 # The monitor's bandwidth and offset sigma at tt against sign-off's runs, so only after signoff
-# run. A missed pair passes only while its row stands in the pending list.
+# run, or against the runs in RUNS. A missed pair passes only while its row stands in the
+# pending list.
+RUNS ?= build/signoff/monitor/spec
 agree-monitor: tool
-	$(SARPROBE) agree monitor --pending signoff/pending
+	$(SARPROBE) agree monitor --runs $(RUNS) --pending signoff/pending
 
 # All three run, and any failing fails the target
 agree: tool

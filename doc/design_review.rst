@@ -25,7 +25,9 @@ that are still on the pending list, and later issues fill in their runs.
      - The sampler_dc bench at five corners on the extracted sampler, with the 1 kohm source and
        ``follow`` from an ideal copy of ``hold``, printing kickback_mv beside feedthrough_db
        (``signoff run signoff/monitor.toml``, figures in the sampler document). The monitor's
-       feedthrough bench is not built yet.
+       feedthrough bench prints kickback_mv beside feedthrough_db on the extracted monitor at
+       five corners, 10.9 to 19.3 mV beside -36.9 to -40.5 dB at the sign-off run of 41c4f13
+       (monitor document, Results).
    * - R2
      - With the nmos gate boosted, a quarter-width pmos improves THD (-58 to -67 dBc at tt), so
        the planted fault cannot fail the THD row.
@@ -34,7 +36,9 @@ that are still on the pending list, and later issues fill in their runs.
        miss if it is not caught, and a second entry runs the same patch against the offset row.
      - A pmos width sweep on the sized switch with ideal gates at five corners, then both fault
        runs in sign-off. The sweep is run (``study/review_sweeps.sh 0.5 0.13 1.1 0.13 2.3``, see
-       below). The fault runs are not, since they come with the monitor's benches.
+       below), and so are both fault runs on the sized schematic and in sign-off's fault runs of
+       41c4f13 (Fault runs on the monitor). The quarter-width pmos improves THD at four corners
+       and worsens it only at ss_cold, and it moves the offset by 11 to 15 mV.
    * - R3
      - At ss_cold the follower's tail leaves saturation at a 0.25 V input, and the buffer's
        static curve alone gives -51 to -53.5 dBc.
@@ -46,7 +50,8 @@ that are still on the pending list, and later issues fill in their runs.
      - The static-linearity bench runs in ``signoff run signoff/monitor.toml`` on the extracted
        buffer at five corners and gives -75.0 to -83.5 dBc (buffer document, Benches and
        figures). ``sarprobe size buffer`` reports the tail and the loop at both ends of the range.
-       The undersampling bench at ss_cold is not built yet.
+       The undersampling bench on the extracted monitor gives -49.87 dBc at ``out`` at ss_cold
+       against -57.95 dBc at ``hold`` (sign-off run of 41c4f13), and the row fails there.
    * - R4
      - A fourfold smaller hold capacitor still passes the feedthrough row (-50.8 to -54.5 dB),
        because the pmos charge and the buffer's input capacitance cancel and load the step.
@@ -55,8 +60,9 @@ that are still on the pending list, and later issues fill in their runs.
        against the bench within a factor of 2. The hold capacitor is sized by whichever bound
        binds.
      - The hold capacitor at a quarter of its size on the sized switch with ideal gates at five
-       corners, in the same run as R2 (see below). The fault run in sign-off comes with the
-       monitor's benches.
+       corners, in the same run as R2 (see below), then on the sized schematic and in sign-off's
+       fault run of 41c4f13 (Fault runs on the monitor). It moves the monitor's feedthrough by
+       0.5 to 0.9 dB.
    * - R5
      - The plan's runs come to about 83 minutes on two cores before DRC and LVS.
      - Medium
@@ -101,7 +107,9 @@ that are still on the pending list, and later issues fill in their runs.
      - The sampler_bandwidth bench at five corners on the extracted sampler, fifteen tones from
        0.2 to 4 GHz (``signoff run signoff/monitor.toml``, figures in the sampler document). It
        brackets the 3 dB point at every corner, 1234 to 1525 MHz at tt and the fast corners. At
-       ss_cold its gains are not monotonic. The monitor's bandwidth row is not built yet.
+       ss_cold its gains are not monotonic. The monitor's bandwidth bench takes the same ladder
+       on the extracted monitor, reads ``out``, and brackets the 3 dB point at every corner, 1159
+       to 1327 MHz at the sign-off run of 41c4f13 (monitor document, Results).
    * - R9
      - Each pulse takes charge from ``follow``. At ss_cold and 0.25 V the buffer's loop is slow,
        and the error left at the read is level-dependent enough for about -50 dBc. Benches with
@@ -114,7 +122,10 @@ that are still on the pending list, and later issues fill in their runs.
        against a buffer that gives no charge, 0.37 to 1.71 mV and within 0.61 mV over the levels
        at any corner, and THD at ``out`` within 1.4 dB of THD at ``hold``. The buffer also
        couples the recovery of ``out`` back into ``hold`` and lifts alpha by up to 0.40
-       (``study/ideal_follow.sh``, sampler document).
+       (``study/ideal_follow.sh``, sampler document). The monitor's undersampling bench replaces
+       sampler_thd and sampler_bandwidth and prints the same error, 2.52 mV at 0.25 V at ss_cold
+       against 1.03 and 0.98 mV at 0.45 and 0.65 V, with a second harmonic of -54.87 dBc and THD
+       at ``out`` of -49.87 dBc (sign-off run of 41c4f13).
    * - R10
      - With the oxide-limited boost and ideal gates, alpha of 0.9 at ss_cold needs a switch of
        about 1.6/2.4 um, and with unmatched gate edges such a switch puts about 60 mV of
@@ -198,6 +209,99 @@ R4 holds more strongly than the review found. The sized hold capacitor is 8.3 fF
 42 fF estimate makes up most of the hold node, so a capacitor at a quarter of its size changes the
 feedthrough by about 1 dB. The planted fault cannot fail the feedthrough row with this sizing, and
 it will be a listed miss unless the buffer's real input capacitance is much smaller.
+
+Fault runs on the monitor
+-------------------------
+
+The faults of R2 and R4 were run on the sized monitor first as a schematic, without wiring, at
+the five corners with the monitor's undersampling and feedthrough benches (study runs outside CI,
+``reltol=1e-4``), and then by sign-off on the extracted faulty monitor (fault runs of 41c4f13).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Netlist
+     - Design
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - THD at ``out`` (dBc)
+     - schematic
+     - sound
+     - -47.59
+     - -47.34
+     - -49.97
+     - -45.55
+     - -48.31
+   * -
+     - schematic
+     - pmos at a quarter
+     - -53.39
+     - -43.29
+     - -55.32
+     - -52.32
+     - -60.01
+   * -
+     - extracted
+     - sound
+     - -59.24
+     - -49.87
+     - -62.16
+     - -55.09
+     - -55.47
+   * -
+     - extracted
+     - pmos at a quarter
+     - -62.62
+     - -47.20
+     - -65.72
+     - -59.93
+     - -64.84
+   * - Feedthrough at ``hold`` (dB)
+     - schematic
+     - sound
+     - -34.06
+     - -31.43
+     - -34.45
+     - -33.68
+     - -33.67
+   * -
+     - schematic
+     - hold capacitor at a quarter
+     - -33.35
+     - -30.53
+     - -33.71
+     - -33.05
+     - -33.08
+   * -
+     - extracted
+     - sound
+     - -39.75
+     - -39.57
+     - -40.51
+     - -38.03
+     - -36.87
+   * -
+     - extracted
+     - hold capacitor at a quarter
+     - -39.17
+     - -38.84
+     - -39.89
+     - -37.49
+     - -36.35
+
+The schematic is far from the extracted monitor. The driver and the bootstrap were sized with the
+layout's wiring on ``gate_n``, ``gate_p`` and ``hold``, and without it the gates' edges no longer
+match, so the schematic kicks ``in`` by 37 to 68 mV against 11 to 19 mV extracted, and every
+figure is worse. Both netlists agree on the faults' direction. The quarter-width pmos improves THD
+at four corners and worsens it at ss_cold, by 4.1 dB on the schematic and 2.7 dB extracted, so it
+would fail the THD row there once the sound design passes it. The hold capacitor at a quarter of
+its area moves the feedthrough by 0.5 to 0.9 dB, because it is only about 8 fF of the hold node's
+60 fF. Neither fault can be judged by sign-off yet, since the THD and feedthrough rows fail on
+the sound design, and both stand on the pending list with these figures.
 
 Second review of the plan
 -------------------------

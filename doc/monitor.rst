@@ -83,7 +83,8 @@ Benches
 
 Sign-off runs the monitor's benches on the extracted monitor at the five corners of the locked
 specification. Each drives ``vdd`` from the corner's supply, draws 2 uA into ``ibias`` from
-``vdd`` and loads ``out`` with 10 pF.
+``vdd`` and loads ``out`` with the pad's 10 pF, and each drives ``in`` through the benches' source
+of 1 kohm with 10 fF at ``in``, except the input bench, which drives ``in`` directly.
 
 .. list-table::
    :header-rows: 1
@@ -92,35 +93,70 @@ specification. Each drives ``vdd`` from the corner's supply, draws 2 uA into ``i
      - Method
      - Figures
    * - input
-     - ``sample`` low, ``in`` driven directly at 0.25, 0.45 and 0.65 V, AC at 10 MHz, capacitance
-       from the imaginary part of the current into ``in``, largest level
+     - ``sample`` low, ``in`` at 0.25, 0.45 and 0.65 V, AC at 10 MHz, capacitance from the
+       imaginary part of the current into ``in``, largest level
      - cin_ff
    * - supply
-     - The 10 MHz sine from 0.25 V to 0.65 V through the benches' source of 1 kohm and 10 fF,
-       pulses every 20 ns (the highest rate), mean current from ``vdd`` from 200 ns to 400 ns,
-       bias current included
+     - The 10 MHz sine from 0.25 V to 0.65 V, pulses every 20 ns (the highest rate), mean current
+       from ``vdd`` from 200 ns to 400 ns, bias current included
      - idd_ua
    * - offset
-     - DC at 0.25, 0.45 and 0.65 V through the benches' source, pulses every 100 ns, ``out``
-       less the source averaged over the fourth and fifth pulse periods (305 ns to 505 ns),
-       largest magnitude with its sign, 30 fixed-seed samples at each corner
+     - DC at 0.25, 0.45 and 0.65 V, pulses every 100 ns, ``out`` less the source averaged over the
+       fourth and fifth pulse periods (305 ns to 505 ns), largest magnitude with its sign, 30
+       fixed-seed samples at each corner
      - offset_mv
+   * - undersampling
+     - The 10 MHz sine from 0.25 V to 0.65 V, a pulse every 1/f + 1/(256 f), 4 pulses to settle
+       and 256 read 1 ns before each following pulse, ``sarprobe fft`` on the records of ``out``
+       and ``hold`` as the bench's post. A second buffer follows an ideal copy of ``hold`` into
+       its own 10 pF, and ``out`` less its output is the error that the bootstrap's charge leaves
+       at the read
+     - thd_dbc, sfdr_db and gain of ``out``, hold_thd_dbc, the error at 0.25, 0.45 and 0.65 V
+       and out_error_hd2_dbc, its second harmonic
+   * - bandwidth
+     - Fifteen tones of 0.1 Vpp from 0.2 GHz to 4 GHz on five monitors, three tones each, that
+       fold into bins 1, 4 and 10 of 64, and a sixth monitor with tones at those bins' own
+       frequencies as the reference, 4 pulses to settle and 64 read at ``out``. The tones reach
+       ``in`` only from 3 ns before to 2 ns after each pulse
+     - bw3db_mhz, interpolated between the first tone below -3 dB and the one before it, or no
+       value when the tones do not bracket it (design review, R8)
+   * - feedthrough
+     - DC at 0.25, 0.45 and 0.65 V, pulses every 100 ns, peak to peak of ``hold`` and of ``out``
+       over the period from 307 ns to 407 ns, which starts and ends 2 ns after a pulse, and the
+       largest excursion of ``in`` from 405 ns to 407 ns
+     - feedthrough_db and out_feedthrough_db against vdd, kickback_mv, worst level
 
 Each bench starts from ``hold`` at its level, which the operating point holds with ``.ic``, and
 the buffer finds its own output. An earlier version of the offset bench also held ``out`` at the
 level, and the buffer's first stage then started at its rail. At ss_cold and 0.25 V ``out`` took
 more than 1 us to recover from that, and single samples read -67 mV to +16 mV. Without it, the
 bench's 505 ns leave 0.17 mV to 0.26 mV of settling at 0.25 V on all 30 samples at ss_cold, each
-read against the same sample run for 2 us (samples of the sign-off run below, study runs outside
-CI). The error is always towards a more negative offset. The transient takes 1 ns as its largest
-step, which moves the offsets by less than 0.04 mV against 0.1 ns at tt, ss_cold and ff_hot.
+read against the same sample run for 2 us (samples of the sign-off run of 4db8511, study runs
+outside CI). The error is always towards a more negative offset. The undersampling and bandwidth
+benches settle in 4 pulses. Their figures after 4 pulses agree with those after 128 and 16 pulses
+within 0.09 dB and 0.002 dB at ss_cold, ff_cold and ff_hot, and the feedthrough's worst level is
+within 0.05 dB of its value two pulses later at every corner. Each of these was a study run
+outside CI with the default tolerance.
+
+Sign-off simulates with ``reltol=1e-4`` and ``trtol=1``. With ngspice's default tolerance the
+figures of the pulse benches were off by up to 2.6 dB of feedthrough, 3.9 mV of kickback and
+3.2 dB of THD at ``hold`` at ss_cold and 0.85 mV of offset at tt, against this setting, which agrees with ``reltol=1e-5`` within 0.05 dB, 0.11 mV of kickback and 0.01 mV of
+offset (study runs outside CI). The runs take about twice as long. The bandwidth moves by 0.6 %.
+
+The capacitance bench was checked once with a plain 10 fF capacitor in place of the monitor, which
+it reads as 10.00 fF at every level. Each of the three pulse benches was checked against the
+sampler's own benches on the same extracted cells. The monitor's ``hold`` carries 21.5 fF of
+wiring against 13.75 fF for the sampler's ``hold`` and the buffer's input, and with the
+difference added to the sampler's bench, THD at ``out`` and at ``hold`` agrees within 0.05 dB at
+ss_cold and ff_hot, the bandwidth within 0.5 %, and the feedthrough and kickback at 0.45 V within
+0.01 dB and 0.2 mV once ``follow`` comes from a buffer with 10 pF rather than an ideal copy
+(study runs outside CI with the default tolerance).
 
 Results
 -------
 
-The figures below come from the sign-off run of 4db8511 on the extracted monitor. The
-capacitance bench was checked once with a plain 10 fF capacitor in place of the monitor, which
-it reads as 10.00 fF at every level.
+The figures below come from the sign-off run of 41c4f13 on the extracted monitor. The first six
+rows are the specification's binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -139,41 +175,104 @@ it reads as 10.00 fF at every level.
      - 7.93
      - 7.40
      - 7.50
-   * - Supply current (uA)
-     - at most 200
-     - 59.2
-     - 52.0
-     - 55.9
-     - 62.6
-     - 67.0
-   * - Offset, mean (mV)
-     -
-     - -5.56
-     - -3.78
-     - -6.34
-     - -6.12
-     - -7.02
-   * - Offset, sigma (mV)
-     -
-     - 1.77
-     - 2.52
-     - 1.77
-     - 1.71
-     - 1.85
+   * - Bandwidth (MHz)
+     - at least 400
+     - 1175
+     - 1327
+     - 1159
+     - 1230
+     - 1177
+   * - THD at ``out`` (dBc)
+     - at most -50
+     - -59.24
+     - **-49.87**
+     - -62.16
+     - -55.09
+     - -55.47
+   * - Feedthrough at ``hold`` (dB)
+     - at most -40
+     - -39.75
+     - -39.57
+     - -40.51
+     - **-38.03**
+     - **-36.87**
    * - Offset, mean less 3 sigma (mV)
      - at least -10
-     - -10.88
-     - -11.35
-     - -11.64
-     - -11.26
-     - -12.57
+     - **-11.39**
+     - **-10.85**
+     - **-11.68**
+     - **-11.38**
+     - **-12.76**
    * - Offset, mean plus 3 sigma (mV)
      - at most 10
-     - -0.24
-     - 3.78
-     - -1.03
-     - -0.98
-     - -1.46
+     - -1.21
+     - 1.42
+     - -1.11
+     - -1.51
+     - -2.01
+   * - Supply current (uA)
+     - at most 200
+     - 59.1
+     - 52.3
+     - 55.9
+     - 62.8
+     - 66.9
+   * - Offset, mean (mV)
+     -
+     - -6.30
+     - -4.72
+     - -6.39
+     - -6.45
+     - -7.39
+   * - Offset, sigma (mV)
+     -
+     - 1.70
+     - 2.04
+     - 1.76
+     - 1.65
+     - 1.79
+   * - THD at ``hold`` (dBc)
+     -
+     - -60.87
+     - -57.95
+     - -62.16
+     - -57.18
+     - -53.82
+   * - SFDR at ``out`` (dB)
+     -
+     - 59.82
+     - 53.54
+     - 63.02
+     - 55.23
+     - 55.51
+   * - Error left on ``out`` at 0.25 V (mV)
+     -
+     - 2.30
+     - 2.52
+     - 2.65
+     - 1.63
+     - 3.19
+   * - Its second harmonic (dBc)
+     -
+     - -69.30
+     - -54.87
+     - -86.84
+     - -66.44
+     - -76.02
+   * - Feedthrough at ``out`` (dB)
+     -
+     - -37.57
+     - -39.57
+     - -37.51
+     - -37.35
+     - -36.48
+   * - Kickback into ``in`` (mV)
+     -
+     - 14.81
+     - 14.85
+     - 10.92
+     - 19.25
+     - 17.65
    * - Width and height (um)
      - 150 and 80, stretch
      - 149.865 by 67.28
@@ -182,52 +281,127 @@ it reads as 10.00 fF at every level.
      -
      -
 
-The input capacitance and the supply current hold at every corner with a wide margin. The
-capacitance is that of the switch's junctions and overlaps and their wiring, and it grows by less
-than 0.1 fF over the input range.
+The gain of ``out`` is 0.98 at every corner. The input capacitance, the bandwidth and the supply
+current hold with a wide margin. The capacitance is that of the switch's junctions and overlaps
+and their wiring, and it grows by less than 0.1 fF over the input range.
 
-The offset row fails at every corner, by 0.9 mV to 2.6 mV at the low end, and stands on the
-pending list. The mean is the pedestal that the switch leaves on ``hold``, which grows with the
-level from about -1 mV at 0.25 V to -5.5 mV at 0.65 V at tt, and the worst level is 0.65 V in
-every sample but some at ss_cold. The spread is mostly the buffer's. The tool predicts 1.59 mV of
-offset sigma for the buffer at tt against 1.77 mV over the 30 samples. At ss_cold the spread grows
-to 2.52 mV, where the buffer's tail has left saturation at 0.25 V. The pedestal belongs to the
-charge cancellation of the switch, which is planned after the buffer's loop and the oxide work.
+Three rows fail and stand on the pending list. THD at ``out`` misses by 0.13 dB at ss_cold, where
+``hold`` itself gives -57.95 dBc. The error that the bootstrap's charge leaves on ``out`` is
+2.52 mV at 0.25 V against 1.03 mV and 0.98 mV at 0.45 V and 0.65 V, because the buffer's loop is
+slowest at the low end there, and its bow alone gives -54.87 dBc (design review, R9). The
+feedthrough misses at the fast corners, worst at 0.65 V, and the offset misses at every corner by
+0.85 mV to 2.76 mV at the low end. Its mean is the pedestal that the switch leaves on ``hold``,
+which grows with the level, and the worst level is 0.65 V in nearly every sample. Both belong to
+the switch's charge, which is not cancelled yet. The spread is mostly the buffer's, and at
+ss_cold it grows to 2.04 mV, where the buffer's tail has left saturation at 0.25 V.
 
 Faults
 ------
 
-The transmission gate's pmos cut to a quarter width is a fault against the offset row. On the
-sized schematic at nominal, with typical resistors and capacitors, the offset bench gives the
-following at the five corners (study runs outside CI).
+Sign-off plants four faults of the plan in copies of the project. Three are judged against
+specification rows, and sign-off can judge a fault only against a row that the sound design
+passes. The offset, THD and feedthrough rows fail on the sound design, so those three entries
+stand on the pending list, and their figures below come from sign-off's fault runs of 41c4f13 on
+the extracted faulty monitor.
 
 .. list-table::
    :header-rows: 1
 
-   * - Design
+   * - Figure
+     - Design
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Sound (mV)
-     - -6.42
-     - -3.77
-     - -4.73
-     - -5.47
-     - -5.71
-   * - pmos at a quarter width (mV)
-     - -29.76
-     - -23.89
-     - -25.07
-     - -33.04
-     - -33.84
+   * - Offset, mean less 3 sigma (mV)
+     - sound
+     - -11.39
+     - -10.85
+     - -11.68
+     - -11.38
+     - -12.76
+   * -
+     - pmos at a quarter width
+     - -24.40
+     - -20.63
+     - -22.43
+     - -26.34
+     - -28.08
+   * - THD at ``out`` (dBc)
+     - sound
+     - -59.24
+     - -49.87
+     - -62.16
+     - -55.09
+     - -55.47
+   * -
+     - pmos at a quarter width
+     - -62.62
+     - -47.20
+     - -65.72
+     - -59.93
+     - -64.84
+   * - Feedthrough at ``hold`` (dB)
+     - sound
+     - -39.75
+     - -39.57
+     - -40.51
+     - -38.03
+     - -36.87
+   * -
+     - hold capacitor at a quarter
+     - -39.17
+     - -38.84
+     - -39.89
+     - -37.49
+     - -36.35
 
-The narrow pmos no longer cancels the nmos's charge, and the offset moves by 18 mV to 28 mV, far
-past the row. Sign-off cannot judge the fault yet, because the offset row fails on the sound
-design too, so the entry stands on the pending list until the row passes.
+The narrow pmos no longer cancels the nmos's charge, and the offset's mean moves by 11 mV to
+15 mV, far past the row. Its effect on THD is the one that the design review expected (R2). It
+improves THD by 3.4 dB to 9.4 dB at four corners and only at ss_cold makes it worse, by 2.7 dB, so the
+THD entry would catch it there once the sound design passes at ss_cold. The hold capacitor is
+already the smallest that the switch's layout takes, 2.3 um square or about 8 fF, against some
+60 fF of buffer input and wiring on ``hold``. At a quarter of its area it moves the feedthrough by
+0.5 dB to 0.7 dB (R4). That would fail the row only at ss_hot, which the sound design passes by
+0.5 dB. The fault's patch draws the 1.15 um capacitor centred on its strap, which the switch's
+layout refuses for a product.
 
 The guard ring deleted is a fault against the guard-ring check. The patch leaves the monitor's
-own ring out of the layout, and the check then fails, since the monitor's box has no loop around
-it and the inner rings lose their tie to ``vss``. The sign-off run above reports the fault
-caught.
+own ring out of the layout. The check then fails, since the monitor's box has no loop around it,
+and the rings of the sampler and the buffer lose their tie to ``vss``. The nmos and pmos tables
+swapped is a fault against the agreement. ``sarprobe agree buffer`` fails on it, and so does
+``sarprobe agree monitor``, whose offset sigma moves from 1.59 mV to 2.37 mV against the bench's
+1.70 mV. Sign-off's copy of the project holds none of its own runs, so there the monitor's
+agreement reads the tt runs of the sign-off run of 41c4f13, kept in ``tests/fixtures``.
+
+Agreement with the tool
+-----------------------
+
+``sarprobe agree monitor`` puts the tool's predictions of the whole monitor at tt beside
+sign-off's runs. The bandwidth is the sampler model's prediction, and the offset sigma is the
+buffer's, from the lookup and mismatch tables. The tool has no model of the spread of the switch's
+pedestal, so the buffer's sigma stands for the monitor's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Predicted
+     - Bench
+     - Error
+     - State
+   * - Bandwidth (MHz)
+     - 1512
+     - 1175
+     - +28.7 %
+     - miss, on the pending list
+   * - Offset sigma (mV)
+     - 1.59
+     - 1.70
+     - -6.1 %
+     - agrees
+
+The bandwidth misses by more than the sampler's acceptance pair did on its own bench (+23.0 %).
+The sampler model leaves out the buffer on ``follow``, and the monitor's ``hold`` carries 7.75 fF
+more wiring than the sampler's with the buffer beside it.

@@ -298,10 +298,7 @@ fn a_garbled_figure_fails() {
 fn a_missing_corner_fails() {
     let folder = copied("missing_corner_folder");
     fs::remove_dir_all(folder.join("runs/bandwidth/ff_hot")).unwrap();
-    fails(
-        &folder,
-        &["bandwidth/ff_hot/run.log", "bw3db_mhz"],
-    );
+    fails(&folder, &["bandwidth/ff_hot/run.log", "bw3db_mhz"]);
 
     let folder = copied("missing_corner_prediction");
     let figures = folder.join("build/sizing/sampler.figures");
