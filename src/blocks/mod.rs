@@ -11,7 +11,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::Error;
-use crate::circuit::{Cell, Device, Net};
+use crate::circuit::{Cell, Device, Instance, Net};
 use crate::sizing::{self, RoleSizes, Sized, SwitchSizes};
 
 /// A MOS device of a sized role.
@@ -67,6 +67,44 @@ pub fn flat_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Result<Cel
     };
     cell.check()?;
     Ok(cell)
+}
+
+/// An instance of another cell, its nets in the order of that cell's ports.
+pub fn instance(name: &str, cell: &str, nets: &[&str]) -> Instance {
+    Instance {
+        name: name.to_string(),
+        cell: cell.to_string(),
+        nets: nets.iter().map(|net| Net::new(net)).collect(),
+    }
+}
+
+/// A cell of instances and its own devices, checked.
+pub fn top_cell(
+    name: &str,
+    ports: &[&str],
+    devices: Vec<Device>,
+    instances: Vec<Instance>,
+) -> Result<Cell, Error> {
+    let cell = Cell {
+        name: name.to_string(),
+        ports: ports.iter().map(|port| Net::new(port)).collect(),
+        devices,
+        instances,
+    };
+    cell.check()?;
+    Ok(cell)
+}
+
+/// A netlist with the parts' subcircuits, each netlist's title line dropped, ahead of the top's.
+pub fn nested_netlist(top: &Cell, parts: &[String]) -> Result<String, Error> {
+    let text = top.spice()?;
+    let (title, body) = text.split_once('\n').unwrap_or((&text, ""));
+    let mut netlist = format!("{title}\n");
+    for part in parts {
+        netlist += part.split_once('\n').map_or("", |(_, rest)| rest);
+    }
+    netlist += body;
+    Ok(netlist)
 }
 
 /// Files that `sarprobe generate` writes for one block.

@@ -8,8 +8,8 @@
 use lef21::LefPinDirection;
 
 use crate::Error;
-use crate::blocks::{buffer, in_layout, sampler};
-use crate::circuit::{Cell, Device, Instance, Net};
+use crate::blocks::{buffer, in_layout, instance, nested_netlist, sampler, top_cell};
+use crate::circuit::{Cell, Device, Instance};
 use crate::kit;
 use crate::layout::lanes::{Jog, LANE_MARGIN, LANE_PITCH, outline, route_gap};
 use crate::layout::rows::{RING, RING_EDGE, RING_GAP, ring};
@@ -24,14 +24,6 @@ const UNDER: i64 = 700;
 
 /// Width of the Metal1 ties from each cell's ring down to the outer ring
 const TIE_WIDTH: i64 = 1000;
-
-fn instance(name: &str, cell: &str, nets: &[&str]) -> Instance {
-    Instance {
-        name: name.to_string(),
-        cell: cell.to_string(),
-        nets: nets.iter().map(|net| Net::new(net)).collect(),
-    }
-}
 
 pub fn instances() -> Vec<Instance> {
     vec![
@@ -49,14 +41,7 @@ pub fn instances() -> Vec<Instance> {
 }
 
 pub fn circuit(taps: Vec<Device>) -> Result<Cell, Error> {
-    let cell = Cell {
-        name: NAME.to_string(),
-        ports: PORTS.iter().map(|port| Net::new(port)).collect(),
-        devices: taps,
-        instances: instances(),
-    };
-    cell.check()?;
-    Ok(cell)
+    top_cell(NAME, &PORTS, taps, instances())
 }
 
 /// The merged layout and the netlist with every cell's subcircuit ahead of the monitor's.
@@ -295,16 +280,7 @@ pub fn build(
     ));
     layout.translate(RING_EDGE, RING_EDGE);
 
-    // Netlist
-    let top = circuit(ring_taps)?.spice()?;
-    let (title, body) = top.split_once('\n').unwrap_or((&top, ""));
-    let mut netlist = format!("{title}\n");
-    netlist += sampler
-        .netlist
-        .split_once('\n')
-        .map_or("", |(_, rest)| rest);
-    let text = buffer_cell.spice()?;
-    netlist += text.split_once('\n').map_or("", |(_, rest)| rest);
-    netlist += body;
+    let parts = [sampler.netlist, buffer_cell.spice()?];
+    let netlist = nested_netlist(&circuit(ring_taps)?, &parts)?;
     Ok(Monitor { layout, netlist })
 }

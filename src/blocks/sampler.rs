@@ -8,8 +8,8 @@
 use lef21::LefPinDirection;
 
 use crate::Error;
-use crate::blocks::{bootstrap, driver, in_layout, switch};
-use crate::circuit::{Cell, Device, Instance, Net};
+use crate::blocks::{bootstrap, driver, in_layout, instance, nested_netlist, switch, top_cell};
+use crate::circuit::{Cell, Device, Instance};
 use crate::kit::{self, Model};
 use crate::layout::lanes::{Jog, LANE_MARGIN, LANE_PITCH, order, outline, route_gap};
 use crate::layout::rows::{RING, RING_EDGE, RING_GAP, ring};
@@ -26,14 +26,6 @@ pub fn roles() -> Vec<(&'static str, Model)> {
         .chain(bootstrap::ROLES.iter())
         .copied()
         .collect()
-}
-
-fn instance(name: &str, cell: &str, nets: &[&str]) -> Instance {
-    Instance {
-        name: name.to_string(),
-        cell: cell.to_string(),
-        nets: nets.iter().map(|net| Net::new(net)).collect(),
-    }
 }
 
 pub fn instances() -> Vec<Instance> {
@@ -57,14 +49,7 @@ pub fn instances() -> Vec<Instance> {
 }
 
 pub fn circuit(taps: Vec<Device>) -> Result<Cell, Error> {
-    let cell = Cell {
-        name: NAME.to_string(),
-        ports: PORTS.iter().map(|port| Net::new(port)).collect(),
-        devices: taps,
-        instances: instances(),
-    };
-    cell.check()?;
-    Ok(cell)
+    top_cell(NAME, &PORTS, taps, instances())
 }
 
 /// The merged layout and the netlist with the three cells' subcircuits ahead of the sampler's.
@@ -255,15 +240,11 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
     ));
     layout.translate(RING_EDGE, RING_EDGE);
 
-    // Netlist
-    let top = circuit(ring_taps)?.spice()?;
-    let (title, body) = top.split_once('\n').unwrap_or((&top, ""));
-    let mut netlist = format!("{title}\n");
-    for cell in [&driver_cell, &bootstrap_cell, &switch_cell] {
-        let text = cell.spice()?;
-        netlist += text.split_once('\n').map_or("", |(_, rest)| rest);
-    }
-    netlist += body;
+    let parts = [&driver_cell, &bootstrap_cell, &switch_cell]
+        .iter()
+        .map(|cell| cell.spice())
+        .collect::<Result<Vec<_>, _>>()?;
+    let netlist = nested_netlist(&circuit(ring_taps)?, &parts)?;
     Ok(Sampler { layout, netlist })
 }
 
