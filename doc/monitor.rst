@@ -138,10 +138,13 @@ within 0.09 dB and 0.002 dB at ss_cold, ff_cold and ff_hot, and the feedthrough'
 within 0.05 dB of its value two pulses later at every corner. Each of these was a study run
 outside CI with the default tolerance.
 
-Sign-off simulates with ``reltol=1e-4`` and ``trtol=1``. With ngspice's default tolerance the
-figures of the pulse benches were off by up to 2.6 dB of feedthrough, 3.9 mV of kickback and
-3.2 dB of THD at ``hold`` at ss_cold and 0.85 mV of offset at tt, against this setting, which agrees with ``reltol=1e-5`` within 0.05 dB, 0.11 mV of kickback and 0.01 mV of
-offset (study runs outside CI). The runs take about twice as long. The bandwidth moves by 0.6 %.
+The offset, feedthrough and undersampling benches, and the sampler's sampler_dc and square_wave,
+simulate with ``reltol=1e-4`` and ``trtol=1``. With ngspice's default tolerance their figures were
+off by up to 2.6 dB of feedthrough, 3.9 mV of kickback and 3.2 dB of THD at ``hold`` at ss_cold and
+0.85 mV of offset at tt, against this setting, which agrees with ``reltol=1e-5`` within 0.05 dB,
+0.11 mV of kickback and 0.01 mV of offset (study runs outside CI). Those runs take about twice as
+long. The bandwidth bench and sampler_step keep the default, which moves the bandwidth by 0.6 %
+and alpha by 2e-4 against the tight setting, because the bandwidth bench is the longest run.
 
 The capacitance bench was checked once with a plain 10 fF capacitor in place of the monitor, which
 it reads as 10.00 fF at every level. Each of the three pulse benches was checked against the

@@ -37,6 +37,10 @@ cload_650 out_650 0 10p
 
 .ic v(xdut_250.hold)=0.25 v(xdut_450.hold)=0.45 v(xdut_650.hold)=0.65
 
+* The pulse's charge needs tighter tolerances than ngspice's default (monitor document,
+* Benches).
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 tran 0.1n 407n 0 1n

@@ -17,6 +17,10 @@ cload out 0 10p
 
 .ic v(xdut.hold)={level}
 
+* The pulse's charge needs tighter tolerances than ngspice's default (monitor document,
+* Benches).
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 

@@ -32,6 +32,10 @@ cbuffer_650 hold_650 0 42f
 
 .ic v(hold_250)=0.25 v(hold_450)=0.45 v(hold_650)=0.65
 
+* The pulse's charge needs tighter tolerances than ngspice's default (monitor document,
+* Benches).
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 tran 0.1n 606n

@@ -19,6 +19,10 @@ bfollow 0 follow i = 1u * tanh((v(hold) - v(follow)) / 50m)
 cfollow follow 0 1p
 .ic v(hold)=0.45 v(follow)=0.45
 
+* The pulse's charge needs tighter tolerances than ngspice's default (monitor document,
+* Benches).
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 let period = 1/10e6 + 1/(256*10e6)

@@ -25,6 +25,10 @@ creplica quiet 0 10p
 
 .ic v(xdut.hold)=0.45
 
+* The pulse's charge needs tighter tolerances than ngspice's default (monitor document,
+* Benches).
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 let settling = 4
