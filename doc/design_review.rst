@@ -76,8 +76,12 @@ that are still on the pending list, and later issues fill in their runs.
        sampler with the buffer take most of it. After the resize, with ``sarprobe size sampler``
        widening the switch on the gate model, a clean clone took 859 s of sign-off and 21.3 min
        in all on six cores, and 2154 s of sign-off and 48.4 min in all under ``taskset -c 0,1``,
-       the two runs side by side on separate cores. The monitor is not built yet, and its
-       benches will not fit in the 60 minutes of CI on two cores without shortening.
+       the two runs side by side on separate cores. With the monitor, its six benches, the
+       sampler's step and bandwidth benches settling in 20 and 16 pulses and the monitor's in 4,
+       and six faults, a clean clone of 05da0b0 took 1914 s of sign-off and 43.4 min in all under
+       ``taskset -c 0,1``, and 1179 s and 26.3 min on six cores (``taskset -c 2-7``) beside it.
+       With every bench at the tight tolerance, 318400b took 1203 s and 26.3 min on eight cores
+       alone, which is why the bandwidth and step benches keep ngspice's default.
    * - R6
      - A plain selector between a bank channel's hold node and the shared buffer has the dead
        zone (119 kohm at 0.54 V, ss_cold), and a switch-over moves the new hold node by about
@@ -108,8 +112,8 @@ that are still on the pending list, and later issues fill in their runs.
        0.2 to 4 GHz (``signoff run signoff/monitor.toml``, figures in the sampler document). It
        brackets the 3 dB point at every corner, 1234 to 1525 MHz at tt and the fast corners. At
        ss_cold its gains are not monotonic. The monitor's bandwidth bench takes the same ladder
-       on the extracted monitor, reads ``out``, and brackets the 3 dB point at every corner, 1159
-       to 1327 MHz at the sign-off run of 41c4f13 (monitor document, Results).
+       on the extracted monitor, reads ``out``, and brackets the 3 dB point at every corner, 1160
+       to 1346 MHz at the CI run of 05da0b0 (monitor document, Results).
    * - R9
      - Each pulse takes charge from ``follow``. At ss_cold and 0.25 V the buffer's loop is slow,
        and the error left at the read is level-dependent enough for about -50 dBc. Benches with

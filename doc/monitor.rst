@@ -144,7 +144,8 @@ off by up to 2.6 dB of feedthrough, 3.9 mV of kickback and 3.2 dB of THD at ``ho
 0.85 mV of offset at tt, against this setting, which agrees with ``reltol=1e-5`` within 0.05 dB,
 0.11 mV of kickback and 0.01 mV of offset (study runs outside CI). Those runs take about twice as
 long. The bandwidth bench and sampler_step keep the default, which moves the bandwidth by 0.6 %
-and alpha by 2e-4 against the tight setting, because the bandwidth bench is the longest run.
+at tt and 1.4 % at ss_cold and alpha by 2e-4 against the tight setting, because the bandwidth
+bench is the longest run.
 
 The capacitance bench was checked once with a plain 10 fF capacitor in place of the monitor, which
 it reads as 10.00 fF at every level. Each of the three pulse benches was checked against the
@@ -158,8 +159,10 @@ ss_cold and ff_hot, the bandwidth within 0.5 %, and the feedthrough and kickback
 Results
 -------
 
-The figures below come from the sign-off run of 41c4f13 on the extracted monitor. The first six
-rows are the specification's binding rows.
+The figures below come from the sign-off run of 41c4f13 on the extracted monitor, except the
+bandwidth, which comes from the clean-clone CI run of 05da0b0, where the bandwidth bench runs at
+ngspice's default tolerance. The other rows of that run are the same. The first six rows are the
+specification's binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -180,11 +183,11 @@ rows are the specification's binding rows.
      - 7.50
    * - Bandwidth (MHz)
      - at least 400
-     - 1175
-     - 1327
-     - 1159
-     - 1230
-     - 1177
+     - 1182
+     - 1346
+     - 1174
+     - 1222
+     - 1160
    * - THD at ``out`` (dBc)
      - at most -50
      - -59.24
@@ -384,7 +387,9 @@ Agreement with the tool
 ``sarprobe agree monitor`` puts the tool's predictions of the whole monitor at tt beside
 sign-off's runs. The bandwidth is the sampler model's prediction, and the offset sigma is the
 buffer's, from the lookup and mismatch tables. The tool has no model of the spread of the switch's
-pedestal, so the buffer's sigma stands for the monitor's.
+pedestal, so the buffer's sigma stands for the monitor's. The table gives the sign-off run of
+41c4f13, whose tt runs are the fixture of the tables fault. In the CI run of 05da0b0 the
+bandwidth bench gives 1182 MHz at tt, +27.9 %.
 
 .. list-table::
    :header-rows: 1
