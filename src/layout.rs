@@ -203,6 +203,21 @@ impl Layout {
         });
     }
 
+    /// The shape of this layout's pin on `net`, moved by `at`.
+    pub fn pin_shape(&self, net: &str, at: (i64, i64)) -> Result<Rect, Error> {
+        self.pins
+            .iter()
+            .find(|pin| pin.net == net)
+            .map(|pin| Rect {
+                x0: pin.shape.x0 + at.0,
+                y0: pin.shape.y0 + at.1,
+                x1: pin.shape.x1 + at.0,
+                y1: pin.shape.y1 + at.1,
+                ..pin.shape
+            })
+            .ok_or_else(|| Error::Input(format!("{} has no pin {net}", self.name)))
+    }
+
     /// A KLayout script that places the PCells in a top cell of this name and writes the GDS.
     pub fn klayout_script(&self, gds: &Path) -> String {
         let mut text = format!(

@@ -12,7 +12,7 @@ use crate::blocks::{buffer, in_layout, instance, nested_netlist, sampler, top_ce
 use crate::circuit::{Cell, Device, Instance};
 use crate::kit;
 use crate::layout::lanes::{Jog, LANE_MARGIN, LANE_PITCH, outline, route_gap};
-use crate::layout::rows::{RING, RING_EDGE, RING_GAP, ring};
+use crate::layout::rows::{RING, RING_EDGE, RING_GAP, left_edge_pin, ring, tie_rings};
 use crate::layout::{Layout, PinUse, Rect, via_stack};
 use crate::sizing::{RoleSizes, SwitchSizes};
 
@@ -21,9 +21,6 @@ pub const PORTS: [&str; 6] = ["in", "sample", "out", "ibias", "vdd", "vss"];
 
 /// Room under the sampler for the Metal2 wire from `out` to `follow`
 const UNDER: i64 = 700;
-
-/// Width of the Metal1 ties from each cell's ring down to the outer ring
-const TIE_WIDTH: i64 = 1000;
 
 pub fn instances() -> Vec<Instance> {
     vec![
@@ -62,21 +59,8 @@ pub fn build(
     let buffer_size = outline(&buffer_layout).map_err(|error| in_layout(NAME, error))?;
     let pin = |layout: &Layout, net: &str, at: (i64, i64)| {
         layout
-            .pins
-            .iter()
-            .find(|pin| pin.net == net)
-            .map(|pin| {
-                Rect::new(
-                    pin.shape.layer,
-                    pin.shape.x0 + at.0,
-                    pin.shape.y0 + at.1,
-                    pin.shape.x1 + at.0,
-                    pin.shape.y1 + at.1,
-                )
-            })
-            .ok_or_else(|| {
-                Error::Input(format!("monitor layout: {} has no pin {net}", layout.name))
-            })
+            .pin_shape(net, at)
+            .map_err(|error| in_layout(NAME, error))
     };
     let middle_x = |r: Rect| (r.x0 + r.x1) / 2;
     let middle_y = |r: Rect| (r.y0 + r.y1) / 2;
@@ -102,16 +86,7 @@ pub fn build(
     let ring_taps = outer.taps();
     layout.append(&outer, 0, 0);
 
-    // Each cell's ring down to the outer one
-    for (x, y) in [sampler_at, buffer_at] {
-        layout.add(Rect::new(
-            kit::METAL1,
-            x + RING,
-            vss.y1 - 100,
-            x + RING + TIE_WIDTH,
-            y + RING_EDGE + 200,
-        ));
-    }
+    tie_rings(&mut layout, vss, &[sampler_at, buffer_at]);
 
     // Lanes between the cells
     let buffer_pin = |net: &str| pin(&buffer_layout, net, buffer_at).map(middle_y);
@@ -226,24 +201,7 @@ pub fn build(
     // Pins
     for net in ["sample", "vdd"] {
         let shape = pin(&sampler.layout, net, sampler_at)?;
-        layout.add(Rect::new(
-            kit::METAL2,
-            -RING_EDGE,
-            shape.y0,
-            shape.x1,
-            shape.y1,
-        ));
-        let (direction, usage) = if net == "vdd" {
-            (LefPinDirection::Inout, PinUse::Power)
-        } else {
-            (LefPinDirection::Input, PinUse::Signal)
-        };
-        layout.pin(
-            net,
-            Rect::new(kit::METAL2, -RING_EDGE, shape.y0, RING + 220, shape.y1),
-            direction,
-            usage,
-        );
+        left_edge_pin(&mut layout, net, shape, shape.x1);
     }
     let input = pin(&sampler.layout, "in", sampler_at)?;
     layout.add(Rect::new(

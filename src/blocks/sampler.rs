@@ -12,7 +12,7 @@ use crate::blocks::{bootstrap, driver, in_layout, instance, nested_netlist, swit
 use crate::circuit::{Cell, Device, Instance};
 use crate::kit::{self, Model};
 use crate::layout::lanes::{Jog, LANE_MARGIN, LANE_PITCH, order, outline, route_gap};
-use crate::layout::rows::{RING, RING_EDGE, RING_GAP, ring};
+use crate::layout::rows::{RING, RING_EDGE, RING_GAP, left_edge_pin, ring, tie_rings};
 use crate::layout::{Layout, PinUse, Rect};
 use crate::sizing::{RoleSizes, SwitchSizes};
 
@@ -62,9 +62,6 @@ pub struct Sampler {
 const LIFT_STEP: i64 = 310;
 const LIFT_STEPS: i64 = 16;
 
-/// Width of the Metal1 ties from each cell's ring down to the outer ring
-const TIE_WIDTH: i64 = 1000;
-
 pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, Error> {
     let driver_layout = driver::layout(sizes)?;
     let bootstrap_layout = bootstrap::layout(sizes)?;
@@ -79,13 +76,8 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
     let switch_size = outline(&switch_layout).map_err(|error| in_layout(NAME, error))?;
     let pin = |layout: &Layout, net: &str| {
         layout
-            .pins
-            .iter()
-            .find(|pin| pin.net == net)
-            .map(|pin| pin.shape)
-            .ok_or_else(|| {
-                Error::Input(format!("sampler layout: {} has no pin {net}", layout.name))
-            })
+            .pin_shape(net, (0, 0))
+            .map_err(|error| in_layout(NAME, error))
     };
     let middle = |r: Rect| (r.y0 + r.y1) / 2;
     let gap = |count: i64| 2 * LANE_MARGIN + (count - 1) * LANE_PITCH;
@@ -133,16 +125,7 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
     let ring_taps = outer.taps();
     layout.append(&outer, 0, 0);
 
-    // Each cell's ring down to the outer one
-    for (x, y) in [driver_at, bootstrap_at, switch_at] {
-        layout.add(Rect::new(
-            kit::METAL1,
-            x + RING,
-            vss.y1 - 100,
-            x + RING + TIE_WIDTH,
-            y + RING_EDGE + 200,
-        ));
-    }
+    tie_rings(&mut layout, vss, &[driver_at, bootstrap_at, switch_at]);
 
     let first_x = route_gap(
         &mut layout,
@@ -177,26 +160,10 @@ pub fn build(sizes: &RoleSizes, switch_sizes: &SwitchSizes) -> Result<Sampler, E
 
     // Pins
     for net in ["sample", "vdd"] {
-        let shape = pin(&driver_layout, net)?;
-        let (y0, y1) = (shape.y0 + driver_at.1, shape.y1 + driver_at.1);
-        layout.add(Rect::new(
-            kit::METAL2,
-            -RING_EDGE,
-            y0,
-            driver_at.0 + 100,
-            y1,
-        ));
-        let (direction, usage) = if net == "vdd" {
-            (LefPinDirection::Inout, PinUse::Power)
-        } else {
-            (LefPinDirection::Input, PinUse::Signal)
-        };
-        layout.pin(
-            net,
-            Rect::new(kit::METAL2, -RING_EDGE, y0, RING + 220, y1),
-            direction,
-            usage,
-        );
+        let shape = driver_layout
+            .pin_shape(net, driver_at)
+            .map_err(|error| in_layout(NAME, error))?;
+        left_edge_pin(&mut layout, net, shape, driver_at.0 + 100);
     }
     for (net, x, direction) in [
         ("follow", first_x["follow"], LefPinDirection::Input),

@@ -10,10 +10,12 @@
 use std::collections::BTreeMap;
 use std::ops::Range;
 
+use lef21::LefPinDirection;
+
 use crate::Error;
 use crate::circuit::{Device, Length, Net};
 use crate::kit::{self, Model, rule};
-use crate::layout::{Layout, Rect, via_stack};
+use crate::layout::{Layout, PinUse, Rect, via_stack};
 
 /// Least distance from a gate lane to the strip lanes beside it, and between columns.
 const LANE_OFFSET: i64 = 600;
@@ -598,4 +600,37 @@ pub fn ring(layout: &mut Layout, net: &str, width: i64, height: i64) -> Result<R
     ];
     layout.add_all(metal);
     Ok(metal[0])
+}
+
+/// Width of the Metal1 ties from each cell's ring down to an outer ring
+pub const TIE_WIDTH: i64 = 1000;
+
+/// Ties the ring of each cell placed at `origins` to the outer ring's bottom bar `vss` on Metal1.
+pub fn tie_rings(layout: &mut Layout, vss: Rect, origins: &[(i64, i64)]) {
+    for &(x, y) in origins {
+        layout.add(Rect::new(
+            kit::METAL1,
+            x + RING,
+            vss.y1 - 100,
+            x + RING + TIE_WIDTH,
+            y + RING_EDGE + 200,
+        ));
+    }
+}
+
+/// A pin on Metal2 at the left edge, from the edge to `end` at the height of `shape`, for
+/// `sample` as a signal and for `vdd` as power.
+pub fn left_edge_pin(layout: &mut Layout, net: &str, shape: Rect, end: i64) {
+    layout.add(Rect::new(kit::METAL2, -RING_EDGE, shape.y0, end, shape.y1));
+    let (direction, usage) = if net == "vdd" {
+        (LefPinDirection::Inout, PinUse::Power)
+    } else {
+        (LefPinDirection::Input, PinUse::Signal)
+    };
+    layout.pin(
+        net,
+        Rect::new(kit::METAL2, -RING_EDGE, shape.y0, RING + 220, shape.y1),
+        direction,
+        usage,
+    );
 }
