@@ -1,11 +1,12 @@
 //! The two-stage Miller buffer that follows `hold` to `out`.
 //!
-//! An nmos pair with a pmos mirror drives a pmos common-source output. A third mirror device
-//! copies the diode's current into an nmos diode, and the output's sink mirrors that diode, so
-//! the second stage carries a fixed multiple of the first stage's current. The first stage then
-//! stays balanced when the tail leaves saturation at the bottom of the input range, and the
-//! static curve does not bend. The Miller capacitor and its nulling resistor run from the first
-//! stage's output to `out`.
+//! A pmos pair in a well of its own, tied to the tail, works into an nmos mirror and drives an
+//! nmos common-source output. The pair's tail stays in saturation at the bottom of the input
+//! range, where an nmos pair would need the whole input as gate-source voltage. A third mirror
+//! device copies the diode's current into a pmos diode, and the output's source repeats that
+//! diode, so the second stage carries a fixed multiple of the first stage's current at every
+//! level. The Miller capacitor and its nulling resistor run from the first stage's output to
+//! `out`.
 
 use lef21::LefPinDirection;
 
@@ -26,11 +27,11 @@ pub const PORTS: [&str; 6] = ["plus", "minus", "out", "ibias", "vdd", "vss"];
 /// Each MOS role is `units` instances of one unit device, whose w and ng the sizes give.
 pub const ROLES: [(&str, Model); 8] = [
     ("bias", Model::LvNmos),
-    ("tail", Model::LvNmos),
-    ("pair", Model::LvNmos),
-    ("mirror", Model::LvPmos),
-    ("output", Model::LvPmos),
+    ("tail", Model::LvPmos),
+    ("pair", Model::LvPmos),
+    ("mirror", Model::LvNmos),
     ("sink", Model::LvNmos),
+    ("source", Model::LvPmos),
     ("compensation", Model::CapCmim),
     ("zero", Model::Rppd),
 ];
@@ -64,27 +65,28 @@ fn units<'a>(
     })
 }
 
-/// The buffer's devices. The output devices repeat the mirror's and the sink's units, which
-/// is what keeps the second stage's current a fixed multiple of the first's.
+/// The buffer's devices. The output's sink repeats the mirror's unit and its source the sense
+/// diode's, which is what keeps the second stage's current a fixed multiple of the first's.
 pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
-    let [bias, tail, pair, mirror, output, sink] =
-        ["bias", "tail", "pair", "mirror", "output", "sink"].map(|role| sizes.get(role));
-    let (bias, tail, pair, mirror, output, sink) = (bias?, tail?, pair?, mirror?, output?, sink?);
-    if (tail.width, tail.length) != (bias.width, bias.length) {
-        return Err(Error::Input(
-            "buffer: the tail's unit must be the bias unit".to_string(),
-        ));
-    }
-    if (output.width, output.length) != (mirror.width, mirror.length) {
-        return Err(Error::Input(
-            "buffer: the output's unit must be the mirror unit".to_string(),
-        ));
-    }
-    if mirror.units != 1 || sink.units != output.units {
+    let [bias, tail, pair, mirror, sink, source] =
+        ["bias", "tail", "pair", "mirror", "sink", "source"].map(|role| sizes.get(role));
+    let (bias, tail, pair, mirror, sink, source) =
+        (bias?, tail?, pair?, mirror?, sink?, source?);
+    if bias.units != 1 || mirror.units != 1 {
         return Err(Error::Input(format!(
-            "buffer: the mirror is one unit and the sink has as many units as the output, \
-             not {} and {} against {}",
-            mirror.units, sink.units, output.units
+            "buffer: the bias and the mirror are one unit each, not {} and {}",
+            bias.units, mirror.units
+        )));
+    }
+    if (sink.width, sink.length) != (mirror.width, mirror.length) {
+        return Err(Error::Input(
+            "buffer: the sink's unit must be the mirror unit".to_string(),
+        ));
+    }
+    if source.units != sink.units {
+        return Err(Error::Input(format!(
+            "buffer: the source has as many units as the sink, not {} against {}",
+            source.units, sink.units
         )));
     }
     let compensation = sizes.get("compensation")?;
@@ -92,30 +94,39 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
 
     let mut devices = Vec::new();
 
-    // bias, tail and input pair, then its dummies
+    // bias, its fold into the pmos diode, and the tail
     let stages = [
         ("MBIAS", bias, ["ibias", "ibias", "vss", "vss"]),
-        ("MTAIL", tail, ["tail", "ibias", "vss", "vss"]),
-        ("MMINUS", pair, ["mirror", "minus", "tail", "vss"]),
-        ("MPLUS", pair, ["first", "plus", "tail", "vss"]),
+        ("MFOLD", bias, ["pbias", "ibias", "vss", "vss"]),
+        ("MPBIAS", tail, ["pbias", "pbias", "vdd", "vdd"]),
+        ("MTAIL", tail, ["tail", "pbias", "vdd", "vdd"]),
     ];
     for (prefix, sized, nets) in stages {
         devices.extend(units(prefix, sized.units, sized, nets));
     }
+
+    // input pair in the tail's well, then its dummies, off with every terminal on the tail
+    let pairs = [
+        ("MMINUS", ["mirror", "minus", "tail", "tail"]),
+        ("MPLUS", ["first", "plus", "tail", "tail"]),
+    ];
+    for (prefix, nets) in pairs {
+        devices.extend(units(prefix, pair.units, pair, nets));
+    }
     for side in ["MDUMMYL", "MDUMMYR"] {
-        devices.push(mos(side, unit(pair), "tail", "vss", "tail", "vss"));
+        devices.push(mos(side, unit(pair), "tail", "tail", "tail", "tail"));
     }
 
     // mirror, load and copy
-    devices.push(mos("MDIODE", mirror, "mirror", "mirror", "vdd", "vdd"));
-    devices.push(mos("MLOAD", mirror, "first", "mirror", "vdd", "vdd"));
-    devices.push(mos("MCOPY", mirror, "copy", "mirror", "vdd", "vdd"));
-    devices.push(mos("MSENSE", unit(sink), "copy", "copy", "vss", "vss"));
+    devices.push(mos("MDIODE", mirror, "mirror", "mirror", "vss", "vss"));
+    devices.push(mos("MLOAD", mirror, "first", "mirror", "vss", "vss"));
+    devices.push(mos("MCOPY", mirror, "copy", "mirror", "vss", "vss"));
+    devices.push(mos("MSENSE", unit(source), "copy", "copy", "vdd", "vdd"));
 
     // second stage
     let outputs = [
-        ("MSOURCE", output, ["out", "first", "vdd", "vdd"]),
-        ("MSINK", sink, ["out", "copy", "vss", "vss"]),
+        ("MSINK", sink, ["out", "first", "vss", "vss"]),
+        ("MSOURCE", source, ["out", "copy", "vdd", "vdd"]),
     ];
     for (prefix, sized, nets) in outputs {
         devices.extend(units(prefix, sized.units, sized, nets));
