@@ -1,11 +1,12 @@
 //! Sizing of the two-stage Miller buffer from the lookup tables.
 //!
-//! The gain-bandwidth comes from the settling of one step of the reconstructed waveform, and
-//! sets the Miller capacitor at tt. The pair is the widest that keeps the hold node's share
-//! within its budget, the mirror the narrowest that keeps the pair out of triode at the top of
-//! the range, and the output the smallest multiple of the mirror that meets the phase margin
-//! and the slew rate at every corner and level. Each operating point is solved from the
-//! tables, so the tail's collapse at the bottom of the range is in every figure.
+//! The pmos pair is the narrowest whose gain at the top of the range, where its tail is
+//! squeezed against the supply, stays within the aim of its gain at the bottom at every corner.
+//! The mirror is the narrowest that keeps the pair out of triode at the bottom of the range, and
+//! the output the smallest multiple of the mirror that meets the phase margin, the slew rate and
+//! the static THD at every corner, with the Miller capacitor set by the settling of the
+//! reconstructed waveform. The recovery of `out` from the bootstrap's charge comes from the
+//! closed loop's small-signal network, stepped in time over a train of pulses.
 
 use std::f64::consts::PI;
 use std::fmt::Write as _;
@@ -13,8 +14,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use super::monitor::{
-    self, BIAS_CURRENT, LEVELS, LOAD, PHASE_MARGIN_GOAL, RANGE, SAMPLE_PERIOD, SAMPLES,
-    SINE_AMPLITUDE, SINE_CENTRE, SLEW_GOAL, STATIC_THD_GOAL,
+    self, BIAS_CURRENT, LEVELS, LOAD, LOOP_RATIO_GOAL, PHASE_MARGIN_GOAL, PULSE_CHARGE,
+    PULSE_WIDTH, RANGE, RECOVERY_HD2_GOAL, SAMPLE_PERIOD, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE,
+    SLEW_GOAL, STATIC_THD_GOAL, TAIL_HEADROOM_GOAL,
 };
 use super::shared::{Mim, largest, mim, mos_tables, significant, smallest};
 use super::{RoleSizes, Sized, buffer_figures_file, sizes_file};
@@ -34,44 +36,55 @@ pub const INPUT_BUDGET: f64 = 42e-15;
 const PHASE_MARGIN_AIM: f64 = PHASE_MARGIN_GOAL + 8.0;
 const SLEW_AIM: f64 = 1.5 * SLEW_GOAL;
 const STATIC_THD_AIM: f64 = STATIC_THD_GOAL - 3.0;
+const LOOP_RATIO_AIM: f64 = 1.3;
+const RECOVERY_HD2_AIM: f64 = RECOVERY_HD2_GOAL - 6.0;
 
-// Fixed lengths and units
+// Fixed sizes
 const BIAS_LENGTH: f64 = 4e-6;
 const BIAS_WIDTH: f64 = 4e-6;
-const PAIR_LENGTH: f64 = 2e-6;
-const PAIR_UNITS: u32 = 2;
+const TAIL_WIDTH: f64 = 10e-6;
+const TAIL_LENGTH: f64 = 1e-6;
+const TAIL_UNITS: u32 = 2;
+const PAIR_WIDTH: f64 = 10e-6;
+const PAIR_LENGTH: f64 = 0.5e-6;
 const MIRROR_LENGTH: f64 = 1e-6;
-const SINK_LENGTH: f64 = 1e-6;
+const SOURCE_LENGTH: f64 = 1e-6;
 const WIDTH_STEP: f64 = 0.5e-6;
 /// The tables' widest finger
 const WIDEST: f64 = 10e-6;
 const WIDEST_MIRROR: f64 = 8e-6;
 const MOST_OUTPUT_UNITS: u32 = 40;
 
+/// Units a side of the pair, even for a common centroid in one row
+const PAIR_UNITS: [u32; 4] = [2, 4, 6, 8];
+
 /// Nulling resistor lengths tried, in steps of 2 um.
 const ZERO_STEP: f64 = 2e-6;
 const ZERO_STEPS: usize = 25;
 
-/// The pair keeps this much drain-source voltage at the top of the range, about four thermal
+/// The pair keeps this much source-drain voltage at the bottom of the range, about four thermal
 /// voltages at 125 C.
 const PAIR_HEADROOM: f64 = 0.15;
 
-/// The sink keeps this share of its current at 0.45 V at the bottom of the range. Drain-induced
-/// barrier lowering alone takes about 10 % at L = 1 um (ss_cold), so the bound only catches the
-/// triode region.
-const SINK_SATURATION: f64 = 0.85;
+/// The output's source keeps this share of its current at 0.45 V at the top of the range.
+const SOURCE_SATURATION: f64 = 0.85;
 
 /// rppd at the kit's least width, with its sheet and head resistance from the kit's models.
 const RESISTOR_WIDTH: f64 = 0.5e-6;
 const RESISTOR_WIDTH_GAIN: f64 = 0.006e-6;
 const RESISTOR_HEAD: f64 = 35e-6;
 
-/// Wiring on the inner nodes and the output, from the first extraction of the buffer.
+/// Wiring on the inner nodes and the output. The tail's holds the pair's well against the
+/// substrate.
 const FIRST_WIRING: f64 = 42e-15;
 const MIRROR_WIRING: f64 = 8e-15;
 const COPY_WIRING: f64 = 27e-15;
-const TAIL_WIRING: f64 = 9e-15;
+const TAIL_WIRING: f64 = 40e-15;
 const OUT_WIRING: f64 = 35e-15;
+
+/// Pulses of the recovery's train before the error is read, and its time step
+const RECOVERY_PULSES: usize = 8;
+const RECOVERY_STEP: f64 = 0.05e-9;
 
 const HEADING: &str = "buffer sizes (sarprobe size buffer) from the lookup tables; each MOS role \
                        is `units` instances of one finger of width w";
@@ -120,9 +133,9 @@ pub struct Conditions {
 /// The sizes being chosen, in metres.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Choice {
-    pub pair_width: f64,
+    pub pair_units: u32,
     pub mirror_width: f64,
-    pub sink_width: f64,
+    pub source_width: f64,
     pub output_units: u32,
     pub compensation: f64,
     pub zero: f64,
@@ -132,33 +145,39 @@ pub struct Choice {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Parts {
     pub bias: Part,
+    pub tail: Part,
     pub pair: Part,
     pub mirror: Part,
-    pub output: Part,
-    pub sense: Part,
     pub sink: Part,
+    pub sense: Part,
+    pub source: Part,
 }
 
 impl Choice {
     pub fn parts(&self) -> Parts {
         Parts {
             bias: Part::one(BIAS_WIDTH, BIAS_LENGTH),
+            tail: Part {
+                finger: TAIL_WIDTH,
+                units: TAIL_UNITS,
+                length: TAIL_LENGTH,
+            },
             pair: Part {
-                finger: self.pair_width,
-                units: PAIR_UNITS,
+                finger: PAIR_WIDTH,
+                units: self.pair_units,
                 length: PAIR_LENGTH,
             },
             mirror: Part::one(self.mirror_width, MIRROR_LENGTH),
-            output: Part {
+            sink: Part {
                 finger: self.mirror_width,
                 units: self.output_units,
                 length: MIRROR_LENGTH,
             },
-            sense: Part::one(self.sink_width, SINK_LENGTH),
-            sink: Part {
-                finger: self.sink_width,
+            sense: Part::one(self.source_width, SOURCE_LENGTH),
+            source: Part {
+                finger: self.source_width,
                 units: self.output_units,
-                length: SINK_LENGTH,
+                length: SOURCE_LENGTH,
             },
         }
     }
@@ -168,10 +187,12 @@ impl Choice {
 #[derive(Clone, Copy, Debug)]
 pub struct Point {
     pub level: f64,
-    pub tail_voltage: f64,
+    /// The tail's source-drain voltage, from vdd to the pair's sources
+    pub tail_vds: f64,
     pub tail_current: f64,
     pub mirror_voltage: f64,
     pub first_voltage: f64,
+    /// The pair's least source-drain voltage, on the side of `first`
     pub pair_vds: f64,
     pub gm_pair: f64,
     pub gm_id_pair: f64,
@@ -184,12 +205,17 @@ pub struct Point {
     pub first_capacitance: f64,
     pub mirror_capacitance: f64,
     pub output_current: f64,
+    pub supply_current: f64,
+    /// Capacitance at `plus` once the tail has followed the input
     pub input_capacitance: f64,
+    /// Capacitance at `plus` within a pulse, before the tail moves
+    pub pulse_capacitance: f64,
     pub network: Network,
 }
 
 /// Small-signal values of the follower at one level: conductances of each device (the
-/// output's and the sink's for all their units) and the capacitance of each inner node.
+/// output's and the source's for all their units) and the capacitance of each inner node. The
+/// output device's gate is on `first`, and the mirrored device's on `copy`.
 #[derive(Clone, Copy, Debug, Default)]
 pub struct Network {
     pub gm_minus: f64,
@@ -205,8 +231,8 @@ pub struct Network {
     pub gds_sense: f64,
     pub gm_output: f64,
     pub gds_output: f64,
-    pub gm_sink: f64,
-    pub gds_sink: f64,
+    pub gm_mirrored: f64,
+    pub gds_mirrored: f64,
     pub tail: f64,
     pub mirror: f64,
     pub first: f64,
@@ -307,109 +333,125 @@ fn diode(table: &Table, part: Part, current: f64) -> Result<f64, Error> {
 }
 
 impl Conditions {
-    /// The follower at one input level: the tail node from the tail's current against the
-    /// pair's, then the mirror, the second stage and the gains.
+    /// The follower at one input level: the bias folded into the pmos diode, the tail node from
+    /// the tail's current against the pair's, then the mirror, the second stage and the gains.
+    /// Every source sits on its bulk, the pair's on its own well, so no device has body effect.
     pub fn point(&self, choice: &Choice, level: f64) -> Result<Point, Error> {
         let vdd = self.corner.vdd;
         let (nmos, pmos) = (&self.nmos, &self.pmos);
         let parts = choice.parts();
+
+        // Bias folded into the tail's diode
         let bias = diode(nmos, parts.bias, BIAS_CURRENT)?;
+        let mut fold_current = BIAS_CURRENT;
+        let mut tail_gate = 0.0;
+        for _ in 0..3 {
+            tail_gate = diode(pmos, parts.tail, fold_current)?;
+            fold_current = device(nmos, parts.bias, bias, vdd - tail_gate, 0.0)?.id;
+        }
 
         // Tail node, with the pair's drain first guessed and then taken from the mirror
-        let mut mirror_voltage = vdd - 0.45;
-        let mut tail_voltage = 0.0;
+        let tail_at = |tail: f64| device(pmos, parts.tail, tail_gate, vdd - tail, 0.0);
+        let mut mirror_voltage = 0.3;
+        let mut tail_voltage = vdd;
         for _ in 0..3 {
             let balance = |tail: f64| -> Result<f64, Error> {
-                let tail_current = device(nmos, parts.bias, bias, tail, 0.0)?.id;
                 let pair = device(
-                    nmos,
+                    pmos,
                     parts.pair,
-                    level - tail,
-                    (mirror_voltage - tail).max(0.0),
-                    tail,
+                    tail - level,
+                    (tail - mirror_voltage).max(0.0),
+                    0.0,
                 )?;
-                Ok(2.0 * pair.id - tail_current)
+                Ok(2.0 * pair.id - tail_at(tail)?.id)
             };
-            tail_voltage = root("the tail node", 0.0, level, balance)?;
-            let tail_current = device(nmos, parts.bias, bias, tail_voltage, 0.0)?.id;
-            mirror_voltage = vdd - diode(pmos, parts.mirror, tail_current / 2.0)?;
+            tail_voltage = root("the tail node", level, vdd, balance)?;
+            mirror_voltage = diode(nmos, parts.mirror, tail_at(tail_voltage)?.id / 2.0)?;
         }
-        let tail_current = device(nmos, parts.bias, bias, tail_voltage, 0.0)?.id;
-        let half = tail_current / 2.0;
-        let source_gate = vdd - mirror_voltage;
+        let tail = tail_at(tail_voltage)?;
+        let half = tail.id / 2.0;
 
-        // Second stage: the sink copies the mirror through the sense diode
-        let sense = diode(nmos, parts.sense, half)?;
-        let sink = device(nmos, parts.sink, sense, level, 0.0)?;
-        let output_current = sink.id;
-        let output_gate = gate_for(pmos, parts.output, output_current, vdd - level, 0.0)?;
-        let output = device(pmos, parts.output, output_gate, vdd - level, 0.0)?;
-        let first_voltage = vdd - output_gate;
+        // Second stage: the source repeats the sense diode, which the copy feeds
+        let mut sense_gate = diode(pmos, parts.sense, half)?;
+        for _ in 0..3 {
+            let copy = device(nmos, parts.mirror, mirror_voltage, vdd - sense_gate, 0.0)?;
+            sense_gate = diode(pmos, parts.sense, copy.id)?;
+        }
+        let copy_voltage = vdd - sense_gate;
+        let source = device(pmos, parts.source, sense_gate, vdd - level, 0.0)?;
+        let output_current = source.id;
+        let first_voltage = gate_for(nmos, parts.sink, output_current, level, 0.0)?;
+        let output = device(nmos, parts.sink, first_voltage, level, 0.0)?;
 
         // First stage
-        let pair_vds = mirror_voltage - tail_voltage;
-        let pair = device(
-            nmos,
+        let minus = device(
+            pmos,
             parts.pair,
-            level - tail_voltage,
-            pair_vds.max(0.0),
-            tail_voltage,
+            tail_voltage - level,
+            (tail_voltage - mirror_voltage).max(0.0),
+            0.0,
         )?;
-        let load = device(pmos, parts.mirror, source_gate, vdd - first_voltage, 0.0)?;
-        let diode_point = device(pmos, parts.mirror, source_gate, source_gate, 0.0)?;
-        let plus_pair = device(
-            nmos,
+        let plus = device(
+            pmos,
             parts.pair,
-            level - tail_voltage,
-            (first_voltage - tail_voltage).max(0.0),
-            tail_voltage,
+            tail_voltage - level,
+            (tail_voltage - first_voltage).max(0.0),
+            0.0,
         )?;
-        let first_gain = pair.gm / (plus_pair.gds + load.gds);
-        let second_gain = output.gm / (output.gds + sink.gds);
+        let load = device(nmos, parts.mirror, mirror_voltage, first_voltage, 0.0)?;
+        let diode_point = device(nmos, parts.mirror, mirror_voltage, mirror_voltage, 0.0)?;
+        let first_gain = minus.gm / (plus.gds + load.gds);
+        let second_gain = output.gm / (output.gds + source.gds);
         let systematic = (first_voltage - mirror_voltage) / first_gain;
 
-        // Node capacitances
-        let first_capacitance = output.cgg + load.cdd + plus_pair.cdd + FIRST_WIRING;
-        let mirror_capacitance = 3.0 * diode_point.cgg + diode_point.cdd + pair.cdd + MIRROR_WIRING;
-        let tail = device(nmos, parts.bias, bias, tail_voltage, 0.0)?;
-        let copy = device(pmos, parts.mirror, source_gate, vdd - sense, 0.0)?;
-        let sense_point = device(nmos, parts.sense, sense, sense, 0.0)?;
+        // Node capacitances. The gate's share to its source and well hangs on the tail.
+        let first_capacitance = output.cgg + load.cdd + plus.cdd + FIRST_WIRING;
+        let mirror_capacitance = 3.0 * diode_point.cgg + diode_point.cdd + minus.cdd + MIRROR_WIRING;
+        let copy = device(nmos, parts.mirror, mirror_voltage, copy_voltage, 0.0)?;
+        let sense = device(pmos, parts.sense, sense_gate, sense_gate, 0.0)?;
+        let gate_to_tail = plus.cgg - plus.cgd;
+        let tail_capacitance = tail.cdd + 2.0 * gate_to_tail + TAIL_WIRING;
         let network = Network {
-            gm_minus: pair.gm,
-            gds_minus: pair.gds,
-            gm_plus: plus_pair.gm,
-            gds_plus: plus_pair.gds,
+            gm_minus: minus.gm,
+            gds_minus: minus.gds,
+            gm_plus: plus.gm,
+            gds_plus: plus.gds,
             gds_tail: tail.gds,
             gm_mirror: diode_point.gm,
             gds_mirror: diode_point.gds,
             gds_load: load.gds,
             gds_copy: copy.gds,
-            gm_sense: sense_point.gm,
-            gds_sense: sense_point.gds,
+            gm_sense: sense.gm,
+            gds_sense: sense.gds,
             gm_output: output.gm,
             gds_output: output.gds,
-            gm_sink: sink.gm,
-            gds_sink: sink.gds,
-            tail: tail.cdd + 2.0 * pair.cgs + TAIL_WIRING,
+            gm_mirrored: source.gm,
+            gds_mirrored: source.gds,
+            tail: tail_capacitance,
             mirror: mirror_capacitance,
             first: first_capacitance - output.cgd,
-            copy: sense_point.cgg + sense_point.cdd + copy.cdd + sink.cgg + COPY_WIRING,
-            out: output.cdd + sink.cdd + pair.cgg + OUT_WIRING,
+            copy: sense.cgg + sense.cdd + copy.cdd + source.cgg + COPY_WIRING,
+            out: output.cdd + source.cdd + minus.cgg + OUT_WIRING,
             bridge: output.cgd,
         };
 
-        // The source follows, so only the gate's share to the bulk and the drain loads hold.
-        let input_capacitance = plus_pair.cgg - plus_pair.cgs;
+        // Once settled the tail follows both gates, short of what its own conductance takes.
+        // Within a pulse it stands still, and the gate's share to it is in series with the
+        // rest of the tail node.
+        let following = 2.0 * plus.gm / (2.0 * plus.gm + tail.gds + plus.gds + minus.gds);
+        let input_capacitance = plus.cgd + gate_to_tail * (1.0 - following);
+        let rest = tail_capacitance - gate_to_tail;
+        let pulse_capacitance = plus.cgd + gate_to_tail * rest / (rest + gate_to_tail);
 
         Ok(Point {
             level,
-            tail_voltage,
-            tail_current,
+            tail_vds: vdd - tail_voltage,
+            tail_current: tail.id,
             mirror_voltage,
             first_voltage,
-            pair_vds,
-            gm_pair: pair.gm,
-            gm_id_pair: pair.gm / pair.id,
+            pair_vds: tail_voltage - first_voltage.max(mirror_voltage),
+            gm_pair: minus.gm,
+            gm_id_pair: minus.gm / minus.id,
             gm_mirror: diode_point.gm,
             gm_output: output.gm,
             first_gain,
@@ -418,7 +460,9 @@ impl Conditions {
             first_capacitance,
             mirror_capacitance,
             output_current,
+            supply_current: BIAS_CURRENT + fold_current + tail.id + copy.id + output_current,
             input_capacitance,
+            pulse_capacitance,
             network,
         })
     }
@@ -439,108 +483,155 @@ pub struct Loop {
     pub phase_margin: f64,
     pub dc_gain: f64,
     pub slew: f64,
+    /// Error left on `out` just before each pulse of a train, which `loop_figures` leaves to
+    /// the caller since it takes longer than the rest
+    pub recovery: f64,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 struct Complex(f64, f64);
 
-impl Complex {
-    fn add(self, other: Complex) -> Complex {
-        Complex(self.0 + other.0, self.1 + other.1)
+/// Nodes of the network: tail, mirror, first, copy, zero and out.
+const NODES: usize = 6;
+const TAIL: usize = 0;
+const MIRROR: usize = 1;
+const FIRST: usize = 2;
+const COPY: usize = 3;
+const MIDDLE: usize = 4;
+const OUT: usize = 5;
+
+type Matrix = [[f64; NODES]; NODES];
+
+/// The network's conductance and capacitance matrices, and the currents that a volt on the
+/// minus gate drives into each node. With `closed` the minus gate is `out`, as in the monitor,
+/// and nothing drives it from outside.
+fn system(
+    network: &Network,
+    compensation: f64,
+    zero: f64,
+    closed: bool,
+) -> (Matrix, Matrix, [f64; NODES]) {
+    let n = network;
+    let mut g = [[0.0; NODES]; NODES];
+    let mut c = [[0.0; NODES]; NODES];
+    let mut drive = [0.0; NODES];
+    let branch = |matrix: &mut Matrix, a: usize, b: Option<usize>, value: f64| {
+        matrix[a][a] += value;
+        if let Some(b) = b {
+            matrix[b][b] += value;
+            matrix[a][b] -= value;
+            matrix[b][a] -= value;
+        }
+    };
+
+    // Conductances and capacitances
+    branch(&mut g, TAIL, None, n.gds_tail);
+    branch(&mut c, TAIL, None, n.tail);
+    branch(&mut g, MIRROR, Some(TAIL), n.gds_minus);
+    branch(&mut g, FIRST, Some(TAIL), n.gds_plus);
+    branch(&mut g, MIRROR, None, n.gm_mirror + n.gds_mirror);
+    branch(&mut c, MIRROR, None, n.mirror);
+    branch(&mut g, FIRST, None, n.gds_load);
+    branch(&mut c, FIRST, None, n.first);
+    branch(&mut g, COPY, None, n.gds_copy + n.gm_sense + n.gds_sense);
+    branch(&mut c, COPY, None, n.copy);
+    branch(&mut g, OUT, None, n.gds_output + n.gds_mirrored);
+    branch(&mut c, OUT, None, n.out + LOAD);
+    branch(&mut c, FIRST, Some(MIDDLE), compensation);
+    branch(&mut g, MIDDLE, Some(OUT), 1.0 / zero);
+    branch(&mut c, FIRST, Some(OUT), n.bridge);
+
+    // Controlled sources, as currents leaving each drain node
+    let mut source = |node: usize, control: usize, value: f64| g[node][control] += value;
+    // minus input: i(mirror -> tail) = gm (v(minus) - v(tail))
+    source(MIRROR, TAIL, -n.gm_minus);
+    source(TAIL, TAIL, n.gm_minus);
+    if closed {
+        source(MIRROR, OUT, n.gm_minus);
+        source(TAIL, OUT, -n.gm_minus);
+    } else {
+        drive[MIRROR] -= n.gm_minus;
+        drive[TAIL] += n.gm_minus;
     }
-    fn sub(self, other: Complex) -> Complex {
+    // plus input at ground: i(first -> tail) = -gm v(tail)
+    source(FIRST, TAIL, -n.gm_plus);
+    source(TAIL, TAIL, n.gm_plus);
+    // load and copy on the mirror, output on first, mirrored device on copy
+    source(FIRST, MIRROR, n.gm_mirror);
+    source(COPY, MIRROR, n.gm_mirror);
+    source(OUT, FIRST, n.gm_output);
+    source(OUT, COPY, n.gm_mirrored);
+    (g, c, drive)
+}
+
+/// Loop gain T = -v(out)/v(minus) at angular frequency w, with the loop broken at the gate of
+/// the minus input, which draws no current, and plus at ground.
+fn loop_gain_at(network: &Network, compensation: f64, zero: f64, w: f64) -> Complex {
+    let (g, c, drive) = system(network, compensation, zero, false);
+    let mut matrix = [[Complex(0.0, 0.0); NODES]; NODES];
+    for row in 0..NODES {
+        for column in 0..NODES {
+            matrix[row][column] = Complex(g[row][column], w * c[row][column]);
+        }
+    }
+    let right = drive.map(|value| Complex(value, 0.0));
+    let values = solve(matrix, right, Complex(0.0, 0.0));
+    Complex(-values[OUT].0, -values[OUT].1)
+}
+
+trait Field: Copy {
+    fn sub(self, other: Self) -> Self;
+    fn mul(self, other: Self) -> Self;
+    fn div(self, other: Self) -> Self;
+    fn size(self) -> f64;
+}
+
+impl Field for Complex {
+    fn sub(self, other: Self) -> Self {
         Complex(self.0 - other.0, self.1 - other.1)
     }
-    fn mul(self, other: Complex) -> Complex {
+    fn mul(self, other: Self) -> Self {
         Complex(
             self.0 * other.0 - self.1 * other.1,
             self.0 * other.1 + self.1 * other.0,
         )
     }
-    fn div(self, other: Complex) -> Complex {
+    fn div(self, other: Self) -> Self {
         let norm = other.0 * other.0 + other.1 * other.1;
         Complex(
             (self.0 * other.0 + self.1 * other.1) / norm,
             (self.1 * other.0 - self.0 * other.1) / norm,
         )
     }
-    fn abs(self) -> f64 {
+    fn size(self) -> f64 {
         self.0.hypot(self.1)
     }
 }
 
-/// Nodes of the network: tail, mirror, first, copy, zero and out.
-const NODES: usize = 6;
+impl Field for f64 {
+    fn sub(self, other: Self) -> Self {
+        self - other
+    }
+    fn mul(self, other: Self) -> Self {
+        self * other
+    }
+    fn div(self, other: Self) -> Self {
+        self / other
+    }
+    fn size(self) -> f64 {
+        self.abs()
+    }
+}
 
-/// Loop gain T = -v(out)/v(minus) at angular frequency w, with the loop broken at the gate of
-/// the minus input, which draws no current, and plus at ground.
-fn loop_gain_at(network: &Network, compensation: f64, zero: f64, w: f64) -> Complex {
-    let n = network;
-    let (tail, mirror, first, copy, middle, out) = (0, 1, 2, 3, 4, 5);
-    let mut matrix = [[Complex(0.0, 0.0); NODES]; NODES];
-    let mut right = [Complex(0.0, 0.0); NODES];
-    let mut admit = |a: usize, b: Option<usize>, y: Complex| {
-        matrix[a][a] = matrix[a][a].add(y);
-        if let Some(b) = b {
-            matrix[b][b] = matrix[b][b].add(y);
-            matrix[a][b] = matrix[a][b].sub(y);
-            matrix[b][a] = matrix[b][a].sub(y);
-        }
-    };
-    let real = |g: f64| Complex(g, 0.0);
-    let cap = |c: f64| Complex(0.0, w * c);
-
-    // Conductances and capacitances
-    admit(tail, None, real(n.gds_tail).add(cap(n.tail)));
-    admit(mirror, Some(tail), real(n.gds_minus));
-    admit(first, Some(tail), real(n.gds_plus));
-    admit(
-        mirror,
-        None,
-        real(n.gm_mirror + n.gds_mirror).add(cap(n.mirror)),
-    );
-    admit(first, None, real(n.gds_load).add(cap(n.first)));
-    admit(
-        copy,
-        None,
-        real(n.gds_copy + n.gm_sense + n.gds_sense).add(cap(n.copy)),
-    );
-    admit(
-        out,
-        None,
-        real(n.gds_output + n.gds_sink).add(cap(n.out + LOAD)),
-    );
-    admit(first, Some(middle), cap(compensation));
-    admit(middle, Some(out), real(1.0 / zero));
-    admit(first, Some(out), cap(n.bridge));
-
-    // Controlled sources, as currents leaving each drain node
-    let mut source = |node: usize, control: usize, g: f64| {
-        matrix[node][control] = matrix[node][control].add(real(g));
-    };
-    // minus input, gate at 1 V: i(mirror -> tail) = gm (1 - v(tail))
-    source(mirror, tail, -n.gm_minus);
-    source(tail, tail, n.gm_minus);
-    right[mirror] = right[mirror].sub(real(n.gm_minus));
-    right[tail] = right[tail].add(real(n.gm_minus));
-    // plus input at ground: i(first -> tail) = -gm v(tail)
-    source(first, tail, -n.gm_plus);
-    source(tail, tail, n.gm_plus);
-    // pmos load and copy: current into the drain is gm v(mirror) out of it
-    source(first, mirror, n.gm_mirror);
-    source(copy, mirror, n.gm_mirror);
-    // output pmos on first, sink on copy
-    source(out, first, n.gm_output);
-    source(out, copy, n.gm_sink);
-
-    // Gaussian elimination with partial pivoting
+/// Gaussian elimination with partial pivoting.
+fn solve<T: Field>(mut matrix: [[T; NODES]; NODES], mut right: [T; NODES], zero: T) -> [T; NODES] {
     let mut order: Vec<usize> = (0..NODES).collect();
     for column in 0..NODES {
         let pivot = (column..NODES)
             .max_by(|a, b| {
                 matrix[order[*a]][column]
-                    .abs()
-                    .total_cmp(&matrix[order[*b]][column].abs())
+                    .size()
+                    .total_cmp(&matrix[order[*b]][column].size())
             })
             .unwrap_or(column);
         order.swap(column, pivot);
@@ -554,7 +645,7 @@ fn loop_gain_at(network: &Network, compensation: f64, zero: f64, w: f64) -> Comp
             right[below] = right[below].sub(factor.mul(right[row]));
         }
     }
-    let mut values = [Complex(0.0, 0.0); NODES];
+    let mut values = [zero; NODES];
     for column in (0..NODES).rev() {
         let row = order[column];
         let mut sum = right[row];
@@ -563,23 +654,106 @@ fn loop_gain_at(network: &Network, compensation: f64, zero: f64, w: f64) -> Comp
         }
         values[column] = sum.div(matrix[row][column]);
     }
-    Complex(-values[out].0, -values[out].1)
+    values
+}
+
+/// Error left on `out` just before a pulse, after a train of pulses one sample period apart,
+/// each drawing the bootstrap's charge from `out` within its width. The closed loop's network
+/// is stepped by backward Euler, so the figure is the small-signal recovery without slewing.
+pub fn recovery(point: &Point, compensation: f64, zero: f64) -> f64 {
+    let (g, c, _) = system(&point.network, compensation, zero, true);
+    let mut step = [[0.0; NODES]; NODES];
+    for row in 0..NODES {
+        for column in 0..NODES {
+            step[row][column] = g[row][column] + c[row][column] / RECOVERY_STEP;
+        }
+    }
+    let factors = Factors::new(step);
+    let period = (SAMPLE_PERIOD / RECOVERY_STEP).round() as usize;
+    let width = (PULSE_WIDTH / RECOVERY_STEP).round() as usize;
+    let mut state = [0.0; NODES];
+    for index in 0..RECOVERY_PULSES * period {
+        let mut right = [0.0; NODES];
+        for (row, value) in right.iter_mut().enumerate() {
+            *value = (0..NODES)
+                .map(|column| c[row][column] * state[column])
+                .sum::<f64>()
+                / RECOVERY_STEP;
+        }
+        if index % period < width {
+            right[OUT] -= PULSE_CHARGE / PULSE_WIDTH;
+        }
+        state = factors.solve(right);
+    }
+    state[OUT]
+}
+
+/// LU factors of a real matrix with partial pivoting, for many right-hand sides.
+struct Factors {
+    lu: Matrix,
+    order: [usize; NODES],
+}
+
+impl Factors {
+    fn new(mut lu: Matrix) -> Factors {
+        let mut order = [0; NODES];
+        for (index, slot) in order.iter_mut().enumerate() {
+            *slot = index;
+        }
+        for column in 0..NODES {
+            let pivot = (column..NODES)
+                .max_by(|a, b| lu[*a][column].abs().total_cmp(&lu[*b][column].abs()))
+                .unwrap_or(column);
+            lu.swap(column, pivot);
+            order.swap(column, pivot);
+            for row in column + 1..NODES {
+                let factor = lu[row][column] / lu[column][column];
+                lu[row][column] = factor;
+                for k in column + 1..NODES {
+                    lu[row][k] -= factor * lu[column][k];
+                }
+            }
+        }
+        Factors { lu, order }
+    }
+
+    fn solve(&self, right: [f64; NODES]) -> [f64; NODES] {
+        let mut values = self.order.map(|row| right[row]);
+        for row in 0..NODES {
+            for k in 0..row {
+                values[row] -= self.lu[row][k] * values[k];
+            }
+        }
+        for row in (0..NODES).rev() {
+            for k in row + 1..NODES {
+                values[row] -= self.lu[row][k] * values[k];
+            }
+            values[row] /= self.lu[row][row];
+        }
+        values
+    }
+}
+
+/// Second harmonic in dBc that an error bowing over the three levels gives on the bench's sine.
+pub fn bow_hd2(errors: [f64; 3]) -> f64 {
+    let bow = (errors[0] + errors[2]) / 2.0 - errors[1];
+    20.0 * ((bow.abs() + 1e-15) / 2.0 / SINE_AMPLITUDE).log10()
 }
 
 pub fn loop_figures(point: &Point, compensation: f64, zero: f64) -> Loop {
     let gain = |f: f64| loop_gain_at(&point.network, compensation, zero, 2.0 * PI * f);
-    let dc_gain = gain(0.01).abs();
+    let dc_gain = gain(0.01).size();
 
     // Unity crossing on a log grid, then by bisection
     let mut low = 1.0;
     let mut high = low;
-    while high < 1e10 && gain(high).abs() > 1.0 {
+    while high < 1e10 && gain(high).size() > 1.0 {
         low = high;
         high *= 1.25;
     }
     for _ in 0..30 {
         let middle = (low * high).sqrt();
-        if gain(middle).abs() > 1.0 {
+        if gain(middle).size() > 1.0 {
             low = middle;
         } else {
             high = middle;
@@ -605,11 +779,12 @@ pub fn loop_figures(point: &Point, compensation: f64, zero: f64) -> Loop {
         phase_margin,
         dc_gain,
         slew: loop_slew(point, compensation),
+        recovery: f64::NAN,
     }
 }
 
-/// The first stage slews the Miller capacitor, and the sink pulls the load with the copied
-/// tail current.
+/// The first stage slews the Miller capacitor, and the output's source lifts the load with the
+/// copied tail current.
 pub fn loop_slew(point: &Point, compensation: f64) -> f64 {
     let units = point.output_current / (point.tail_current / 2.0);
     (point.tail_current / compensation).min(units * point.tail_current / (LOAD + compensation))
@@ -674,6 +849,21 @@ impl CornerFigures {
             .find(|(point, _)| lut::same_point(point.level, level))
             .expect("the figures hold every level of LEVELS")
     }
+
+    /// The loop's gain-bandwidth at the ends of the range, the greater over the lesser.
+    pub fn loop_ratio(&self) -> f64 {
+        ratio(self.at(RANGE.0).1.gbw, self.at(RANGE.1).1.gbw)
+    }
+
+    /// Second harmonic of the recovery's error over the three levels.
+    pub fn recovery_hd2(&self) -> f64 {
+        bow_hd2(LEVELS.map(|level| self.at(level).1.recovery))
+    }
+}
+
+/// The greater of two positive values over the lesser.
+pub fn ratio(a: f64, b: f64) -> f64 {
+    a.max(b) / a.min(b)
 }
 
 pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
@@ -684,84 +874,98 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
     let gbw_target = settling_bandwidth();
     let mut reasons = Vec::new();
     let mut choice = Choice {
-        pair_width: 4e-6,
-        mirror_width: 4e-6,
-        sink_width: 2e-6,
+        pair_units: PAIR_UNITS[0],
+        mirror_width: 2e-6,
+        source_width: 2e-6,
         output_units: 10,
         compensation: 20e-6,
         zero: 20e-6,
     };
 
-    // Pair: the widest whose input share fits the budget at every corner and level
+    // Pair: the fewest units whose gain at the top of the range stays within the aim of the
+    // bottom's, at every corner, and whose input fits the budget
     let mut fitting = None;
-    for width in widths() {
-        choice.pair_width = width;
-        let mut worst: f64 = 0.0;
+    for units in PAIR_UNITS {
+        choice.pair_units = units;
+        let mut worst_ratio: f64 = 0.0;
+        let mut input: f64 = 0.0;
         for c in conditions {
+            let low = c.point(&choice, RANGE.0)?;
+            let high = c.point(&choice, RANGE.1)?;
+            worst_ratio = worst_ratio.max(ratio(low.gm_pair, high.gm_pair));
             for level in LEVELS {
-                worst = worst.max(c.point(&choice, level)?.input_capacitance);
+                input = input.max(c.point(&choice, level)?.input_capacitance);
             }
         }
-        if worst > INPUT_BUDGET {
+        if input > INPUT_BUDGET {
             break;
         }
-        fitting = Some((width, worst));
+        if worst_ratio <= LOOP_RATIO_AIM {
+            fitting = Some((units, worst_ratio, input));
+            break;
+        }
     }
-    let (pair_width, input) = fitting.ok_or_else(|| {
-        Error::Input("no pair width keeps the input within the hold node's budget".to_string())
+    let (pair_units, pair_ratio, input) = fitting.ok_or_else(|| {
+        Error::Input(format!(
+            "no pair within the {:.0} fF input budget keeps its gain within {LOOP_RATIO_AIM} \
+             over the range",
+            INPUT_BUDGET * 1e15
+        ))
     })?;
-    choice.pair_width = pair_width;
+    choice.pair_units = pair_units;
     reasons.push((
         "pair".to_string(),
         format!(
-            "widest within the {:.0} fF input budget: {:.1} fF at the worst corner and level",
-            INPUT_BUDGET * 1e15,
+            "fewest units a side whose gm at {} V stays within {LOOP_RATIO_AIM} of its gm at {} V: \
+             {pair_ratio:.2} at the worst corner, with {:.1} fF at plus",
+            RANGE.1,
+            RANGE.0,
             input * 1e15
         ),
     ));
 
-    // Sink: the narrowest that stays out of triode at the bottom of the range
+    // Source: the narrowest that stays out of triode at the top of the range
     let mut found = None;
     for width in widths() {
         let mut worst: f64 = 1.0;
         for c in conditions {
-            let current = BIAS_CURRENT / 2.0;
-            let sink = Part::one(width, SINK_LENGTH);
-            let gate = diode(&c.nmos, sink, current)?;
-            let low = device(&c.nmos, sink, gate, RANGE.0, 0.0)?.id;
-            let high = device(&c.nmos, sink, gate, SINE_CENTRE, 0.0)?.id;
-            worst = worst.min(low / high);
+            let source = Part::one(width, SOURCE_LENGTH);
+            let gate = diode(&c.pmos, source, BIAS_CURRENT / 2.0)?;
+            let vdd = c.corner.vdd;
+            let high = device(&c.pmos, source, gate, vdd - RANGE.1, 0.0)?.id;
+            let middle = device(&c.pmos, source, gate, vdd - SINE_CENTRE, 0.0)?.id;
+            worst = worst.min(high / middle);
         }
-        if worst >= SINK_SATURATION {
+        if worst >= SOURCE_SATURATION {
             found = Some((width, worst));
             break;
         }
     }
-    let (sink_width, share) = found.ok_or_else(|| {
+    let (source_width, share) = found.ok_or_else(|| {
         Error::Input(format!(
-            "no sink keeps {SINK_SATURATION} of its current at {} V",
-            RANGE.0
+            "no source keeps {SOURCE_SATURATION} of its current at {} V",
+            RANGE.1
         ))
     })?;
-    choice.sink_width = sink_width;
+    choice.source_width = source_width;
     reasons.push((
-        "sink".to_string(),
+        "source".to_string(),
         format!(
             "narrowest that keeps {:.0} % of its current at {} V: {:.1} % at the worst corner",
-            SINK_SATURATION * 100.0,
-            RANGE.0,
+            SOURCE_SATURATION * 100.0,
+            RANGE.1,
             share * 100.0
         ),
     ));
 
-    // Mirror widths that leave the pair its headroom at the top of the range
+    // Mirror widths that leave the pair its headroom at the bottom of the range
     let mut mirrors = Vec::new();
     for width in widths().filter(|width| *width <= WIDEST_MIRROR) {
         choice.mirror_width = width;
         let least = smallest(
             conditions
                 .iter()
-                .map(|c| c.point(&choice, RANGE.1).map(|point| point.pair_vds))
+                .map(|c| c.point(&choice, RANGE.0).map(|point| point.pair_vds))
                 .collect::<Result<Vec<f64>, Error>>()?,
         );
         if least >= PAIR_HEADROOM {
@@ -773,7 +977,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             "no mirror up to {:.0} um leaves the pair {:.0} mV at {} V",
             micrometres(WIDEST_MIRROR),
             PAIR_HEADROOM * 1e3,
-            RANGE.1
+            RANGE.0
         )));
     }
 
@@ -814,7 +1018,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             }
             let mut met = true;
             for c in conditions {
-                if static_thd(c, &choice)? > STATIC_THD_AIM {
+                if static_thd(c, &choice)? > STATIC_THD_AIM || recovery_hd2(c, &choice)? > RECOVERY_HD2_AIM {
                     met = false;
                     break;
                 }
@@ -827,8 +1031,8 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
     }
     let headroom = settled.ok_or_else(|| {
         Error::Input(format!(
-            "no output up to {MOST_OUTPUT_UNITS} units meets a {PHASE_MARGIN_AIM} degree margin, {} V/us \
-             and {STATIC_THD_AIM} dBc",
+            "no output up to {MOST_OUTPUT_UNITS} units meets a {PHASE_MARGIN_AIM} degree margin, {} V/us, \
+             {STATIC_THD_AIM} dBc and a recovery of {RECOVERY_HD2_AIM} dBc",
             SLEW_AIM / 1e6
         ))
     })?;
@@ -838,7 +1042,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             "narrowest of those that leave the pair {:.0} mV at {} V ({:.0} mV at the worst corner) \
              with which the fewest output units meet the margin",
             PAIR_HEADROOM * 1e3,
-            RANGE.1,
+            RANGE.0,
             headroom * 1e3
         ),
     ));
@@ -862,7 +1066,11 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
         let mut points = Vec::new();
         for level in LEVELS {
             let point = c.point(&choice, level)?;
-            points.push((point, loop_figures(&point, cc, rz)));
+            let figures = Loop {
+                recovery: recovery(&point, cc, rz),
+                ..loop_figures(&point, cc, rz)
+            };
+            points.push((point, figures));
         }
         corners.push(CornerFigures {
             corner: c.corner.name.clone(),
@@ -880,12 +1088,14 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
     }));
     let slew = smallest(corners.iter().map(|corner| corner.at(SINE_CENTRE).1.slew));
     let thd = largest(corners.iter().map(|corner| corner.static_thd));
+    let recovery = largest(corners.iter().map(CornerFigures::recovery_hd2));
     reasons.push((
-        "output".to_string(),
+        "sink".to_string(),
         format!(
             "fewest units for {PHASE_MARGIN_AIM:.0} degrees at every corner and level, {:.1} V/us \
-             at 0.45 V and {STATIC_THD_AIM:.0} dBc static THD at every corner: {margin:.1} \
-             degrees, {:.2} V/us and {thd:.1} dBc at the worst",
+             at 0.45 V, {STATIC_THD_AIM:.0} dBc static THD and {RECOVERY_HD2_AIM:.0} dBc of \
+             recovery at every corner: {margin:.1} degrees, {:.2} V/us, {thd:.1} dBc and \
+             {recovery:.1} dBc at the worst",
             SLEW_AIM / 1e6,
             slew / 1e6
         ),
@@ -897,6 +1107,17 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
         corners,
         offset_sigma: f64::NAN,
     })
+}
+
+/// Second harmonic of the recovery's error at one corner.
+fn recovery_hd2(conditions: &Conditions, choice: &Choice) -> Result<f64, Error> {
+    let cc = conditions.compensation_capacitance(choice.compensation);
+    let rz = conditions.zero_resistance(choice.zero);
+    let mut errors = [0.0; 3];
+    for (error, level) in errors.iter_mut().zip(LEVELS) {
+        *error = recovery(&conditions.point(choice, level)?, cc, rz);
+    }
+    Ok(bow_hd2(errors))
 }
 
 /// Least slew rate at 0.45 V over the corners' points.
@@ -929,7 +1150,8 @@ pub fn best_length(lengths: impl IntoIterator<Item = f64>, margin: impl Fn(f64) 
     best.0
 }
 
-/// Input-referred offset sigma at tt and 0.45 V: the pair, and the mirror through gm3/gm1.
+/// Input-referred offset sigma at tt and 0.45 V: the pmos pair, and the nmos mirror through
+/// gm3/gm1.
 /// `pair_sigma` gives the gate-voltage sigma of a matched pair of a device at a width, length
 /// and gm/ID.
 pub fn offset_sigma(
@@ -939,14 +1161,14 @@ pub fn offset_sigma(
 ) -> Result<f64, Error> {
     let point = typical.point(choice, SINE_CENTRE)?;
     let pair = pair_sigma(
-        Device::Nmos,
-        choice.pair_width * PAIR_UNITS as f64,
+        Device::Pmos,
+        PAIR_WIDTH * f64::from(choice.pair_units),
         PAIR_LENGTH,
         point.gm_id_pair,
     )?;
     let mirror_gm_id = point.gm_mirror / (point.tail_current / 2.0);
     let mirror = pair_sigma(
-        Device::Pmos,
+        Device::Nmos,
         choice.mirror_width,
         MIRROR_LENGTH,
         mirror_gm_id,
@@ -994,11 +1216,11 @@ pub fn sizes(choice: &Choice) -> RoleSizes {
     RoleSizes {
         devices: vec![
             ("bias".to_string(), mos(Model::LvNmos, parts.bias)),
-            ("tail".to_string(), mos(Model::LvNmos, parts.bias)),
-            ("pair".to_string(), mos(Model::LvNmos, parts.pair)),
-            ("mirror".to_string(), mos(Model::LvPmos, parts.mirror)),
-            ("output".to_string(), mos(Model::LvPmos, parts.output)),
+            ("tail".to_string(), mos(Model::LvPmos, parts.tail)),
+            ("pair".to_string(), mos(Model::LvPmos, parts.pair)),
+            ("mirror".to_string(), mos(Model::LvNmos, parts.mirror)),
             ("sink".to_string(), mos(Model::LvNmos, parts.sink)),
+            ("source".to_string(), mos(Model::LvPmos, parts.source)),
             ("compensation".to_string(), mim),
             ("zero".to_string(), zero),
         ],
@@ -1008,11 +1230,19 @@ pub fn sizes(choice: &Choice) -> RoleSizes {
 /// The choice that a sizes file holds.
 pub fn choice_of(sizes: &RoleSizes) -> Result<Choice, Error> {
     let metres = |length: Length| length.um() * 1e-6;
+    let pair = sizes.get("pair")?;
+    if (metres(pair.width) - PAIR_WIDTH).abs() > 1e-9 {
+        return Err(Error::Input(format!(
+            "the pair's finger is {}, not the sizing's {:.0} um",
+            pair.width,
+            micrometres(PAIR_WIDTH)
+        )));
+    }
     Ok(Choice {
-        pair_width: metres(sizes.get("pair")?.width),
+        pair_units: pair.units,
         mirror_width: metres(sizes.get("mirror")?.width),
-        sink_width: metres(sizes.get("sink")?.width),
-        output_units: sizes.get("output")?.units,
+        source_width: metres(sizes.get("source")?.width),
+        output_units: sizes.get("sink")?.units,
         compensation: metres(sizes.get("compensation")?.width),
         zero: metres(sizes.get("zero")?.length),
     })
@@ -1063,26 +1293,33 @@ pub fn figures_text(design: &Design) -> String {
                 format!("{name}.dc_loop_gain_db_{mv}mv"),
                 20.0 * point.loop_gain().log10(),
             );
-            line(
-                format!("{name}.tail_vds_mv_{mv}mv"),
-                point.tail_voltage * 1e3,
-            );
+            line(format!("{name}.tail_vds_mv_{mv}mv"), point.tail_vds * 1e3);
             line(
                 format!("{name}.tail_current_ua_{mv}mv"),
                 point.tail_current * 1e6,
             );
             line(format!("{name}.slew_v_per_us_{mv}mv"), loop_.slew / 1e6);
             line(
+                format!("{name}.recovery_error_mv_{mv}mv"),
+                loop_.recovery * 1e3,
+            );
+            line(
                 format!("{name}.input_capacitance_ff_{mv}mv"),
                 point.input_capacitance * 1e15,
+            );
+            line(
+                format!("{name}.pulse_capacitance_ff_{mv}mv"),
+                point.pulse_capacitance * 1e15,
             );
             input = input.max(point.input_capacitance);
         }
         let middle = figures.at(SINE_CENTRE);
         line(format!("{name}.gbw_mhz"), middle.1.gbw / 1e6);
+        line(format!("{name}.loop_ratio"), figures.loop_ratio());
+        line(format!("{name}.recovery_hd2_dbc"), figures.recovery_hd2());
         line(
             format!("{name}.supply_current_ua"),
-            (BIAS_CURRENT + middle.0.tail_current * 1.5 + middle.0.output_current) * 1e6,
+            middle.0.supply_current * 1e6,
         );
     }
     line("input_capacitance_ff".to_string(), input * 1e15);
@@ -1128,29 +1365,34 @@ pub fn report(design: &Design) -> String {
     let parts = choice.parts();
     for (role, part, why) in [
         (
-            "bias, tail",
+            "bias, fold",
             parts.bias,
-            "one long finger, fixed, so that the tail copies the bias exactly",
+            "one long finger each, fixed, so that the fold copies the bias",
+        ),
+        (
+            "tail, pmos diode",
+            parts.tail,
+            "fixed, wide for weak inversion, so that the tail saturates in a few thermal voltages",
         ),
         (
             "pair",
             parts.pair,
-            "two units a side, interleaved with dummies at both ends for a common centroid; the finger is the widest within the input budget",
+            "units a side, interleaved with dummies at both ends for a common centroid, in a well on the tail",
         ),
         (
             "mirror",
             parts.mirror,
-            "one finger, the unit of the output stage",
-        ),
-        (
-            "output",
-            parts.output,
-            "units of the mirror's finger, so that the second stage carries a fixed multiple of the first stage's current",
+            "one finger, the unit of the output's sink",
         ),
         (
             "sink",
             parts.sink,
-            "units of the sense diode's finger, as many as the output's",
+            "units of the mirror's finger, so that the second stage carries a fixed multiple of the first stage's current",
+        ),
+        (
+            "source",
+            parts.source,
+            "units of the sense diode's finger, as many as the sink's",
         ),
     ] {
         let _ = writeln!(
@@ -1161,31 +1403,63 @@ pub fn report(design: &Design) -> String {
         );
     }
     text += "\n## Both ends of the range (design review R3)\n\n";
-    text += "| Corner | Input (V) | Tail VDS (mV) | Tail current (uA) | Loop gain (dB) | GBW (MHz) | Phase margin (deg) | Slew (V/us) |\n|---|---|---|---|---|---|---|---|\n";
+    text += "The recovery is the error left on `out` just before each pulse of a train that draws \
+             201 fC a pulse, the largest draw of design review R14.\n\n";
+    text += "| Corner | Input (V) | Tail VDS (mV) | Tail current (uA) | Loop gain (dB) | GBW (MHz) | Phase margin (deg) | Slew (V/us) | Recovery (mV) |\n|---|---|---|---|---|---|---|---|---|\n";
     for figures in &design.corners {
         for (point, loop_) in &figures.points {
             let _ = writeln!(
                 text,
-                "| {} | {:.2} | {:.0} | {:.2} | {:.1} | {:.2} | {:.1} | {:.2} |",
+                "| {} | {:.2} | {:.0} | {:.2} | {:.1} | {:.2} | {:.1} | {:.2} | {:.3} |",
                 figures.corner,
                 point.level,
-                point.tail_voltage * 1e3,
+                point.tail_vds * 1e3,
                 point.tail_current * 1e6,
                 20.0 * point.loop_gain().log10(),
                 loop_.gbw / 1e6,
                 loop_.phase_margin,
-                loop_.slew / 1e6
+                loop_.slew / 1e6,
+                loop_.recovery * 1e3
             );
         }
     }
-    text += "\n## Predicted figures\n\n| Corner | Static THD (dBc) | Input capacitance at 0.45 V (fF) |\n|---|---|---|\n";
+    let _ = writeln!(
+        text,
+        "\n## Goals over the range\n\nThe tail keeps at least {:.0} mV at {} V, the loop stays \
+         within a factor of {LOOP_RATIO_GOAL} between the ends of the range, and the recovery's \
+         second harmonic is at most {RECOVERY_HD2_GOAL:.0} dBc.\n",
+        TAIL_HEADROOM_GOAL * 1e3,
+        RANGE.0
+    );
+    text += "| Corner | Tail VDS at 0.25 V (mV) | Loop ratio | Recovery HD2 (dBc) | Met |\n|---|---|---|---|---|\n";
     for figures in &design.corners {
+        let tail = figures.at(RANGE.0).0.tail_vds;
+        let met = tail >= TAIL_HEADROOM_GOAL
+            && figures.loop_ratio() <= LOOP_RATIO_GOAL
+            && figures.recovery_hd2() <= RECOVERY_HD2_GOAL;
         let _ = writeln!(
             text,
-            "| {} | {:.1} | {:.1} |",
+            "| {} | {:.0} | {:.2} | {:.1} | {} |",
+            figures.corner,
+            tail * 1e3,
+            figures.loop_ratio(),
+            figures.recovery_hd2(),
+            if met { "yes" } else { "no" }
+        );
+    }
+    text += "\n## Predicted figures\n\nThe input capacitance is the one that `hold` sees once the \
+             tail has followed, which the switch sizing takes, and the pulse's is the one within a \
+             pulse, before the tail moves.\n\n| Corner | Static THD (dBc) | Input capacitance at 0.45 V (fF) | Within a pulse (fF) | Supply (uA) |\n|---|---|---|---|---|\n";
+    for figures in &design.corners {
+        let middle = figures.at(SINE_CENTRE).0;
+        let _ = writeln!(
+            text,
+            "| {} | {:.1} | {:.1} | {:.1} | {:.1} |",
             figures.corner,
             figures.static_thd,
-            figures.at(SINE_CENTRE).0.input_capacitance * 1e15
+            middle.input_capacitance * 1e15,
+            middle.pulse_capacitance * 1e15,
+            middle.supply_current * 1e6
         );
     }
     let _ = writeln!(

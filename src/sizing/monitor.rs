@@ -45,6 +45,16 @@ pub const BIAS_CURRENT: f64 = 2e-6;
 pub const PHASE_MARGIN_GOAL: f64 = 60.0;
 pub const SLEW_GOAL: f64 = 1e6;
 pub const STATIC_THD_GOAL: f64 = -60.0;
+pub const TAIL_HEADROOM_GOAL: f64 = 0.1;
+/// The loop at the two ends of the range, the greater over the lesser
+pub const LOOP_RATIO_GOAL: f64 = 1.5;
+/// Second harmonic of the error that the pulses leave on `out`
+pub const RECOVERY_HD2_GOAL: f64 = -60.0;
+
+/// The largest charge that one pulse draws from `follow`, at ff_hot (design review, R14). It
+/// leaves the 10 pF on `out` within the pulse's 0.5 ns.
+pub const PULSE_CHARGE: f64 = 201e-15;
+pub const PULSE_WIDTH: f64 = 0.5e-9;
 
 // Specification rows
 
