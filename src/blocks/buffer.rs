@@ -15,7 +15,7 @@ use crate::blocks::{flat_cell, in_layout, mos};
 use crate::circuit::{Cell, Device, Length, Net};
 use crate::kit::{self, Model, rule};
 use crate::layout::placement::{columns, common_centroid, interdigitated, row, with_dummies};
-use crate::layout::rows::{RAIL_OVERLAP, RING, RING_EDGE, RING_GAP, Rows, Well, ring};
+use crate::layout::rows::{Drawn, RAIL_OVERLAP, RING, RING_EDGE, RING_GAP, Rows, Well, ring};
 use crate::layout::{
     Layout, PLATE_MARGIN, PinUse, Rect, STRAP_OVERLAP, TOP_PLATE_INSET, via_stack,
 };
@@ -157,13 +157,12 @@ pub fn circuit(sizes: &RoleSizes, taps: Vec<Device>) -> Result<Cell, Error> {
     flat_cell(NAME, &PORTS, devices)
 }
 
-/// Tracks from the nmos up. Where the mirror stands over the pair, each pair net lies under the
-/// mirror net that shares its lane: minus and plus under mirror, and mirror under first and
-/// copy.
+/// Tracks from the nmos up. Each nmos net lies under the pmos net that shares its lane: ibias
+/// under pbias and tail, and copy and mirror under minus and plus.
 const INPUT_TRACKS: [&str; 8] = [
-    "vss", "ibias", "tail", "minus", "plus", "mirror", "first", "copy",
+    "ibias", "copy", "mirror", "first", "pbias", "tail", "minus", "plus",
 ];
-const OUTPUT_TRACKS: [&str; 3] = ["copy", "out", "first"];
+const OUTPUT_TRACKS: [&str; 3] = ["first", "out", "copy"];
 
 const RAIL_VIA_PITCH: i64 = 1200;
 
@@ -183,12 +182,15 @@ const RESISTOR_SIDE: i64 = 200;
 /// Least distance from the resistor's salicide block to Metal5 of another net or the plate
 const RESISTOR_CLEAR: i64 = 300;
 
-/// Input stage over the output stage, with the Miller capacitor and its resistor on the right.
+/// Input stage over the output stage, the Miller capacitor over both and its resistor on the
+/// right.
 ///
-/// The lower rows hold the output stage, the sense diode in the middle of the sinks with the
-/// sources over them. The upper rows stand on a tap strip of their own and hold the bias and
-/// tail units, then the input pair in a common centroid between two dummies, with the diode,
-/// load and copy over the pair. First and copy cross between the rows on Metal3 jumpers.
+/// The lower rows hold the output stage, the sinks under the sources with the sense diode among
+/// the sources. The upper rows stand on a tap strip of their own. Their pmos row holds the pbias
+/// and tail units in the vdd well, then the input pair in a common centroid between two dummies
+/// in the tail's well. The bias and fold stand under the tail units, and the diode, load and
+/// copy under the pair. First and copy cross between the rows on Metal3 jumpers, and first goes
+/// on up to the capacitor's top plate on TopMetal1.
 pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let devices = devices(sizes)?;
     let mut input = input_rows(&devices)?
@@ -222,28 +224,24 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let lower = |r: Rect| moved(r, output_at);
     let upper = |r: Rect| moved(r, input_at);
 
-    // Jumpers, resistor and capacitor from left to right. The capacitor comes down to the ring
-    // where the output rows end short of it.
-    let first_x = input_right + RING_GAP + TOP_STACK_PAD;
+    // Jumpers and resistor right of the rows, from the ring up. The capacitor's plate sits on
+    // the input rows and ends where the resistor needs its clearance, so that it stands over the
+    // jumpers when the rows are narrower than the plate.
+    let plate_width = mim_width + 2 * PLATE_MARGIN;
+    let resistor_x = (input_right.max(output_right) + RING_GAP + 2 * TOP_STACK_PAD)
+        .max(left + plate_width)
+        + RESISTOR_CLEAR
+        + RESISTOR_SIDE;
+    let first_x = resistor_x - RESISTOR_SIDE - RESISTOR_CLEAR - TOP_STACK_PAD;
     let copy_x = first_x - JUMPER_PITCH;
-    let resistor_x = first_x + TOP_STACK_PAD + RESISTOR_CLEAR + RESISTOR_SIDE;
-    let resistor_y = output_top + RING_GAP + RESISTOR_END;
+    let resistor_y = RING + RING_GAP + RESISTOR_END;
     let resistor_middle = resistor_x + resistor_width / 2 / 5 * 5;
-    let plate_x = resistor_x + resistor_width + RESISTOR_SIDE + RESISTOR_CLEAR;
-    let mim_x = plate_x + PLATE_MARGIN;
-    let floor = if output_right + RING_GAP <= plate_x {
-        RING + RING_GAP
-    } else {
-        output_top + RING_GAP
-    };
-    let mim_y = floor + PLATE_MARGIN;
+    let plate_right = resistor_x - RESISTOR_SIDE - RESISTOR_CLEAR;
+    let mim_x = plate_right - PLATE_MARGIN - mim_width;
+    let mim_y = input_top + PLATE_MARGIN;
     let plate_top = mim_y + mim_length + PLATE_MARGIN;
-    let width = output_right.max(mim_x + mim_width + PLATE_MARGIN) + RING_GAP + RING;
-    let height = input_top
-        .max(plate_top)
-        .max(resistor_y + resistor_length + RESISTOR_END)
-        + RING_GAP
-        + RING;
+    let width = resistor_x + resistor_width + RESISTOR_SIDE + RING_GAP + RING;
+    let height = plate_top.max(resistor_y + resistor_length + RESISTOR_END) + RING_GAP + RING;
 
     let mut layout = Layout::new(NAME);
     layout.append(&output.layout, output_at.0, output_at.1);
@@ -252,9 +250,8 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     layout.place(&resistor, resistor_x, resistor_y);
     let vss = ring(&mut layout, "vss", width, height).map_err(|error| in_layout(NAME, error))?;
 
-    // vss: the input rows' strip, joined to the ring on Metal1, and the dummies' gates to the
-    // ring. The strip stops a pSD space short of the ring, so that the ring stays one clean loop
-    // for the guard-ring check.
+    // vss: the input rows' strip, joined to the ring on Metal1. The strip stops a pSD space short
+    // of the ring, so that the ring stays one clean loop for the guard-ring check.
     let strip_x = RING + rule::PSD_SPACE + 2 * rule::TAP_PSD_MARGIN;
     let strip = Device::Tap {
         name: "TS".to_string(),
@@ -272,23 +269,9 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         input_right - 90,
         strip_y + RING - 90,
     ));
-    let gates = upper(input.tracks["vss"]);
-    layout.add(Rect::new(
-        kit::METAL2,
-        RING / 2,
-        gates.y0,
-        gates.x1,
-        gates.y1,
-    ));
-    layout.add_all(via_stack(
-        kit::METAL1,
-        kit::METAL2,
-        RING / 2,
-        middle(gates),
-    )?);
 
-    // vdd: a rail over the output rows' tie, and a jumper from it up to the input rows' tie
-    let tie = lower(output.ties[0].1);
+    // vdd: a rail over the output rows' tie, and a jumper from it up to the input rows' vdd tie
+    let tie = lower(tie_of(&output, "vdd")?);
     let rail_y = middle(tie);
     layout.add_all(tie_vias(tie)?);
     let rail = Rect::new(
@@ -300,7 +283,7 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     );
     layout.add(rail);
     let vdd_x = (RING + left) / 2 / 10 * 10;
-    let tie = upper(input.ties[0].1);
+    let tie = upper(tie_of(&input, "vdd")?);
     let tie_y = middle(tie);
     layout.add_all(tie_vias(tie)?);
     layout.add(Rect::new(
@@ -320,30 +303,28 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         layout.add_all(jumper(x, middle(low), middle(high))?);
     }
 
-    // first up to the top plate
+    // first up to the top plate, which the strap enters across its lower edge
     let first_y = middle(upper(input.tracks["first"]));
     let half = rule::TOPMETAL1_WIDTH / 2;
-    let strap_y = first_y.clamp(
-        mim_y + TOP_PLATE_INSET + half,
-        mim_y + mim_length - TOP_PLATE_INSET - half,
-    );
+    let strap_top = mim_y + TOP_PLATE_INSET + STRAP_OVERLAP;
+    let plate_end = mim_x + mim_width - TOP_PLATE_INSET;
     layout.add_all(via_stack(kit::METAL3, kit::TOPMETAL1, first_x, first_y)?);
     layout.add(Rect::new(
         kit::TOPMETAL1,
         first_x - half,
-        first_y.min(strap_y) - half,
+        first_y - half,
         first_x + half,
-        first_y.max(strap_y) + half,
+        strap_top,
     ));
     layout.add(Rect::new(
         kit::TOPMETAL1,
-        first_x - half,
-        strap_y - half,
-        mim_x + TOP_PLATE_INSET + STRAP_OVERLAP,
-        strap_y + half,
+        (plate_end - rule::TOPMETAL1_WIDTH).min(first_x - half),
+        strap_top - rule::TOPMETAL1_WIDTH,
+        first_x + half,
+        strap_top,
     ));
 
-    // out from its track up to the resistor's lower contact
+    // out from its track down to the resistor's lower contact
     let out = lower(output.tracks["out"]);
     let contact_low = resistor_y - RESISTOR_CONTACT;
     layout.add_all(landing(&layout, out, resistor_middle));
@@ -358,7 +339,7 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
 
     // zero from the resistor's upper contact to the bottom plate on Metal5
     let contact_high = resistor_y + resistor_length + RESISTOR_CONTACT;
-    let bar_y = contact_high.min(plate_top - 200);
+    let bar_y = contact_high.clamp(mim_y, plate_top - 200);
     layout.add_all(resistor_contact(resistor_x, resistor_width, contact_high));
     layout.add_all(via_stack(
         kit::METAL1,
@@ -368,17 +349,17 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     )?);
     layout.add(Rect::new(
         kit::METAL5,
-        resistor_middle - 200,
+        mim_x + mim_width,
         bar_y - 200,
-        plate_x + PLATE_MARGIN,
+        resistor_middle + 200,
         bar_y + 200,
     ));
     layout.add(Rect::new(
         kit::METAL5,
         resistor_middle - 200,
-        bar_y - 200,
+        bar_y.min(contact_high) - 200,
         resistor_middle + 200,
-        contact_high + 200,
+        bar_y.max(contact_high) + 200,
     ));
 
     // Pins: signals along their tracks at the left edge, vdd on its rail, vss on the ring
@@ -430,10 +411,12 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     Ok(layout)
 }
 
-/// Bias and tail, then the pair between its dummies, with the mirror over the pair.
+/// The pbias and tail units in the vdd well, then the pair between its dummies in the tail's
+/// well. The fold stands under a pbias unit and the diode under a minus unit, each sharing its
+/// drain lane with the device over it, and the load shares one with the plus unit over it.
 fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
-    let (bias, tail) = (numbered(devices, "MBIAS"), numbered(devices, "MTAIL"));
-    let counts = [('B', bias.len()), ('T', tail.len())];
+    let (pbias, tail) = (numbered(devices, "MPBIAS"), numbered(devices, "MTAIL"));
+    let counts = [('B', pbias.len()), ('T', tail.len())];
     let current = common_centroid(&counts).or_else(|_| interdigitated(&counts))?;
     let (minus, plus) = (numbered(devices, "MMINUS"), numbered(devices, "MPLUS"));
     let pair = common_centroid(&[('M', minus.len()), ('P', plus.len())]).map_err(|_| {
@@ -443,12 +426,12 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
             minus.len()
         ))
     })?;
-    let pattern = current + &with_dummies(&pair, 'D');
+    let pattern = current.clone() + &with_dummies(&pair, 'D');
     let dummies = vec![take(devices, "MDUMMYL")?, take(devices, "MDUMMYR")?];
-    let nmos = row(
+    let pmos = row(
         &pattern,
         &[
-            ('B', bias),
+            ('B', pbias),
             ('T', tail),
             ('D', dummies),
             ('M', minus),
@@ -456,11 +439,20 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
         ],
     )?;
 
-    // The diode stands over a minus unit and shares its drain lane
-    let over = pattern.find('M').unwrap_or_default();
-    let pmos = row(
-        &format!("{}DLC", ".".repeat(over)),
+    let mut places = vec!['.'; pattern.len()];
+    let fold = pattern.find('B').unwrap_or_default();
+    let diode = pattern.find('M').unwrap_or_default();
+    for (offset, letter) in "FI".chars().enumerate() {
+        places[fold + offset] = letter;
+    }
+    for (offset, letter) in "DLC".chars().enumerate() {
+        places[diode + offset] = letter;
+    }
+    let nmos = row(
+        &places.iter().collect::<String>(),
         &[
+            ('F', vec![take(devices, "MFOLD1")?]),
+            ('I', vec![take(devices, "MBIAS1")?]),
             ('D', vec![take(devices, "MDIODE")?]),
             ('L', vec![take(devices, "MLOAD")?]),
             ('C', vec![take(devices, "MCOPY")?]),
@@ -470,26 +462,32 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
         columns: columns(nmos, pmos),
         tracks: INPUT_TRACKS.iter().map(|net| net.to_string()).collect(),
         ground: "vss".to_string(),
-        wells: vec![Well {
-            net: "vdd".to_string(),
-            columns: over..over + 3,
-        }],
+        wells: vec![
+            Well {
+                net: "vdd".to_string(),
+                columns: 0..current.len(),
+            },
+            Well {
+                net: "tail".to_string(),
+                columns: current.len()..pattern.len(),
+            },
+        ],
     })
 }
 
-/// The sense diode amid the sinks, and a source over each sink.
+/// A sink under each source, and the sense diode among the sources.
 fn output_rows(devices: &[Device]) -> Result<Rows, Error> {
     let (sinks, sources) = (numbered(devices, "MSINK"), numbered(devices, "MSOURCE"));
-    let counts = [('E', 1), ('S', sinks.len())];
+    let counts = [('E', 1), ('S', sources.len())];
     let pattern = common_centroid(&counts).or_else(|_| interdigitated(&counts))?;
     let count = pattern.len();
-    let nmos = row(
-        &pattern,
-        &[('E', vec![take(devices, "MSENSE")?]), ('S', sinks)],
-    )?;
     let pmos = row(
-        &pattern.replace('E', ".").replace('S', "P"),
-        &[('P', sources)],
+        &pattern,
+        &[('E', vec![take(devices, "MSENSE")?]), ('S', sources)],
+    )?;
+    let nmos = row(
+        &pattern.replace('E', ".").replace('S', "K"),
+        &[('K', sinks)],
     )?;
     Ok(Rows {
         columns: columns(nmos, pmos),
@@ -521,6 +519,15 @@ fn take(devices: &[Device], name: &str) -> Result<Device, Error> {
         .find(|device| device.name() == name)
         .cloned()
         .ok_or_else(|| Error::Input(format!("buffer layout: no device {name}")))
+}
+
+/// Metal1 of the rows' well tie on `net`.
+fn tie_of(rows: &Drawn, net: &str) -> Result<Rect, Error> {
+    rows.ties
+        .iter()
+        .find(|(name, _)| name == net)
+        .map(|(_, tie)| *tie)
+        .ok_or_else(|| Error::Input(format!("buffer layout: no well tie on {net}")))
 }
 
 fn sides(device: &Device) -> Result<(i64, i64), Error> {
