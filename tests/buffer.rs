@@ -8,6 +8,7 @@ use gds21::GdsLibrary;
 use sarprobe::Error;
 use sarprobe::blocks::{self, buffer};
 use sarprobe::circuit::Device;
+use sarprobe::kit;
 use sarprobe::layout::{Layout, Rect, encloses};
 use sarprobe::sizing::RoleSizes;
 
@@ -83,8 +84,28 @@ fn buffer_layout_follows_other_sizes() {
 }
 
 #[test]
+fn buffer_layout_holds_the_pmos_pair_candidate() {
+    generated_buffer_holds_together("pmos_pair.sizes");
+}
+
+#[test]
+fn buffer_layout_holds_the_ends_of_the_sizing_range() {
+    generated_buffer_holds_together("wide.sizes");
+    generated_buffer_holds_together("small.sizes");
+}
+
+/// Sizes files that the layout tests draw
+const DRAWN: [&str; 5] = [
+    "provisional.sizes",
+    "unlike.sizes",
+    "pmos_pair.sizes",
+    "wide.sizes",
+    "small.sizes",
+];
+
+#[test]
 fn buffer_netlist_and_layout_hold_the_same_devices() {
-    for sizes in ["provisional.sizes", "unlike.sizes"] {
+    for sizes in DRAWN {
         let (sizes, layout) = layout(sizes);
         let mut placed: Vec<Device> = layout.placements.iter().map(|p| p.device.clone()).collect();
         let mut listed = buffer::circuit(&sizes, layout.taps()).unwrap().devices;
@@ -110,7 +131,7 @@ fn mean_x(units: &[(&str, i64, i64)]) -> i64 {
 
 #[test]
 fn input_pair_shares_its_centroid_between_dummies() {
-    for sizes in ["provisional.sizes", "unlike.sizes"] {
+    for sizes in DRAWN {
         let (_, layout) = layout(sizes);
         let (minus, plus) = (placed(&layout, "MMINUS"), placed(&layout, "MPLUS"));
         let dummies = placed(&layout, "MDUMMY");
@@ -123,9 +144,56 @@ fn input_pair_shares_its_centroid_between_dummies() {
     }
 }
 
+/// The well that holds a placement's origin.
+fn well_over<'a>(layout: &'a Layout, x: i64, y: i64) -> Option<&'a Rect> {
+    layout
+        .shapes
+        .iter()
+        .find(|shape| shape.layer == kit::NWELL && shape.contains(x, y))
+}
+
 #[test]
-fn mirror_stands_side_by_side_and_sense_among_the_sinks() {
-    for sizes in ["provisional.sizes", "unlike.sizes"] {
+fn pair_and_dummies_stand_alone_in_the_tails_well() {
+    for sizes in DRAWN {
+        let (_, layout) = layout(sizes);
+        let pair: Vec<_> = [
+            placed(&layout, "MMINUS"),
+            placed(&layout, "MPLUS"),
+            placed(&layout, "MDUMMY"),
+        ]
+        .concat();
+        let well = *well_over(&layout, pair[0].1, pair[0].2).unwrap();
+        for unit in &pair {
+            assert_eq!(well_over(&layout, unit.1, unit.2), Some(&well), "{sizes}: {}", unit.0);
+        }
+
+        // Nothing else stands in it, and its one tap is on tail
+        for placement in &layout.placements {
+            let name = placement.device.name();
+            let inside = well.contains(placement.x, placement.y);
+            match &placement.device {
+                Device::Tap { net, .. } if inside => assert_eq!(net.0, "tail", "{sizes}"),
+                Device::Mos { .. } if inside => assert!(
+                    ["MMINUS", "MPLUS", "MDUMMY"]
+                        .iter()
+                        .any(|prefix| name.starts_with(prefix)),
+                    "{sizes}: {name} in the tail's well"
+                ),
+                _ => {}
+            }
+        }
+        let taps = layout
+            .placements
+            .iter()
+            .filter(|p| matches!(&p.device, Device::Tap { net, .. } if net.0 == "tail"))
+            .count();
+        assert_eq!(taps, 1, "{sizes}");
+    }
+}
+
+#[test]
+fn mirror_stands_side_by_side_and_sense_among_the_sources() {
+    for sizes in DRAWN {
         let (_, layout) = layout(sizes);
         let mut mirror = [
             placed(&layout, "MDIODE"),
@@ -143,11 +211,11 @@ fn mirror_stands_side_by_side_and_sense_among_the_sinks() {
             .collect();
         assert_eq!(between.len(), 1, "{sizes}: {between:?} within the mirror");
 
-        let sinks = placed(&layout, "MSINK");
+        let sources = placed(&layout, "MSOURCE");
         let sense = placed(&layout, "MSENSE");
-        assert!(sinks.iter().all(|unit| unit.2 == sense[0].2), "{sizes}");
-        assert!(sinks.iter().any(|unit| unit.1 < sense[0].1), "{sizes}");
-        assert!(sinks.iter().any(|unit| unit.1 > sense[0].1), "{sizes}");
+        assert!(sources.iter().all(|unit| unit.2 == sense[0].2), "{sizes}");
+        assert!(sources.iter().any(|unit| unit.1 < sense[0].1), "{sizes}");
+        assert!(sources.iter().any(|unit| unit.1 > sense[0].1), "{sizes}");
     }
 }
 
@@ -188,9 +256,10 @@ fn the_netlist_draws_each_role_as_its_sizes_say() {
     for (role, prefix) in [
         ("pair", "MPLUS"),
         ("pair", "MMINUS"),
-        ("output", "MSOURCE"),
+        ("source", "MSOURCE"),
         ("sink", "MSINK"),
         ("tail", "MTAIL"),
+        ("tail", "MPBIAS"),
     ] {
         let sized = sizes.get(role).unwrap();
         let drawn: Vec<&Device> = circuit
@@ -227,19 +296,19 @@ fn the_netlist_draws_each_role_as_its_sizes_say() {
 fn units_of_a_sizes_file_must_be_a_positive_count() {
     let good = fs::read_to_string(case("provisional.sizes")).unwrap();
     let read = |text: &str| RoleSizes::parse(text, &buffer::roles());
-    assert_eq!(read(&good).unwrap().get("output").unwrap().units, 20);
+    assert_eq!(read(&good).unwrap().get("source").unwrap().units, 20);
     assert_eq!(read(&good).unwrap().get("mirror").unwrap().units, 1);
     for (changed, words) in [
         (
-            good.replace("ng=1 units=20\nsink", "ng=1 units=0\nsink"),
+            good.replace("ng=1 units=20\nsource", "ng=1 units=0\nsource"),
             "'0' is not a unit count",
         ),
         (
-            good.replace("ng=1 units=20\nsink", "ng=1 units=x\nsink"),
+            good.replace("ng=1 units=20\nsource", "ng=1 units=x\nsource"),
             "'x' is not a unit count",
         ),
         (
-            good.replace("ng=1 units=20\nsink", "ng=1 units=-2\nsink"),
+            good.replace("ng=1 units=20\nsource", "ng=1 units=-2\nsource"),
             "not a unit count",
         ),
         (

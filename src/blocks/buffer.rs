@@ -157,8 +157,8 @@ pub fn circuit(sizes: &RoleSizes, taps: Vec<Device>) -> Result<Cell, Error> {
     flat_cell(NAME, &PORTS, devices)
 }
 
-/// Tracks from the nmos up. Each nmos net lies under the pmos net that shares its lane: ibias
-/// under pbias and tail, and copy and mirror under minus and plus.
+/// Tracks from the nmos up. Each nmos net lies under the pmos nets that share its lanes, the
+/// pbias and tail units' pbias and tail.
 const INPUT_TRACKS: [&str; 8] = [
     "ibias", "copy", "mirror", "first", "pbias", "tail", "minus", "plus",
 ];
@@ -188,15 +188,15 @@ const RESISTOR_CLEAR: i64 = 300;
 /// The lower rows hold the output stage, the sinks under the sources with the sense diode among
 /// the sources. The upper rows stand on a tap strip of their own. Their pmos row holds the pbias
 /// and tail units in the vdd well, then the input pair in a common centroid between two dummies
-/// in the tail's well. The bias and fold stand under the tail units, and the diode, load and
-/// copy under the pair. First and copy cross between the rows on Metal3 jumpers, and first goes
-/// on up to the capacitor's top plate on TopMetal1.
+/// in the tail's well. The fold, bias, diode, load and copy stand in a row under the tail units.
+/// First and copy cross between the rows on Metal3 jumpers, and first goes on up to the
+/// capacitor's top plate on TopMetal1.
 pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let devices = devices(sizes)?;
-    let mut input = input_rows(&devices)?
+    let output = output_rows(&devices)?
         .draw()
         .map_err(|error| in_layout(NAME, error))?;
-    let output = output_rows(&devices)?
+    let mut input = input_rows(&devices)?
         .draw()
         .map_err(|error| in_layout(NAME, error))?;
     input.number_ties(2);
@@ -224,9 +224,9 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let lower = |r: Rect| moved(r, output_at);
     let upper = |r: Rect| moved(r, input_at);
 
-    // Jumpers and resistor right of the rows, from the ring up. The capacitor's plate sits on
-    // the input rows and ends where the resistor needs its clearance, so that it stands over the
-    // jumpers when the rows are narrower than the plate.
+    // Jumpers and resistor right of the rows. The capacitor's plate sits on the input rows and
+    // ends where the resistor needs its clearance, so that it stands over the jumpers when the
+    // rows are narrower than the plate.
     let plate_width = mim_width + 2 * PLATE_MARGIN;
     let resistor_x = (input_right.max(output_right) + RING_GAP + 2 * TOP_STACK_PAD)
         .max(left + plate_width)
@@ -234,7 +234,16 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         + RESISTOR_SIDE;
     let first_x = resistor_x - RESISTOR_SIDE - RESISTOR_CLEAR - TOP_STACK_PAD;
     let copy_x = first_x - JUMPER_PITCH;
-    let resistor_y = RING + RING_GAP + RESISTOR_END;
+    // The resistor starts on the ring unless its upper contact would then come down near the out
+    // track, where the jumper from out to the lower contact would pass the upper contact's stack.
+    let out_y = middle(lower(output.tracks["out"]));
+    let resistor_y = if RING + RING_GAP + RESISTOR_END + resistor_length + RESISTOR_CONTACT
+        >= out_y + JUMPER_PITCH
+    {
+        RING + RING_GAP + RESISTOR_END
+    } else {
+        out_y + JUMPER_PITCH + RESISTOR_CONTACT
+    };
     let resistor_middle = resistor_x + resistor_width / 2 / 5 * 5;
     let plate_right = resistor_x - RESISTOR_SIDE - RESISTOR_CLEAR;
     let mim_x = plate_right - PLATE_MARGIN - mim_width;
@@ -324,11 +333,11 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         strap_top,
     ));
 
-    // out from its track down to the resistor's lower contact
+    // out from its track to the resistor's lower contact
     let out = lower(output.tracks["out"]);
     let contact_low = resistor_y - RESISTOR_CONTACT;
     layout.add_all(landing(&layout, out, resistor_middle));
-    layout.add_all(jumper(resistor_middle, middle(out), contact_low)?);
+    layout.add_all(jumper(resistor_middle, out_y, contact_low)?);
     layout.add_all(resistor_contact(resistor_x, resistor_width, contact_low));
     layout.add_all(via_stack(
         kit::METAL1,
@@ -412,8 +421,8 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
 }
 
 /// The pbias and tail units in the vdd well, then the pair between its dummies in the tail's
-/// well. The fold stands under a pbias unit and the diode under a minus unit, each sharing its
-/// drain lane with the device over it, and the load shares one with the plus unit over it.
+/// well. The nmos stand under the tail units and, where those run out, in the gap between the
+/// wells, so that every pair column keeps the pair's own pitch and the centroid stays exact.
 fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
     let (pbias, tail) = (numbered(devices, "MPBIAS"), numbered(devices, "MTAIL"));
     let counts = [('B', pbias.len()), ('T', tail.len())];
@@ -426,7 +435,15 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
             minus.len()
         ))
     })?;
-    let pattern = current.clone() + &with_dummies(&pair, 'D');
+
+    // Fold under the first pbias unit, sharing its drain lane, then bias, diode, load and copy
+    let nmos_pattern = "FIDLC";
+    let gap = nmos_pattern.len().saturating_sub(current.len());
+    let pattern = format!(
+        "{current}{}{}",
+        ".".repeat(gap),
+        with_dummies(&pair, 'D')
+    );
     let dummies = vec![take(devices, "MDUMMYL")?, take(devices, "MDUMMYR")?];
     let pmos = row(
         &pattern,
@@ -438,18 +455,8 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
             ('P', plus),
         ],
     )?;
-
-    let mut places = vec!['.'; pattern.len()];
-    let fold = pattern.find('B').unwrap_or_default();
-    let diode = pattern.find('M').unwrap_or_default();
-    for (offset, letter) in "FI".chars().enumerate() {
-        places[fold + offset] = letter;
-    }
-    for (offset, letter) in "DLC".chars().enumerate() {
-        places[diode + offset] = letter;
-    }
     let nmos = row(
-        &places.iter().collect::<String>(),
+        nmos_pattern,
         &[
             ('F', vec![take(devices, "MFOLD1")?]),
             ('I', vec![take(devices, "MBIAS1")?]),
@@ -458,6 +465,7 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
             ('C', vec![take(devices, "MCOPY")?]),
         ],
     )?;
+    let wells = current.len() + gap;
     Ok(Rows {
         columns: columns(nmos, pmos),
         tracks: INPUT_TRACKS.iter().map(|net| net.to_string()).collect(),
@@ -469,7 +477,7 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
             },
             Well {
                 net: "tail".to_string(),
-                columns: current.len()..pattern.len(),
+                columns: wells..pattern.len(),
             },
         ],
     })

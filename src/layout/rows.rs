@@ -255,6 +255,7 @@ impl Rows {
         let mut offsets = Vec::new();
         let mut next_left = LANE_WIDTH / 2;
         let mut last_well = None;
+        let mut well_end = next_left;
         for (nmos, pmos, well) in &cells {
             let longest = nmos
                 .iter()
@@ -264,18 +265,21 @@ impl Rows {
                 .unwrap_or(kit::MOS_MIN_LENGTH);
             // Long gates push the strip lanes out, so that each strip's bar runs outwards
             let offset = LANE_OFFSET.max((half(longest) + 400 + 9) / 10 * 10);
-            // Only a change of well needs the gap. Columns outside any well hold no pmos and
-            // are passed over.
+            // Only a change of well needs the gap. Columns outside any well hold no pmos, so
+            // they may stand in the gap and count towards it.
             if let (Some(before), Some(this)) = (last_well, *well)
                 && before != this
             {
-                next_left += WELL_GAP;
+                next_left = next_left.max(well_end + WELL_GAP);
             }
             last_well = well.or(last_well);
             let centre = next_left + offset;
             centres.push(centre);
             offsets.push(offset);
             next_left = centre + offset + LANE_OFFSET;
+            if well.is_some() {
+                well_end = next_left;
+            }
         }
 
         // Heights
