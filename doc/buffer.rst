@@ -316,7 +316,22 @@ of 2.37 mV against 1.94 mV (+21.8 %), so the gain-bandwidth and the offset sigma
 Layout
 ------
 
-``signoff run signoff/monitor.toml`` at this revision gives these figures for the cell.
+The output stage lies along the bottom of the ring, each sink under its source, with MSENSE among
+the sources. The input stage stands above it on its own ptap strip. Its pmos row holds the pbias
+and tail units in the vdd well, then the pair as DMPMPPMPMD in an nwell of its own, which an ntap
+ties to ``tail``. The pair's gate-to-bulk capacitance then follows the input instead of loading
+``hold``. The two wells keep the distance that their ntaps' nBuLay needs (NBL.c).
+
+The fold, bias, diode, load and copy stand side by side under the tail units, and those that the
+tail units leave over stand in the gap between the wells. No nmos stands under the pair, so every
+pair column keeps the pair's own pitch and the centroid stays exact. ``first`` and ``copy`` cross
+between the stages on Metal3 jumpers at the right of the rows. RZ stands upright at the right
+edge, from the ring up, and CC sits on the input rows beside it, where ``first`` enters its top
+plate from below on TopMetal1. The placement helpers in ``src/layout/placement.rs`` build the
+pair's common-centroid row from the pattern.
+
+``signoff run signoff/monitor.toml --only drc,lvs,pex,lef`` gives these figures for the cell with
+the sizes of ``tests/cases/buffer/pmos_pair.sizes``.
 
 .. list-table::
    :header-rows: 1
@@ -324,15 +339,29 @@ Layout
    * - Figure
      - Value
    * - Size
-     - 60.23 um by 62.44 um, 3760.8 um2
+     - 44.34 um by 54.5 um, 2416.5 um2
    * - Extracted wiring
-     - 104.4 fF
+     - 129.2 fF
    * - drc, lvs, pex, lef
      - Pass
 
-The output stage lies along the bottom of the ring, with MSENSE in the middle of the sinks and
-each output unit over its sink. The input stage stands above it on its own ptap strip: the bias
-and tail units, the pair as DMPPMD with the dummies at the ends, and the three mirror devices
-side by side over the pair. RZ stands upright between the stages' jumpers and CC, and CC fills
-the right side. The buffer has its own ptap ring. The placement helpers in
-``src/layout/placement.rs`` build the pair's common-centroid row from the pattern.
+The inner nets carry this wiring, the sum of the extracted capacitances on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - first
+     - 36.1
+   * - mirror
+     - 15.9
+   * - copy
+     - 22.8
+   * - tail
+     - 27.1
+   * - out
+     - 23.1
+
+The output stage is one row, so the cell grows with the output units. The wide case in
+``tests/cases/buffer/wide.sizes``, with 30 output units of 8 um, is 80.34 um by 83.5 um.

@@ -56,8 +56,8 @@ rail. ``out`` and ``minus`` come down their lanes and return under the sampler o
 bottom edge, and ``sample`` and ``vdd`` at the left edge. Each cell's ring is tied on Metal1 to
 the monitor's ring, which carries ``vss``.
 
-The cell is 149.865 um by 67.28 um (``build/lef/monitor.lef``), against the plan's 150 um by
-80 um. The width cannot shrink much with the cells side by side, and the cells stacked would be
+With the buffer's pmos-input candidate (``tests/cases/buffer/pmos_pair.sizes``) the cell is
+133.975 um by 59.34 um (``build/lef/monitor.lef``), against the plan's 150 um by 80 um. The width cannot shrink much with the cells side by side, and the cells stacked would be
 taller than 80 um.
 
 Guard rings
