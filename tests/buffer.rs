@@ -145,7 +145,7 @@ fn input_pair_shares_its_centroid_between_dummies() {
 }
 
 /// The well that holds a placement's origin.
-fn well_over<'a>(layout: &'a Layout, x: i64, y: i64) -> Option<&'a Rect> {
+fn well_over(layout: &Layout, x: i64, y: i64) -> Option<&Rect> {
     layout
         .shapes
         .iter()
@@ -164,7 +164,12 @@ fn pair_and_dummies_stand_alone_in_the_tails_well() {
         .concat();
         let well = *well_over(&layout, pair[0].1, pair[0].2).unwrap();
         for unit in &pair {
-            assert_eq!(well_over(&layout, unit.1, unit.2), Some(&well), "{sizes}: {}", unit.0);
+            assert_eq!(
+                well_over(&layout, unit.1, unit.2),
+                Some(&well),
+                "{sizes}: {}",
+                unit.0
+            );
         }
 
         // Nothing else stands in it, and its one tap is on tail

@@ -1,9 +1,11 @@
 use sarprobe::Error;
 use sarprobe::circuit::{Device, Length, Net};
-use sarprobe::kit::Model;
+use sarprobe::kit::{self, Model};
+use sarprobe::layout::Rect;
 use sarprobe::layout::placement::{
     arrange, centroid, columns, common_centroid, interdigitated, row, with_dummies,
 };
+use sarprobe::layout::rows::{Column, Rows, Well};
 
 fn units(prefix: &str, count: usize) -> Vec<Device> {
     (1..=count)
@@ -141,4 +143,70 @@ fn impossible_centroids_are_refused() {
         "at most one letter may have an odd count",
     );
     refused(common_centroid(&[('A', 1), ('A', 1)]), "given twice");
+}
+
+fn one(name: &str, model: Model, nets: [&str; 4]) -> Device {
+    let [drain, gate, source, bulk] = nets;
+    Device::Mos {
+        name: name.to_string(),
+        model,
+        drain: Net::new(drain),
+        gate: Net::new(gate),
+        source: Net::new(source),
+        bulk: Net::new(bulk),
+        width: Length(1000),
+        length: Length(500),
+        fingers: 1,
+    }
+}
+
+/// Space between the two wells of rows whose columns hold `columns`.
+fn well_space(columns: Vec<Column>) -> i64 {
+    let count = columns.len();
+    let rows = Rows {
+        columns,
+        tracks: ["w", "z", "x", "y", "x2", "y2"].map(String::from).to_vec(),
+        ground: "vss".to_string(),
+        wells: vec![
+            Well {
+                net: "vdd".to_string(),
+                columns: 0..1,
+            },
+            Well {
+                net: "tail".to_string(),
+                columns: count - 1..count,
+            },
+        ],
+    };
+    let drawn = rows.draw().unwrap();
+    let wells: Vec<Rect> = drawn
+        .layout
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == kit::NWELL)
+        .copied()
+        .collect();
+    assert_eq!(wells.len(), 2);
+    wells[1].x0 - wells[0].x1
+}
+
+#[test]
+fn a_column_outside_the_wells_stands_in_the_gap_between_them() {
+    let left = one("MP1", Model::LvPmos, ["x", "y", "vdd", "vdd"]);
+    let right = one("MP2", Model::LvPmos, ["x2", "y2", "tail", "tail"]);
+    let between = one("MN1", Model::LvNmos, ["z", "w", "vss", "vss"]);
+    let apart = well_space(vec![
+        Column::pair(between.clone(), left.clone()),
+        Column::pmos(right.clone()),
+    ]);
+    let filled = well_space(vec![
+        Column::pmos(left),
+        Column::nmos(between),
+        Column::pmos(right),
+    ]);
+    assert!(
+        apart >= 1800,
+        "{apart} nm between wells of different nets (NW.b1)"
+    );
+    assert_eq!(filled, apart);
 }

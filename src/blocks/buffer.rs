@@ -439,11 +439,7 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
     // Fold under the first pbias unit, sharing its drain lane, then bias, diode, load and copy
     let nmos_pattern = "FIDLC";
     let gap = nmos_pattern.len().saturating_sub(current.len());
-    let pattern = format!(
-        "{current}{}{}",
-        ".".repeat(gap),
-        with_dummies(&pair, 'D')
-    );
+    let pattern = format!("{current}{}{}", ".".repeat(gap), with_dummies(&pair, 'D'));
     let dummies = vec![take(devices, "MDUMMYL")?, take(devices, "MDUMMYR")?];
     let pmos = row(
         &pattern,
