@@ -157,8 +157,8 @@ pub fn circuit(sizes: &RoleSizes, taps: Vec<Device>) -> Result<Cell, Error> {
     flat_cell(NAME, &PORTS, devices)
 }
 
-/// Tracks from the nmos up. Each nmos net lies under the pmos nets that share its lanes, the
-/// pbias and tail units' pbias and tail.
+/// Tracks from the nmos up. The nmos stand under the pbias and tail units, so their nets lie
+/// under pbias and tail.
 const INPUT_TRACKS: [&str; 8] = [
     "ibias", "copy", "mirror", "first", "pbias", "tail", "minus", "plus",
 ];
@@ -188,8 +188,8 @@ const RESISTOR_CLEAR: i64 = 300;
 /// The lower rows hold the output stage, the sinks under the sources with the sense diode among
 /// the sources. The upper rows stand on a tap strip of their own. Their pmos row holds the pbias
 /// and tail units in the vdd well, then the input pair in a common centroid between two dummies
-/// in the tail's well. The fold, bias, diode, load and copy stand in a row under the tail units.
-/// First and copy cross between the rows on Metal3 jumpers, and first goes on up to the
+/// in the tail's well. The fold, bias, diode, load and copy stand in a row under the tail units
+/// and in the gap between the wells. First and copy cross between the rows on Metal3 jumpers, and first goes on up to the
 /// capacitor's top plate on TopMetal1.
 pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let devices = devices(sizes)?;
@@ -225,8 +225,8 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let upper = |r: Rect| moved(r, input_at);
 
     // Jumpers and resistor right of the rows. The capacitor's plate sits on the input rows and
-    // ends where the resistor needs its clearance, so that it stands over the jumpers when the
-    // rows are narrower than the plate.
+    // ends where the resistor needs its clearance, and a plate wider than the rows pushes the
+    // jumpers and the resistor to the right.
     let plate_width = mim_width + 2 * PLATE_MARGIN;
     let resistor_x = (input_right.max(output_right) + RING_GAP + 2 * TOP_STACK_PAD)
         .max(left + plate_width)
@@ -234,6 +234,7 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         + RESISTOR_SIDE;
     let first_x = resistor_x - RESISTOR_SIDE - RESISTOR_CLEAR - TOP_STACK_PAD;
     let copy_x = first_x - JUMPER_PITCH;
+
     // The resistor starts on the ring unless its upper contact would then come down near the out
     // track, where the jumper from out to the lower contact would pass the upper contact's stack.
     let out_y = middle(lower(output.tracks["out"]));
