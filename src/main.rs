@@ -15,7 +15,7 @@ const USAGE: &str = "usage: sarprobe sweep DEVICE... [-j N] [--tables DIR] [--bu
        sarprobe agree buffer [--build DIR] [--tables DIR] [-j N]
        sarprobe agree sampler [--build DIR] [--runs DIR] [--wiring FILE] [--pending FILE]
        sarprobe agree monitor [--build DIR] [--tables DIR] [--runs DIR] [--pending FILE]
-       sarprobe fft FILE --periods J [--name NAME] [--amplitude V]
+       sarprobe fft FILE --periods J [--name NAME] [--amplitude V] [--against FILE]
        sarprobe wiring FILE [--cell NAME] [--output FILE]
 DEVICE is sg13_lv_nmos, sg13_lv_pmos, npn13G2 or all. sweep also takes mismatch, the
 mismatch coefficients of both MOS devices, which all includes.";
@@ -271,7 +271,10 @@ fn run(arguments: &[String]) -> Result<(), Error> {
             );
             Ok(())
         }
-        Some("fft") => run_fft(&split(arguments, &["--periods", "--name", "--amplitude"])?),
+        Some("fft") => run_fft(&split(
+            arguments,
+            &["--periods", "--name", "--amplitude", "--against"],
+        )?),
         Some("wiring") => run_wiring(&split(arguments, &["--cell", "--output"])?),
         _ => Err(usage()),
     }
@@ -307,7 +310,17 @@ fn run_fft(arguments: &Arguments) -> Result<(), Error> {
         .map(|text| measure::amplitude(text))
         .transpose()?;
     let spectrum = measure::measure_file(Path::new(file), periods)?;
+
+    // The other record is measured before anything prints, so that a bad one leaves no figures.
+    let excess = match arguments.flags.get("--against") {
+        Some(other) => Some(spectrum.thd_dbc - measure::measure_file(Path::new(other), periods)?.thd_dbc),
+        None => None,
+    };
     print!("{}", spectrum.lines(name, amplitude));
+    if let Some(excess) = excess {
+        let label = name.map_or("thd_excess_db".to_string(), |name| format!("{name}_thd_excess_db"));
+        println!("{label} = {excess:.2}");
+    }
     Ok(())
 }
 

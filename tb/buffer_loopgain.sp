@@ -133,7 +133,13 @@ end
 if dc_loop_gain_db_650mv < dc_loop_gain_db
   let dc_loop_gain_db = dc_loop_gain_db_650mv
 end
-print gbw_mhz phase_margin_deg gain_margin_db dc_loop_gain_db
+
+* the loop at the two ends of the range, the greater over the lesser
+let loop_ratio = gbw_mhz_250mv / gbw_mhz_650mv
+if loop_ratio < 1
+  let loop_ratio = 1 / loop_ratio
+end
+print gbw_mhz phase_margin_deg gain_margin_db dc_loop_gain_db loop_ratio
 print gbw_mhz_250mv phase_margin_deg_250mv gain_margin_db_250mv dc_loop_gain_db_250mv gbw_mhz_450mv phase_margin_deg_450mv gain_margin_db_450mv dc_loop_gain_db_450mv gbw_mhz_650mv phase_margin_deg_650mv gain_margin_db_650mv dc_loop_gain_db_650mv
 .endc
 .end

@@ -46,8 +46,10 @@ while order <= 9
 end
 let static_thd_dbc = 10 * log10(harmonic_power / fundamental^2)
 
-* Index 48 is the phase 3 pi / 2, where plus is 0.25 V.
-let tail_vds_mv = 1000 * v(xdut.tail)[48]
-print static_thd_dbc static_hd2_dbc static_hd3_dbc tail_vds_mv
+* The tail is a pmos from vdd. Index 48 is the phase 3 pi / 2, where plus is 0.25 V, and index 16
+* is pi / 2, where it is 0.65 V.
+let tail_vds_mv = 1000 * (v(vdd)[48] - v(xdut.tail)[48])
+let tail_vds_mv_650mv = 1000 * (v(vdd)[16] - v(xdut.tail)[16])
+print static_thd_dbc static_hd2_dbc static_hd3_dbc tail_vds_mv tail_vds_mv_650mv
 .endc
 .end

@@ -158,6 +158,7 @@ fn loop_names() -> Vec<String> {
         "phase_margin_deg",
         "gain_margin_db",
         "dc_loop_gain_db",
+        "loop_ratio",
     ]
     .map(String::from)
     .to_vec();
@@ -256,6 +257,22 @@ fn loop_gain_of_three_poles_by_hand() {
         0.01,
         "dc_loop_gain_db",
     );
+    let ratio = loops[2].1.crossing() / loops[0].1.crossing();
+    within(values["loop_ratio"], ratio, 0.01 * ratio, "loop_ratio");
+}
+
+#[test]
+fn loop_ratio_is_the_greater_over_the_lesser_in_either_order() {
+    // The falling stand-in has the rising one's gain at 0.65 V at 0.25 V and the other way
+    // round, so the ratio is the same and above 1.
+    let (rising, _) = loop_figures("loop_rising", "loop_three_poles").unwrap();
+    let (falling, _) = loop_figures("loop_falling", "loop_falling").unwrap();
+    assert!(rising["gbw_mhz_650mv"] > rising["gbw_mhz_250mv"]);
+    assert!(falling["gbw_mhz_250mv"] > falling["gbw_mhz_650mv"]);
+    let expected = Loop::stand_in(0.65, true).crossing() / Loop::stand_in(0.25, true).crossing();
+    assert!(expected > 1.5);
+    within(rising["loop_ratio"], expected, 0.01 * expected, "rising");
+    within(falling["loop_ratio"], expected, 0.01 * expected, "falling");
 }
 
 #[test]
@@ -297,6 +314,7 @@ fn static_thd_of_square_and_cube_by_hand() {
         "static_hd2_dbc",
         "static_hd3_dbc",
         "tail_vds_mv",
+        "tail_vds_mv_650mv",
     ];
     let (values, _) = run(
         "static_cubic",
@@ -324,8 +342,9 @@ fn static_thd_of_square_and_cube_by_hand() {
         "static_thd_dbc",
     );
 
-    // tail sits 0.1 V below plus, read where plus is 0.25 V
-    within(values["tail_vds_mv"], 150.0, 1e-6, "tail_vds_mv");
+    // tail sits 0.1 V below plus and is read from vdd at 1.2 V, where plus is 0.25 V and 0.65 V
+    within(values["tail_vds_mv"], 1050.0, 1e-6, "tail_vds_mv");
+    within(values["tail_vds_mv_650mv"], 650.0, 1e-6, "tail_vds_mv_650mv");
 }
 
 #[test]

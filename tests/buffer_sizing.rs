@@ -162,9 +162,9 @@ fn best_length_takes_the_greatest_margin_in_either_order() {
 #[test]
 fn sizes_carry_each_role_as_units_of_one_finger() {
     let choice = buffer::Choice {
-        pair_width: 6.5e-6,
+        pair_units: 4,
         mirror_width: 2e-6,
-        sink_width: 0.5e-6,
+        source_width: 0.5e-6,
         output_units: 15,
         compensation: 22.34e-6,
         zero: 50e-6,
@@ -172,10 +172,97 @@ fn sizes_carry_each_role_as_units_of_one_finger() {
     let sizes = buffer::sizes(&choice);
     let units = |role: &str| sizes.get(role).unwrap().units;
     assert_eq!(
-        ["bias", "tail", "pair", "mirror", "output", "sink"].map(units),
-        [1, 1, 2, 1, 15, 15]
+        ["bias", "tail", "pair", "mirror", "sink", "source"].map(units),
+        [1, 2, 4, 1, 15, 15]
     );
-    assert_eq!(sizes.get("pair").unwrap().width.to_string(), "6.5u");
+    assert_eq!(sizes.get("pair").unwrap().width.to_string(), "10u");
+    assert_eq!(sizes.get("sink").unwrap().width.to_string(), "2u");
     assert!(sizes.devices.iter().all(|(_, sized)| sized.fingers == 1));
     assert_eq!(buffer::sizes(&buffer::choice_of(&sizes).unwrap()), sizes);
+}
+
+#[test]
+fn a_pair_finger_that_the_sizing_does_not_draw_is_refused() {
+    let choice = buffer::Choice {
+        pair_units: 4,
+        mirror_width: 2e-6,
+        source_width: 0.5e-6,
+        output_units: 15,
+        compensation: 22.34e-6,
+        zero: 50e-6,
+    };
+    let mut sizes = buffer::sizes(&choice);
+    for (role, sized) in sizes.devices.iter_mut() {
+        if role == "pair" {
+            sized.width = sarprobe::circuit::Length(9990);
+        }
+    }
+    assert!(buffer::choice_of(&sizes).is_err());
+}
+
+// Recovery of out
+
+#[test]
+fn recovery_of_a_plain_output_node_by_hand() {
+    // With no gain anywhere, out is 10 pF + 10 fF against 0.5 mS, tau = 20.02 ns. Each pulse
+    // takes 201 fC, so a pulse drops out by 20.08 mV, which decays by exp(-99.9 / 20.02) before
+    // the next. In the periodic state the error before a pulse is that drop times
+    // r / (1 - r), r = exp(-100.39 / 20.02), less the last 0.5 ns's share, within the steps'
+    // error.
+    let network = buffer::Network {
+        gds_tail: 1e-6,
+        gm_mirror: 1e-6,
+        gds_load: 1e-6,
+        gm_sense: 1e-6,
+        gds_output: 0.25e-3,
+        gds_mirrored: 0.25e-3,
+        out: 10e-15,
+        ..Default::default()
+    };
+    let point = buffer::Point {
+        level: 0.45,
+        tail_vds: 0.4,
+        tail_current: 2e-6,
+        mirror_voltage: 0.3,
+        first_voltage: 0.3,
+        pair_vds: 0.3,
+        gm_pair: 0.0,
+        gm_id_pair: 0.0,
+        gm_mirror: 0.0,
+        gm_output: 0.0,
+        first_gain: 0.0,
+        second_gain: 0.0,
+        systematic: 0.0,
+        first_capacitance: 0.0,
+        mirror_capacitance: 0.0,
+        output_current: 0.0,
+        supply_current: 0.0,
+        input_capacitance: 0.0,
+        pulse_capacitance: 0.0,
+        network,
+    };
+    let capacitance: f64 = 10e-12 + 10e-15;
+    let tau = capacitance / 0.5e-3;
+    let drop = 201e-15 / capacitance;
+    let period: f64 = 100.390625e-9;
+    let decay = (-(period - 0.5e-9) / tau).exp();
+    let steady = -drop * decay / (1.0 - (-period / tau).exp());
+    close(buffer::recovery(&point, 0.0, 1e3), steady, 0.02);
+}
+
+#[test]
+fn bow_of_the_errors_by_hand() {
+    // Ends at 1 mV and the middle at 0 bow by 1 mV: HD2 0.5 mV against 0.2 V, -52.04 dBc.
+    close(buffer::bow_hd2([1e-3, 0.0, 1e-3]), -52.041, 1e-4);
+    close(buffer::bow_hd2([-1e-3, 0.0, -1e-3]), -52.041, 1e-4);
+
+    // A straight line costs no harmonic.
+    assert!(buffer::bow_hd2([1e-3, 2e-3, 3e-3]) < -200.0);
+}
+
+#[test]
+fn ratio_of_the_ends_in_either_order() {
+    assert_eq!(buffer::ratio(2.0, 3.0), 1.5);
+    assert_eq!(buffer::ratio(3.0, 2.0), 1.5);
+    assert!(buffer::ratio(3.0, 2.0) > 1.49);
 }

@@ -335,3 +335,53 @@ fn the_command_refuses_bad_input_with_nothing_on_stdout() {
         assert!(stderr.contains(words), "{stderr}");
     }
 }
+
+#[test]
+fn the_excess_over_another_record_has_the_sign_of_the_worse() {
+    let folder = work("fft_against");
+    let worse = write(&folder, "out.txt", &record(256, 1.0, &[(2, -50.0)]));
+    let better = write(&folder, "hold.txt", &record(256, 1.0, &[(2, -60.0)]));
+    let (worse, better) = (worse.to_str().unwrap(), better.to_str().unwrap());
+
+    let (name, excess) = last_figure(&["fft", worse, "--periods", "1", "--against", better]);
+    assert_eq!(name, "thd_excess_db");
+    close(excess, 10.0, 1e-3);
+    let (_, excess) = last_figure(&["fft", better, "--periods", "1", "--against", worse]);
+    close(excess, -10.0, 1e-3);
+
+    // Just past 1 dB reads as such
+    let near = write(&folder, "near.txt", &record(256, 1.0, &[(2, -58.9)]));
+    let (name, excess) = last_figure(&[
+        "fft",
+        near.to_str().unwrap(),
+        "--periods",
+        "1",
+        "--name",
+        "out",
+        "--against",
+        better,
+    ]);
+    assert_eq!(name, "out_thd_excess_db");
+    assert!(excess > 1.0 && excess < 1.2, "{excess}");
+}
+
+#[test]
+fn a_missing_or_broken_record_to_compare_with_prints_nothing() {
+    let folder = work("fft_against_refusals");
+    let path = write(&folder, "out.txt", &record(256, 1.0, &[(2, -60.0)]));
+    let file = path.to_str().unwrap();
+    let missing = folder.join("none.txt");
+    let garbled = case("garbled.txt");
+    let broken = write(&folder, "broken.txt", &record(256, 1.3, &[]));
+    for other in [
+        missing.to_str().unwrap(),
+        garbled.to_str().unwrap(),
+        broken.to_str().unwrap(),
+    ] {
+        let output = sarprobe(&["fft", file, "--periods", "1", "--against", other]);
+        assert_ne!(output.status.code(), Some(0), "{other}");
+        assert!(output.stdout.is_empty(), "{other}");
+    }
+    let output = sarprobe(&["fft", file, "--periods", "1", "--against"]);
+    assert_eq!(output.status.code(), Some(2));
+}
