@@ -1016,9 +1016,16 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
             {
                 continue;
             }
+            // The recovery first, as the static THD takes four times as many points
             let mut met = true;
             for c in conditions {
-                if static_thd(c, &choice)? > STATIC_THD_AIM || recovery_hd2(c, &choice)? > RECOVERY_HD2_AIM {
+                if recovery_hd2(c, &choice)? > RECOVERY_HD2_AIM {
+                    met = false;
+                    break;
+                }
+            }
+            for c in conditions.iter().filter(|_| met) {
+                if static_thd(c, &choice)? > STATIC_THD_AIM {
                     met = false;
                     break;
                 }
