@@ -313,12 +313,16 @@ fn run_fft(arguments: &Arguments) -> Result<(), Error> {
 
     // The other record is measured before anything prints, so that a bad one leaves no figures.
     let excess = match arguments.flags.get("--against") {
-        Some(other) => Some(spectrum.thd_dbc - measure::measure_file(Path::new(other), periods)?.thd_dbc),
+        Some(other) => {
+            Some(spectrum.thd_dbc - measure::measure_file(Path::new(other), periods)?.thd_dbc)
+        }
         None => None,
     };
     print!("{}", spectrum.lines(name, amplitude));
     if let Some(excess) = excess {
-        let label = name.map_or("thd_excess_db".to_string(), |name| format!("{name}_thd_excess_db"));
+        let label = name.map_or("thd_excess_db".to_string(), |name| {
+            format!("{name}_thd_excess_db")
+        });
         println!("{label} = {excess:.2}");
     }
     Ok(())

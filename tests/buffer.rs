@@ -153,17 +153,14 @@ fn well_over(layout: &Layout, x: i64, y: i64) -> Option<&Rect> {
 }
 
 #[test]
-fn pair_and_dummies_stand_alone_in_the_tails_well() {
+fn pair_stands_with_the_tail_in_one_well_on_vdd() {
     for sizes in DRAWN {
         let (_, layout) = layout(sizes);
-        let pair: Vec<_> = [
-            placed(&layout, "MMINUS"),
-            placed(&layout, "MPLUS"),
-            placed(&layout, "MDUMMY"),
-        ]
-        .concat();
-        let well = *well_over(&layout, pair[0].1, pair[0].2).unwrap();
-        for unit in &pair {
+        let pmos: Vec<_> = ["MMINUS", "MPLUS", "MDUMMY", "MTAIL", "MPBIAS"]
+            .map(|prefix| placed(&layout, prefix))
+            .concat();
+        let well = *well_over(&layout, pmos[0].1, pmos[0].2).unwrap();
+        for unit in &pmos {
             assert_eq!(
                 well_over(&layout, unit.1, unit.2),
                 Some(&well),
@@ -172,27 +169,18 @@ fn pair_and_dummies_stand_alone_in_the_tails_well() {
             );
         }
 
-        // Nothing else stands in it, and its one tap is on tail
+        // Every tap in it is on vdd, and none is on tail
+        let mut taps = 0;
         for placement in &layout.placements {
-            let name = placement.device.name();
-            let inside = well.contains(placement.x, placement.y);
-            match &placement.device {
-                Device::Tap { net, .. } if inside => assert_eq!(net.0, "tail", "{sizes}"),
-                Device::Mos { .. } if inside => assert!(
-                    ["MMINUS", "MPLUS", "MDUMMY"]
-                        .iter()
-                        .any(|prefix| name.starts_with(prefix)),
-                    "{sizes}: {name} in the tail's well"
-                ),
-                _ => {}
+            if let Device::Tap { net, .. } = &placement.device {
+                assert_ne!(net.0, "tail", "{sizes}");
+                if well.contains(placement.x, placement.y) {
+                    assert_eq!(net.0, "vdd", "{sizes}");
+                    taps += 1;
+                }
             }
         }
-        let taps = layout
-            .placements
-            .iter()
-            .filter(|p| matches!(&p.device, Device::Tap { net, .. } if net.0 == "tail"))
-            .count();
-        assert_eq!(taps, 1, "{sizes}");
+        assert!(taps > 0, "{sizes}");
     }
 }
 

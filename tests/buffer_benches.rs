@@ -344,7 +344,12 @@ fn static_thd_of_square_and_cube_by_hand() {
 
     // tail sits 0.1 V below plus and is read from vdd at 1.2 V, where plus is 0.25 V and 0.65 V
     within(values["tail_vds_mv"], 1050.0, 1e-6, "tail_vds_mv");
-    within(values["tail_vds_mv_650mv"], 650.0, 1e-6, "tail_vds_mv_650mv");
+    within(
+        values["tail_vds_mv_650mv"],
+        650.0,
+        1e-6,
+        "tail_vds_mv_650mv",
+    );
 }
 
 #[test]

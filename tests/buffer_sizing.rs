@@ -162,6 +162,7 @@ fn best_length_takes_the_greatest_margin_in_either_order() {
 #[test]
 fn sizes_carry_each_role_as_units_of_one_finger() {
     let choice = buffer::Choice {
+        pair_width: 10e-6,
         pair_units: 4,
         mirror_width: 2e-6,
         source_width: 0.5e-6,
@@ -173,7 +174,7 @@ fn sizes_carry_each_role_as_units_of_one_finger() {
     let units = |role: &str| sizes.get(role).unwrap().units;
     assert_eq!(
         ["bias", "tail", "pair", "mirror", "sink", "source"].map(units),
-        [1, 2, 4, 1, 15, 15]
+        [1, 4, 4, 1, 15, 15]
     );
     assert_eq!(sizes.get("pair").unwrap().width.to_string(), "10u");
     assert_eq!(sizes.get("sink").unwrap().width.to_string(), "2u");
@@ -182,8 +183,9 @@ fn sizes_carry_each_role_as_units_of_one_finger() {
 }
 
 #[test]
-fn a_pair_finger_that_the_sizing_does_not_draw_is_refused() {
+fn sizes_without_a_pair_are_refused() {
     let choice = buffer::Choice {
+        pair_width: 8e-6,
         pair_units: 4,
         mirror_width: 2e-6,
         source_width: 0.5e-6,
@@ -192,11 +194,8 @@ fn a_pair_finger_that_the_sizing_does_not_draw_is_refused() {
         zero: 50e-6,
     };
     let mut sizes = buffer::sizes(&choice);
-    for (role, sized) in sizes.devices.iter_mut() {
-        if role == "pair" {
-            sized.width = sarprobe::circuit::Length(9990);
-        }
-    }
+    assert_eq!(buffer::sizes(&buffer::choice_of(&sizes).unwrap()), sizes);
+    sizes.devices.retain(|(role, _)| role != "pair");
     assert!(buffer::choice_of(&sizes).is_err());
 }
 

@@ -1,12 +1,11 @@
 //! The two-stage Miller buffer that follows `hold` to `out`.
 //!
-//! A pmos pair in a well of its own, tied to the tail, works into an nmos mirror and drives an
-//! nmos common-source output. The pair's tail stays in saturation at the bottom of the input
-//! range, where an nmos pair would need the whole input as gate-source voltage. A third mirror
-//! device copies the diode's current into a pmos diode, and the output's source repeats that
-//! diode, so the second stage carries a fixed multiple of the first stage's current at every
-//! level. The Miller capacitor and its nulling resistor run from the first stage's output to
-//! `out`.
+//! A pmos pair works into an nmos mirror and drives an nmos common-source output. The pair's
+//! tail stays in saturation at the bottom of the input range, where an nmos pair would need the
+//! whole input as gate-source voltage. A third mirror device copies the diode's current into a
+//! pmos diode, and the output's source repeats that diode, so the second stage carries a fixed
+//! multiple of the first stage's current at every level. The Miller capacitor and its nulling
+//! resistor run from the first stage's output to `out`.
 
 use lef21::LefPinDirection;
 
@@ -70,8 +69,7 @@ fn units<'a>(
 pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
     let [bias, tail, pair, mirror, sink, source] =
         ["bias", "tail", "pair", "mirror", "sink", "source"].map(|role| sizes.get(role));
-    let (bias, tail, pair, mirror, sink, source) =
-        (bias?, tail?, pair?, mirror?, sink?, source?);
+    let (bias, tail, pair, mirror, sink, source) = (bias?, tail?, pair?, mirror?, sink?, source?);
     if bias.units != 1 || mirror.units != 1 {
         return Err(Error::Input(format!(
             "buffer: the bias and the mirror are one unit each, not {} and {}",
@@ -105,16 +103,18 @@ pub fn devices(sizes: &RoleSizes) -> Result<Vec<Device>, Error> {
         devices.extend(units(prefix, sized.units, sized, nets));
     }
 
-    // input pair in the tail's well, then its dummies, off with every terminal on the tail
+    // Input pair, then its dummies, off with every terminal but the well on the tail. The
+    // well stays on vdd: on the tail, the gate's share to the well would couple hold to out
+    // through the tail, and the sampled loop's gain per pulse reached 2.
     let pairs = [
-        ("MMINUS", ["mirror", "minus", "tail", "tail"]),
-        ("MPLUS", ["first", "plus", "tail", "tail"]),
+        ("MMINUS", ["mirror", "minus", "tail", "vdd"]),
+        ("MPLUS", ["first", "plus", "tail", "vdd"]),
     ];
     for (prefix, nets) in pairs {
         devices.extend(units(prefix, pair.units, pair, nets));
     }
     for side in ["MDUMMYL", "MDUMMYR"] {
-        devices.push(mos(side, unit(pair), "tail", "tail", "tail", "tail"));
+        devices.push(mos(side, unit(pair), "tail", "tail", "tail", "vdd"));
     }
 
     // mirror, load and copy
@@ -187,10 +187,10 @@ const RESISTOR_CLEAR: i64 = 300;
 ///
 /// The lower rows hold the output stage, the sinks under the sources with the sense diode among
 /// the sources. The upper rows stand on a tap strip of their own. Their pmos row holds the pbias
-/// and tail units in the vdd well, then the input pair in a common centroid between two dummies
-/// in the tail's well. The fold, bias, diode, load and copy stand in a row under the tail units
-/// and in the gap between the wells. First and copy cross between the rows on Metal3 jumpers, and first goes on up to the
-/// capacitor's top plate on TopMetal1.
+/// and tail units, then the input pair in a common centroid between two dummies, all in one vdd
+/// well. The fold, bias, diode, load and copy stand in a row under the tail units and the
+/// column after them. First and copy cross between the rows on Metal3 jumpers, and first goes
+/// on up to the capacitor's top plate on TopMetal1.
 pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     let devices = devices(sizes)?;
     let output = output_rows(&devices)?
@@ -421,9 +421,9 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
     Ok(layout)
 }
 
-/// The pbias and tail units in the vdd well, then the pair between its dummies in the tail's
-/// well. The nmos stand under the tail units and, where those run out, in the gap between the
-/// wells, so that every pair column keeps the pair's own pitch and the centroid stays exact.
+/// The pbias and tail units, then the pair between its dummies. The nmos stand under the tail
+/// units and, where those run out, in empty pmos columns ahead of the pair, so that every pair
+/// column keeps the pair's own pitch and the centroid stays exact.
 fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
     let (pbias, tail) = (numbered(devices, "MPBIAS"), numbered(devices, "MTAIL"));
     let counts = [('B', pbias.len()), ('T', tail.len())];
@@ -462,21 +462,14 @@ fn input_rows(devices: &[Device]) -> Result<Rows, Error> {
             ('C', vec![take(devices, "MCOPY")?]),
         ],
     )?;
-    let wells = current.len() + gap;
     Ok(Rows {
         columns: columns(nmos, pmos),
         tracks: INPUT_TRACKS.iter().map(|net| net.to_string()).collect(),
         ground: "vss".to_string(),
-        wells: vec![
-            Well {
-                net: "vdd".to_string(),
-                columns: 0..current.len(),
-            },
-            Well {
-                net: "tail".to_string(),
-                columns: wells..pattern.len(),
-            },
-        ],
+        wells: vec![Well {
+            net: "vdd".to_string(),
+            columns: 0..pattern.len(),
+        }],
     })
 }
 

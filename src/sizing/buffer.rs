@@ -28,24 +28,24 @@ use crate::lut::mismatch::{self, Mismatch};
 use crate::lut::mos::{self, Table, bisect};
 use crate::lut::{self, Device};
 
-/// Hold-node budget for the buffer's input, the value that the switch was first sized with.
-pub const INPUT_BUDGET: f64 = 42e-15;
+/// Hold-node budget for the buffer's input. The switch was first sized with 42 fF, and the pmos
+/// pair takes 8 fF more to keep its loop within the aim at the top of the range at ss_cold.
+pub const INPUT_BUDGET: f64 = 50e-15;
 
 /// Aims past the goals, with room for the wiring that extraction adds and for the model's
 /// error, which the agreement check holds to 20 %.
 const PHASE_MARGIN_AIM: f64 = PHASE_MARGIN_GOAL + 8.0;
 const SLEW_AIM: f64 = 1.5 * SLEW_GOAL;
 const STATIC_THD_AIM: f64 = STATIC_THD_GOAL - 3.0;
-const LOOP_RATIO_AIM: f64 = 1.3;
-const RECOVERY_HD2_AIM: f64 = RECOVERY_HD2_GOAL - 6.0;
+const LOOP_RATIO_AIM: f64 = 1.4;
+const RECOVERY_HD2_AIM: f64 = RECOVERY_HD2_GOAL;
 
 // Fixed sizes
 const BIAS_LENGTH: f64 = 4e-6;
 const BIAS_WIDTH: f64 = 4e-6;
 const TAIL_WIDTH: f64 = 10e-6;
 const TAIL_LENGTH: f64 = 1e-6;
-const TAIL_UNITS: u32 = 2;
-const PAIR_WIDTH: f64 = 10e-6;
+const TAIL_UNITS: u32 = 4;
 const PAIR_LENGTH: f64 = 0.5e-6;
 const MIRROR_LENGTH: f64 = 1e-6;
 const SOURCE_LENGTH: f64 = 1e-6;
@@ -74,12 +74,11 @@ const RESISTOR_WIDTH: f64 = 0.5e-6;
 const RESISTOR_WIDTH_GAIN: f64 = 0.006e-6;
 const RESISTOR_HEAD: f64 = 35e-6;
 
-/// Wiring on the inner nodes and the output. The tail's holds the pair's well against the
-/// substrate.
+/// Wiring on the inner nodes and the output.
 const FIRST_WIRING: f64 = 42e-15;
 const MIRROR_WIRING: f64 = 8e-15;
 const COPY_WIRING: f64 = 27e-15;
-const TAIL_WIRING: f64 = 40e-15;
+const TAIL_WIRING: f64 = 20e-15;
 const OUT_WIRING: f64 = 35e-15;
 
 /// Pulses of the recovery's train before the error is read, and its time step
@@ -133,6 +132,7 @@ pub struct Conditions {
 /// The sizes being chosen, in metres.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Choice {
+    pub pair_width: f64,
     pub pair_units: u32,
     pub mirror_width: f64,
     pub source_width: f64,
@@ -163,7 +163,7 @@ impl Choice {
                 length: TAIL_LENGTH,
             },
             pair: Part {
-                finger: PAIR_WIDTH,
+                finger: self.pair_width,
                 units: self.pair_units,
                 length: PAIR_LENGTH,
             },
@@ -335,7 +335,8 @@ fn diode(table: &Table, part: Part, current: f64) -> Result<f64, Error> {
 impl Conditions {
     /// The follower at one input level: the bias folded into the pmos diode, the tail node from
     /// the tail's current against the pair's, then the mirror, the second stage and the gains.
-    /// Every source sits on its bulk, the pair's on its own well, so no device has body effect.
+    /// Only the pair has body effect, since its well is on vdd, and the least at the top of the
+    /// range, where its headroom is shortest.
     pub fn point(&self, choice: &Choice, level: f64) -> Result<Point, Error> {
         let vdd = self.corner.vdd;
         let (nmos, pmos) = (&self.nmos, &self.pmos);
@@ -361,7 +362,7 @@ impl Conditions {
                     parts.pair,
                     tail - level,
                     (tail - mirror_voltage).max(0.0),
-                    0.0,
+                    vdd - tail,
                 )?;
                 Ok(2.0 * pair.id - tail_at(tail)?.id)
             };
@@ -389,14 +390,14 @@ impl Conditions {
             parts.pair,
             tail_voltage - level,
             (tail_voltage - mirror_voltage).max(0.0),
-            0.0,
+            vdd - tail_voltage,
         )?;
         let plus = device(
             pmos,
             parts.pair,
             tail_voltage - level,
             (tail_voltage - first_voltage).max(0.0),
-            0.0,
+            vdd - tail_voltage,
         )?;
         let load = device(nmos, parts.mirror, mirror_voltage, first_voltage, 0.0)?;
         let diode_point = device(nmos, parts.mirror, mirror_voltage, mirror_voltage, 0.0)?;
@@ -404,12 +405,13 @@ impl Conditions {
         let second_gain = output.gm / (output.gds + source.gds);
         let systematic = (first_voltage - mirror_voltage) / first_gain;
 
-        // Node capacitances. The gate's share to its source and well hangs on the tail.
+        // Node capacitances. The gate's share to its source hangs on the tail.
         let first_capacitance = output.cgg + load.cdd + plus.cdd + FIRST_WIRING;
-        let mirror_capacitance = 3.0 * diode_point.cgg + diode_point.cdd + minus.cdd + MIRROR_WIRING;
+        let mirror_capacitance =
+            3.0 * diode_point.cgg + diode_point.cdd + minus.cdd + MIRROR_WIRING;
         let copy = device(nmos, parts.mirror, mirror_voltage, copy_voltage, 0.0)?;
         let sense = device(pmos, parts.sense, sense_gate, sense_gate, 0.0)?;
-        let gate_to_tail = plus.cgg - plus.cgd;
+        let gate_to_tail = plus.cgs;
         let tail_capacitance = tail.cdd + 2.0 * gate_to_tail + TAIL_WIRING;
         let network = Network {
             gm_minus: minus.gm,
@@ -439,9 +441,10 @@ impl Conditions {
         // Within a pulse it stands still, and the gate's share to it is in series with the
         // rest of the tail node.
         let following = 2.0 * plus.gm / (2.0 * plus.gm + tail.gds + plus.gds + minus.gds);
-        let input_capacitance = plus.cgd + gate_to_tail * (1.0 - following);
+        let fixed = plus.cgg - gate_to_tail;
+        let input_capacitance = fixed + gate_to_tail * (1.0 - following);
         let rest = tail_capacitance - gate_to_tail;
-        let pulse_capacitance = plus.cgd + gate_to_tail * rest / (rest + gate_to_tail);
+        let pulse_capacitance = fixed + gate_to_tail * rest / (rest + gate_to_tail);
 
         Ok(Point {
             level,
@@ -874,6 +877,7 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
     let gbw_target = settling_bandwidth();
     let mut reasons = Vec::new();
     let mut choice = Choice {
+        pair_width: WIDEST,
         pair_units: PAIR_UNITS[0],
         mirror_width: 2e-6,
         source_width: 2e-6,
@@ -882,42 +886,47 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
         zero: 20e-6,
     };
 
-    // Pair: the fewest units whose gain at the top of the range stays within the aim of the
-    // bottom's, at every corner, and whose input fits the budget
-    let mut fitting = None;
+    // Pair: of the fingers and units whose gain at the top of the range stays within the aim of
+    // the bottom's at every corner, the one with the least input capacitance. Fewer units win
+    // within 2 %, since each unit is a column of the row.
+    let mut best: Option<(f64, u32, f64, f64)> = None;
     for units in PAIR_UNITS {
-        choice.pair_units = units;
-        let mut worst_ratio: f64 = 0.0;
-        let mut input: f64 = 0.0;
-        for c in conditions {
-            let low = c.point(&choice, RANGE.0)?;
-            let high = c.point(&choice, RANGE.1)?;
-            worst_ratio = worst_ratio.max(ratio(low.gm_pair, high.gm_pair));
-            for level in LEVELS {
-                input = input.max(c.point(&choice, level)?.input_capacitance);
+        for width in widths() {
+            choice.pair_width = width;
+            choice.pair_units = units;
+            let mut worst_ratio: f64 = 0.0;
+            let mut input: f64 = 0.0;
+            for c in conditions {
+                let low = c.point(&choice, RANGE.0)?;
+                let high = c.point(&choice, RANGE.1)?;
+                worst_ratio = worst_ratio.max(ratio(low.gm_pair, high.gm_pair));
+                for level in LEVELS {
+                    input = input.max(c.point(&choice, level)?.input_capacitance);
+                }
+            }
+            if worst_ratio <= LOOP_RATIO_AIM
+                && input <= INPUT_BUDGET
+                && best.is_none_or(|(.., least)| input < least / 1.02)
+            {
+                best = Some((width, units, worst_ratio, input));
             }
         }
-        if input > INPUT_BUDGET {
-            break;
-        }
-        if worst_ratio <= LOOP_RATIO_AIM {
-            fitting = Some((units, worst_ratio, input));
-            break;
-        }
     }
-    let (pair_units, pair_ratio, input) = fitting.ok_or_else(|| {
+    let (pair_width, pair_units, pair_ratio, input) = best.ok_or_else(|| {
         Error::Input(format!(
             "no pair within the {:.0} fF input budget keeps its gain within {LOOP_RATIO_AIM} \
              over the range",
             INPUT_BUDGET * 1e15
         ))
     })?;
+    choice.pair_width = pair_width;
     choice.pair_units = pair_units;
     reasons.push((
         "pair".to_string(),
         format!(
-            "fewest units a side whose gm at {} V stays within {LOOP_RATIO_AIM} of its gm at {} V: \
-             {pair_ratio:.2} at the worst corner, with {:.1} fF at plus",
+            "least input capacitance of the fingers and units whose gm at {} V stays within \
+             {LOOP_RATIO_AIM} of its gm at {} V: {:.1} fF at plus and {pair_ratio:.2} at the \
+             worst corner",
             RANGE.1,
             RANGE.0,
             input * 1e15
@@ -1169,7 +1178,7 @@ pub fn offset_sigma(
     let point = typical.point(choice, SINE_CENTRE)?;
     let pair = pair_sigma(
         Device::Pmos,
-        PAIR_WIDTH * f64::from(choice.pair_units),
+        choice.pair_width * f64::from(choice.pair_units),
         PAIR_LENGTH,
         point.gm_id_pair,
     )?;
@@ -1238,14 +1247,8 @@ pub fn sizes(choice: &Choice) -> RoleSizes {
 pub fn choice_of(sizes: &RoleSizes) -> Result<Choice, Error> {
     let metres = |length: Length| length.um() * 1e-6;
     let pair = sizes.get("pair")?;
-    if (metres(pair.width) - PAIR_WIDTH).abs() > 1e-9 {
-        return Err(Error::Input(format!(
-            "the pair's finger is {}, not the sizing's {:.0} um",
-            pair.width,
-            micrometres(PAIR_WIDTH)
-        )));
-    }
     Ok(Choice {
+        pair_width: metres(pair.width),
         pair_units: pair.units,
         mirror_width: metres(sizes.get("mirror")?.width),
         source_width: metres(sizes.get("source")?.width),
@@ -1384,7 +1387,7 @@ pub fn report(design: &Design) -> String {
         (
             "pair",
             parts.pair,
-            "units a side, interleaved with dummies at both ends for a common centroid, in a well on the tail",
+            "units a side, interleaved with dummies at both ends for a common centroid",
         ),
         (
             "mirror",
