@@ -14,9 +14,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use super::monitor::{
-    self, BIAS_CURRENT, LEVELS, LOAD, LOOP_RATIO_GOAL, PHASE_MARGIN_GOAL, PULSE_CHARGE,
-    PULSE_WIDTH, RANGE, RECOVERY_HD2_GOAL, SAMPLE_PERIOD, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE,
-    SLEW_GOAL, STATIC_THD_GOAL, TAIL_HEADROOM_GOAL,
+    self, BIAS_CURRENT, LEVELS, LOAD, LOOP_RATIO_GOAL, OFFSET_SIGMA_GOAL, PHASE_MARGIN_GOAL,
+    PULSE_CHARGE, PULSE_WIDTH, RANGE, RECOVERY_HD2_GOAL, SAMPLE_PERIOD, SAMPLES, SINE_AMPLITUDE,
+    SINE_CENTRE, SLEW_GOAL, STATIC_THD_GOAL, TAIL_HEADROOM_GOAL,
 };
 use super::shared::{Mim, largest, mim, mos_tables, significant, smallest};
 use super::{RoleSizes, Sized, buffer_figures_file, sizes_file};
@@ -39,6 +39,7 @@ const SLEW_AIM: f64 = 1.5 * SLEW_GOAL;
 const STATIC_THD_AIM: f64 = STATIC_THD_GOAL - 3.0;
 const LOOP_RATIO_AIM: f64 = 1.4;
 const RECOVERY_HD2_AIM: f64 = RECOVERY_HD2_GOAL;
+const OFFSET_SIGMA_AIM: f64 = OFFSET_SIGMA_GOAL / 1.2;
 
 // Fixed sizes
 const BIAS_LENGTH: f64 = 4e-6;
@@ -869,7 +870,8 @@ pub fn ratio(a: f64, b: f64) -> f64 {
     a.max(b) / a.min(b)
 }
 
-pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
+/// `pair_sigma` gives the gate-voltage sigma of a matched pair, as for `offset_sigma`.
+pub fn design(conditions: &[Conditions], pair_sigma: &PairSigma<'_>) -> Result<Design, Error> {
     let typical = conditions
         .iter()
         .find(|c| c.corner.name == "tt")
@@ -997,6 +999,9 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
         choice.output_units = units;
         for &(mirror_width, headroom) in &mirrors {
             choice.mirror_width = mirror_width;
+            if offset_sigma(typical, &choice, pair_sigma)? > OFFSET_SIGMA_AIM {
+                continue;
+            }
             let mut points = Vec::new();
             for c in conditions {
                 for level in LEVELS {
@@ -1048,18 +1053,22 @@ pub fn design(conditions: &[Conditions]) -> Result<Design, Error> {
     let headroom = settled.ok_or_else(|| {
         Error::Input(format!(
             "no output up to {MOST_OUTPUT_UNITS} units meets a {PHASE_MARGIN_AIM} degree margin, {} V/us, \
-             {STATIC_THD_AIM} dBc and a recovery of {RECOVERY_HD2_AIM} dBc",
-            SLEW_AIM / 1e6
+             {STATIC_THD_AIM} dBc and a recovery of {RECOVERY_HD2_AIM} dBc with a mirror whose \
+             offset sigma is within {:.2} mV",
+            SLEW_AIM / 1e6,
+            OFFSET_SIGMA_AIM * 1e3
         ))
     })?;
     reasons.push((
         "mirror".to_string(),
         format!(
             "narrowest of those that leave the pair {:.0} mV at {} V ({:.0} mV at the worst corner) \
-             with which the fewest output units meet the margin",
+             and the offset sigma within {:.2} mV, with which the fewest output units meet the \
+             margin",
             PAIR_HEADROOM * 1e3,
             RANGE.0,
-            headroom * 1e3
+            headroom * 1e3,
+            OFFSET_SIGMA_AIM * 1e3
         ),
     ));
     reasons.push((
@@ -1170,10 +1179,12 @@ pub fn best_length(lengths: impl IntoIterator<Item = f64>, margin: impl Fn(f64) 
 /// gm3/gm1.
 /// `pair_sigma` gives the gate-voltage sigma of a matched pair of a device at a width, length
 /// and gm/ID.
+pub type PairSigma<'a> = dyn Fn(Device, f64, f64, f64) -> Result<f64, Error> + 'a;
+
 pub fn offset_sigma(
     typical: &Conditions,
     choice: &Choice,
-    pair_sigma: &dyn Fn(Device, f64, f64, f64) -> Result<f64, Error>,
+    pair_sigma: &PairSigma<'_>,
 ) -> Result<f64, Error> {
     let point = typical.point(choice, SINE_CENTRE)?;
     let pair = pair_sigma(
@@ -1484,16 +1495,16 @@ pub fn size(build: &Path, tables: &Path) -> Result<PathBuf, Error> {
     let folder = build.join("sizing");
     fs::create_dir_all(&folder)?;
     let conditions = load(build, tables)?;
-    let mut design = design(&conditions)?;
+    let mismatch = Mismatch::read(&mismatch::path(tables))?;
+    let pair_sigma = |device, width, length, gm_id| {
+        Ok(mismatch.device(device)?.offset_sigma(width, length, gm_id))
+    };
+    let mut design = design(&conditions, &pair_sigma)?;
     let typical = conditions
         .iter()
         .find(|c| c.corner.name == "tt")
         .ok_or_else(|| Error::Input("the monitor's corners have no tt".to_string()))?;
-    let mismatch = Mismatch::read(&mismatch::path(tables))?;
-    design.offset_sigma =
-        offset_sigma(typical, &design.choice, &|device, width, length, gm_id| {
-            Ok(mismatch.device(device)?.offset_sigma(width, length, gm_id))
-        })?;
+    design.offset_sigma = offset_sigma(typical, &design.choice, &pair_sigma)?;
     fs::write(
         sizes_file(build, "buffer"),
         sizes(&design.choice).format(HEADING),

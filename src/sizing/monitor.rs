@@ -50,6 +50,9 @@ pub const TAIL_HEADROOM_GOAL: f64 = 0.1;
 pub const LOOP_RATIO_GOAL: f64 = 1.5;
 /// Second harmonic of the error that the pulses leave on `out`
 pub const RECOVERY_HD2_GOAL: f64 = -60.0;
+/// The buffer's share of the offset row is 8 mV at 3 sigma (design review, offset at ss_hot),
+/// and the sampler's systematic offset has the rest.
+pub const OFFSET_SIGMA_GOAL: f64 = 8e-3 / 3.0;
 
 /// The largest charge that one pulse draws from `follow`, at ff_hot (design review, R14). It
 /// leaves the 10 pF on `out` within the pulse's 0.5 ns.

@@ -14,8 +14,8 @@ use std::sync::{Arc, Mutex, MutexGuard};
 
 use super::boost::{self, TRACKING};
 use super::monitor::{
-    self, LEVELS, Limits, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE, SINE_FREQUENCY, SOURCE_CAPACITANCE,
-    SOURCE_RESISTANCE, THD_LEVELS,
+    self, LEVELS, Limits, OFFSET_SIGMA_GOAL, SAMPLES, SINE_AMPLITUDE, SINE_CENTRE, SINE_FREQUENCY,
+    SOURCE_CAPACITANCE, SOURCE_RESISTANCE, THD_LEVELS,
 };
 use super::sampler::{self, Device, Edges, LevelFigures, Loads, Reference, Switch, Waves};
 use super::shared::{
@@ -37,9 +37,8 @@ const BOLTZMANN: f64 = 1.380649e-23;
 // Margins under the rows
 /// Kept for the real bootstrap's edges and the layout.
 const FEEDTHROUGH_MARGIN_DB: f64 = 6.0;
-/// The buffer's mismatch at 3 sigma (design review, offset at ss_hot). The sampler's systematic
-/// offset has the rest of the row.
-const BUFFER_OFFSET_MV: f64 = 8.0;
+/// The buffer's mismatch at 3 sigma
+const BUFFER_OFFSET_MV: f64 = 3.0 * OFFSET_SIGMA_GOAL * 1e3;
 /// With the buffer's static curve at its goal, a share this far under the row sums to 1 dB
 /// inside the row in the worst phase.
 const THD_MARGIN_DB: f64 = 5.0;
