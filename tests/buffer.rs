@@ -95,12 +95,13 @@ fn buffer_layout_holds_the_ends_of_the_sizing_range() {
 }
 
 /// Sizes files that the layout tests draw
-const DRAWN: [&str; 5] = [
+const DRAWN: [&str; 6] = [
     "provisional.sizes",
     "unlike.sizes",
     "pmos_pair.sizes",
     "wide.sizes",
     "small.sizes",
+    "small_capacitor.sizes",
 ];
 
 #[test]

@@ -326,9 +326,11 @@ pub fn layout(sizes: &RoleSizes) -> Result<Layout, Error> {
         first_x + half,
         strap_top,
     ));
+    // The strap runs two widths in from the plate's end. With one, the corner where it leaves
+    // the plate's lower edge stood 1.634 um from the plate's corner above it, under TM1.a.
     layout.add(Rect::new(
         kit::TOPMETAL1,
-        (plate_end - rule::TOPMETAL1_WIDTH).min(first_x - half),
+        (plate_end - 2 * rule::TOPMETAL1_WIDTH).min(first_x - half),
         strap_top - rule::TOPMETAL1_WIDTH,
         first_x + half,
         strap_top,
