@@ -45,13 +45,15 @@ that are still on the pending list, and later issues fill in their runs.
      - High
      - The input range is defined by linearity. The buffer's static curve must give -60 dBc or
        better at every corner, with tail headroom near 100 mV or loop gain high enough. The
-       built buffer keeps its first stage balanced instead, since its second stage carries a
-       fixed multiple of the first stage's current, and the tail keeps only 16 mV at ss_cold.
-     - The static-linearity bench runs in ``signoff run signoff/monitor.toml`` on the extracted
-       buffer at five corners and gives -75.0 to -83.5 dBc (buffer document, Benches and
-       figures). ``sarprobe size buffer`` reports the tail and the loop at both ends of the range.
-       The undersampling bench on the extracted monitor gives -49.87 dBc at ``out`` at ss_cold
-       against -57.95 dBc at ``hold`` (sign-off run of 41c4f13), and the row fails there.
+       buffer now has a pmos pair, whose tail keeps 368 mV at 0.25 V at ss_cold, and its second
+       stage carries a fixed multiple of the first stage's current.
+     - The static-linearity bench and the tail's drain-source voltage at 0.25 V run in ``signoff
+       run signoff/monitor.toml`` on the extracted buffer at five corners. At the sign-off run of
+       73412db the static curve gives -79.9 to -83.1 dBc, the tail keeps 368 to 770 mV, and the
+       loop at 0.25 V against 0.65 V stays within 1.42 (buffer document, Goals). ``sarprobe size
+       buffer`` reports the tail, the loop and the recovery at both ends of the range. The
+       undersampling bench gives -56.14 dBc at ``out`` at ss_cold against -56.24 dBc at
+       ``hold``, and the THD row passes at every corner.
    * - R4
      - A fourfold smaller hold capacitor still passes the feedthrough row (-50.8 to -54.5 dB),
        because the pmos charge and the buffer's input capacitance cancel and load the step.
@@ -127,9 +129,11 @@ that are still on the pending list, and later issues fill in their runs.
        at any corner, and THD at ``out`` within 1.4 dB of THD at ``hold``. The buffer also
        couples the recovery of ``out`` back into ``hold`` and lifts alpha by up to 0.40
        (``study/ideal_follow.sh``, sampler document). The monitor's undersampling bench replaces
-       sampler_thd and sampler_bandwidth and prints the same error, 2.52 mV at 0.25 V at ss_cold
-       against 1.03 and 0.98 mV at 0.45 and 0.65 V, with a second harmonic of -54.87 dBc and THD
-       at ``out`` of -49.87 dBc (sign-off run of 41c4f13).
+       sampler_thd and sampler_bandwidth and prints the same error. With the landed buffer it
+       was 2.40 mV at 0.25 V at ss_cold against 1.00 and 0.98 mV at 0.45 and 0.65 V, with a
+       second harmonic of -55.28 dBc (sign-off run of 4201e2e). With the pmos-input buffer it is
+       0.36 to 2.21 mV over the corners and levels, with a second harmonic of -71.5 dBc at
+       ss_cold and -79.7 to -87.1 dBc elsewhere (sign-off run of 73412db, buffer document).
    * - R10
      - With the oxide-limited boost and ideal gates, alpha of 0.9 at ss_cold needs a switch of
        about 1.6/2.4 um, and with unmatched gate edges such a switch puts about 60 mV of
@@ -143,7 +147,7 @@ that are still on the pending list, and later issues fill in their runs.
        prints the turn-off skew, -16.7 to +14.7 ps over the corners, with kickback of 9.6 to
        15.6 mV. sampler_step gives a least alpha of 0.916 (ss_cold). Feedthrough stays at -34.8
        to -39.4 dB and the goal of -41.8 dB is open. All from ``signoff run
-       signoff/monitor.toml`` at this revision, the fourth run of the resize.
+       signoff/monitor.toml`` at b486e37, the fourth run of the resize.
    * - R11
      - A correction of the tables by finger width alone misses the 2% bound. The per-um current
        of a 5 um nmos finger against a 1 um finger at L = 0.5 um is 1.14 times at VGS = 0.7 V
@@ -307,6 +311,10 @@ its area moves the feedthrough by 0.5 to 0.9 dB, because it is only about 8 fF o
 60 fF. Neither fault can be judged by sign-off yet, since the THD and feedthrough rows fail on
 the sound design, and both stand on the pending list with these figures.
 
+With the pmos-input buffer the THD row passes on the sound design, and in sign-off's fault run
+of 73412db the quarter-width pmos improves THD at ss_cold as well, by 0.85 dB, so the THD entry
+does not catch it. It stands on the pending list as a miss (monitor document, Faults).
+
 Second review of the plan
 -------------------------
 
@@ -447,7 +455,7 @@ reset through reset_b, MN4 and MP5 repeat as units, and the switch is widened to
 2.4/3.5 um. The change was read by one reviewer who had only the plan, the specification and a
 description of the change, before the new sampler was laid out. The reviewer ran decks of their
 own with ideal 30 ps gates and assumed sizes. The table keeps each finding and what became of it
-in the fourth sign-off run of the resize (``signoff run signoff/monitor.toml`` at this revision).
+in the fourth sign-off run of the resize (``signoff run signoff/monitor.toml`` at b486e37).
 
 .. list-table::
    :header-rows: 1
@@ -509,3 +517,42 @@ in the fourth sign-off run of the resize (``signoff run signoff/monitor.toml`` a
      - Low
      - Open, for the monitor's input and supply benches.
 
+Review of the charge issues
+---------------------------
+
+The fourth review read the plan and the draft issues on the charge that each pulse leaves on
+``out``, ``hold`` and ``in``, and ran sign-off's decks on the landed extracted netlists (Design
+review of the plan, Review of the charge issues). Its rows R14 and R15 belong to the buffer's
+issue and are kept here with the runs that cover them. R13, R16 and R17 belong to the issues of
+the switch's charge and of the oxide, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - ``follow`` cannot have a driver of its own within the supply and area. Each pulse draws
+       71 to 110 fC at ss_cold and 138 to 201 fC at ff_hot, and a driver of its own would load
+       ``hold``, where alpha has little margin.
+     - High
+     - ``follow`` stays on ``out``, whose 10 pF is the reservoir, and the buffer's loop is made
+       fast at every level so that ``out`` recovers within a sample period. The buffer now has a
+       pmos pair, sized for the recovery from a train of 201 fC pulses.
+     - The undersampling bench on the extracted monitor at five corners, sign-off run of 73412db.
+       The second harmonic of the error left on ``out`` is -71.5 dBc at ss_cold and -79.7 to
+       -87.1 dBc elsewhere, against -60 dBc. THD at ``out`` is within 0.11 dB of ``hold`` at
+       ss_cold and 1.25 dB at ss_hot, against a 1 dB goal that stands on the pending list. alpha
+       is at least 0.940 (buffer document, Goals).
+   * - R15
+     - The CI budget does not hold once the monitor's rows are added.
+     - High
+     - The monitor's benches replace the sampler's THD, step and bandwidth benches, each run is as
+       short as settling allows, and every issue gives sign-off's time under ``taskset -c 0,1``
+       within 45 minutes.
+     - CI on a clean clone of 510bd96 under ``taskset -c 0,1``: sign-off took @TWO@ s, and the
+       whole of ``.ci/run`` @TWOALL@. On six cores sign-off took @SIX@ s.

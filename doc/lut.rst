@@ -221,7 +221,7 @@ Accuracy
 --------
 
 The finger-width error before and after the width data, at three points per device at tt, is
-below (``study/finger_width.sh`` at this revision). Before is the reference table's 1 um finger
+below (``study/finger_width.sh`` at 7ca2f86). Before is the reference table's 1 um finger
 scaled to the width, as the sizing read the tables until then, and after is the finger of that
 width, each against ngspice.
 

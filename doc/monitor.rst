@@ -56,9 +56,9 @@ rail. ``out`` and ``minus`` come down their lanes and return under the sampler o
 bottom edge, and ``sample`` and ``vdd`` at the left edge. Each cell's ring is tied on Metal1 to
 the monitor's ring, which carries ``vss``.
 
-With the buffer's pmos-input candidate (``tests/cases/buffer/pmos_pair.sizes``) the cell is
-133.975 um by 59.34 um (``build/lef/monitor.lef``), against the plan's 150 um by 80 um. The width cannot shrink much with the cells side by side, and the cells stacked would be
-taller than 80 um.
+With the buffer and the switch of the sizing at 73412db the cell is 139.985 um by 77.7 um
+(sign-off run of 73412db), within the plan's 150 um by 80 um. The width cannot shrink much with
+the cells side by side, and the cells stacked would be taller than 80 um.
 
 Guard rings
 -----------
@@ -159,10 +159,9 @@ ss_cold and ff_hot, the bandwidth within 0.5 %, and the feedthrough and kickback
 Results
 -------
 
-The figures below come from the sign-off run of 41c4f13 on the extracted monitor, except the
-bandwidth, which comes from the clean-clone CI run of 05da0b0, where the bandwidth bench runs at
-ngspice's default tolerance. The other rows of that run are the same. The first six rows are the
-specification's binding rows.
+The figures below come from the sign-off run of 73412db on the extracted monitor, with the
+pmos-input buffer (buffer document) and the switch that the sampler sizing widened to 3.4/5 um
+for it. The first six rows are the specification's binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -176,139 +175,126 @@ specification's binding rows.
      - ff_hot
    * - Input capacitance (fF)
      - at most 20
-     - 7.63
-     - 7.79
-     - 7.93
-     - 7.40
-     - 7.50
+     - 8.90
+     - 9.10
+     - 9.26
+     - 8.63
+     - 8.75
    * - Bandwidth (MHz)
      - at least 400
-     - 1182
-     - 1346
-     - 1174
+     - 1191
+     - 1362
+     - 1208
      - 1222
-     - 1160
+     - 1207
    * - THD at ``out`` (dBc)
      - at most -50
-     - -59.24
-     - **-49.87**
-     - -62.16
-     - -55.09
-     - -55.47
+     - -57.45
+     - -56.14
+     - -58.75
+     - -54.11
+     - -51.37
    * - Feedthrough at ``hold`` (dB)
      - at most -40
-     - -39.75
-     - -39.57
-     - -40.51
-     - **-38.03**
-     - **-36.87**
+     - **-39.63**
+     - **-38.54**
+     - **-39.51**
+     - **-37.61**
+     - **-35.86**
    * - Offset, mean less 3 sigma (mV)
      - at least -10
-     - **-11.39**
-     - **-10.85**
-     - **-11.68**
-     - **-11.38**
-     - **-12.76**
+     - **-13.52**
+     - **-12.53**
+     - **-13.45**
+     - **-13.76**
+     - **-14.07**
    * - Offset, mean plus 3 sigma (mV)
      - at most 10
-     - -1.21
-     - 1.42
-     - -1.11
-     - -1.51
-     - -2.01
+     - -1.22
+     - 0.21
+     - -1.22
+     - -1.47
+     - -2.24
    * - Supply current (uA)
      - at most 200
-     - 59.1
-     - 52.3
-     - 55.9
-     - 62.8
-     - 66.9
+     - 59.0
+     - 50.4
+     - 54.2
+     - 66.0
+     - 71.5
    * - Offset, mean (mV)
      -
-     - -6.30
-     - -4.72
-     - -6.39
-     - -6.45
-     - -7.39
+     - -7.37
+     - -6.16
+     - -7.34
+     - -7.62
+     - -8.16
    * - Offset, sigma (mV)
      -
-     - 1.70
+     - 2.05
+     - 2.12
      - 2.04
-     - 1.76
-     - 1.65
-     - 1.79
+     - 2.05
+     - 1.97
    * - THD at ``hold`` (dBc)
      -
-     - -60.87
-     - -57.95
-     - -62.16
-     - -57.18
-     - -53.82
-   * - SFDR at ``out`` (dB)
+     - -57.88
+     - -56.24
+     - -59.99
+     - -54.32
+     - -51.49
+   * - Error left on ``out`` at 0.25 / 0.65 V (mV)
      -
-     - 59.82
-     - 53.54
-     - 63.02
-     - 55.23
-     - 55.51
-   * - Error left on ``out`` at 0.25 V (mV)
-     -
-     - 2.30
-     - 2.52
-     - 2.65
-     - 1.63
-     - 3.19
+     - 0.73 / 1.11
+     - 0.44 / 1.01
+     - 1.40 / 2.21
+     - 0.36 / 0.55
+     - 1.06 / 1.45
    * - Its second harmonic (dBc)
      -
-     - -69.30
-     - -54.87
-     - -86.84
-     - -66.44
-     - -76.02
-   * - Feedthrough at ``out`` (dB)
-     -
-     - -37.57
-     - -39.57
-     - -37.51
-     - -37.35
-     - -36.48
+     - -81.4
+     - -71.5
+     - -80.1
+     - -87.1
+     - -79.7
    * - Kickback into ``in`` (mV)
      -
-     - 14.81
-     - 14.85
-     - 10.92
-     - 19.25
-     - 17.65
+     - 17.82
+     - 17.00
+     - 13.15
+     - 23.07
+     - 21.38
    * - Width and height (um)
      - 150 and 80, stretch
-     - 149.865 by 67.28
+     - 139.985 by 77.7
      -
      -
      -
      -
 
-The gain of ``out`` is 0.98 at every corner. The input capacitance, the bandwidth and the supply
-current hold with a wide margin. The capacitance is that of the switch's junctions and overlaps
-and their wiring, and it grows by less than 0.1 fF over the input range.
+The THD row now holds at every corner. At ss_cold, where the landed buffer left -49.87 dBc at
+``out`` (sign-off run of 41c4f13), ``out`` is within 0.11 dB of ``hold``, since the buffer's
+loop stays within a factor of 1.42 over the range and the error that the bootstrap's charge
+leaves on ``out`` has a second harmonic of -71.5 dBc. The worst is now ff_hot, where ``hold``
+itself gives -51.49 dBc. The input capacitance, the bandwidth and the supply current hold with a
+wide margin.
 
-Three rows fail and stand on the pending list. THD at ``out`` misses by 0.13 dB at ss_cold, where
-``hold`` itself gives -57.95 dBc. The error that the bootstrap's charge leaves on ``out`` is
-2.52 mV at 0.25 V against 1.03 mV and 0.98 mV at 0.45 V and 0.65 V, because the buffer's loop is
-slowest at the low end there, and its bow alone gives -54.87 dBc (design review, R9). The
-feedthrough misses at the fast corners, worst at 0.65 V, and the offset misses at every corner by
-0.85 mV to 2.76 mV at the low end. Its mean is the pedestal that the switch leaves on ``hold``,
-which grows with the level, and the worst level is 0.65 V in nearly every sample. Both belong to
-the switch's charge, which is not cancelled yet. The spread is mostly the buffer's, and at
-ss_cold it grows to 2.04 mV, where the buffer's tail has left saturation at 0.25 V.
+Two rows fail and stand on the pending list. The feedthrough misses at every corner, worst at
+ff_hot, and the offset misses at every corner by 2.5 mV to 4.1 mV at the low end. The offset's
+mean is the pedestal that the switch leaves on ``hold``, which grows with the level, and both
+belong to the switch's charge, which is not cancelled yet. The wider switch made both worse by
+about 1 dB and 1.3 mV against the landed run, and the kickback into ``in`` rose from 10.9 to
+19.3 mV to 13.2 to 23.1 mV. The spread is mostly the buffer's, 1.97 to 2.12 mV.
 
 Faults
 ------
 
 Sign-off plants four faults of the plan in copies of the project. Three are judged against
 specification rows, and sign-off can judge a fault only against a row that the sound design
-passes. The offset, THD and feedthrough rows fail on the sound design, so those three entries
-stand on the pending list, and their figures below come from sign-off's fault runs of 41c4f13 on
-the extracted faulty monitor.
+passes. The offset and feedthrough rows fail on the sound design, so those entries stand on the
+pending list. The THD row passes, but its fault is not caught, so that entry stands on the list
+as a miss. Their figures below come from sign-off's fault runs of 73412db on the extracted faulty
+monitor.
 
 .. list-table::
    :header-rows: 1
@@ -322,64 +308,66 @@ the extracted faulty monitor.
      - ff_hot
    * - Offset, mean less 3 sigma (mV)
      - sound
-     - -11.39
-     - -10.85
-     - -11.68
-     - -11.38
-     - -12.76
+     - -13.52
+     - -12.53
+     - -13.45
+     - -13.76
+     - -14.07
    * -
      - pmos at a quarter width
-     - -24.40
-     - -20.63
-     - -22.43
-     - -26.34
-     - -28.08
+     - -30.73
+     - -27.26
+     - -28.34
+     - -33.26
+     - -34.39
    * - THD at ``out`` (dBc)
      - sound
-     - -59.24
-     - -49.87
-     - -62.16
-     - -55.09
-     - -55.47
+     - -57.45
+     - -56.14
+     - -58.75
+     - -54.11
+     - -51.37
    * -
      - pmos at a quarter width
-     - -62.62
-     - -47.20
-     - -65.72
-     - -59.93
-     - -64.84
+     - -62.69
+     - -56.99
+     - -61.45
+     - -61.04
+     - -59.07
    * - Feedthrough at ``hold`` (dB)
      - sound
-     - -39.75
-     - -39.57
-     - -40.51
-     - -38.03
-     - -36.87
+     - -39.63
+     - -38.54
+     - -39.51
+     - -37.61
+     - -35.86
    * -
      - hold capacitor at a quarter
-     - -39.17
-     - -38.84
-     - -39.89
-     - -37.49
-     - -36.35
+     - -38.98
+     - -37.86
+     - -38.77
+     - -37.03
+     - -35.29
 
-The narrow pmos no longer cancels the nmos's charge, and the offset's mean moves by 11 mV to
-15 mV, far past the row. Its effect on THD is the one that the design review expected (R2). It
-improves THD by 3.4 dB to 9.4 dB at four corners and only at ss_cold makes it worse, by 2.7 dB, so the
-THD entry would catch it there once the sound design passes at ss_cold. The hold capacitor is
-already the smallest that the switch's layout takes, 2.3 um square or about 8 fF, against some
-60 fF of buffer input and wiring on ``hold``. At a quarter of its area it moves the feedthrough by
-0.5 dB to 0.7 dB (R4). That would fail the row only at ss_hot, which the sound design passes by
-0.5 dB. The fault's patch draws the 1.15 um capacitor centred on its strap, which the switch's
-layout refuses for a product.
+The narrow pmos no longer cancels the nmos's charge, and the offset's low end moves by 15 mV to
+20 mV, far past the row. Its effect on THD is the one that the design review expected (R2). With
+the pmos-input buffer it improves THD at every corner, by 0.9 dB at ss_cold to 7.7 dB at ff_hot,
+so the THD entry cannot catch it, and the offset entry, which runs the same patch, is the one
+that would. The hold capacitor is already the smallest that the switch's layout takes, 2.37 um
+square or about 9 fF, against some 70 fF of buffer input and wiring on ``hold``. At a quarter of
+its area it moves the feedthrough by 0.57 dB to 0.74 dB (R4). The fault's patch draws the smaller
+capacitor centred on its strap, which the switch's layout refuses for a product.
 
 The guard ring deleted is a fault against the guard-ring check. The patch leaves the monitor's
 own ring out of the layout. The check then fails, since the monitor's box has no loop around it,
 and the rings of the sampler and the buffer lose their tie to ``vss``. The nmos and pmos tables
-swapped is a fault against the agreement. ``sarprobe agree buffer`` fails on it, and so does
-``sarprobe agree monitor``, whose offset sigma moves from 1.59 mV to 2.37 mV against the bench's
-1.70 mV. Sign-off's copy of the project holds none of its own runs, so there the monitor's
-agreement reads the tt runs of the sign-off run of 41c4f13, kept in ``tests/fixtures``.
+swapped is a fault against the agreement, and ``sarprobe agree buffer`` fails on it. Sign-off's
+copy of the project holds none of its own runs, so there the monitor's agreement reads the tt
+runs of the sign-off run of 73412db, kept in ``tests/fixtures``. On that fixture the patched tool
+printed ``agree monitor: FAIL`` in a copy of the project, because its offset prediction with the
+swapped tables asks for a source-bulk voltage of 0.75 V, outside the nmos table's grid, and a
+prediction that cannot be made fails the check. The fixture from 41c4f13 no longer failed the
+sound design's agreement, since the bandwidth now agrees.
 
 Agreement with the tool
 -----------------------
@@ -387,9 +375,8 @@ Agreement with the tool
 ``sarprobe agree monitor`` puts the tool's predictions of the whole monitor at tt beside
 sign-off's runs. The bandwidth is the sampler model's prediction, and the offset sigma is the
 buffer's, from the lookup and mismatch tables. The tool has no model of the spread of the switch's
-pedestal, so the buffer's sigma stands for the monitor's. The table gives the sign-off run of
-41c4f13, whose tt runs are the fixture of the tables fault. In the CI run of 05da0b0 the
-bandwidth bench gives 1182 MHz at tt, +27.9 %.
+pedestal, so the buffer's sigma stands for the monitor's. The table gives ``make agree`` on the
+sign-off run of 73412db, whose tt runs are the fixture of the tables fault.
 
 .. list-table::
    :header-rows: 1
@@ -400,16 +387,16 @@ bandwidth bench gives 1182 MHz at tt, +27.9 %.
      - Error
      - State
    * - Bandwidth (MHz)
-     - 1512
-     - 1175
-     - +28.7 %
-     - miss, on the pending list
+     - 1380
+     - 1191
+     - +15.9 %
+     - agrees
    * - Offset sigma (mV)
-     - 1.59
-     - 1.70
-     - -6.1 %
+     - 2.01
+     - 2.05
+     - -2.0 %
      - agrees
 
-The bandwidth misses by more than the sampler's acceptance pair did on its own bench (+23.0 %).
-The sampler model leaves out the buffer on ``follow``, and the monitor's ``hold`` carries 7.75 fF
-more wiring than the sampler's with the buffer beside it.
+The bandwidth missed by 28.7 % with the landed buffer and 2.8/4.1 um switch (sign-off run of
+41c4f13). With the wider switch the model's bandwidth fell by more than the bench's, and the pair
+now agrees, so its row has left the pending list.

@@ -217,7 +217,7 @@ time that the boosted gate rises at tt. A pmos that turned on in 50 ps while the
 still rising put 10 mV on ``hold`` at every pulse.
 
 ``build/sizing/sampler.md`` prints every size with the figure that set it and the reason for its
-units, and the run at this revision (``sarprobe size sampler``) chose these.
+units. The sizing at 73412db (``sarprobe size monitor``), on the pmos-input buffer, chose these.
 
 .. list-table::
    :header-rows: 1
@@ -226,47 +226,47 @@ units, and the run at this revision (``sarprobe size sampler``) chose these.
      - Size
      - Set by
    * - Switch
-     - nmos 2.8 um, pmos 4.1 um
-     - Widened from the switch sizing's 1.2 um and 1.75 um until alpha on the modelled gates is
+     - nmos 3.4 um, pmos 5 um
+     - Widened from the switch sizing's 1.4 um and 2.05 um until alpha on the modelled gates is
        at least 0.9 at every corner and level (Switch width)
    * - CB
-     - cap_cmim 21.73 um square, 711.8 fF at tt
-     - a = 0.713 at tt with the parasitic capacitance of 114.2 fF
+     - cap_cmim 21.87 um square, 720.9 fF at tt
+     - a = 0.713 at tt with the parasitic capacitance of 115.6 fF
    * - CF
-     - cap_cmim 12.03 um square, 219.0 fF at tt
+     - cap_cmim 12.1 um square, 221.6 fF at tt
      - b = 0.891 at tt
    * - MN4
      - 2 units of 8 um
-     - 12.4 um lifts ``base`` and the boosted node, 95.4 fC, in 100 ps
+     - 12.5 um lifts ``base`` and the boosted node, 96.3 fC, in 100 ps
    * - MP5
      - 2 units of 8 um
-     - 12.1 um moves 101.6 fC onto ``gate_n`` in 50 ps
+     - 12.2 um moves 103.2 fC onto ``gate_n`` in 50 ps
    * - MN6, MP6
      - 4.4 um, 5.3 um
      - 43.5 fC on ``control``, in 25 ps to turn MP5 on and in 50 ps to turn it off
    * - MN7, MN8
      - 8 um each
-     - Held at the 8 um limit, where 12.0 um would move 101.6 fC off ``gate_n`` in 50 ps through
+     - Held at the 8 um limit, where 12.2 um would move 103.2 fC off ``gate_n`` in 50 ps through
        both
    * - MN2
      - 8 um
-     - Held at the 8 um limit, where 10.6 um would hold ``base`` within 0.2 V of ground while CF
-       couples the gate's fall into it, 275.2 fC in 100 ps
+     - Held at the 8 um limit, where 10.7 um would hold ``base`` within 0.2 V of ground while CF
+       couples the gate's fall into it, 278.4 fC in 100 ps
    * - MP1
-     - 2.1 um
-     - Recharges CB, 245.1 fC, within 1 ns
+     - 2.2 um
+     - Recharges CB, 248.3 fC, within 1 ns
    * - reset NOR
      - nmos 3.3 um, pmos 8 um
      - 38.3 fC onto the gates of MN8 and MN2 in 30 ps. The pmos is held at the 8 um limit,
        where 15.4 um is needed
    * - reset_b
      - nmos 4.4 um, pmos 8 um
-     - 11.4 fC onto the gate_p inverter in 30 ps gives 1.1 um and 2.3 um. Both are widened 3.92
-       times, the pmos up to the 8 um limit, which leaves the pmos gate 1.4 ps ahead of the nmos
+     - 11.8 fC onto the gate_p inverter in 30 ps gives 1.2 um and 2.4 um. Both are widened 3.64
+       times, the pmos up to the 8 um limit, which leaves the pmos gate 1.3 ps ahead of the nmos
        gate at turn-off at tt and 0.45 V on the modelled gates
    * - gate_p inverter
-     - nmos 0.5 um, pmos 3.7 um
-     - 30.4 fC in 50 ps gives 1.7 um and 3.7 um. The nmos is narrowed 0.29 times so that the
+     - nmos 0.6 um, pmos 3.8 um
+     - 31.7 fC in 50 ps gives 1.8 um and 3.8 um. The nmos is narrowed 0.29 times so that the
        pmos gate falls in the time that the boosted gate rises at tt
    * - late, phi_b, phi and first inverters
      - nmos 1.9, 0.9, 4 and 2 um, pmos 3.8, 2, 8 and 4 um
@@ -288,41 +288,41 @@ capacitance. The same run gives the division at each corner with the drawn capac
      - Boost at 0.25 / 0.65 V (V)
      - Worst oxide (V)
    * - tt
-     - 711.8
-     - 219.0
-     - 114.2
+     - 720.9
+     - 221.6
+     - 115.6
      - 0.713
      - 0.891
      - 0.828 / 0.785
      - 1.185
    * - ss_cold
-     - 782.6
-     - 240.7
-     - 112.8
+     - 792.7
+     - 243.5
+     - 114.1
      - 0.718
      - 0.901
      - 0.751 / 0.711
      - 1.111
    * - ss_hot
-     - 782.6
-     - 240.7
-     - 113.4
+     - 792.7
+     - 243.5
+     - 114.6
      - 0.718
      - 0.900
      - 0.751 / 0.711
      - 1.111
    * - ff_cold
-     - 640.9
-     - 197.3
-     - 115.8
+     - 649.2
+     - 199.6
+     - 117.2
      - 0.706
      - 0.879
      - 0.902 / 0.854
      - 1.254
    * - ff_hot
-     - 640.9
-     - 197.3
-     - 116.0
+     - 649.2
+     - 199.6
+     - 117.4
      - 0.707
      - 0.878
      - 0.903 / 0.854
@@ -336,12 +336,13 @@ Switch width
 ~~~~~~~~~~~~
 
 The switch sizing drives both gates with ideal 30 ps edges (switch document), so it cannot see
-how the real gates rise and fall. ``sarprobe size sampler`` therefore starts from its 1.2 um and
-1.75 um and widens the nmos in steps of 0.2 um, with the pmos in the same ratio, until one pulse
-closes at least 0.9 of a step at every corner and level on the modelled gates. Each width gets a
-driver and a bootstrap of its own. The edges are matched at the first width and their scales
-carried to the wider ones. At the first width that reaches 0.9 the edges are matched again, and
-alpha is judged again on them. The run at this revision went through these widths.
+how the real gates rise and fall. ``sarprobe size sampler`` therefore starts from its widths and
+widens the nmos in steps of 0.2 um, with the pmos in the same ratio, until one pulse closes at
+least 0.9 of a step at every corner and level on the modelled gates. Each width gets a driver and
+a bootstrap of its own. The edges are matched at the first width and their scales carried to the
+wider ones. At the first width that reaches 0.9 the edges are matched again, and alpha is judged
+again on them. The sizing at 73412db went through these widths from the switch sizing's
+1.4/2.05 um.
 
 .. list-table::
    :header-rows: 1
@@ -349,43 +350,47 @@ alpha is judged again on them. The run at this revision went through these width
    * - nmos / pmos (um)
      - Edges
      - Least alpha, at ss_cold and 0.65 V
-   * - 1.2 / 1.75
+   * - 1.4 / 2.05
      - carried
-     - 0.695
-   * - 1.4 / 2
-     - carried
-     - 0.747
+     - 0.694
    * - 1.6 / 2.3
      - carried
-     - 0.783
+     - 0.729
    * - 1.8 / 2.6
      - carried
-     - 0.815
+     - 0.762
    * - 2 / 2.9
      - carried
-     - 0.840
+     - 0.790
    * - 2.2 / 3.2
      - carried
-     - 0.862
+     - 0.813
    * - 2.4 / 3.5
      - carried
-     - 0.894
+     - 0.833
    * - 2.6 / 3.8
      - carried
-     - 0.908
-   * - 2.6 / 3.8
-     - matched
-     - 0.895
+     - 0.849
    * - 2.8 / 4.1
      - carried
-     - 0.920
-   * - 2.8 / 4.1
+     - 0.863
+   * - 3 / 4.4
+     - carried
+     - 0.875
+   * - 3.2 / 4.7
+     - carried
+     - 0.887
+   * - 3.4 / 5
+     - carried
+     - 0.909
+   * - 3.4 / 5
      - matched
-     - 0.907
+     - 0.910
 
-At 2.6/3.8 um the carried edges reached 0.908 but the matched ones only 0.895, so the sizing went
-on to 2.8/4.1 um. ``sarprobe size sampler`` takes about 4.5 min on 8 cores, 12 min of CPU, at
-this revision.
+With the landed nmos-input buffer the same search stopped at 2.8/4.1 um, where the matched edges
+gave 0.907. The pmos-input buffer puts 48.7 fF on ``hold`` against 39.9 fF, and at 2.8/4.1 um the
+model's alpha is now 0.863, so the sizing went on to 3.4/5 um. The extracted monitor gives 0.940
+at ss_cold and 0.65 V on that switch (Figures with the pmos-input buffer).
 
 Resize
 ------
@@ -600,7 +605,7 @@ the amplitude of its second harmonic, and the sine's fundamental is 0.2 V, so
 
    HD2_{error} = 20 \log_{10} \frac{\left| e_{450} - (e_{250} + e_{650}) / 2 \right|}{2 \cdot 0.2 \, V}
 
-in dBc. The ss_cold run of sampler_thd (``signoff run signoff/monitor.toml`` at this revision)
+in dBc. The ss_cold run of sampler_thd (``signoff run signoff/monitor.toml`` at b486e37)
 gives a hand check. Its reads are e250 = 2.3996 mV, e450 = 0.99890 mV and e650 = 0.97609 mV, so
 the bow is -0.689 mV and 20 log10(0.689e-3 / 2 / 0.2) = -55.28 dBc, against the printed
 -55.277 dBc.
@@ -612,7 +617,7 @@ Figures
 -------
 
 The figures below come from ``signoff run signoff/monitor.toml`` on the extracted sampler at
-this revision, with the switch and the sizes of ``sarprobe size sampler``. The levels are the
+b486e37, with the switch and the sizes of ``sarprobe size sampler``. The levels are the
 worst of 0.25, 0.45 and 0.65 V, and the oxide runs are at 1.32 V at every corner.
 
 .. list-table::
@@ -714,8 +719,8 @@ the pending list with these figures.
 Figures of the sampler in the monitor
 -------------------------------------
 
-These figures come from the same run, ``signoff run signoff/monitor.toml`` at this revision, with
-the extracted buffer on ``follow``. The THD rows and the fundamentals are ``sarprobe fft`` on the
+These figures come from the landed sign-off run of 4201e2e, with the extracted nmos-input buffer
+on ``follow``, and they are the baseline of the pmos-input buffer below. The THD rows and the fundamentals are ``sarprobe fft`` on the
 records that sampler_thd wrote, and its coherence check passed at every corner.
 
 .. list-table::
@@ -804,6 +809,86 @@ at 200 MHz to -11.2 to -13.9 dB at 4 GHz, and the 3 dB point lies between 1201 M
 1334 MHz at ss_cold. It meets the 400 MHz goal with a wide margin. The bench measures the sampler
 with the buffer on ``follow``, which takes the bandwidth at tt about 21 % under that of the
 sampler on an ideal copy (Agreement with sign-off).
+
+Figures with the pmos-input buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from the sign-off run of 73412db, with the pmos-input buffer on ``follow`` and
+the switch widened to 3.4/5 um (buffer document). The monitor's undersampling and bandwidth
+benches have replaced sampler_thd and sampler_bandwidth, so THD, the error on ``out`` and the
+bandwidth are read on the extracted monitor. alpha and the settled error come from sampler_step
+and sampler_dc as before. The baseline of 4201e2e is given in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - alpha at 0.25 / 0.45 / 0.65 V
+     - 1.300 / 1.278 / 1.261
+     - 1.216 / 1.117 / 0.940
+     - 1.193 / 1.154 / 1.141
+     - 1.369 / 1.356 / 1.343
+     - 1.281 / 1.277 / 1.273
+   * - Settled held error, worst level (mV)
+     - -5.06 (-4.12)
+     - -4.31 (-3.26)
+     - -5.04 (-4.11)
+     - -5.60 (-4.43)
+     - -5.90 (-4.57)
+   * - THD at ``hold`` (dBc)
+     - -57.88 (-57.80)
+     - -56.24 (-59.69)
+     - -59.99 (-60.94)
+     - -54.32 (-59.17)
+     - -51.49 (-51.93)
+   * - THD at ``out`` (dBc)
+     - -57.45 (-56.61)
+     - -56.14 (-48.83)
+     - -58.75 (-61.02)
+     - -54.11 (-56.99)
+     - -51.37 (-53.11)
+   * - Fundamental at ``hold`` / ``out`` (mV)
+     - 197.907 / 195.747
+     - 197.923 / 196.004
+     - 197.900 / 195.359
+     - 197.722 / 196.035
+     - 197.189 / 194.052
+   * - Error left on ``out`` at 0.25 / 0.45 / 0.65 V (mV)
+     - 0.73 / 0.95 / 1.11
+     - 0.44 / 0.62 / 1.01
+     - 1.40 / 1.84 / 2.21
+     - 0.36 / 0.47 / 0.55
+     - 1.06 / 1.29 / 1.45
+   * - Second harmonic of the ``out`` error (dBc)
+     - -81.4 (-69.75)
+     - -71.5 (-55.28)
+     - -80.1 (-84.90)
+     - -87.1 (-66.59)
+     - -79.7 (-78.34)
+   * - 3 dB bandwidth (MHz)
+     - 1191 (1229)
+     - 1362 (1334)
+     - 1208 (1201)
+     - 1222 (1285)
+     - 1207 (1224)
+
+alpha is at least 0.940, at ss_cold and 0.65 V, against 0.916 at ss_cold and 0.25 V in the
+baseline. The level of the least alpha has moved to the top of the range, where the pair's tail
+leaves saturation and the buffer's input capacitance is largest. At tt and the fast corners alpha
+stays between 1.26 and 1.37, about as before, so the buffer's coupling from ``out`` back into
+``hold`` did not grow with the pmos pair in the ``vdd`` well.
+
+The error left on ``out`` is smaller at every corner, 0.36 to 2.21 mV against 0.98 to 3.57 mV,
+and at ss_cold it no longer bows, so THD at ``out`` at ss_cold improved by 7.3 dB to -56.14 dBc.
+Its second harmonic is worse only at ss_hot, -80.1 against -84.90 dBc. THD at ``hold`` is worse at ss_cold and ff_cold by 3.5 and 4.9 dB. The wider switch
+carries more channel charge, and the held error's worst level grew by 0.9 to 1.3 mV at every
+corner. THD at ``hold`` misses its -55 dBc share at ff_cold and ff_hot, and the goal stays on
+the pending list. The bandwidth is within 5 % of the baseline.
 
 Follow from the buffer against an ideal copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -900,7 +985,7 @@ named in the table, with the process, temperature, supply and corners replaced.
      - -4.84
      - 1.498 / 1.143 / 1.498 / 1.487
 
-The run at this revision (``study/crossings.sh 4`` after ``signoff run signoff/monitor.toml``)
+The run at b486e37 (``study/crossings.sh 4`` after ``signoff run signoff/monitor.toml``)
 gave these figures. The oxide of ss_cold_high comes from the same square_wave deck as sign-off's
 ss_cold run at 1.32 V, and repeats its 1.498 V. The other two crossings run square_wave at
 1.08 V. No crossing is worse than a sign-off corner in alpha, whose least here is 0.919 at
@@ -939,7 +1024,7 @@ The report also gives the turn-off edges at each corner and level. Its turn-off 
 nmos gate's falling 50 % crossing less the pmos gate's rising one, so it is positive when the
 nmos gate is later. sampler_dc's skew_ps and the sizing's matching of reset_b take the other
 sign, the pmos gate through vdd/2 less the nmos gate through half its peak, positive when the
-pmos gate is later. At this revision the report's skew is -27 to +14 ps, the pmos gate rises
+pmos gate is later. At b486e37 the report's skew is -27 to +14 ps, the pmos gate rises
 from 10 % to 90 % in 37 to 88 ps, and the nmos gate falls from 90 % to 10 % of its top in 111 to
 285 ps.
 
@@ -955,7 +1040,7 @@ first line. It holds 86 pairs, 123.2 fF in all, with 18.6 fF on ``gate_n``, 20.5
 ``gate_p``, ``hold``, ``in`` or ``xbootstrap_boost``, stops the sizing with an error, and so does
 a net that the flattened sampler does not have. ``sarprobe agree sampler`` sets the file's totals
 on ``gate_n``, ``gate_p`` and ``hold`` beside those of the run's extracted cell, so that a stale
-file shows as a miss. Against this revision's extraction the file is 13.6 % high on ``gate_n``,
+file shows as a miss. Against the extraction of b486e37 the file is 13.6 % high on ``gate_n``,
 10.8 % high on ``gate_p`` and 8.2 % low on ``hold``, within the 20 % (Agreement with sign-off).
 
 Cross-check in ngspice
@@ -968,7 +1053,7 @@ and reads one pulse from a settled state, as the model does. The DC deck is samp
 A second copy of the netlist sets ``pre_layout=0`` on every transistor, as Magic's extraction
 does. The kit's transistors default to ``pre_layout=1``, whose longer overlap stands in for the
 wiring of a cell that is not laid out yet, and the lookup tables were swept with that default.
-The run at this revision (``study/gate_model.sh 2``) gave these figures at 0.45 V, beside the
+The run at b486e37 (``study/gate_model.sh 2``) gave these figures at 0.45 V, beside the
 Gates table of ``build/sizing/sampler.md``. The turn-off skew takes the report's sign, the nmos
 gate's crossing less the pmos gate's.
 
@@ -1022,7 +1107,7 @@ Agreement with sign-off
 
 The tables set the model (``build/sizing/sampler.figures`` of ``sarprobe size sampler`` at this
 revision) beside sign-off's benches on the extracted sampler (``signoff run
-signoff/monitor.toml`` at this revision), as ``sarprobe agree sampler`` printed them. Boost,
+signoff/monitor.toml`` at b486e37), as ``sarprobe agree sampler`` printed them. Boost,
 rise, kickback and feedthrough are sampler_dc's, alpha is sampler_step's, THD is sampler_thd's
 ``hold_thd_dbc`` and the bandwidth is sampler_bandwidth's. The error is the model's against
 sign-off, and a pair off by more than 20 %, or by more than 3 dB, is a miss.
@@ -1194,7 +1279,7 @@ the monitor) and the model does not hold. The THD misses at every corner, the mo
 tt and the fast corners, by 23.0 to 31.6 %.
 
 The bandwidth at tt is the acceptance pair, 1512 MHz predicted against 1229 MHz, +23.0 %.
-Sign-off's sampler_bandwidth deck at tt of this revision was rerun with each buffer on ``follow``
+Sign-off's sampler_bandwidth deck at tt of b486e37 was rerun with each buffer on ``follow``
 replaced by a unity copy of ``hold`` and 42 fF, as ``study/ideal_follow.sh`` does for the other
 benches, on a copy of the deck outside the repository. It gave 1556 MHz, against the model's 1512
 MHz, -2.8 %. The same for attempt 3 of the resize gave 1514 MHz against 1457 MHz, -3.8 %. So the
@@ -1234,7 +1319,7 @@ by more than 3 dB, as a miss, and fails when a figure cannot be read or when its
 the bandwidth at tt, misses. With ``--pending signoff/pending`` a missed acceptance pair passes
 only while its row ``plan:tool:agree_sampler_acceptance`` stands, and an agreeing pair fails
 while the row stands. ``make agree`` runs it that way after ``agree buffer``, and ``.ci/run``
-runs ``make agree`` after sign-off. Its run on this revision's sign-off listed 51 misses of 88,
+runs ``make agree`` after sign-off. Its run on the sign-off of b486e37 listed 51 misses of 88,
 the ones in the tables above, and reported the acceptance pair's miss as a failure, which
 ``--pending`` passes while the row stands. All three wiring pairs agreed.
 
@@ -1243,7 +1328,7 @@ Layout and sign-off
 
 The driver, the bootstrap and the switch stand side by side, and one ptap ring surrounds all
 three. Signals between the cells change tracks on Metal3 lanes in the gaps. ``signoff run
-signoff/monitor.toml`` at this revision passes drc, lvs, pex and lef for all four cells and
+signoff/monitor.toml`` at b486e37 passes drc, lvs, pex and lef for all four cells and
 gives these sizes and wiring.
 
 .. list-table::

@@ -93,7 +93,7 @@ The sizing reads these rows from ``signoff/monitor.limits.toml`` and holds only 
 them, so a changed row moves its share with it.
 
 With each device read as a finger of its own width, the search meets the THD share at every
-corner and chose the following sizes (``sarprobe size switch`` at this revision). From 0.5 um to
+corner and chose the following sizes (``sarprobe size switch`` at 5ec3746). From 0.5 um to
 1.1 um no nmos has a hold capacitor that meets every bound.
 
 .. list-table::
@@ -124,7 +124,7 @@ and the kT/C noise 173 uV rms. The hold node is 50.5 fF at tt, of which the buff
 Predicted figures
 -----------------
 
-The same run (``sarprobe size switch`` at this revision) predicts these figures, which
+The same run (``sarprobe size switch`` at 5ec3746) predicts these figures, which
 ``build/sizing/switch.figures`` holds one a line as ``CORNER.NAME = value`` and
 ``build/sizing/switch.md`` prints at each corner and level.
 
@@ -200,7 +200,7 @@ The same run (``sarprobe size switch`` at this revision) predicts these figures,
 
 The nmos's on-resistance reaches 7065 ohm at ss_cold and 0.65 V, where alpha falls to 0.80. The
 switch alone on an ideal source gives 1765 MHz at tt, and with the source 1231 MHz, which
-``sarprobe aperture`` at this revision prints beside the boxcar apertures.
+``sarprobe aperture`` at 5ec3746 prints beside the boxcar apertures.
 
 Against the 0.8 um nmos and 1.2 um pmos of the previous revision, which were sized to the THD row
 from the 1 um finger scaled to width, the worst predicted kickback rises from 3.28 mV to 5.05 mV,
@@ -213,7 +213,7 @@ Prediction against simulation
 Each model was compared once with ngspice runs of the switch sized at an earlier revision
 (nmos 0.5 um, pmos 1.1 um, hold capacitor 2.3 um square) at tt, with the same ideal gate edges,
 source and 42 fF buffer estimate (``study/model_check.sh``, which runs ``study/ideal_switch.sh``).
-The comparison was not run again at this revision, so the model column below is the model of
+The comparison was not run again at 5ec3746, so the model column below is the model of
 that revision, before it read each device as a finger of its own width. That revision boosted
 the gate to the source plus vdd, which the model still does when it is given that reference, so
 the comparison holds for the model's parts. The comparison with the real bootstrap is in the
@@ -270,11 +270,11 @@ it measured. It reported an excursion 2.7 to 3.5 times the turn-off step, where 
 Layout and sign-off
 -------------------
 
-``signoff run signoff/monitor.toml`` at this revision passes drc, lvs, pex and lef for the cell.
+``signoff run signoff/monitor.toml`` at 5ec3746 passes drc, lvs, pex and lef for the cell.
 The cell is 11.65 by 8.56 um, 99.7 um2, with 4.22 fF of extracted wiring capacitance. The bottom
 plate of a short hold capacitor gets fewer ties, so that the tie pads keep their spacing. ``hold``
 leaves on Metal3 at the top, away from the input's wiring. On the layout of an earlier revision
 extraction gave 0.32 fF from ``hold`` to ``in``, which passes about 0.6% of the input to the 52 fF
 hold node while the switch is open. Sign-off prints only the total wiring, so that coupling has
-not been read again at this revision. The specification rows need the monitor's top cell and
+not been read again at 5ec3746. The specification rows need the monitor's top cell and
 benches and stand in ``signoff/pending``.

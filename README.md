@@ -10,7 +10,7 @@ sarprobe is a Rust tool that sizes, generates and signs off on-chip observation 
 | driver | inverter chain for phi and a late copy of it, NOR of the two for the bootstrap's gate reset, and two inverters from the reset to the pmos gate | drawn, clean in DRC, LVS and extraction |
 | bootstrap | boost and divider capacitors (cap_cmim) and the devices that lift the nmos gate above `follow` | drawn, clean in DRC, LVS and extraction |
 | sampler | switch, bootstrap and driver inside one substrate guard ring | drawn, clean in DRC, LVS and extraction |
-| buffer | two-stage Miller follower: pmos input pair between dummies in an nwell of its own on the tail, nmos mirror, nmos output stage with a pmos source that copies the first stage's current, cap_cmim Miller capacitor and rppd nulling resistor, ptap ring | drawn, clean in DRC, LVS and extraction |
+| buffer | two-stage Miller follower: pmos input pair between dummies in the vdd well of its tail, nmos mirror, nmos output stage with a pmos source that copies the first stage's current, cap_cmim Miller capacitor and rppd nulling resistor, ptap ring | drawn, clean in DRC, LVS and extraction |
 | monitor | sampler and buffer side by side inside one substrate guard ring, the buffer following `hold` to `out` and `out` driving the bootstrap's `follow` | drawn, clean in DRC, LVS and extraction |
 
 The monitor's ports are `in`, `sample`, `out`, `ibias`, `vdd` and `vss`, and `doc/monitor.rst` describes it. The sampler's ports are `in`, `sample`, `follow`, `hold`, `vdd` and `vss`, and `doc/sampler.rst` describes it. The buffer's ports are `plus`, `minus`, `out`, `ibias`, `vdd` and `vss`, and `doc/buffer.rst` describes it. The switch's ports are `in`, `gate_n`, `gate_p`, `hold`, `vdd` and `vss`. The signals leave on Metal2 at the left edge, `hold` leaves on Metal3 at the top edge, and `vss` is the ring's Metal1. Its sizes come from the lookup tables at every corner, and `build/sizing/switch.md` says how they were found. `doc/switch.rst` describes the cell and `doc/lut.rst` the tables.
