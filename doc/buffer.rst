@@ -426,6 +426,87 @@ TM1.a (Layout, below). Attempt 3 lengthened the mirror, sink and source to 2 um 
 the sizing found no output stage up to 40 units within its aims. The goal stays on the pending
 list with these figures, and the design keeps attempt 1.
 
+Prediction against the bench
+----------------------------
+
+The table gives the error of each prediction of ``sarprobe size buffer`` at 73412db against the
+extracted bench of the sign-off run of 73412db, and of the recovery and the input capacitance
+against the candidates study on the schematic netlist of the same sizes. A ratio that differs by
+more than 20 % or a THD that differs by more than 3 dB is a miss, marked in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Gain-bandwidth at 0.45 V
+     - -13.8 %
+     - -7.7 %
+     - -10.3 %
+     - -18.8 %
+     - -18.2 %
+   * - Phase margin, least level
+     - -0.1 %
+     - +1.9 %
+     - -2.4 %
+     - +4.7 %
+     - -4.6 %
+   * - Slew rate
+     - **+22.7 %**
+     - **+20.7 %**
+     - **+27.8 %**
+     - **+20.6 %**
+     - **+32.7 %**
+   * - Static THD
+     - **+6.2 dB**
+     - **+4.2 dB**
+     - +1.0 dB
+     - **+5.9 dB**
+     - **-5.0 dB**
+   * - Tail VDS at 0.25 V
+     - +0.1 %
+     - +0.1 %
+     - +0.1 %
+     - 0.0 %
+     - +0.2 %
+   * - Loop ratio
+     - -1.3 %
+     - +3.1 %
+     - -1.5 %
+     - -1.7 %
+     - -3.4 %
+   * - Recovery at 0.25 / 0.45 / 0.65 V (study)
+     - -7.7 / -8.1 / -7.7 %
+     - -18.2 / -17.8 / -17.8 %
+     - +0.6 / +0.7 / +0.1 %
+     - -14.2 / -15.1 / -16.0 %
+     - +18.4 / **+20.2** / **+22.0 %**
+   * - Input capacitance at 0.45 V, 1 MHz (study)
+     - -12.5 %
+     - -11.9 %
+     - -13.5 %
+     - -12.0 %
+     - -12.4 %
+   * - Input capacitance within a pulse, 1 GHz (study)
+     - -1.6 %
+     - -2.0 %
+     - -2.1 %
+     - -1.0 %
+     - -2.1 %
+
+Eleven pairs miss. The slew model takes the first stage's current into the Miller capacitor at
+0.45 V, and the bench's 20 % to 80 % slope also holds the linear settling at either end, so the
+prediction is 21 to 33 % high at every corner, while the bench meets the goal by 29 % at the
+least. The static THD is a small difference of large errors, and the prediction is 4 to 6 dB
+pessimistic at three corners and 5 dB optimistic at ff_hot, while the bench stays 19.9 dB inside
+the goal at the worst corner. The recovery at ff_hot is 20 to 22 % high at two levels, on the safe
+side. The input capacitance at 1 MHz is 12 to 14 % low, so the switch sizing sees about 6 fF
+less than the schematic gives. No pair misses by a factor of 2 or in sense.
+
 Agreement check
 ---------------
 
