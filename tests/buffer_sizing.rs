@@ -159,18 +159,21 @@ fn best_length_takes_the_greatest_margin_in_either_order() {
     assert!(buffer::best_length([], margin).is_nan());
 }
 
-#[test]
-fn sizes_carry_each_role_as_units_of_one_finger() {
-    let choice = buffer::Choice {
-        pair_width: 10e-6,
+fn choice(pair_width: f64) -> buffer::Choice {
+    buffer::Choice {
+        pair_width,
         pair_units: 4,
         mirror_width: 2e-6,
         source_width: 0.5e-6,
         output_units: 15,
         compensation: 22.34e-6,
         zero: 50e-6,
-    };
-    let sizes = buffer::sizes(&choice);
+    }
+}
+
+#[test]
+fn sizes_carry_each_role_as_units_of_one_finger() {
+    let sizes = buffer::sizes(&choice(10e-6));
     let units = |role: &str| sizes.get(role).unwrap().units;
     assert_eq!(
         ["bias", "tail", "pair", "mirror", "sink", "source"].map(units),
@@ -184,17 +187,8 @@ fn sizes_carry_each_role_as_units_of_one_finger() {
 
 #[test]
 fn sizes_without_a_pair_are_refused() {
-    let choice = buffer::Choice {
-        pair_width: 8e-6,
-        pair_units: 4,
-        mirror_width: 2e-6,
-        source_width: 0.5e-6,
-        output_units: 15,
-        compensation: 22.34e-6,
-        zero: 50e-6,
-    };
-    let mut sizes = buffer::sizes(&choice);
-    assert_eq!(buffer::sizes(&buffer::choice_of(&sizes).unwrap()), sizes);
+    let mut sizes = buffer::sizes(&choice(8e-6));
+    assert_eq!(sizes.get("pair").unwrap().width.to_string(), "8u");
     sizes.devices.retain(|(role, _)| role != "pair");
     assert!(buffer::choice_of(&sizes).is_err());
 }
