@@ -81,7 +81,11 @@ that are still on the pending list, and later issues fill in their runs.
        the two runs side by side on separate cores. With the monitor, its six benches, the
        sampler's step and bandwidth benches settling in 20 and 16 pulses and the monitor's in 4,
        and six faults, a clean clone of 05da0b0 took 1914 s of sign-off and 43.4 min in all under
-       ``taskset -c 0,1``, and 1179 s and 26.3 min on six cores (``taskset -c 2-7``) beside it.
+       ``taskset -c 0,1``, and 1179 s and 26.3 min on six cores (``taskset -c 2-7``) beside it. With
+       the pmos-input buffer and the 3.4/5 um switch, a clean clone of 510bd96 took 2552 s of
+       sign-off and 55.4 min in all under ``taskset -c 0,1``, 1453 s of it in the rows and 1099 s
+       in the faults, and 1498 s and 32.0 min on six cores beside it. That leaves 2.5 min under
+       the 45 minutes.
        With every bench at the tight tolerance, 318400b took 1203 s and 26.3 min on eight cores
        alone, which is why the bandwidth and step benches keep ngspice's default.
    * - R6
@@ -554,5 +558,5 @@ the switch's charge and of the oxide, which are not built yet.
      - The monitor's benches replace the sampler's THD, step and bandwidth benches, each run is as
        short as settling allows, and every issue gives sign-off's time under ``taskset -c 0,1``
        within 45 minutes.
-     - CI on a clean clone of 510bd96 under ``taskset -c 0,1``: sign-off took @TWO@ s, and the
-       whole of ``.ci/run`` @TWOALL@. On six cores sign-off took @SIX@ s.
+     - CI on a clean clone of 510bd96 under ``taskset -c 0,1``: sign-off took 2552 s, and the
+       whole of ``.ci/run`` 55 min 22 s. On six cores, beside it, sign-off took 1498 s.
