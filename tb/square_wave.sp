@@ -235,6 +235,102 @@ if pair_39 > oxide_driver_v
   let oxide_driver_v = pair_39
 end
 
+* base below ground, and every driver node above vdd and below ground, after settling
+meas tran base_low min v(xdut.xbootstrap.base) from=$&settle to=$&stop
+let base_dip_mv = -1000 * base_low
+let driver_overshoot_mv = -1000
+let driver_undershoot_mv = -1000
+let past = v(xdut.xdriver.sample_b) - v(vdd)
+meas tran high_sample_b max past from=$&settle to=$&stop
+meas tran low_sample_b min v(xdut.xdriver.sample_b) from=$&settle to=$&stop
+let overshoot_mv_sample_b = 1000 * high_sample_b
+let undershoot_mv_sample_b = -1000 * low_sample_b
+if overshoot_mv_sample_b > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_sample_b
+end
+if undershoot_mv_sample_b > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_sample_b
+end
+let past = v(xdut.phi) - v(vdd)
+meas tran high_phi max past from=$&settle to=$&stop
+meas tran low_phi min v(xdut.phi) from=$&settle to=$&stop
+let overshoot_mv_phi = 1000 * high_phi
+let undershoot_mv_phi = -1000 * low_phi
+if overshoot_mv_phi > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_phi
+end
+if undershoot_mv_phi > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_phi
+end
+let past = v(xdut.xdriver.phi_b) - v(vdd)
+meas tran high_phi_b max past from=$&settle to=$&stop
+meas tran low_phi_b min v(xdut.xdriver.phi_b) from=$&settle to=$&stop
+let overshoot_mv_phi_b = 1000 * high_phi_b
+let undershoot_mv_phi_b = -1000 * low_phi_b
+if overshoot_mv_phi_b > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_phi_b
+end
+if undershoot_mv_phi_b > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_phi_b
+end
+let past = v(xdut.xdriver.late) - v(vdd)
+meas tran high_late max past from=$&settle to=$&stop
+meas tran low_late min v(xdut.xdriver.late) from=$&settle to=$&stop
+let overshoot_mv_late = 1000 * high_late
+let undershoot_mv_late = -1000 * low_late
+if overshoot_mv_late > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_late
+end
+if undershoot_mv_late > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_late
+end
+let past = v(xdut.xdriver.nor) - v(vdd)
+meas tran high_nor max past from=$&settle to=$&stop
+meas tran low_nor min v(xdut.xdriver.nor) from=$&settle to=$&stop
+let overshoot_mv_nor = 1000 * high_nor
+let undershoot_mv_nor = -1000 * low_nor
+if overshoot_mv_nor > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_nor
+end
+if undershoot_mv_nor > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_nor
+end
+let past = v(xdut.reset) - v(vdd)
+meas tran high_reset max past from=$&settle to=$&stop
+meas tran low_reset min v(xdut.reset) from=$&settle to=$&stop
+let overshoot_mv_reset = 1000 * high_reset
+let undershoot_mv_reset = -1000 * low_reset
+if overshoot_mv_reset > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_reset
+end
+if undershoot_mv_reset > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_reset
+end
+let past = v(xdut.xdriver.reset_b) - v(vdd)
+meas tran high_reset_b max past from=$&settle to=$&stop
+meas tran low_reset_b min v(xdut.xdriver.reset_b) from=$&settle to=$&stop
+let overshoot_mv_reset_b = 1000 * high_reset_b
+let undershoot_mv_reset_b = -1000 * low_reset_b
+if overshoot_mv_reset_b > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_reset_b
+end
+if undershoot_mv_reset_b > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_reset_b
+end
+let past = v(xdut.gate_p) - v(vdd)
+meas tran high_gate_p max past from=$&settle to=$&stop
+meas tran low_gate_p min v(xdut.gate_p) from=$&settle to=$&stop
+let overshoot_mv_gate_p = 1000 * high_gate_p
+let undershoot_mv_gate_p = -1000 * low_gate_p
+if overshoot_mv_gate_p > driver_overshoot_mv
+  let driver_overshoot_mv = overshoot_mv_gate_p
+end
+if undershoot_mv_gate_p > driver_undershoot_mv
+  let driver_undershoot_mv = undershoot_mv_gate_p
+end
+print base_dip_mv driver_overshoot_mv driver_undershoot_mv overshoot_mv_sample_b overshoot_mv_phi overshoot_mv_phi_b overshoot_mv_late overshoot_mv_nor overshoot_mv_reset overshoot_mv_reset_b overshoot_mv_gate_p
+print undershoot_mv_sample_b undershoot_mv_phi undershoot_mv_phi_b undershoot_mv_late undershoot_mv_nor undershoot_mv_reset undershoot_mv_reset_b undershoot_mv_gate_p
+
 * worst of the three cells
 let oxide_max_v = oxide_switch_v
 if oxide_bootstrap_v > oxide_max_v

@@ -288,3 +288,56 @@ fn role_sizes_refuse_bad_files() {
         assert!(error.contains(expected), "'{error}' lacks '{expected}'");
     }
 }
+
+/// Nodes whose rise above vdd and fall below ground the square-wave bench reads
+fn rail_nodes() -> (BTreeSet<String>, BTreeSet<String>) {
+    let text = fs::read_to_string(root().join("tb/square_wave.sp")).unwrap();
+    let node = |body: &str| {
+        body.trim_start_matches("v(")
+            .split(')')
+            .next()
+            .unwrap()
+            .to_string()
+    };
+    let (mut above, mut below) = (BTreeSet::new(), BTreeSet::new());
+    for line in text.lines() {
+        if let Some(body) = line.strip_prefix("let past = ") {
+            above.insert(node(body));
+        } else if line.starts_with("meas tran low_") {
+            let body = line.split(" min ").nth(1).unwrap();
+            below.insert(node(body));
+        }
+    }
+    (above, below)
+}
+
+#[test]
+fn square_wave_reads_every_driver_node_against_both_rails() {
+    let (above, below) = rail_nodes();
+    let instance = sampler::instances()
+        .into_iter()
+        .find(|i| i.name == "driver")
+        .unwrap();
+    let nets: Vec<String> = instance.nets.iter().map(|n| n.0.clone()).collect();
+    let mut missing = Vec::new();
+    for device in driver::devices(&sizes()).unwrap() {
+        let Device::Mos { drain, .. } = device else {
+            continue;
+        };
+        let node = bench_net("driver", &driver::PORTS, &nets, &drain.0);
+        if node == "vdd" || node == "0" {
+            continue;
+        }
+        if !above.contains(&node) || !below.contains(&node) {
+            missing.push(node);
+        }
+    }
+    assert!(
+        missing.is_empty(),
+        "not read against the rails: {missing:?}"
+    );
+    assert!(!above.contains("xdut.xdriver.nowhere"));
+
+    let text = fs::read_to_string(root().join("tb/square_wave.sp")).unwrap();
+    assert!(text.contains("meas tran base_low min v(xdut.xbootstrap.base)"));
+}
