@@ -136,13 +136,13 @@ more than half a picofarad on ``hold``, where the switch was sized for 42 fF. It
 
 Both pmos candidates keep the tail in saturation at 0.25 V. The hand-drawn one recovers best,
 because its Miller capacitor is a third of the sized one's, which gives it two thirds more
-gain-bandwidth for 4 uA more, and its pair's well follows the tail. We sized and signed off that arrangement first (sign-off run of 11f8453). There the
-gate's share to the well coupled ``hold`` to ``out`` through the tail, and sampler_step gave alpha
-of 1.01 to 2.06, 2.06 at ff_cold, so a pulse took back more than twice a step's error and the
-undersampling bench at ff_cold lost its coherence. On the same extracted cells with only the
-pair's bulk moved to ``vdd`` alpha came to 1.23 to 1.37 at tt and the fast corners, and to 0.82
-to 1.12 at ss_cold with the narrower switch of that run. The pair's
-well therefore stays on ``vdd``, and ``hold`` sees the gate's share to the well in full.
+gain-bandwidth for 4 uA more, and its pair's well follows the tail. We sized and signed off that
+arrangement first (sign-off run of 11f8453). There the gate's share to the well coupled ``hold`` to
+``out`` through the tail, and sampler_step gave alpha of 1.01 to 2.06, 2.06 at ff_cold, so a pulse
+took back more than twice a step's error and the undersampling bench at ff_cold lost its coherence.
+On the same extracted cells with only the pair's bulk moved to ``vdd`` alpha came to 1.23 to 1.37
+at tt and the fast corners, and to 0.82 to 1.12 at ss_cold with the narrower switch of that run.
+The pair's well therefore stays on ``vdd``, and ``hold`` sees the gate's share to the well in full.
 
 The complementary pair was reasoned out rather than simulated. At 1.08 V an nmos and a pmos pair
 both on over the range leave the summing stage no headroom, and the crossover moves with the
@@ -277,10 +277,10 @@ The tail leaves saturation only at the top of the range at ss_cold, where its cu
 1.56 uA and the loop to 4.59 MHz. The predicted loop ratio is 1.46 there and at most 1.05 at the
 other corners.
 
-The recovery model is checked against the candidates study, which runs the same pulse train on
-the schematic netlist of the same sizes. The model is 8 % low at tt, within 1 % at ss_hot,
-14 to 16 % low at ff_cold, 18 % low at ss_cold and 18 to 22 % high at ff_hot, so it would catch a
-factor of 2 or levels in the wrong order. Its second harmonic at ss_cold is -60.9 dBc against -59.2 dBc
+The recovery model is checked against the candidates study, which runs the same pulse train on the
+schematic netlist of the same sizes. The model is 8 % low at tt, within 1 % at ss_hot, 14 to 16 %
+low at ff_cold, 18 % low at ss_cold and 18 to 22 % high at ff_hot, so it would catch a factor of 2
+or levels in the wrong order. Its second harmonic at ss_cold is -60.9 dBc against -59.2 dBc
 simulated. The predicted loop at ss_cold is 6 to 9 % under the study's.
 
 Benches and figures
@@ -405,9 +405,9 @@ supply is predicted as 22.8 to 35.9 uA.
 
 Every goal but one is met. The error left on ``out`` is 0.36 to 2.21 mV, and at ss_cold it rises
 from 0.44 mV at 0.25 V to 1.01 mV at 0.65 V, where the tail leaves saturation. Its bow there is
--71.5 dBc against -55.28 dBc for the landed buffer (sign-off run of 4201e2e), and THD at ``out``
-at ss_cold went from -48.83 to -56.14 dBc, within 0.11 dB of ``hold``. alpha at ss_cold is 0.940, 1.117 and 1.216 at
-0.65, 0.45 and 0.25 V.
+-71.5 dBc against -55.28 dBc for the landed buffer (sign-off run of 4201e2e), and THD at ``out`` at
+ss_cold went from -48.83 to -56.14 dBc, within 0.11 dB of ``hold``. alpha at ss_cold is 0.940,
+1.117 and 1.216 at 0.65, 0.45 and 0.25 V.
 
 THD at ``out`` stands 1.25 dB above THD at ``hold`` at ss_hot, against a 1 dB goal. The
 difference is almost all in the second harmonic, -59.03 dBc at ``out`` against -60.45 dBc at
@@ -417,14 +417,14 @@ together they stand nearly in phase with the harmonic at ``hold``. At ss_hot the
 has a gain of only about 27 dB, and ``first`` moves 18 mV over the range (buffer_static at ss_hot,
 re-run with the nodes printed).
 
-Three attempts are recorded. Attempt 1 is this design. Attempt 2 met the gain-bandwidth target
-at the slowest corner rather than at tt, and its sign-off run with ``--only
-drc,lvs,pex,spec,goals`` gave 1.07 dB at ss_hot and 0.58 dB at ss_cold, but the narrower mirror
-that its output stage then took raised the offset sigma to 2.66 mV and the offset row's low end
-to -18.3 mV, the phase margin fell to 64.7 degrees, and the Miller capacitor's strap failed
-TM1.a (Layout, below). Attempt 3 lengthened the mirror, sink and source to 2 um for the output stage's gain, and
-the sizing found no output stage up to 40 units within its aims. The goal stays on the pending
-list with these figures, and the design keeps attempt 1.
+Three attempts are recorded. Attempt 1 is this design. Attempt 2 met the gain-bandwidth target at
+the slowest corner rather than at tt, and its sign-off run with ``--only drc,lvs,pex,spec,goals``
+gave 1.07 dB at ss_hot and 0.58 dB at ss_cold, but the narrower mirror that its output stage then
+took raised the offset sigma to 2.66 mV and the offset row's low end to -18.3 mV, the phase margin
+fell to 64.7 degrees, and the Miller capacitor's strap failed TM1.a (Layout, below). Attempt 3
+lengthened the mirror, sink and source to 2 um for the output stage's gain, and the sizing found no
+output stage up to 40 units within its aims. The goal stays on the pending list with these figures,
+and the design keeps attempt 1.
 
 Prediction against the bench
 ----------------------------

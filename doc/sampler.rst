@@ -559,7 +559,8 @@ charge from ``follow`` (design review, R9).
      - 10 MHz square wave from 0.25 to 0.65 V with 0.3 ns edges at 1.32 V, M = 256 after 3 us,
        ``follow`` through a 1 V/us follower of ``hold``, gate to source and gate to drain of
        every transistor
-     - oxide_max_v, and the worst of the switch, the bootstrap and the driver
+     - oxide_max_v, and the worst of the switch, the bootstrap and the driver, base_dip_mv, and
+       the highest driver node over vdd and the lowest under ground, with each node's own
    * - sampler_step
      - At 0.25, 0.45 and 0.65 V, one sampler whose source steps by 20 mV 50 ns before pulse 20
        and one whose source stays, pulses every period plus T/256 of a 10 MHz sine, reads 1 ns
@@ -716,12 +717,76 @@ gate and channel ends of MN6, up to 1.498 V at ss_cold. In the driver the larges
 to vdd, up to 1.487 V at ss_cold. The resize did not work on the oxide, and the goal stands on
 the pending list with these figures.
 
+Dip and overshoot on the square wave
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The square_wave bench also prints how far ``base`` falls under ground and how far each driver
+node rises over vdd and falls under ground, after settling at 1.32 V. These figures come from
+the bench's deck run on the extracted netlists of the sign-off run of 73412db, outside CI,
+before the rows that print them were added to sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``base`` under ground
+     - 152.3
+     - 172.2
+     - 142.5
+     - 148.8
+     - 112.7
+   * - Highest driver node over vdd, phi_b
+     - 95.8
+     - 117.6
+     - 89.9
+     - 95.3
+     - 75.8
+   * - Lowest driver node under ground, late
+     - 150.8
+     - 188.2
+     - 138.5
+     - 155.1
+     - 125.6
+   * - gate_p over vdd / under ground
+     - 80.4 / 57.1
+     - 93.4 / 68.1
+     - 75.9 / 54.7
+     - 80.7 / 56.3
+     - 63.1 / 46.3
+   * - sample_b over vdd / under ground
+     - 76.3 / 59.1
+     - 96.7 / 76.7
+     - 83.5 / 68.3
+     - 65.9 / 51.2
+     - 57.5 / 48.7
+   * - Oxide, bootstrap / driver (V)
+     - 1.466 / 1.471
+     - 1.492 / 1.508
+     - 1.457 / 1.459
+     - 1.462 / 1.475
+     - 1.416 / 1.446
+
+The two worst oxides are these two excursions. The driver's worst, late to vdd, is 1.32 V plus the
+undershoot of late at every corner to 0.1 mV. The bootstrap's worst, phi to ``base`` across MN6, is
+1.32 V plus 86 to 100 % of the dip of ``base``, since phi has not quite reached vdd when ``base``
+is lowest. We take the dip of ``base`` to be CF coupling the gate's fall into it faster than MN2,
+held at the 8 um finger limit where 10.7 um is needed, can hold it, and the undershoot of late to
+be the kick of phi_b's fast rise through the gate-drain capacitance of MN4 and MP4. No run has yet
+separated these causes from others. Every driver node but nor leaves both rails, by 21 to 188 mV,
+so the driver's worst oxide cannot come under 1.32 V by one device alone.
+
 Figures of the sampler in the monitor
 -------------------------------------
 
-These figures come from the landed sign-off run of 4201e2e, with the extracted nmos-input buffer
-on ``follow``, and they are the baseline of the pmos-input buffer below. The THD rows and the fundamentals are ``sarprobe fft`` on the
-records that sampler_thd wrote, and its coherence check passed at every corner.
+These figures come from the landed sign-off run of 4201e2e, with the extracted nmos-input buffer on
+``follow``, and they are the baseline of the pmos-input buffer below. The THD rows and the
+fundamentals are ``sarprobe fft`` on the records that sampler_thd wrote, and its coherence check
+passed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -883,12 +948,13 @@ leaves saturation and the buffer's input capacitance is largest. At tt and the f
 stays between 1.26 and 1.37, about as before, so the buffer's coupling from ``out`` back into
 ``hold`` did not grow with the pmos pair in the ``vdd`` well.
 
-The error left on ``out`` is smaller at every corner, 0.36 to 2.21 mV against 0.98 to 3.57 mV,
-and at ss_cold it no longer bows, so THD at ``out`` at ss_cold improved by 7.3 dB to -56.14 dBc.
-Its second harmonic is worse only at ss_hot, -80.1 against -84.90 dBc. THD at ``hold`` is worse at ss_cold and ff_cold by 3.5 and 4.9 dB. The wider switch
-carries more channel charge, and the held error's worst level grew by 0.9 to 1.3 mV at every
-corner. THD at ``hold`` misses its -55 dBc share at ff_cold and ff_hot, and the goal stays on
-the pending list. The bandwidth is within 5 % of the baseline.
+The error left on ``out`` is smaller at every corner, 0.36 to 2.21 mV against 0.98 to 3.57 mV, and
+at ss_cold it no longer bows, so THD at ``out`` at ss_cold improved by 7.3 dB to -56.14 dBc. Its
+second harmonic is worse only at ss_hot, -80.1 against -84.90 dBc. THD at ``hold`` is worse at
+ss_cold and ff_cold by 3.5 and 4.9 dB. The wider switch carries more channel charge, and the held
+error's worst level grew by 0.9 to 1.3 mV at every corner. THD at ``hold`` misses its -55 dBc share
+at ff_cold and ff_hot, and the goal stays on the pending list. The bandwidth is within 5 % of the
+baseline.
 
 Follow from the buffer against an ideal copy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
