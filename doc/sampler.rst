@@ -771,14 +771,15 @@ before the rows that print them were added to sign-off.
      - 1.462 / 1.475
      - 1.416 / 1.446
 
-The two worst oxides are these two excursions. The driver's worst, late to vdd, is 1.32 V plus the
-undershoot of late at every corner to 0.1 mV. The bootstrap's worst, phi to ``base`` across MN6, is
-1.32 V plus 86 to 100 % of the dip of ``base``, since phi has not quite reached vdd when ``base``
-is lowest. We take the dip of ``base`` to be CF coupling the gate's fall into it faster than MN2,
-held at the 8 um finger limit where 10.7 um is needed, can hold it, and the undershoot of late to
-be the kick of phi_b's fast rise through the gate-drain capacitance of MN4 and MP4. No run has yet
-separated these causes from others. Every driver node but nor leaves both rails, by 21 to 188 mV,
-so the driver's worst oxide cannot come under 1.32 V by one device alone.
+The two worst oxides are these two excursions. The driver's worst, late to vdd, which is MP4's
+drain to source, is 1.32 V plus the undershoot of late at every corner to 0.1 mV. The bootstrap's
+worst, phi to ``base`` across MN6, is 1.32 V plus 86 to 100 % of the dip of ``base``, since phi has
+not quite reached vdd when ``base`` is lowest. We take the dip of ``base`` to be CF coupling the
+gate's fall into it faster than MN2, held at the 8 um finger limit where 10.7 um is needed, can
+hold it, and the undershoot of late to be the kick of phi_b's fast fall through the gate-drain
+capacitance of MN4 and MP4, while late is still low. No run has yet separated these causes from
+others. Every driver node but nor leaves both rails, by 21 to 188 mV, so the driver's worst oxide
+cannot come under 1.32 V by one device alone.
 
 Figures of the sampler in the monitor
 -------------------------------------
