@@ -781,6 +781,117 @@ capacitance of MN4 and MP4, while late is still low. No run has yet separated th
 others. Every driver node but nor leaves both rails, by 21 to 188 mV, so the driver's worst oxide
 cannot come under 1.32 V by one device alone.
 
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The sampler, the switch, the driver and the bootstrap were extracted once more with wire
+resistance (``parasitics = "rc"`` in their cell entries), in a working copy of b899485, and
+``signoff run signoff/monitor.toml --only pex,spec`` ran the sampler's benches on them. The
+capacitance-only figures are those of the clean-clone CI run of b899485 on the same layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sampler_dc, sampler_step)
+     - Extraction
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Turn-off skew (ps)
+     - c
+     - -12.7
+     - 18.1
+     - -19.9
+     - -9.3
+     - -13.7
+   * -
+     - rc
+     - -7.4
+     - 21.7
+     - -11.3
+     - -5.5
+     - -9.6
+   * - Feedthrough (dB)
+     - c
+     - -35.95
+     - -34.79
+     - -36.26
+     - -33.73
+     - -32.36
+   * -
+     - rc
+     - -36.08
+     - -34.51
+     - -36.55
+     - -35.74
+     - -34.75
+   * - Held error, worst level (mV)
+     - c
+     - -9.50
+     - -8.15
+     - -7.59
+     - -10.92
+     - -8.92
+   * -
+     - rc
+     - -9.56
+     - -7.32
+     - -7.16
+     - -11.31
+     - -9.28
+   * - Kickback (mV)
+     - c
+     - 18.12
+     - 18.28
+     - 13.49
+     - 22.72
+     - 20.96
+   * -
+     - rc
+     - 18.16
+     - 17.78
+     - 13.37
+     - 23.50
+     - 21.98
+   * - Boost rise (ps)
+     - c
+     - 157
+     - 336
+     - 268
+     - 94
+     - 102
+   * -
+     - rc
+     - 212
+     - 395
+     - 305
+     - 149
+     - 154
+   * - alpha, least level
+     - c
+     - 1.261
+     - 0.940
+     - 1.141
+     - 1.343
+     - 1.273
+   * -
+     - rc
+     - 1.248
+     - **0.893**
+     - 1.116
+     - 1.336
+     - 1.267
+
+At tt the skew moves by 5.3 ps, or 42 %, and at ss_cold the held error moves by 10.2 %, so by the
+rule of the oxide work the sampler should sign off with resistance from now on. The boosted gate
+rises 14 to 59 % slower through the wiring's resistance, and alpha at ss_cold falls to 0.893, under
+the 0.9 goal. The feedthrough reads 2.0 and 2.4 dB better at the fast corners. Sign-off stays on
+the capacitance-only extraction until ``sarprobe size sampler`` has been run with the wiring's
+resistance in its gate model, which is part of the oxide work and is on the pending list. The oxide
+on the square wave moves by at most 2.4 mV.
+
 Figures of the sampler in the monitor
 -------------------------------------
 
