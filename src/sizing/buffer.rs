@@ -870,7 +870,7 @@ pub fn ratio(a: f64, b: f64) -> f64 {
     a.max(b) / a.min(b)
 }
 
-/// `pair_sigma` gives the gate-voltage sigma of a matched pair, as for `offset_sigma`.
+/// `pair_sigma` gives the gate-voltage sigma of a matched pair.
 pub fn design(conditions: &[Conditions], pair_sigma: &PairSigma<'_>) -> Result<Design, Error> {
     let typical = conditions
         .iter()
@@ -1175,12 +1175,11 @@ pub fn best_length(lengths: impl IntoIterator<Item = f64>, margin: impl Fn(f64) 
     best.0
 }
 
-/// Input-referred offset sigma at tt and 0.45 V: the pmos pair, and the nmos mirror through
-/// gm3/gm1.
-/// `pair_sigma` gives the gate-voltage sigma of a matched pair of a device at a width, length
-/// and gm/ID.
+/// The gate-voltage sigma of a matched pair of a device at a width, length and gm/ID.
 pub type PairSigma<'a> = dyn Fn(Device, f64, f64, f64) -> Result<f64, Error> + 'a;
 
+/// Input-referred offset sigma at tt and 0.45 V: the pmos pair, and the nmos mirror through
+/// gm3/gm1.
 pub fn offset_sigma(
     typical: &Conditions,
     choice: &Choice,
