@@ -7,6 +7,23 @@ switch for about 0.5 ns and ``hold`` moves towards ``in``. The buffer follows ``
 which drives the pad, and ``out`` is also the bootstrap's ``follow``, so the monitor has no ideal
 element inside. The sampler and the buffer are described in their own documents.
 
+The monitor is built for sequential undersampling, where each pulse lands a small step later in
+the signal's period than the one before, 1/256 of a period on the undersampling bench. The
+benches pulse every 20 ns, 100 ns or 100.39 ns, and the THD and bandwidth figures come from
+such slow sequences. At 125 C the held value drifts upward between pulses, so long periods fail
+the offset row. A sequence whose neighbouring samples lie far apart fails the THD row, because
+``out``, and through the bootstrap the next sample, follows a large change only over several
+pulses.
+
+With pulses 10 us apart, ``out`` rises by 2.0 to 7.2 mV/us at ss_hot and ff_hot, and by less
+than 0.2 mV/us at 27 C and -40 C. Without mismatch the 0.25 V level reads +7.8 mV at ff_hot with
+a period of 1 us, which leaves less than the 3 sigma of mismatch (about 6 mV, Results) to the
+offset row's +10 mV, and +63.4 mV with a period of 10 us. The 10 MHz sine from 0.25 V to 0.65 V,
+sampled coherently every 20.70 ns (256 reads over 53 of its periods), gives THD of -9.5 to
+-15.0 dBc at ``out`` and -10.6 to -21.3 dBc at ``hold`` at the five corners. These are study runs
+outside CI on the monitor extracted at 21c441f, with the benches' source and load, reading ``out``
+1 ns before a pulse.
+
 Ports
 -----
 
@@ -21,7 +38,8 @@ Ports
      - Node under observation, 0.25 V to 0.65 V
    * - sample
      - input
-     - Pulses of 0.5 ns at CMOS levels, one every 20 ns or more
+     - Pulses of 0.5 ns at CMOS levels, one every 20 ns to about 100 ns, stepping slowly
+       through the signal as in sequential undersampling
    * - out
      - output
      - Held value, 0.25 V to 0.65 V into 10 pF of pad and probe
@@ -208,7 +226,7 @@ for it. The first six rows are the specification's binding rows.
      - **-13.45**
      - **-13.76**
      - **-14.07**
-   * - Offset, mean plus 3 sigma (mV)
+   * - Offset of the largest-magnitude level, mean plus 3 sigma (mV)
      - at most 10
      - -1.22
      - 0.21
@@ -285,6 +303,13 @@ mean is the pedestal that the switch leaves on ``hold``, which grows with the le
 belong to the switch's charge, which is not cancelled yet. The wider switch made both worse by
 about 1 dB and 1.3 mV against the landed run, and the kickback into ``in`` rose from 10.9 to
 19.3 mV to 13.2 to 23.1 mV. The spread is mostly the buffer's, 1.97 to 2.12 mV.
+
+The offset rows read each sample at its level of largest magnitude, which was 0.65 V, where the
+pedestal is most negative, in all 30 tt samples of the sign-off run of 73412db (the tables
+fault's fixture). The upper row therefore says nothing of the 0.25 V level, whose mean plus
+3 sigma in those samples is +3.83 mV and whose offset without mismatch is positive at 125 C,
++0.71 mV at ss_hot and +2.93 mV at ff_hot (the study runs above, read before the fifth pulse of
+100 ns).
 
 Faults
 ------
